@@ -1,0 +1,50 @@
+"""Whole-chain function bench"""
+
+import math
+import os
+import sys
+
+from pewbb import ngspice, raw, spectrum, testbench, trim
+
+TONE = 1e6
+AMPLITUDE = 0.02
+CODES = (0, 1, 2, 3, 4)
+STEP_SECONDS = 4e-6
+SETTLE_SECONDS = 2e-6
+SAMPLE = 5e-9
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    point = ngspice.corner()
+    print(f"function at {point['corner']}: trim search at 0 dB", flush=True)
+    starts = (testbench.nodesets(folder),)
+    codes = trim.find(folder, starts=starts)
+    ngspice.printed("trim1_code", codes["trim1"])
+    ngspice.printed("trim2_code", codes["trim2"])
+
+    # Step the gain code through the decoder while a 1 MHz tone runs
+    pins = testbench.stepped_gain(codes["trim1"], codes["trim2"], CODES, STEP_SECONDS)
+    stop = STEP_SECONDS * len(CODES)
+    body = testbench.tran_body(pins, testbench.one_tone(TONE, AMPLITUDE), "function", stop, SAMPLE, ("inp", "inn", "outp", "outn"), includes=starts)
+    plot = raw.read(ngspice.run(body, folder, "function", minutes=25)).plot("tran")
+    time = plot.vector("time").real
+    source = (plot.vector("v(inp)") - plot.vector("v(inn)")).real
+    output = (plot.vector("v(outp)") - plot.vector("v(outn)")).real
+
+    # Compare each step's 1 MHz gain with its nominal
+    for index, code in enumerate(CODES):
+        start = index * STEP_SECONDS + SETTLE_SECONDS
+        stop = (index + 1) * STEP_SECONDS
+        gain = 20 * math.log10(abs(spectrum.tone(time, output, TONE, start, stop)) / abs(spectrum.tone(time, source, TONE, start, stop)))
+        nominal = testbench.GAINS_DB[code]
+        print(f"code {code}: {gain:.3f} dB against {nominal} dB", flush=True)
+        ngspice.printed("gain_err_db", abs(gain - nominal))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, trim.TrimError, ValueError) as error:
+        print(f"function failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,40 @@
+"""Chain noise bench"""
+
+import math
+import os
+import sys
+
+import numpy
+
+from pewbb import ngspice, raw, testbench, trim
+
+HIGHEST_GAIN = 4
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    point = ngspice.corner()
+    print(f"noise at {point['corner']}: trim search at 0 dB", flush=True)
+    starts = (testbench.nodesets(folder),)
+    codes = trim.find(folder, starts=starts)
+    ngspice.printed("trim1_code", codes["trim1"])
+    ngspice.printed("trim2_code", codes["trim2"])
+
+    # Refer the output noise at 24 dB to the input
+    name = "noise_gain4"
+    path = ngspice.run(testbench.noise_body(HIGHEST_GAIN, codes["trim1"], codes["trim2"], name, includes=starts), folder, name)
+    plot = raw.read(path).plot("noise")
+    frequency = plot.vector("frequency").real
+    density = numpy.abs(plot.vector("inoise_spectrum"))
+    if not frequency[0] <= 1e6 <= frequency[-1]:
+        raise ValueError("the noise run does not reach 1 MHz")
+    at_1mhz = math.exp(numpy.interp(math.log(1e6), numpy.log(frequency), numpy.log(density)))
+    ngspice.printed("in_nv", at_1mhz * 1e9)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, trim.TrimError, ValueError) as error:
+        print(f"noise failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,157 @@
+"""Op-amp loop stability bench"""
+
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy
+
+from pewbb import ngspice, raw, testbench
+
+PLACES = (("xbq1", "bb_bq1"), ("xpga", "bb_pga"), ("xbq2", "bb_bq2"))
+OUTPUTS = (4, 5)
+TRIM_ENDS = (0, 31)
+START, STOP, POINTS = 1e6, 5e9, 12
+MODES = ("diff", "cm")
+
+
+class StabilityError(Exception):
+    pass
+
+
+def subcircuit(text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise StabilityError(f"the netlist has no .subckt {name}")
+    return match[0].replace("\n+", " ")
+
+
+def broken(block, name):
+    """A copy of a block whose op-amps each drive everything they load through a probe."""
+    lines, amplifiers = [], []
+    for line in block.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            words[1] = name
+            line = " ".join(words)
+        elif words and words[0][0] in "xX" and words[-1].lower() == "bb_ota":
+            instance, nodes = words[0], words[1:-1]
+            loads = [nodes[index] for index in OUTPUTS]
+            drivers = [f"{instance}_drive{side}" for side in "pn"]
+            for index, driver in zip(OUTPUTS, drivers):
+                nodes[index] = driver
+            line = " ".join([instance, *nodes, words[-1]])
+            # Sense pins stay on the load side, so the common-mode loop is broken too
+            for side, driver, load in zip("pn", drivers, loads):
+                lines.append(f"v{instance}_probe{side} {driver} {load} dc 0 ac 0")
+                lines.append(f"i{instance}_probe{side} 0 {load} dc 0 ac 0")
+            amplifiers.append((instance.lower(), loads))
+        lines.append(line)
+    if not amplifiers:
+        raise StabilityError(f"{name} holds no bb_ota")
+    return "\n".join(lines), amplifiers
+
+
+def probe_cells(folder):
+    """The chain with every op-amp's outputs opened by a probe, as a file, and the probes."""
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    chain = subcircuit(testbench.CHAIN.read_text(), "bb_chain")
+    texts, probes = [], []
+    for place, cell in PLACES:
+        text, amplifiers = broken(subcircuit(cells, cell), f"{cell}_probed")
+        texts.append(text)
+        probes += [(place, instance, loads) for instance, loads in amplifiers]
+        chain, count = re.subn(rf"(?im)^(x{place[1:]}\s.*\s){cell}\s*$", rf"\g<1>{cell}_probed", chain)
+        if count != 1:
+            raise StabilityError(f"bb_chain has no single instance {place} of {cell}")
+    chain = re.sub(r"(?im)^\.subckt\s+bb_chain\b", ".subckt bb_chain_probed", chain)
+    path = pathlib.Path(folder) / "probed.spice"
+    path.write_text("* chain with op-amp probes\n" + "\n\n".join(texts + [chain]) + "\n")
+    return path, probes
+
+
+def injections(place, instance, kind):
+    """alter lines that inject 1 V or 1 A on the probe's positive side, and the line that clears it.
+
+    The blocks are symmetric, so this one injection holds a differential part of 1 and a
+    common-mode part of 1/2 (a sum of 1), and both loops are read from the same two runs."""
+    name = f"@{kind}.xdut.{place}.{kind}{instance}_probep[acmag]"
+    return [f"alter {name} = 1"], [f"alter {name} = 0"]
+
+
+def control(probes, name):
+    lines = ["set num_threads=1", "set appendwrite"]
+    for place, instance, loads in probes:
+        vectors = [f"v(xdut.{place}.{instance}_drive{side})" for side in "pn"]
+        vectors += [f"i(v.xdut.{place}.v{instance}_probe{side})" for side in "pn"]
+        for kind in ("v", "i"):
+            setting, clear = injections(place, instance, kind)
+            lines += setting + [f"ac dec {POINTS} {START:g} {STOP:g}", f"write {name}.raw {' '.join(vectors)}"] + clear
+    return "\n".join(lines)
+
+
+def loop_gain(voltage, current, place, instance, mode):
+    """Middlebrook's double injection, T = (Tv Ti - 1) / (Tv + Ti + 2), in one mode."""
+    sign = -1 if mode == "diff" else 1
+
+    def pair(plot, positive, negative):
+        return plot.vector(positive) + sign * plot.vector(negative)
+
+    # In either mode the injection is 1 (a difference of 1, or a sum of 1)
+    driver = pair(voltage, f"v(xdut.{place}.{instance}_drivep)", f"v(xdut.{place}.{instance}_driven)")
+    tv = -driver / (driver - 1.0)
+    branch = pair(current, f"i(v.xdut.{place}.v{instance}_probep)", f"i(v.xdut.{place}.v{instance}_proben)")
+    ti = -branch / (branch + 1.0)
+    return voltage.vector("frequency").real, (tv * ti - 1) / (tv + ti + 2)
+
+
+def margin(frequency, gain):
+    """Phase margin at the highest unity crossing, and that crossing's frequency."""
+    level = 20 * numpy.log10(numpy.abs(gain))
+    crossings = [index for index in range(1, len(level)) if level[index - 1] > 0 >= level[index]]
+    if not crossings:
+        raise StabilityError("the loop gain never falls through 0 dB")
+    index = crossings[-1]
+    fraction = level[index - 1] / (level[index - 1] - level[index])
+    logf = math.log(frequency[index - 1]) + fraction * (math.log(frequency[index]) - math.log(frequency[index - 1]))
+    # Interpolate the phase between the two points, then take the margin in (-180, 180]
+    step = numpy.angle(gain[index] / gain[index - 1])
+    angle = math.degrees(numpy.angle(gain[index - 1]) + fraction * step)
+    return (angle + 360) % 360 - 180, math.exp(logf)
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    point = ngspice.corner()
+    path, probes = probe_cells(folder)
+    starts = testbench.nodesets(folder)
+    print(f"stab at {point['corner']}: {len(probes)} op-amps, {len(testbench.GAINS_DB)} gains, trim codes {TRIM_ENDS}", flush=True)
+    worst = {"diff": 360.0, "cm": 360.0}
+    for gain, nominal in enumerate(testbench.GAINS_DB):
+        for trim in TRIM_ENDS:
+            name = f"stab_gain{gain}_trim{trim}"
+            body = testbench.chain(testbench.static_pins(gain, trim, trim), top="bb_chain_probed", includes=(path, starts))
+            body += f"\n.control\n{control(probes, name)}\n.endc\n"
+            plots = raw.read(ngspice.run(body, folder, name, minutes=20)).plots
+            if len(plots) != 2 * len(probes):
+                raise StabilityError(f"{name}: {len(plots)} AC plots, not {2 * len(probes)}")
+            for index, (place, instance, loads) in enumerate(probes):
+                voltage, current = plots[2 * index], plots[2 * index + 1]
+                for mode in MODES:
+                    frequency, gain_curve = loop_gain(voltage, current, place, instance, mode)
+                    phase_margin, crossing = margin(frequency, gain_curve)
+                    worst[mode] = min(worst[mode], phase_margin)
+                    print(f"{nominal:2d} dB, trim {trim:2d}, {place}.{instance} {mode}: {phase_margin:6.1f} deg at {crossing / 1e6:7.1f} MHz", flush=True)
+                    ngspice.printed(f"pm_{mode}_deg", phase_margin)
+                    ngspice.printed(f"ugf_{mode}_mhz", crossing / 1e6)
+    print(f"worst margins: {worst['diff']:.1f} deg differential, {worst['cm']:.1f} deg common mode", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, StabilityError, ValueError, KeyError) as error:
+        print(f"stab failed: {error}", file=sys.stderr)
+        sys.exit(1)

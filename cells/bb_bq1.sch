@@ -1,0 +1,193 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 20 0 0 {name=p2 lab=vss}
+C {ipin.sym} -200 40 0 0 {name=p3 lab=inp}
+C {ipin.sym} -200 60 0 0 {name=p4 lab=inn}
+C {opin.sym} -200 80 0 0 {name=p5 lab=outp}
+C {opin.sym} -200 100 0 0 {name=p6 lab=outn}
+C {ipin.sym} -200 120 0 0 {name=p7 lab=vcma}
+C {ipin.sym} -200 140 0 0 {name=p8 lab=vcmb}
+C {ipin.sym} -200 160 0 0 {name=p9 lab=iba}
+C {ipin.sym} -200 180 0 0 {name=p10 lab=ibb}
+C {ipin.sym} -200 200 0 0 {name=p11 lab=trim4}
+C {ipin.sym} -200 220 0 0 {name=p12 lab=trim3}
+C {ipin.sym} -200 240 0 0 {name=p13 lab=trim2}
+C {ipin.sym} -200 260 0 0 {name=p14 lab=trim1}
+C {ipin.sym} -200 280 0 0 {name=p15 lab=trim0}
+C {bb_ota.sym} 0 0 0 0 {name=x1}
+C {lab_pin.sym} 100.0 0.0 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 100.0 20.0 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} -100.0 0.0 0 0 {name=l3 lab=s1b}
+C {lab_pin.sym} -100.0 20.0 0 0 {name=l4 lab=s1a}
+C {lab_pin.sym} 100.0 40.0 0 0 {name=l5 lab=b1p}
+C {lab_pin.sym} 100.0 60.0 0 0 {name=l6 lab=b1n}
+C {lab_pin.sym} -100.0 40.0 0 0 {name=l7 lab=b1p}
+C {lab_pin.sym} -100.0 60.0 0 0 {name=l8 lab=b1n}
+C {lab_pin.sym} -100.0 80.0 0 0 {name=l9 lab=vcma}
+C {lab_pin.sym} -100.0 100.0 0 0 {name=l10 lab=iba}
+C {lab_pin.sym} -100.0 120.0 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} -100.0 140.0 0 0 {name=l12 lab=vdd}
+C {lab_pin.sym} -100.0 160.0 0 0 {name=l13 lab=vss}
+T {lossy integrator} 40 40 0 0 0.2 0.2 {}
+C {bb_ota.sym} 300 0 0 0 {name=x2}
+C {lab_pin.sym} 400.0 0.0 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 400.0 20.0 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 200.0 0.0 0 0 {name=l16 lab=s2b}
+C {lab_pin.sym} 200.0 20.0 0 0 {name=l17 lab=s2a}
+C {lab_pin.sym} 400.0 40.0 0 0 {name=l18 lab=outp}
+C {lab_pin.sym} 400.0 60.0 0 0 {name=l19 lab=outn}
+C {lab_pin.sym} 200.0 40.0 0 0 {name=l20 lab=outp}
+C {lab_pin.sym} 200.0 60.0 0 0 {name=l21 lab=outn}
+C {lab_pin.sym} 200.0 80.0 0 0 {name=l22 lab=vcmb}
+C {lab_pin.sym} 200.0 100.0 0 0 {name=l23 lab=ibb}
+C {lab_pin.sym} 200.0 120.0 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} 200.0 140.0 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 200.0 160.0 0 0 {name=l26 lab=vss}
+T {integrator} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1a w=1u l=8.435u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -30 0 0 {name=l27 lab=inp}
+C {lab_pin.sym} 600 30 0 0 {name=l28 lab=s1a}
+T {R1 = R/G, 2.250 kOhm} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1b w=1u l=8.435u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -30 0 0 {name=l29 lab=inn}
+C {lab_pin.sym} 900 30 0 0 {name=l30 lab=s1b}
+T {2.250 kOhm} 940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RQa w=1u l=14.455u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -30 0 0 {name=l31 lab=b1p}
+C {lab_pin.sym} 1200 30 0 0 {name=l32 lab=s1a}
+T {RQ 3.806 kOhm, low against Q enhancement} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RQb w=1u l=14.455u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -30 0 0 {name=l33 lab=b1n}
+C {lab_pin.sym} 1500 30 0 0 {name=l34 lab=s1b}
+T {3.806 kOhm} 1540 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3a w=1u l=17.141u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 170 0 0 {name=l35 lab=outn}
+C {lab_pin.sym} 0 230 0 0 {name=l36 lab=s1a}
+T {R3 crossed: loop inversion} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R3b w=1u l=17.141u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 170 0 0 {name=l37 lab=outp}
+C {lab_pin.sym} 300 230 0 0 {name=l38 lab=s1b}
+T {4.500 kOhm} 340 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R2a w=1u l=17.141u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 170 0 0 {name=l39 lab=b1p}
+C {lab_pin.sym} 600 230 0 0 {name=l40 lab=s2a}
+T {R2} 640 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R2b w=1u l=17.141u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 170 0 0 {name=l41 lab=b1n}
+C {lab_pin.sym} 900 230 0 0 {name=l42 lab=s2b}
+T {4.500 kOhm} 940 240 0 0 0.2 0.2 {}
+C {bb_capdac.sym} 1200 200 0 0 {name=xc1a0}
+C {lab_pin.sym} 1120.0 220.0 0 0 {name=l43 lab=s1a}
+C {lab_pin.sym} 1120.0 240.0 0 0 {name=l44 lab=b1p}
+C {lab_pin.sym} 1120.0 260.0 0 0 {name=l45 lab=trim4}
+C {lab_pin.sym} 1120.0 280.0 0 0 {name=l46 lab=trim3}
+C {lab_pin.sym} 1120.0 300.0 0 0 {name=l47 lab=trim2}
+C {lab_pin.sym} 1120.0 320.0 0 0 {name=l48 lab=trim1}
+C {lab_pin.sym} 1120.0 340.0 0 0 {name=l49 lab=trim0}
+C {lab_pin.sym} 1120.0 360.0 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} 1120.0 380.0 0 0 {name=l51 lab=vss}
+T {C1} 1240 240 0 0 0.2 0.2 {}
+C {bb_capdac.sym} 1500 200 0 0 {name=xc1b0}
+C {lab_pin.sym} 1420.0 220.0 0 0 {name=l52 lab=s1b}
+C {lab_pin.sym} 1420.0 240.0 0 0 {name=l53 lab=b1n}
+C {lab_pin.sym} 1420.0 260.0 0 0 {name=l54 lab=trim4}
+C {lab_pin.sym} 1420.0 280.0 0 0 {name=l55 lab=trim3}
+C {lab_pin.sym} 1420.0 300.0 0 0 {name=l56 lab=trim2}
+C {lab_pin.sym} 1420.0 320.0 0 0 {name=l57 lab=trim1}
+C {lab_pin.sym} 1420.0 340.0 0 0 {name=l58 lab=trim0}
+C {lab_pin.sym} 1420.0 360.0 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 1420.0 380.0 0 0 {name=l60 lab=vss}
+C {bb_capdac.sym} 0 400 0 0 {name=xc2a0}
+C {lab_pin.sym} -80.0 420.0 0 0 {name=l61 lab=s2a}
+C {lab_pin.sym} -80.0 440.0 0 0 {name=l62 lab=outp}
+C {lab_pin.sym} -80.0 460.0 0 0 {name=l63 lab=trim4}
+C {lab_pin.sym} -80.0 480.0 0 0 {name=l64 lab=trim3}
+C {lab_pin.sym} -80.0 500.0 0 0 {name=l65 lab=trim2}
+C {lab_pin.sym} -80.0 520.0 0 0 {name=l66 lab=trim1}
+C {lab_pin.sym} -80.0 540.0 0 0 {name=l67 lab=trim0}
+C {lab_pin.sym} -80.0 560.0 0 0 {name=l68 lab=vdd}
+C {lab_pin.sym} -80.0 580.0 0 0 {name=l69 lab=vss}
+T {C2} 40 440 0 0 0.2 0.2 {}
+C {bb_capdac.sym} 300 400 0 0 {name=xc2a1}
+C {lab_pin.sym} 220.0 420.0 0 0 {name=l70 lab=s2a}
+C {lab_pin.sym} 220.0 440.0 0 0 {name=l71 lab=outp}
+C {lab_pin.sym} 220.0 460.0 0 0 {name=l72 lab=trim4}
+C {lab_pin.sym} 220.0 480.0 0 0 {name=l73 lab=trim3}
+C {lab_pin.sym} 220.0 500.0 0 0 {name=l74 lab=trim2}
+C {lab_pin.sym} 220.0 520.0 0 0 {name=l75 lab=trim1}
+C {lab_pin.sym} 220.0 540.0 0 0 {name=l76 lab=trim0}
+C {lab_pin.sym} 220.0 560.0 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 220.0 580.0 0 0 {name=l78 lab=vss}
+C {bb_capdac.sym} 600 400 0 0 {name=xc2a2}
+C {lab_pin.sym} 520.0 420.0 0 0 {name=l79 lab=s2a}
+C {lab_pin.sym} 520.0 440.0 0 0 {name=l80 lab=outp}
+C {lab_pin.sym} 520.0 460.0 0 0 {name=l81 lab=trim4}
+C {lab_pin.sym} 520.0 480.0 0 0 {name=l82 lab=trim3}
+C {lab_pin.sym} 520.0 500.0 0 0 {name=l83 lab=trim2}
+C {lab_pin.sym} 520.0 520.0 0 0 {name=l84 lab=trim1}
+C {lab_pin.sym} 520.0 540.0 0 0 {name=l85 lab=trim0}
+C {lab_pin.sym} 520.0 560.0 0 0 {name=l86 lab=vdd}
+C {lab_pin.sym} 520.0 580.0 0 0 {name=l87 lab=vss}
+C {bb_capdac.sym} 900 400 0 0 {name=xc2b0}
+C {lab_pin.sym} 820.0 420.0 0 0 {name=l88 lab=s2b}
+C {lab_pin.sym} 820.0 440.0 0 0 {name=l89 lab=outn}
+C {lab_pin.sym} 820.0 460.0 0 0 {name=l90 lab=trim4}
+C {lab_pin.sym} 820.0 480.0 0 0 {name=l91 lab=trim3}
+C {lab_pin.sym} 820.0 500.0 0 0 {name=l92 lab=trim2}
+C {lab_pin.sym} 820.0 520.0 0 0 {name=l93 lab=trim1}
+C {lab_pin.sym} 820.0 540.0 0 0 {name=l94 lab=trim0}
+C {lab_pin.sym} 820.0 560.0 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} 820.0 580.0 0 0 {name=l96 lab=vss}
+C {bb_capdac.sym} 1200 400 0 0 {name=xc2b1}
+C {lab_pin.sym} 1120.0 420.0 0 0 {name=l97 lab=s2b}
+C {lab_pin.sym} 1120.0 440.0 0 0 {name=l98 lab=outn}
+C {lab_pin.sym} 1120.0 460.0 0 0 {name=l99 lab=trim4}
+C {lab_pin.sym} 1120.0 480.0 0 0 {name=l100 lab=trim3}
+C {lab_pin.sym} 1120.0 500.0 0 0 {name=l101 lab=trim2}
+C {lab_pin.sym} 1120.0 520.0 0 0 {name=l102 lab=trim1}
+C {lab_pin.sym} 1120.0 540.0 0 0 {name=l103 lab=trim0}
+C {lab_pin.sym} 1120.0 560.0 0 0 {name=l104 lab=vdd}
+C {lab_pin.sym} 1120.0 580.0 0 0 {name=l105 lab=vss}
+C {bb_capdac.sym} 1500 400 0 0 {name=xc2b2}
+C {lab_pin.sym} 1420.0 420.0 0 0 {name=l106 lab=s2b}
+C {lab_pin.sym} 1420.0 440.0 0 0 {name=l107 lab=outn}
+C {lab_pin.sym} 1420.0 460.0 0 0 {name=l108 lab=trim4}
+C {lab_pin.sym} 1420.0 480.0 0 0 {name=l109 lab=trim3}
+C {lab_pin.sym} 1420.0 500.0 0 0 {name=l110 lab=trim2}
+C {lab_pin.sym} 1420.0 520.0 0 0 {name=l111 lab=trim1}
+C {lab_pin.sym} 1420.0 540.0 0 0 {name=l112 lab=trim0}
+C {lab_pin.sym} 1420.0 560.0 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 1420.0 580.0 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CWs1a C=15f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=l115 lab=s1a}
+C {lab_pin.sym} 0 630 0 0 {name=l116 lab=vss}
+T {wire load} 40 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=CWs1b C=15f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 300 570 0 0 {name=l117 lab=s1b}
+C {lab_pin.sym} 300 630 0 0 {name=l118 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CWb1p C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 600 570 0 0 {name=l119 lab=b1p}
+C {lab_pin.sym} 600 630 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=CWb1n C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 900 570 0 0 {name=l121 lab=b1n}
+C {lab_pin.sym} 900 630 0 0 {name=l122 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=CWs2a C=15f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1200 570 0 0 {name=l123 lab=s2a}
+C {lab_pin.sym} 1200 630 0 0 {name=l124 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=CWs2b C=15f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1500 570 0 0 {name=l125 lab=s2b}
+C {lab_pin.sym} 1500 630 0 0 {name=l126 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CWoutp C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 770 0 0 {name=l127 lab=outp}
+C {lab_pin.sym} 0 830 0 0 {name=l128 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CWoutn C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 300 770 0 0 {name=l129 lab=outn}
+C {lab_pin.sym} 300 830 0 0 {name=l130 lab=vss}
+T {Tow-Thomas at Q 0.541, f0 5 MHz, gain 2} -200 -100 0 0 0.3 0.3 {}
+T {C1 one array, C2 three arrays (k = 1/3)} -200 -130 0 0 0.3 0.3 {}
+T {resistors 0.9 of nominal so that tt trims near code 13} -200 -160 0 0 0.3 0.3 {}

@@ -1,0 +1,1 @@
+"""pewbaseband measurement code"""

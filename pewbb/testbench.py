@@ -1,0 +1,190 @@
+"""Chain testbench"""
+
+import os
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CHAIN = ROOT / "chain" / "bb_chain.spice"
+
+# LNA output resistance per side, digital driver resistance, ADC load per side
+SOURCE_OHMS = 50
+PIN_OHMS = 1000
+LOAD_FARADS = 2e-12
+IREF_AMPS = 10e-6
+GAINS_DB = (0, 6, 12, 18, 24)
+TT_CODE = 13
+
+
+def stdcells():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so the kit's standard cells can't be found")
+    path = pathlib.Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise RuntimeError(f"{path} is missing")
+    return path
+
+
+def bits(code, width):
+    if not 0 <= code < 2 ** width:
+        raise ValueError(f"code {code} does not fit {width} bits")
+    return [(code >> index) & 1 for index in reversed(range(width))]
+
+
+def pin_names():
+    """Digital pins of bb_chain, most significant bit first."""
+    return (["gain2", "gain1", "gain0"] + [f"trim1_{index}" for index in (4, 3, 2, 1, 0)]
+            + [f"trim2_{index}" for index in (4, 3, 2, 1, 0)])
+
+
+def static_pins(gain, trim1, trim2):
+    """Each digital pin held at 0 or vdd through its driver resistance."""
+    levels = bits(gain, 3) + bits(trim1, 5) + bits(trim2, 5)
+    lines = []
+    for name, level in zip(pin_names(), levels):
+        lines.append(f"v{name} d{name} 0 {{{level}*vdd}}")
+        lines.append(f"r{name} d{name} {name} {PIN_OHMS}")
+    return "\n".join(lines)
+
+
+def stepped_gain(trim1, trim2, codes, step_seconds, edge_seconds=1e-9):
+    """Gain pins stepping through codes every step_seconds, with real edges; trim pins static."""
+    lines = []
+    for position, name in enumerate(["gain2", "gain1", "gain0"]):
+        points = []
+        for index, code in enumerate(codes):
+            level = bits(code, 3)[position]
+            start = index * step_seconds
+            points.append(f"{start + (edge_seconds if index else 0):.6e} {{{level}*vdd}}")
+            if index + 1 < len(codes):
+                points.append(f"{(index + 1) * step_seconds:.6e} {{{level}*vdd}}")
+        lines.append(f"v{name} d{name} 0 pwl({' '.join(points)})")
+        lines.append(f"r{name} d{name} {name} {PIN_OHMS}")
+    levels = bits(trim1, 5) + bits(trim2, 5)
+    for name, level in zip(pin_names()[3:], levels):
+        lines.append(f"v{name} d{name} 0 {{{level}*vdd}}")
+        lines.append(f"r{name} d{name} {name} {PIN_OHMS}")
+    return "\n".join(lines)
+
+
+def chain(pins, source="vsig sig 0 dc 0 ac 1", supply="vdd vdd 0 {vdd}", iref=None, top="bb_chain", includes=()):
+    """The chain with its supply, reference current, differential source and ADC loads."""
+    iref = iref or f"iref vdd iref {IREF_AMPS}"
+    more = "".join(f".include {path}\n" for path in includes)
+    return f"""
+.include {stdcells()}
+.include {CHAIN}
+{more}
+* supply and reference
+{supply}
+{iref}
+
+* differential source around vdd/2, through the LNA's output resistance
+{source}
+vcmin cmin 0 {{vdd/2}}
+einp sp cmin sig 0 0.5
+einn sn cmin sig 0 -0.5
+rsp sp inp {SOURCE_OHMS} noisy=0
+rsn sn inn {SOURCE_OHMS} noisy=0
+
+* digital pins
+{pins}
+
+* ADC load
+cloadp outp 0 {LOAD_FARADS}
+cloadn outn 0 {LOAD_FARADS}
+
+xdut vdd 0 inp inn outp outn iref {' '.join(pin_names())} {top}
+"""
+
+
+# Nodes that the chain's AC benches read
+AC_NODES = ("inp", "inn", "xdut.bq1p", "xdut.bq1n", "xdut.pgap", "xdut.pgan", "outp", "outn")
+
+
+def ac_body(gain, trim1, trim2, name, points=40, start=1e5, stop=4e7, includes=()):
+    """A chain AC run at one gain and one pair of trim codes."""
+    saved = " ".join(f"v({node})" for node in AC_NODES)
+    return chain(static_pins(gain, trim1, trim2), includes=includes) + f"""
+.control
+set num_threads=1
+ac dec {points} {start:g} {stop:g}
+write {name}.raw {saved}
+.endc
+"""
+
+
+def responses(raw):
+    """BQ1, BQ2 and chain responses of an AC run, each differential out over differential in."""
+    plot = raw.plot("AC")
+    frequency = plot.vector("frequency").real
+
+    def difference(positive, negative):
+        return plot.vector(f"v({positive})") - plot.vector(f"v({negative})")
+
+    source = difference("inp", "inn")
+    first = difference("xdut.bq1p", "xdut.bq1n")
+    # BQ2's input is crossed in the chain
+    middle = difference("xdut.pgan", "xdut.pgap")
+    output = difference("outp", "outn")
+    return {"frequency": frequency, "bq1": first / source, "pga": middle / first, "bq2": output / middle, "chain": output / source}
+
+
+def noise_body(gain, trim1, trim2, name, start=1e5, stop=1e7, points=10, includes=()):
+    """A chain .noise run, input-referred to the differential source."""
+    return chain(static_pins(gain, trim1, trim2), includes=includes) + f"""
+.control
+set num_threads=1
+noise v(outp,outn) vsig dec {points} {start:g} {stop:g}
+setplot noise1
+write {name}.raw inoise_spectrum onoise_spectrum
+.endc
+"""
+
+
+def tran_body(pins, source, name, stop, step, nodes, supply="vdd vdd 0 {vdd}", iref=None, uic=False, includes=()):
+    """A chain transient, written on an even grid of step so that a coherent DFT reads it as it is."""
+    saved = " ".join(f"v({node})" for node in nodes)
+    return chain(pins, source=source, supply=supply, iref=iref, includes=includes) + f"""
+.control
+set num_threads=1
+tran {step:g} {stop:g} 0 {step:g}{' uic' if uic else ''}
+linearize {saved}
+write {name}.raw {saved}
+.endc
+"""
+
+
+def two_tone(first, second, amplitude):
+    return f"vsig sig mid dc 0 sin(0 {amplitude:g} {first:g})\nvsig2 mid 0 dc 0 sin(0 {amplitude:g} {second:g})"
+
+
+def one_tone(frequency, amplitude):
+    return f"vsig sig 0 dc 0 sin(0 {amplitude:g} {frequency:g})"
+
+
+def nodesets(folder, gain=0, trim1=TT_CODE, trim2=TT_CODE):
+    """The chain's operating point as .nodeset lines in a file.
+
+    ngspice's gmin and source stepping never converge on the biquads, and its transient
+    operating point takes over ten times longer from zero than from a nearby state. Every
+    later run of a bench includes this file as its starting point; each still solves its own
+    operating point."""
+    from . import ngspice, raw
+
+    name = "operating_point"
+    body = chain(static_pins(gain, trim1, trim2)) + f"""
+.control
+set num_threads=1
+op
+write {name}.raw all
+.endc
+"""
+    plot = raw.read(ngspice.run(body, folder, name)).plot("operating")
+    lines = [f".nodeset {node}={plot.vector(node)[0].real:.9g}" for node in plot.variables
+             if node.startswith("v(") and "#" not in node]
+    if len(lines) < 100:
+        raise RuntimeError(f"the operating point holds only {len(lines)} node voltages")
+    path = pathlib.Path(folder) / "nodesets.spice"
+    path.write_text("* chain operating point, written by pewbb.testbench.nodesets\n" + "\n".join(lines) + "\n")
+    return path

@@ -1,0 +1,126 @@
+"""Corner, attenuation and phase tests on exact filter responses"""
+
+import math
+
+import numpy
+import pytest
+
+from pewbb import corner
+
+F0 = 5e6
+FREQUENCY = 10 ** numpy.arange(5, 8 + 1e-9, 0.05)
+
+
+def butterworth4(frequency=FREQUENCY, f0=F0):
+    s = 2j * numpy.pi * frequency / (2 * numpy.pi * f0)
+    denominator = numpy.ones_like(s)
+    for k in (1, 2):
+        denominator *= s ** 2 + 2 * math.sin((2 * k - 1) * math.pi / 8) * s + 1
+    return 1 / denominator
+
+
+def lowpass2(q, frequency=FREQUENCY, f0=F0):
+    s = 1j * frequency / f0
+    return 1 / (1 + s / q + s ** 2)
+
+
+def test_grid():
+    assert len(FREQUENCY) == 61
+    assert FREQUENCY[0] == pytest.approx(1e5) and FREQUENCY[-1] == pytest.approx(1e8)
+
+
+@pytest.mark.parametrize("gain", [1, 2, -2])
+def test_butterworth_corner(gain):
+    found = corner.f3db(FREQUENCY, gain * butterworth4())
+    print(f"gain {gain}: f3db = {found / 1e6:.5f} MHz")
+    assert found == pytest.approx(F0, rel=1e-3)
+
+
+def highpass1(frequency, f0):
+    s = 1j * frequency / f0
+    return s / (1 + s)
+
+
+def exact_corner(function, reference):
+    target = abs(function(numpy.array([reference]))[0]) / math.sqrt(2)
+    low, high = reference, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(function(numpy.array([middle]))[0]) > target:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+@pytest.mark.parametrize("reference", [1e6, 1.3e6, 300e3])
+def test_corner_of_a_band_pass(reference):
+    def bandpass(frequency):
+        return highpass1(frequency, 200e3) * butterworth4(frequency)
+
+    # Linear interpolation between points 12% apart is good to about 0.5%
+    expected = exact_corner(bandpass, reference)
+    found = corner.f3db(FREQUENCY, bandpass(FREQUENCY), reference=reference)
+    print(f"band-pass, reference {reference / 1e6:g} MHz: {found / 1e6:.4f} MHz, "
+          f"exact {expected / 1e6:.4f} MHz")
+    assert found == pytest.approx(expected, rel=5e-3)
+
+    # Check a dense grid closely
+    dense = 10 ** numpy.arange(5, 8 + 1e-9, 0.002)
+    assert corner.f3db(dense, bandpass(dense), reference=reference) == \
+        pytest.approx(expected, rel=1e-4)
+
+
+def test_half_power_level():
+    assert corner.HALF_POWER_DB == pytest.approx(-3.0103, abs=1e-4)
+
+
+def test_attenuation():
+    expected = 20 * math.log10(math.sqrt(1 + (20 / 5) ** 8))
+    found = corner.attenuation(FREQUENCY, 2 * butterworth4())
+    print(f"attenuation at 20 MHz {found:.3f} dB, expected {expected:.3f} dB")
+    assert found == pytest.approx(expected, abs=0.05)
+    assert corner.attenuation(FREQUENCY, butterworth4(), at=1e6, reference=20e6) == \
+        pytest.approx(-expected, abs=0.05)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_phase_cross(sign):
+    found = corner.phase_cross(FREQUENCY, sign * lowpass2(0.541))
+    print(f"Q 0.541 low-pass, sign {sign}: -90 degrees at {found / 1e6:.4f} MHz")
+    assert found == pytest.approx(F0, rel=5e-3)
+
+    # A fourth-order Butterworth lags 180 degrees at f0
+    assert corner.phase_cross(FREQUENCY, sign * butterworth4(), -180) == \
+        pytest.approx(F0, rel=5e-3)
+
+
+def test_phase_cross_on_a_high_pass():
+    highpass = highpass1(FREQUENCY, F0)
+    assert corner.phase_cross(FREQUENCY, highpass, 45) == pytest.approx(F0, rel=5e-3)
+    with pytest.raises(ValueError):
+        corner.phase_cross(FREQUENCY, highpass, -45)
+
+
+def test_flat_and_bad_responses():
+    flat = numpy.full(len(FREQUENCY), 0.5 + 0j)
+    with pytest.raises(ValueError, match="never falls"):
+        corner.f3db(FREQUENCY, flat)
+    with pytest.raises(ValueError, match="never crosses"):
+        corner.phase_cross(FREQUENCY, flat)
+
+    # Reference or point outside the data
+    with pytest.raises(ValueError, match="outside"):
+        corner.f3db(FREQUENCY, butterworth4(), reference=50e3)
+    with pytest.raises(ValueError, match="outside"):
+        corner.attenuation(FREQUENCY, butterworth4(), at=200e6)
+
+    # Garbled input
+    with pytest.raises(ValueError):
+        corner.f3db(FREQUENCY[:-1], butterworth4())
+    with pytest.raises(ValueError):
+        corner.f3db(FREQUENCY[::-1], butterworth4())
+    response = butterworth4()
+    response[10] = numpy.nan
+    with pytest.raises(ValueError):
+        corner.f3db(FREQUENCY, response)
