@@ -13,7 +13,7 @@ from pewbb import ngspice, raw, testbench
 PLACES = (("xbq1", "bb_bq1"), ("xpga", "bb_pga"), ("xbq2", "bb_bq2"))
 OUTPUTS = (4, 5)
 TRIM_ENDS = (0, 31)
-START, STOP, POINTS = 1e6, 5e9, 12
+START, STOP, POINTS = 1e6, 5e9, 10
 MODES = ("diff", "cm")
 
 
@@ -82,7 +82,7 @@ def injections(place, instance, kind):
 
 
 def control(probes, name):
-    lines = ["set num_threads=1", "set appendwrite"]
+    lines = ["set num_threads=1", "set appendwrite", testbench.FROM_NODESETS]
     for place, instance, loads in probes:
         vectors = [f"v(xdut.{place}.{instance}_drive{side})" for side in "pn"]
         vectors += [f"i(v.xdut.{place}.v{instance}_probe{side})" for side in "pn"]

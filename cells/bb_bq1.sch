@@ -32,7 +32,7 @@ C {lab_pin.sym} -100.0 80.0 0 0 {name=l9 lab=vcma}
 C {lab_pin.sym} -100.0 100.0 0 0 {name=l10 lab=iba}
 C {lab_pin.sym} -100.0 120.0 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} -100.0 140.0 0 0 {name=l12 lab=vdd}
-C {lab_pin.sym} -100.0 160.0 0 0 {name=l13 lab=vss}
+C {lab_pin.sym} -100.0 160.0 0 0 {name=l13 lab=vdd}
 T {lossy integrator} 40 40 0 0 0.2 0.2 {}
 C {bb_ota.sym} 300 0 0 0 {name=x2}
 C {lab_pin.sym} 400.0 0.0 0 0 {name=l14 lab=vdd}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 200.0 80.0 0 0 {name=l22 lab=vcmb}
 C {lab_pin.sym} 200.0 100.0 0 0 {name=l23 lab=ibb}
 C {lab_pin.sym} 200.0 120.0 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 200.0 140.0 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 200.0 160.0 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 200.0 160.0 0 0 {name=l26 lab=vdd}
 T {integrator} 340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1a w=1u l=8.435u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l27 lab=inp}

@@ -113,29 +113,31 @@ C {lab_pin.sym} 20 370 0 0 {name=l62 lab=ta0}
 C {lab_pin.sym} -20 400 0 0 {name=l63 lab=selb0}
 C {lab_pin.sym} 20 430 0 0 {name=l64 lab=sa}
 C {lab_pin.sym} 20 400 0 0 {name=l65 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CLa1 w=10u l=10u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CLa1 w=11.5u l=11.5u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 300 370 0 0 {name=l66 lab=outp}
 C {lab_pin.sym} 300 430 0 0 {name=l67 lab=la1}
-T {lead 0.15 pF: matches Rin Csum at 0 and 6 dB} 340 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MLa1n l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {lead 0.2 pF, Rf Clead near Rin Csum} 340 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MLa1n l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l68 lab=la1}
 C {lab_pin.sym} 580 400 0 0 {name=l69 lab=lead1}
 C {lab_pin.sym} 620 430 0 0 {name=l70 lab=sa}
 C {lab_pin.sym} 620 400 0 0 {name=l71 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MLa1p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.2 kOhm at ss_cold} 640 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MLa1p l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l72 lab=la1}
 C {lab_pin.sym} 880 400 0 0 {name=l73 lab=leadb1}
 C {lab_pin.sym} 920 430 0 0 {name=l74 lab=sa}
 C {lab_pin.sym} 920 400 0 0 {name=l75 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CLa0 w=10u l=10u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CLa0 w=8.1u l=8.1u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 370 0 0 {name=l76 lab=outp}
 C {lab_pin.sym} 1200 430 0 0 {name=l77 lab=la0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=MLa0n l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {lead 0.1 pF} 1240 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=MLa0n l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 0 {name=l78 lab=la0}
 C {lab_pin.sym} 1480 400 0 0 {name=l79 lab=lead0}
 C {lab_pin.sym} 1520 430 0 0 {name=l80 lab=sa}
 C {lab_pin.sym} 1520 400 0 0 {name=l81 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MLa0p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MLa0p l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l82 lab=la0}
 C {lab_pin.sym} 1780 400 0 0 {name=l83 lab=leadb0}
 C {lab_pin.sym} 1820 430 0 0 {name=l84 lab=sa}
@@ -221,28 +223,28 @@ C {lab_pin.sym} 20 970 0 0 {name=l138 lab=tb0}
 C {lab_pin.sym} -20 1000 0 0 {name=l139 lab=selb0}
 C {lab_pin.sym} 20 1030 0 0 {name=l140 lab=sb}
 C {lab_pin.sym} 20 1000 0 0 {name=l141 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CLb1 w=10u l=10u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CLb1 w=11.5u l=11.5u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 300 970 0 0 {name=l142 lab=outn}
 C {lab_pin.sym} 300 1030 0 0 {name=l143 lab=lb1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MLb1n l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MLb1n l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 0 {name=l144 lab=lb1}
 C {lab_pin.sym} 580 1000 0 0 {name=l145 lab=lead1}
 C {lab_pin.sym} 620 1030 0 0 {name=l146 lab=sb}
 C {lab_pin.sym} 620 1000 0 0 {name=l147 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=MLb1p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=MLb1p l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 970 0 0 {name=l148 lab=lb1}
 C {lab_pin.sym} 880 1000 0 0 {name=l149 lab=leadb1}
 C {lab_pin.sym} 920 1030 0 0 {name=l150 lab=sb}
 C {lab_pin.sym} 920 1000 0 0 {name=l151 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CLb0 w=10u l=10u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CLb0 w=8.1u l=8.1u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 970 0 0 {name=l152 lab=outn}
 C {lab_pin.sym} 1200 1030 0 0 {name=l153 lab=lb0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MLb0n l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MLb0n l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 970 0 0 {name=l154 lab=lb0}
 C {lab_pin.sym} 1480 1000 0 0 {name=l155 lab=lead0}
 C {lab_pin.sym} 1520 1030 0 0 {name=l156 lab=sb}
 C {lab_pin.sym} 1520 1000 0 0 {name=l157 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=MLb0p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=MLb0p l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 0 {name=l158 lab=lb0}
 C {lab_pin.sym} 1780 1000 0 0 {name=l159 lab=leadb0}
 C {lab_pin.sym} 1820 1030 0 0 {name=l160 lab=sb}

@@ -7,3 +7,18 @@ Idle trim bits left floating nodes
 ----------------------------------
 
 The first bb_capdac opened each idle bit with its transmission gate and left the bit's top plate on nothing but capacitors. ngspice then found no operating point for the chain: gmin stepping and source stepping both failed, and every chain AC run fell back to a transient operating point that took 17 s instead of 3 s. An idle top plate is now held at the output side (pin b) by a small PMOS that is on whenever its bit is off. The bit capacitor is then shorted, so it neither loads the op-amp nor enters the feedback.
+
+No operating point for the biquads
+----------------------------------
+
+With transistor op-amps in place, ngspice's direct iteration, gmin stepping and source stepping all failed on every chain run, although a single op-amp in feedback converged at once. Each run then fell back to a transient operating point from zero, which took 17 s of a 20 s AC run. The configuration now sends ngspice straight to its transient operating point (``optran 0 0 0``), and each bench first solves the chain's operating point once and hands it to its later runs as ``.nodeset`` lines (``pewbb.testbench.nodesets``). Each run still solves its own operating point, now from a nearby state, in about 1.6 s.
+
+Q enhancement and a low trim centre
+-----------------------------------
+
+With the first-cut op-amps in place, BQ1's Q read 0.607 against 0.541 and BQ2's 1.45 against 1.307, and the passband peaked by 0.5 to 0.7 dB. Both biquads also trimmed to 5 MHz near code 8 rather than 13, because the integrators' excess phase lowers f0 as well, which would have left too few codes for ss_hot. RQ was lowered by the measured excess (to 0.902 of its nominal in BQ1 and 0.910 in BQ2), and every resistor of both biquads was then scaled to 0.9 of its value, which raises f0 by 11% and keeps Q and gain. The typical corner now trims near codes 14 and 17.
+
+Stability margins of the first-cut compensation
+-----------------------------------------------
+
+With the biquads' op-amps at Cc code 2, stab at tt read a differential margin of 54.2 deg for BQ1's second op-amp at trim code 31 and common-mode margins of 41 to 48 deg in all four biquad places. The op-amp's common-mode loop runs through its first stage and so through the Miller capacitance, so its crossover falls as Cc rises. The biquads now tie Cc code 3, which lowers both crossovers. The PGA read 39 deg differential at 12 dB with no lead capacitor, because its summing node (about 0.45 pF with the op-amp's long-L input pair) sets a pole near 130 MHz. The lead capacitors are now 0.2 and 0.1 pF, switched as 11, 10 and 01 at 0, 6 and 12 dB, and the PGA's Cc codes are 7, 6, 4, 2 and 1 from 0 to 24 dB.

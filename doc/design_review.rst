@@ -57,3 +57,46 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Moderate
      - The digital high level is the corner's vdd. Every bench drives the gain and trim pins from 0 to that vdd through 1 kOhm with 1 ns edges, and bb_ctrl runs from the same supply.
      - every bench (pewbb/testbench.py, benches/power.sp, benches/startup.sp).
+
+Switch on-resistance at ss_cold
+-------------------------------
+
+The switches bench rebuilds every transmission gate of bb_capdac and bb_pga from the schematic netlist, with its gates on, and reads its resistance with the channel held at 0.50, 0.56 and 0.62 of vdd, the range of the op-amps' common modes. The table gives the worst of the three, from ``signoff sim signoff/pewbaseband.toml switches --corner ss_cold`` (schematic, ss, 1.08 V, 0 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Size (NMOS and PMOS each)
+     - On-resistance
+     - Target
+   * - Trim bit 4 (16 units, 1.13 pF)
+     - 80 um, L 0.5 um and 0.13 um
+     - 176 Ohm
+     - 200 Ohm
+   * - Trim bit 3
+     - 40 um
+     - 353 Ohm
+     -
+   * - Trim bit 2
+     - 20 um
+     - 706 Ohm
+     -
+   * - Trim bit 1
+     - 10 um
+     - 1411 Ohm
+     -
+   * - Trim bit 0
+     - 5 um
+     - 2822 Ohm
+     -
+   * - PGA tap
+     - 32 um
+     - 464 Ohm
+     - 500 Ohm
+   * - PGA lead (0.15 pF)
+     - 4 um
+     - 3709 Ohm
+     -
+
+Each trim bit's resistance scales with its capacitance, so every bit has the same time constant (0.2 ns). A PGA tap carries no DC current, because it connects its tap to the op-amp's input, so its resistance only adds a pole with the summing-node capacitance.

@@ -14,6 +14,9 @@ IREF_AMPS = 10e-6
 GAINS_DB = (0, 6, 12, 18, 24)
 TT_CODE = 13
 
+# Direct iteration from the nodesets, then ngspice's transient operating point if that fails
+FROM_NODESETS = "optran 1 0 0 100n 10u 0"
+
 
 def stdcells():
     root = os.environ.get("PDK_ROOT")
@@ -108,6 +111,7 @@ def ac_body(gain, trim1, trim2, name, points=40, start=1e5, stop=4e7, includes=(
     return chain(static_pins(gain, trim1, trim2), includes=includes) + f"""
 .control
 set num_threads=1
+{FROM_NODESETS if includes else ""}
 ac dec {points} {start:g} {stop:g}
 write {name}.raw {saved}
 .endc
@@ -135,6 +139,7 @@ def noise_body(gain, trim1, trim2, name, start=1e5, stop=1e7, points=10, include
     return chain(static_pins(gain, trim1, trim2), includes=includes) + f"""
 .control
 set num_threads=1
+{FROM_NODESETS if includes else ""}
 noise v(outp,outn) vsig dec {points} {start:g} {stop:g}
 setplot noise1
 write {name}.raw inoise_spectrum onoise_spectrum
@@ -148,6 +153,7 @@ def tran_body(pins, source, name, stop, step, nodes, supply="vdd vdd 0 {vdd}", i
     return chain(pins, source=source, supply=supply, iref=iref, includes=includes) + f"""
 .control
 set num_threads=1
+{FROM_NODESETS if includes else ""}
 tran {step:g} {stop:g} 0 {step:g}{' uic' if uic else ''}
 linearize {saved}
 write {name}.raw {saved}
@@ -166,10 +172,10 @@ def one_tone(frequency, amplitude):
 def nodesets(folder, gain=0, trim1=TT_CODE, trim2=TT_CODE):
     """The chain's operating point as .nodeset lines in a file.
 
-    ngspice's gmin and source stepping never converge on the biquads, and its transient
-    operating point takes over ten times longer from zero than from a nearby state. Every
-    later run of a bench includes this file as its starting point; each still solves its own
-    operating point."""
+    ngspice's gmin and source stepping never converge on the biquads, so this first run takes
+    ngspice's transient operating point from zero. Every later run of a bench includes the
+    file and turns direct iteration back on (FROM_NODESETS), which then converges in a few
+    steps; each run still solves its own operating point."""
     from . import ngspice, raw
 
     name = "operating_point"
@@ -181,8 +187,8 @@ write {name}.raw all
 .endc
 """
     plot = raw.read(ngspice.run(body, folder, name)).plot("operating")
-    lines = [f".nodeset {node}={plot.vector(node)[0].real:.9g}" for node in plot.variables
-             if node.startswith("v(") and "#" not in node]
+    # Keep the devices' own inner nodes too, without which Newton does not converge
+    lines = [f".nodeset {node}={plot.vector(node)[0].real:.9g}" for node in plot.variables if node.startswith("v(")]
     if len(lines) < 100:
         raise RuntimeError(f"the operating point holds only {len(lines)} node voltages")
     path = pathlib.Path(folder) / "nodesets.spice"

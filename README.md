@@ -1,0 +1,48 @@
+# pewbaseband
+
+pewbaseband is the receive baseband for the echo channel of a wearable ultrasound patch. It filters and amplifies the LNA's differential output and drives a 40 MS/s ADC, whose inputs load each side with 2 pF. The chain is a fourth-order Butterworth low-pass at 5 MHz, split into a Tow-Thomas biquad at Q 0.541, a resistive PGA of 0 to 24 dB in 6 dB steps, and a Tow-Thomas biquad at Q 1.307. Out-of-band transmit ringing and transducer harmonics are therefore filtered before they are amplified. It is built on IHP SG13G2 with sg13_lv MOS, rppd resistors and cap_cmim capacitors, at 1.2 V, and it holds its rows from 1.08 to 1.32 V and 0 to 85 C.
+
+```
+ inp/inn ─► BQ1 ──────────► PGA ──────────► BQ2 ──────────► outp/outn ─► ADC (2 pF a side)
+            Tow-Thomas      0 to 24 dB      Tow-Thomas
+            Q 0.541, x2     tap string      Q 1.307, x0.5
+            trim1[4:0]      sel, cc, lead ◄── bb_ctrl ◄── gain[2:0]      trim2[4:0]
+ iref ─► bb_bias: one current per op-amp, common-mode references 0.62 vdd and 0.5 vdd
+```
+
+Every op-amp is the same cell, bb_ota: fully differential, with a folded-cascode first stage, a common-source second stage, Miller compensation through a series resistor, and common-mode feedback sensed by two rppd resistors that each block ties to the outputs. Each biquad's capacitors are 5-bit binary arrays (bb_capdac) that span 0.75 to 1.35 of the typical value. A trim search sets both codes at each corner.
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| bb_ota | cells/bb_ota.sch | vdd vss inp inn outp outn senp senn vcm ib cc2 cc1 cc0 |
+| bb_capdac | cells/bb_capdac.sch | a b t4 t3 t2 t1 t0 vdd vss |
+| bb_bq1 | cells/bb_bq1.sch | vdd vss inp inn outp outn vcma vcmb iba ibb trim4 ... trim0 |
+| bb_pga | cells/bb_pga.sch | vdd vss inp inn outp outn vcm ib sel4 ... sel0 cc2 cc1 cc0 lead1 lead0 |
+| bb_bq2 | cells/bb_bq2.sch | as bb_bq1 |
+| bb_bias | cells/bb_bias.sch | vdd vss iref ib1 ... ib5 vcm1 vcm2 |
+| bb_ctrl | rtl/bb_ctrl.sv | gain[2:0] in, sel[4:0], cc[2:0], lead[1:0] out |
+| bb_chain | chain/bb_chain.spice | vdd vss inp inn outp outn iref gain2 gain1 gain0 trim1_4 ... trim1_0 trim2_4 ... trim2_0 |
+
+The bench sources 10 uA into iref. The digital pins take CMOS levels from 0 to vdd, and the decoder bb_ctrl runs from the same supply. Gain codes 4 to 7 all give 24 dB.
+
+## Results at typical
+
+RESULTS_TABLE
+
+## Commands
+
+Build everything (the schematic netlists from cells/*.sch with xschem, and bb_ctrl synthesised with Yosys to the kit's standard cells and written as SPICE) and run the chain's main benches at the typical corner:
+
+    make bench
+
+Pass the tests, which run the measurement code's tests with pytest and then `signoff run` on every configuration in signoff/:
+
+    make test
+
+The project needs `signoff`, its sign-off tool, besides ngspice, xschem, Yosys and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending, each with its measured figure and its reason.
+
+To run one bench at one corner while you work:
+
+    signoff sim signoff/pewbaseband.toml ac --corner tt
