@@ -21,7 +21,8 @@ def main():
     # Run every gain with the codes found at 0 dB
     for gain, nominal in enumerate(testbench.GAINS_DB):
         name = f"ac_gain{gain}"
-        path = ngspice.run(testbench.ac_body(gain, codes["trim1"], codes["trim2"], name, includes=starts), folder, name)
+        start = starts if gain == 0 else (testbench.nodesets(folder, gain=gain),)
+        path = testbench.simulate(testbench.ac_body(gain, codes["trim1"], codes["trim2"], name, includes=start), folder, name)
         result = testbench.responses(raw.read(path))
         frequency, response = result["frequency"], result["chain"]
         print(f"gain {nominal} dB: passband {20 * math.log10(abs(response[0])):.2f} dB", flush=True)

@@ -27,7 +27,7 @@ def main():
     pins = testbench.stepped_gain(codes["trim1"], codes["trim2"], CODES, STEP_SECONDS)
     stop = STEP_SECONDS * len(CODES)
     body = testbench.tran_body(pins, testbench.one_tone(TONE, AMPLITUDE), "function", stop, SAMPLE, ("inp", "inn", "outp", "outn"), includes=starts)
-    plot = raw.read(ngspice.run(body, folder, "function", minutes=25)).plot("tran")
+    plot = raw.read(testbench.simulate(body, folder, "function", minutes=25, again=25)).plot("tran")
     time = plot.vector("time").real
     source = (plot.vector("v(inp)") - plot.vector("v(inn)")).real
     output = (plot.vector("v(outp)") - plot.vector("v(outn)")).real

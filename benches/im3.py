@@ -33,7 +33,7 @@ def main():
     for name, source in (("im3_pair", testbench.two_tone(*TONES, AMPLITUDE)), ("im3_reference", testbench.one_tone(PRODUCT, AMPLITUDE))):
         print(f"running {name}", flush=True)
         body = testbench.tran_body(pins, source, name, STOP, STEP, nodes, includes=starts)
-        plots[name] = raw.read(ngspice.run(body, folder, name, minutes=25)).plot("tran")
+        plots[name] = raw.read(testbench.simulate(body, folder, name, minutes=25, again=25)).plot("tran")
 
     pair, reference = record(plots["im3_pair"], "outp", "outn"), record(plots["im3_reference"], "outp", "outn")
     ngspice.printed("im3_dbc", spectrum.im3_dbc(*pair, *reference, *TONES, START, STOP))

@@ -22,7 +22,8 @@ def main():
 
     # Refer the output noise at 24 dB to the input
     name = "noise_gain4"
-    path = ngspice.run(testbench.noise_body(HIGHEST_GAIN, codes["trim1"], codes["trim2"], name, includes=starts), folder, name)
+    start = (testbench.nodesets(folder, gain=HIGHEST_GAIN),)
+    path = testbench.simulate(testbench.noise_body(HIGHEST_GAIN, codes["trim1"], codes["trim2"], name, includes=start), folder, name)
     plot = raw.read(path).plot("noise")
     frequency = plot.vector("frequency").real
     density = numpy.abs(plot.vector("inoise_spectrum"))

@@ -43,9 +43,9 @@ cloadn outn 0 2p
 xdut vdd 0 inp inn outp outn iref gain2 gain1 gain0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
 + trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 bb_chain
 
-* take the idle current from a transient, since a failed operating point would pass unseen
-.tran 10n 3u
-.meas tran supply_ma avg par('-i(vdd)*1e3') from=2u to=3u
+* take the idle current from a transient that starts from zero, settled after 4 us
+.tran 10n 5u uic
+.meas tran supply_ma avg par('-i(vdd)*1e3') from=4u to=5u
 .meas tran power_mw param='supply_ma*vdd'
 
 .end

@@ -126,15 +126,16 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     point = ngspice.corner()
     path, probes = probe_cells(folder)
-    starts = testbench.nodesets(folder)
     print(f"stab at {point['corner']}: {len(probes)} op-amps, {len(testbench.GAINS_DB)} gains, trim codes {TRIM_ENDS}", flush=True)
     worst = {"diff": 360.0, "cm": 360.0}
     for gain, nominal in enumerate(testbench.GAINS_DB):
+        # A new tap moves the PGA's operating point too far for the last nodesets
+        starts = testbench.nodesets(folder, gain=gain)
         for trim in TRIM_ENDS:
             name = f"stab_gain{gain}_trim{trim}"
             body = testbench.chain(testbench.static_pins(gain, trim, trim), top="bb_chain_probed", includes=(path, starts))
             body += f"\n.control\n{control(probes, name)}\n.endc\n"
-            plots = raw.read(ngspice.run(body, folder, name, minutes=20)).plots
+            plots = raw.read(testbench.simulate(body, folder, name, minutes=5, again=20)).plots
             if len(plots) != 2 * len(probes):
                 raise StabilityError(f"{name}: {len(plots)} AC plots, not {2 * len(probes)}")
             for index, (place, instance, loads) in enumerate(probes):

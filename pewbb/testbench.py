@@ -15,7 +15,9 @@ GAINS_DB = (0, 6, 12, 18, 24)
 TT_CODE = 13
 
 # Direct iteration from the nodesets, then ngspice's transient operating point if that fails
-FROM_NODESETS = "optran 1 0 0 100n 10u 0"
+FROM_NODESETS = "optran 1 0 0 50n 20u 0"
+# Transient operating points from zero, tried in turn, since one step size can stall where another passes
+FROM_ZERO = ("0 0 0 50n 20u 0", "0 0 0 10n 10u 0", "0 0 0 100n 10u 0")
 
 
 def stdcells():
@@ -178,19 +180,45 @@ def nodesets(folder, gain=0, trim1=TT_CODE, trim2=TT_CODE):
     steps; each run still solves its own operating point."""
     from . import ngspice, raw
 
-    name = "operating_point"
-    body = chain(static_pins(gain, trim1, trim2)) + f"""
+    name = f"operating_point_gain{gain}"
+    failures = []
+    for steps in FROM_ZERO:
+        body = chain(static_pins(gain, trim1, trim2)) + f"""
 .control
 set num_threads=1
+optran {steps}
 op
 write {name}.raw all
 .endc
 """
-    plot = raw.read(ngspice.run(body, folder, name)).plot("operating")
+        try:
+            plot = raw.read(ngspice.run(body, folder, name, minutes=3)).plot("operating")
+            break
+        except ngspice.SimulationError as error:
+            print(f"{name} with optran {steps}: {error}", flush=True)
+            failures.append(str(error))
+    else:
+        raise ngspice.SimulationError(f"no operating point at gain code {gain}: {'; '.join(failures)}")
     # Keep the devices' own inner nodes too, without which Newton does not converge
     lines = [f".nodeset {node}={plot.vector(node)[0].real:.9g}" for node in plot.variables if node.startswith("v(")]
     if len(lines) < 100:
         raise RuntimeError(f"the operating point holds only {len(lines)} node voltages")
-    path = pathlib.Path(folder) / "nodesets.spice"
+    path = pathlib.Path(folder) / f"nodesets_gain{gain}.spice"
     path.write_text("* chain operating point, written by pewbb.testbench.nodesets\n" + "\n".join(lines) + "\n")
     return path
+
+
+def simulate(body, folder, name, minutes=3, again=25):
+    """ngspice.run from the nodesets, and once more from zero if that fails or runs past minutes.
+
+    Newton from nodesets taken at another gain can fail, and ngspice's transient fallback from
+    that failed state can then take minutes before it fails too."""
+    from . import ngspice
+
+    if FROM_NODESETS not in body:
+        return ngspice.run(body, folder, name, again)
+    try:
+        return ngspice.run(body, folder, name, minutes)
+    except ngspice.SimulationError as error:
+        print(f"{name}: {error}; running again from zero", flush=True)
+        return ngspice.run(body.replace(FROM_NODESETS, ""), folder, name, again)

@@ -110,7 +110,7 @@ def find(folder, target=5e6, starts=()):
     def run(code1, code2):
         if (code1, code2) not in runs:
             name = f"trim_{code1}_{code2}"
-            path = ngspice.run(testbench.ac_body(0, code1, code2, name, includes=starts), folder, name)
+            path = testbench.simulate(testbench.ac_body(0, code1, code2, name, includes=starts), folder, name)
             runs[code1, code2] = testbench.responses(raw.read(path))
         return runs[code1, code2]
 
