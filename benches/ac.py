@@ -1,20 +1,12 @@
 """Chain AC bench"""
 
 import math
-import os
-import sys
 
 from pewbb import corner, ngspice, raw, testbench, trim
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    point = ngspice.corner()
-    print(f"ac at {point['corner']}: trim search at 0 dB", flush=True)
-    starts = (testbench.nodesets(folder),)
-    codes = trim.find(folder, starts=starts)
-    ngspice.printed("trim1_code", codes["trim1"])
-    ngspice.printed("trim2_code", codes["trim2"])
+    folder, starts, codes = trim.for_bench("ac")
     ngspice.printed("f0_bq1_mhz", codes["f0_bq1"] / 1e6)
     ngspice.printed("f0_bq2_mhz", codes["f0_bq2"] / 1e6)
 
@@ -31,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, trim.TrimError, ValueError) as error:
-        print(f"ac failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench("ac", main, trim.TrimError)

@@ -1,8 +1,6 @@
 """Whole-chain function bench"""
 
 import math
-import os
-import sys
 
 from pewbb import ngspice, raw, spectrum, testbench, trim
 
@@ -15,13 +13,7 @@ SAMPLE = 5e-9
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    point = ngspice.corner()
-    print(f"function at {point['corner']}: trim search at 0 dB", flush=True)
-    starts = (testbench.nodesets(folder),)
-    codes = trim.find(folder, starts=starts)
-    ngspice.printed("trim1_code", codes["trim1"])
-    ngspice.printed("trim2_code", codes["trim2"])
+    folder, starts, codes = trim.for_bench("function")
 
     # Step the gain code through the decoder while a 1 MHz tone runs
     pins = testbench.stepped_gain(codes["trim1"], codes["trim2"], CODES, STEP_SECONDS)
@@ -43,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, trim.TrimError, ValueError) as error:
-        print(f"function failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench("function", main, trim.TrimError)

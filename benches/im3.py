@@ -1,7 +1,5 @@
 """Chain two-tone bench"""
 
-import os
-import sys
 
 from pewbb import ngspice, raw, spectrum, testbench, trim
 
@@ -18,13 +16,7 @@ def record(plot, positive, negative):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    point = ngspice.corner()
-    print(f"im3 at {point['corner']}: trim search at 0 dB", flush=True)
-    starts = (testbench.nodesets(folder),)
-    codes = trim.find(folder, starts=starts)
-    ngspice.printed("trim1_code", codes["trim1"])
-    ngspice.printed("trim2_code", codes["trim2"])
+    folder, starts, codes = trim.for_bench("im3")
     pins = testbench.static_pins(0, codes["trim1"], codes["trim2"])
     nodes = ("outp", "outn") + SUMMING
 
@@ -46,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, trim.TrimError, ValueError) as error:
-        print(f"im3 failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench("im3", main, trim.TrimError)

@@ -1,8 +1,6 @@
 """Chain noise bench"""
 
 import math
-import os
-import sys
 
 import numpy
 
@@ -12,13 +10,7 @@ HIGHEST_GAIN = 4
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    point = ngspice.corner()
-    print(f"noise at {point['corner']}: trim search at 0 dB", flush=True)
-    starts = (testbench.nodesets(folder),)
-    codes = trim.find(folder, starts=starts)
-    ngspice.printed("trim1_code", codes["trim1"])
-    ngspice.printed("trim2_code", codes["trim2"])
+    folder, starts, codes = trim.for_bench("noise")
 
     # Refer the output noise at 24 dB to the input
     name = "noise_gain4"
@@ -34,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, trim.TrimError, ValueError) as error:
-        print(f"noise failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench("noise", main, trim.TrimError)

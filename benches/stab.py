@@ -4,7 +4,6 @@ import math
 import os
 import pathlib
 import re
-import sys
 
 import numpy
 
@@ -151,8 +150,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, StabilityError, ValueError, KeyError) as error:
-        print(f"stab failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench("stab", main, StabilityError)

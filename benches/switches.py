@@ -3,7 +3,6 @@
 import os
 import pathlib
 import re
-import sys
 
 from pewbb import ngspice, raw
 
@@ -76,8 +75,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, SwitchError, ValueError) as error:
-        print(f"switches failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench("switches", main, SwitchError)

@@ -49,38 +49,38 @@ C {lab_pin.sym} 200.0 120.0 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 200.0 140.0 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 200.0 160.0 0 0 {name=l26 lab=vdd}
 T {integrator} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1a w=1u l=42.379u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1a w=1u l=45.459u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l27 lab=inp}
 C {lab_pin.sym} 600 30 0 0 {name=l28 lab=s1a}
-T {R1 = R/G, 11.023 kOhm} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1b w=1u l=42.379u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R1 = R/G, 11.819 kOhm} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1b w=1u l=45.459u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l29 lab=inn}
 C {lab_pin.sym} 900 30 0 0 {name=l30 lab=s1b}
-T {11.023 kOhm} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RQa w=1u l=17.658u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {11.819 kOhm} 940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RQa w=1u l=18.953u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l31 lab=b1p}
 C {lab_pin.sym} 1200 30 0 0 {name=l32 lab=s1a}
-T {RQ 4.634 kOhm, low against Q enhancement} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RQb w=1u l=17.658u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RQ 4.968 kOhm, low against Q enhancement} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RQb w=1u l=18.953u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l33 lab=b1n}
 C {lab_pin.sym} 1500 30 0 0 {name=l34 lab=s1b}
-T {4.634 kOhm} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3a w=1u l=21.054u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4.968 kOhm} 1540 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3a w=1u l=22.594u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l35 lab=outn}
 C {lab_pin.sym} 0 230 0 0 {name=l36 lab=s1a}
 T {R3 crossed: loop inversion} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R3b w=1u l=21.054u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R3b w=1u l=22.594u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l37 lab=outp}
 C {lab_pin.sym} 300 230 0 0 {name=l38 lab=s1b}
-T {5.511 kOhm} 340 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R2a w=1u l=21.054u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5.909 kOhm} 340 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R2a w=1u l=22.594u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l39 lab=b1p}
 C {lab_pin.sym} 600 230 0 0 {name=l40 lab=s2a}
 T {R2} 640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R2b w=1u l=21.054u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R2b w=1u l=22.594u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 170 0 0 {name=l41 lab=b1n}
 C {lab_pin.sym} 900 230 0 0 {name=l42 lab=s2b}
-T {5.511 kOhm} 940 240 0 0 0.2 0.2 {}
+T {5.909 kOhm} 940 240 0 0 0.2 0.2 {}
 C {bb_capdac.sym} 1200 200 0 0 {name=xc1a0}
 C {lab_pin.sym} 1120.0 220.0 0 0 {name=l43 lab=s1a}
 C {lab_pin.sym} 1120.0 240.0 0 0 {name=l44 lab=b1p}
@@ -170,4 +170,4 @@ C {lab_pin.sym} 1500 570 0 0 {name=l111 lab=outn}
 C {lab_pin.sym} 1500 630 0 0 {name=l112 lab=vss}
 T {Tow-Thomas at Q 1.307, f0 5 MHz, gain 0.5} -200 -100 0 0 0.3 0.3 {}
 T {C1 two arrays, C2 one array (k = 2)} -200 -130 0 0 0.3 0.3 {}
-T {resistors 0.9 of nominal so that tt trims near code 13} -200 -160 0 0 0.3 0.3 {}
+T {resistors 0.965 of nominal so that tt trims near code 13} -200 -160 0 0 0.3 0.3 {}

@@ -22,3 +22,13 @@ Stability margins of the first-cut compensation
 -----------------------------------------------
 
 With the biquads' op-amps at Cc code 2, stab at tt read a differential margin of 54.2 deg for BQ1's second op-amp at trim code 31 and common-mode margins of 41 to 48 deg in all four biquad places. The op-amp's common-mode loop runs through its first stage and so through the Miller capacitance, so its crossover falls as Cc rises. The biquads now tie Cc code 3, which lowers both crossovers. The PGA read 39 deg differential at 12 dB with no lead capacitor, because its summing node (about 0.45 pF with the op-amp's long-L input pair) sets a pole near 130 MHz. The lead capacitors are now 0.2 and 0.1 pF, switched as 11, 10 and 01 at 0, 6 and 12 dB, and the PGA's Cc codes are 7, 6, 4, 2 and 1 from 0 to 24 dB.
+
+PGA phase margin at 18 and 24 dB
+--------------------------------
+
+With no lead capacitor above 12 dB, stab at tt read a differential margin of 35 deg for the PGA at 24 dB and 38 deg at 18 dB with BQ1 at trim code 0, and 10 to 12 deg more at code 31. The PGA's input string is driven by BQ1's second op-amp, whose closed-loop output impedance rises with frequency and depends on its trim, and the summing node carries about 0.45 pF. A larger Cc (code 3 at 18 and 24 dB) gained only 3 deg. The full 0.3 pF lead at 12, 18 and 24 dB gave 72 deg at 24 dB. It also puts a closed-loop pole near 22 MHz at 24 dB, which lowers the chain's corner there to 4.77 MHz at tt, so the PGA keeps Cc codes 2 and 1 at 18 and 24 dB.
+
+Transient operating point stalls
+--------------------------------
+
+One stab run at 6 dB stopped with 'timestep too small' inside ngspice's transient operating point from zero, at the default 100 ns step. The same deck passed with a 50 ns step over 20 us and with a 10 ns step over 10 us. The first operating point of each bench now tries these step settings in turn, each within three minutes, and the power bench takes its idle current from a transient that starts from zero and settles for 4 us.

@@ -133,3 +133,14 @@ def run(body, folder, name, minutes=10):
         raise SimulationError(f"{deck}: no raw file {raw.name} was written "
                               f"(log {log_path})")
     return raw
+
+
+def bench(name, main, *failures):
+    """Run a bench's main(), and exit non-zero with the reason when it fails."""
+    import sys
+
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError, *failures) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -102,7 +102,7 @@ def chain(measure_bq1, measure_bq2, measure_chain, target=5e6):
 
 def find(folder, target=5e6, starts=()):
     """Trim codes of the chain at the corner that signoff set, from chain AC runs at 0 dB."""
-    from . import corner, ngspice, raw, testbench
+    from . import corner, raw, testbench
 
     runs = {}
     starts = starts or (testbench.nodesets(folder),)
@@ -134,3 +134,18 @@ def find(folder, target=5e6, starts=()):
     found = chain(f0("bq1"), f0("bq2"), corner_of, target)
     print(f"trim search: {len(runs)} chain AC runs, codes {found['trim1']} and {found['trim2']}", flush=True)
     return found
+
+
+def for_bench(name):
+    """Folder, starting point and trim codes of a chain bench at the corner that signoff set."""
+    import os
+
+    from . import ngspice, testbench
+
+    folder = os.environ["SIGNOFF_DIR"]
+    print(f"{name} at {ngspice.corner()['corner']}: trim search at 0 dB", flush=True)
+    starts = (testbench.nodesets(folder),)
+    codes = find(folder, starts=starts)
+    ngspice.printed("trim1_code", codes["trim1"])
+    ngspice.printed("trim2_code", codes["trim2"])
+    return folder, starts, codes
