@@ -27,9 +27,28 @@ Every op-amp is the same cell, bb_ota: fully differential, with a folded-cascode
 
 The bench sources 10 uA into iref. The digital pins take CMOS levels from 0 to vdd, and the decoder bb_ctrl runs from the same supply. Gain codes 4 to 7 all give 24 dB.
 
-## Results at typical
+## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists, made by `signoff run signoff/pewbaseband.toml` (the run of the README's test command, in CI), and is the worst over every gain, trim end, op-amp and sample that the row covers. Each corner is taken after the trim search at that corner.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| -3 dB corner, five gains (MHz) | 4.6 to 5.4 | 4.78 to 4.99 | 4.65 to 4.98 | 4.64 to 4.95 | 4.83 to 4.97 |
+| Attenuation at 20 MHz, five gains (dB) | 35 or more | 48.2 | 50.6 | 50.5 | 47.1 |
+| Input noise at 1 MHz, 24 dB (nV/rtHz) | 25 or less | 23.6 | 28.0 | 22.8 | 21.2 |
+| IM3 below the 3 MHz tone, 0 dB (dB) | 50 or more | 72.8 | 65.8 | 65.5 | 79.2 |
+| Differential phase margin, every op-amp (deg) | 55 or more | 59.9 | 62.8 | 72.5 | 56.4 |
+| Common-mode phase margin, every op-amp (deg) | 45 or more | 45.0 | 51.3 | 55.0 | 40.4 |
+| Supply power at 24 dB (mW) | 12 or less | 10.32 | (typical only) | | |
+| Gain error at 1 MHz while the code steps (dB) | 0.5 or less | 0.013 | 0.096 | 0.036 | 0.076 |
+| Output common-mode error 10 us after the ramp (mV) | 20 or less | 7.8 | 9.1 | 4.1 | 8.8 |
+| IM3 over five mismatch samples at tt (dB) | 50 or more | 72.3 to 73.0 | | | |
+
+The trim search set codes 14 and 14 at tt, 4 and 5 at ss_hot, 5 and 5 at ss_cold, and 27 and 26 at ff_cold (trim1 and trim2).
+
+Two rows are not met yet, and they stand in signoff/pending with their figures. The input noise at ss_hot is 28.0 nV/rtHz against 25. BQ1's resistors give about 14 nV/rtHz of it at tt by the plan's formula, so the op-amps give about 19 of the 23.6 nV/rtHz at tt, against a budget of about 10, and the first-cut op-amp needs a quieter first stage. The common-mode phase margin at ff_cold is 40.4 deg against 45 in the PGA at 24 dB and in the biquads' second op-amps, because the op-amp's common-mode loop runs through the Miller capacitance. The noise stretch row (18 nV/rtHz) is missed at every corner, and the IM3 stretch row (60 dB) is met at every corner, with 65.5 dB at worst. The Python model, the decoder's own bench and flow, the drawn BQ1 and the planted faults are not built yet, and are listed there too.
+
+The switch on-resistance at ss_cold is recorded in doc/design_review.rst, from `signoff sim signoff/pewbaseband.toml switches --corner ss_cold`.
 
 ## Commands
 
