@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the circuits were brought up, with its cause and the fix that is now in the design.
+Each entry is a failure met while the circuits were brought up, with its cause and the fix that is now in the design. The figures are from the schematic, run with ``signoff sim signoff/pewbaseband.toml BENCH --corner tt`` on the design of that time.
 
 Idle trim bits left floating nodes
 ----------------------------------
@@ -16,7 +16,7 @@ With transistor op-amps in place, ngspice's direct iteration, gmin stepping and 
 Q enhancement and a low trim centre
 -----------------------------------
 
-With the first-cut op-amps in place, BQ1's Q read 0.607 against 0.541 and BQ2's 1.45 against 1.307, and the passband peaked by 0.5 to 0.7 dB. Both biquads also trimmed to 5 MHz near code 8 rather than 13, because the integrators' excess phase lowers f0 as well, which would have left too few codes for ss_hot. RQ was lowered by the measured excess (to 0.902 of its nominal in BQ1 and 0.910 in BQ2), and every resistor of both biquads was then scaled to 0.9 of its value, which raises f0 by 11% and keeps Q and gain. The typical corner now trims near codes 14 and 17.
+With the first-cut op-amps in place, BQ1's Q read 0.607 against 0.541 and BQ2's 1.45 against 1.307, and the passband peaked by 0.5 to 0.7 dB. Both biquads also trimmed to 5 MHz near code 8 rather than 13, because the integrators' excess phase lowers f0 as well, which would have left too few codes for ss_hot. RQ was lowered by the measured excess (to 0.902 of its nominal in BQ1 and 0.910 in BQ2), and every resistor of both biquads was then scaled to 0.9 of its value, which raises f0 by 11% and keeps Q and gain. BQ2 then still trimmed at code 17 at tt and reached code 31 at ff_cold, so its resistors were raised to 0.965 of nominal. The typical corner now trims at codes 14 and 14, ss_hot at 4 and 5, and ff_cold at 27 and 26.
 
 Stability margins of the first-cut compensation
 -----------------------------------------------
