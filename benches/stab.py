@@ -46,7 +46,7 @@ def broken(block, name):
             for side, driver, load in zip("pn", drivers, loads):
                 lines.append(f"v{instance}_probe{side} {driver} {load} dc 0 ac 0")
                 lines.append(f"i{instance}_probe{side} 0 {load} dc 0 ac 0")
-            amplifiers.append((instance.lower(), loads))
+            amplifiers.append(instance.lower())
         lines.append(line)
     if not amplifiers:
         raise StabilityError(f"{name} holds no bb_ota")
@@ -61,7 +61,7 @@ def probe_cells(folder):
     for place, cell in PLACES:
         text, amplifiers = broken(subcircuit(cells, cell), f"{cell}_probed")
         texts.append(text)
-        probes += [(place, instance, loads) for instance, loads in amplifiers]
+        probes += [(place, instance) for instance in amplifiers]
         chain, count = re.subn(rf"(?im)^(x{place[1:]}\s.*\s){cell}\s*$", rf"\g<1>{cell}_probed", chain)
         if count != 1:
             raise StabilityError(f"bb_chain has no single instance {place} of {cell}")
@@ -82,7 +82,7 @@ def injections(place, instance, kind):
 
 def control(probes, name):
     lines = ["set num_threads=1", "set appendwrite", testbench.FROM_NODESETS]
-    for place, instance, loads in probes:
+    for place, instance in probes:
         vectors = [f"v(xdut.{place}.{instance}_drive{side})" for side in "pn"]
         vectors += [f"i(v.xdut.{place}.v{instance}_probe{side})" for side in "pn"]
         for kind in ("v", "i"):
@@ -137,7 +137,7 @@ def main():
             plots = raw.read(testbench.simulate(body, folder, name, minutes=5, again=20)).plots
             if len(plots) != 2 * len(probes):
                 raise StabilityError(f"{name}: {len(plots)} AC plots, not {2 * len(probes)}")
-            for index, (place, instance, loads) in enumerate(probes):
+            for index, (place, instance) in enumerate(probes):
                 voltage, current = plots[2 * index], plots[2 * index + 1]
                 for mode in MODES:
                     frequency, gain_curve = loop_gain(voltage, current, place, instance, mode)

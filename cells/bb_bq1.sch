@@ -191,3 +191,16 @@ C {lab_pin.sym} 300 830 0 0 {name=l130 lab=vss}
 T {Tow-Thomas at Q 0.541, f0 5 MHz, gain 2} -200 -100 0 0 0.3 0.3 {}
 T {C1 one array, C2 three arrays (k = 1/3)} -200 -130 0 0 0.3 0.3 {}
 T {resistors 0.9 of nominal so that tt trims near code 13} -200 -160 0 0 0.3 0.3 {}
+T {C1 array, other side} 1540 240 0 0 0.2 0.2 {}
+T {C2, further array} 340 440 0 0 0.2 0.2 {}
+T {C2, further array} 640 440 0 0 0.2 0.2 {}
+T {C2 array, other side} 940 440 0 0 0.2 0.2 {}
+T {C2 array, other side} 1240 440 0 0 0.2 0.2 {}
+T {C2 array, other side} 1540 440 0 0 0.2 0.2 {}
+T {wire load estimate} 340 640 0 0 0.2 0.2 {}
+T {wire load estimate} 640 640 0 0 0.2 0.2 {}
+T {wire load estimate} 940 640 0 0 0.2 0.2 {}
+T {wire load estimate} 1240 640 0 0 0.2 0.2 {}
+T {wire load estimate} 1540 640 0 0 0.2 0.2 {}
+T {wire load estimate} 40 840 0 0 0.2 0.2 {}
+T {wire load estimate} 340 840 0 0 0.2 0.2 {}

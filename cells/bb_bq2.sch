@@ -171,3 +171,14 @@ C {lab_pin.sym} 1500 630 0 0 {name=l112 lab=vss}
 T {Tow-Thomas at Q 1.307, f0 5 MHz, gain 0.5} -200 -100 0 0 0.3 0.3 {}
 T {C1 two arrays, C2 one array (k = 2)} -200 -130 0 0 0.3 0.3 {}
 T {resistors 0.965 of nominal so that tt trims near code 13} -200 -160 0 0 0.3 0.3 {}
+T {C1, further array} 1540 240 0 0 0.2 0.2 {}
+T {C1 array, other side} 40 440 0 0 0.2 0.2 {}
+T {C1 array, other side} 340 440 0 0 0.2 0.2 {}
+T {C2 array, other side} 940 440 0 0 0.2 0.2 {}
+T {wire load estimate} 1540 440 0 0 0.2 0.2 {}
+T {wire load estimate} 40 640 0 0 0.2 0.2 {}
+T {wire load estimate} 340 640 0 0 0.2 0.2 {}
+T {wire load estimate} 640 640 0 0 0.2 0.2 {}
+T {wire load estimate} 940 640 0 0 0.2 0.2 {}
+T {wire load estimate} 1240 640 0 0 0.2 0.2 {}
+T {wire load estimate} 1540 640 0 0 0.2 0.2 {}

@@ -190,3 +190,28 @@ C {sg13g2_pr/cap_cpara.sym} 2100 600 0 0 {name=CWB C=20f model=cparasitic spicep
 C {lab_pin.sym} 2100 570 0 0 {name=l125 lab=b}
 C {lab_pin.sym} 2100 630 0 0 {name=l126 lab=vss}
 T {output wiring across the array} 2140 640 0 0 0.2 0.2 {}
+T {inverter pmos, twice the nmos} 1540 40 0 0 0.2 0.2 {}
+T {bit 3 gate, half of bit 4, same time constant} 2740 40 0 0 0.2 0.2 {}
+T {pmos half of the bit 3 gate} 40 240 0 0 0.2 0.2 {}
+T {gate inverter, static} 340 240 0 0 0.2 0.2 {}
+T {inverter pmos, twice the nmos} 640 240 0 0 0.2 0.2 {}
+T {idle hold, leakage-level drive is enough} 940 240 0 0 0.2 0.2 {}
+T {wire load estimate} 1240 240 0 0 0.2 0.2 {}
+T {bit 2 gate, half of bit 3, same time constant} 1840 240 0 0 0.2 0.2 {}
+T {pmos half of the bit 2 gate} 2140 240 0 0 0.2 0.2 {}
+T {gate inverter, static} 2440 240 0 0 0.2 0.2 {}
+T {inverter pmos, twice the nmos} 2740 240 0 0 0.2 0.2 {}
+T {idle hold, leakage-level drive is enough} 40 440 0 0 0.2 0.2 {}
+T {wire load estimate} 340 440 0 0 0.2 0.2 {}
+T {bit 1 gate, half of bit 2, same time constant} 940 440 0 0 0.2 0.2 {}
+T {pmos half of the bit 1 gate} 1240 440 0 0 0.2 0.2 {}
+T {gate inverter, static} 1540 440 0 0 0.2 0.2 {}
+T {inverter pmos, twice the nmos} 1840 440 0 0 0.2 0.2 {}
+T {idle hold, leakage-level drive is enough} 2140 440 0 0 0.2 0.2 {}
+T {wire load estimate} 2440 440 0 0 0.2 0.2 {}
+T {bit 0 gate, half of bit 1, same time constant} 40 640 0 0 0.2 0.2 {}
+T {pmos half of the bit 0 gate} 340 640 0 0 0.2 0.2 {}
+T {gate inverter, static} 640 640 0 0 0.2 0.2 {}
+T {inverter pmos, twice the nmos} 940 640 0 0 0.2 0.2 {}
+T {idle hold, leakage-level drive is enough} 1240 640 0 0 0.2 0.2 {}
+T {wire load estimate} 1540 640 0 0 0.2 0.2 {}

@@ -328,3 +328,46 @@ C {lab_pin.sym} 1820 1430 0 0 {name=l220 lab=vdd}
 C {lab_pin.sym} 1820 1400 0 0 {name=l221 lab=vdd}
 T {PGA, 0 to 24 dB in 6 dB steps} -200 -100 0 0 0.3 0.3 {}
 T {26 kOhm tap string a side, taps switched at the summing node} -200 -130 0 0 0.3 0.3 {}
+T {tap switch, sized as tap 4} 340 240 0 0 0.2 0.2 {}
+T {tap switch, sized as tap 4} 640 240 0 0 0.2 0.2 {}
+T {tap switch, sized as tap 4} 940 240 0 0 0.2 0.2 {}
+T {tap switch, sized as tap 4} 1240 240 0 0 0.2 0.2 {}
+T {tap switch, sized as tap 4} 1540 240 0 0 0.2 0.2 {}
+T {tap switch, sized as tap 4} 1840 240 0 0 0.2 0.2 {}
+T {tap switch, sized as tap 4} 2140 240 0 0 0.2 0.2 {}
+T {tap switch, sized as tap 4} 40 440 0 0 0.2 0.2 {}
+T {lead switch half, as lead 1} 940 440 0 0 0.2 0.2 {}
+T {lead switch half, as lead 1} 1540 440 0 0 0.2 0.2 {}
+T {lead switch half, as lead 1} 1840 440 0 0 0.2 0.2 {}
+T {wire load estimate} 40 640 0 0 0.2 0.2 {}
+T {tap switch, as side a} 2140 640 0 0 0.2 0.2 {}
+T {tap switch, as side a} 40 840 0 0 0.2 0.2 {}
+T {tap switch, as side a} 340 840 0 0 0.2 0.2 {}
+T {tap switch, as side a} 640 840 0 0 0.2 0.2 {}
+T {tap switch, as side a} 940 840 0 0 0.2 0.2 {}
+T {tap switch, as side a} 1240 840 0 0 0.2 0.2 {}
+T {tap switch, as side a} 1540 840 0 0 0.2 0.2 {}
+T {tap switch, as side a} 1840 840 0 0 0.2 0.2 {}
+T {tap switch, as side a} 2140 840 0 0 0.2 0.2 {}
+T {tap switch, as side a} 40 1040 0 0 0.2 0.2 {}
+T {lead, as side a} 340 1040 0 0 0.2 0.2 {}
+T {lead switch, as side a} 640 1040 0 0 0.2 0.2 {}
+T {lead switch, as side a} 940 1040 0 0 0.2 0.2 {}
+T {lead, as side a} 1240 1040 0 0 0.2 0.2 {}
+T {lead switch, as side a} 1540 1040 0 0 0.2 0.2 {}
+T {lead switch, as side a} 1840 1040 0 0 0.2 0.2 {}
+T {wire load estimate} 2140 1040 0 0 0.2 0.2 {}
+T {wire load estimate} 40 1240 0 0 0.2 0.2 {}
+T {inverter pmos, twice the nmos} 640 1240 0 0 0.2 0.2 {}
+T {select inverter, static} 940 1240 0 0 0.2 0.2 {}
+T {inverter pmos, twice the nmos} 1240 1240 0 0 0.2 0.2 {}
+T {select inverter, static} 1540 1240 0 0 0.2 0.2 {}
+T {inverter pmos, twice the nmos} 1840 1240 0 0 0.2 0.2 {}
+T {select inverter, static} 2140 1240 0 0 0.2 0.2 {}
+T {inverter pmos, twice the nmos} 40 1440 0 0 0.2 0.2 {}
+T {select inverter, static} 340 1440 0 0 0.2 0.2 {}
+T {inverter pmos, twice the nmos} 640 1440 0 0 0.2 0.2 {}
+T {select inverter, static} 940 1440 0 0 0.2 0.2 {}
+T {inverter pmos, twice the nmos} 1240 1440 0 0 0.2 0.2 {}
+T {select inverter, static} 1540 1440 0 0 0.2 0.2 {}
+T {inverter pmos, twice the nmos} 1840 1440 0 0 0.2 0.2 {}

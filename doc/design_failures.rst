@@ -11,7 +11,7 @@ The first bb_capdac opened each idle bit with its transmission gate and left the
 No operating point for the biquads
 ----------------------------------
 
-With transistor op-amps in place, ngspice's direct iteration, gmin stepping and source stepping all failed on every chain run, although a single op-amp in feedback converged at once. Each run then fell back to a transient operating point from zero, which took 17 s of a 20 s AC run. The configuration now sends ngspice straight to its transient operating point (``optran 0 0 0``), and each bench first solves the chain's operating point once and hands it to its later runs as ``.nodeset`` lines (``pewbb.testbench.nodesets``). Each run still solves its own operating point, now from a nearby state, in about 1.6 s.
+With transistor op-amps in place, ngspice's direct iteration, gmin stepping and source stepping all failed on every chain run, although a single op-amp in feedback converged at once. Each run then fell back to a transient operating point from zero, which took 17 s of a 20 s AC run. Each chain bench now first solves the chain's operating point once by ngspice's transient operating point alone (``optran 0 0 0``) and hands it to its later runs as ``.nodeset`` lines, with the device models' inner nodes included (``pewbb.testbench.nodesets``). The later runs turn direct iteration back on, and each still solves its own operating point, now from a nearby state in about 0.3 s. The power and start-up decks start their transients from zero and need no operating point.
 
 Q enhancement and a low trim centre
 -----------------------------------

@@ -221,4 +221,4 @@ def simulate(body, folder, name, minutes=3, again=25):
         return ngspice.run(body, folder, name, minutes)
     except ngspice.SimulationError as error:
         print(f"{name}: {error}; running again from zero", flush=True)
-        return ngspice.run(body.replace(FROM_NODESETS, ""), folder, name, again)
+        return ngspice.run(body.replace(FROM_NODESETS, f"optran {FROM_ZERO[0]}"), folder, name, again)
