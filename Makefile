@@ -11,9 +11,9 @@ MAIN_BENCHES := ac noise im3 function power
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists ctrl bench test pytest signoff clean
+.PHONY: all netlists lvs ctrl bench test pytest signoff clean
 
-all: netlists ctrl
+all: netlists lvs ctrl
 
 netlists: $(NETLISTS)
 
@@ -22,6 +22,15 @@ build/sch/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 	@mkdir -p build/sch $(HOME)/.xschem
 	cd cells && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/sch $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# LVS netlists drop the wire loads (lvs_ignore=open), which are ideal capacitors
+lvs: build/lvs/bb_bq1.spice
+
+build/lvs/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
+	@mkdir -p build/lvs $(HOME)/.xschem
+	cd cells && xschem -n -s -q -x --tcl 'set undo_type memory; set lvs_ignore 1' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/lvs $*.sch
+	@test -s $@ || { echo "xschem wrote no LVS netlist for $*"; exit 1; }
+	@! grep -q cparasitic $@ || { echo "$@ still holds wire loads"; exit 1; }
 
 ctrl: build/ctrl/bb_ctrl.spice
 

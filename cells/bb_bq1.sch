@@ -4,203 +4,243 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -200 20 0 0 {name=p2 lab=vss}
-C {ipin.sym} -200 40 0 0 {name=p3 lab=inp}
-C {ipin.sym} -200 60 0 0 {name=p4 lab=inn}
-C {opin.sym} -200 80 0 0 {name=p5 lab=outp}
-C {opin.sym} -200 100 0 0 {name=p6 lab=outn}
-C {ipin.sym} -200 120 0 0 {name=p7 lab=vcma}
-C {ipin.sym} -200 140 0 0 {name=p8 lab=vcmb}
-C {ipin.sym} -200 160 0 0 {name=p9 lab=iba}
-C {ipin.sym} -200 180 0 0 {name=p10 lab=ibb}
-C {ipin.sym} -200 200 0 0 {name=p11 lab=trim4}
-C {ipin.sym} -200 220 0 0 {name=p12 lab=trim3}
-C {ipin.sym} -200 240 0 0 {name=p13 lab=trim2}
-C {ipin.sym} -200 260 0 0 {name=p14 lab=trim1}
-C {ipin.sym} -200 280 0 0 {name=p15 lab=trim0}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=inp}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=inn}
+C {opin.sym} -400 160 0 0 {name=p5 lab=outp}
+C {opin.sym} -400 200 0 0 {name=p6 lab=outn}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=vcma}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=vcmb}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=iba}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=ibb}
+C {ipin.sym} -400 400 0 0 {name=p11 lab=trim4}
+C {ipin.sym} -400 440 0 0 {name=p12 lab=trim3}
+C {ipin.sym} -400 480 0 0 {name=p13 lab=trim2}
+C {ipin.sym} -400 520 0 0 {name=p14 lab=trim1}
+C {ipin.sym} -400 560 0 0 {name=p15 lab=trim0}
 C {bb_ota.sym} 0 0 0 0 {name=x1}
-C {lab_pin.sym} 100.0 0.0 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 100.0 20.0 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} -100.0 0.0 0 0 {name=l3 lab=s1b}
-C {lab_pin.sym} -100.0 20.0 0 0 {name=l4 lab=s1a}
-C {lab_pin.sym} 100.0 40.0 0 0 {name=l5 lab=b1p}
-C {lab_pin.sym} 100.0 60.0 0 0 {name=l6 lab=b1n}
-C {lab_pin.sym} -100.0 40.0 0 0 {name=l7 lab=b1p}
-C {lab_pin.sym} -100.0 60.0 0 0 {name=l8 lab=b1n}
-C {lab_pin.sym} -100.0 80.0 0 0 {name=l9 lab=vcma}
-C {lab_pin.sym} -100.0 100.0 0 0 {name=l10 lab=iba}
-C {lab_pin.sym} -100.0 120.0 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} -100.0 140.0 0 0 {name=l12 lab=vdd}
-C {lab_pin.sym} -100.0 160.0 0 0 {name=l13 lab=vdd}
-T {lossy integrator} 40 40 0 0 0.2 0.2 {}
-C {bb_ota.sym} 300 0 0 0 {name=x2}
-C {lab_pin.sym} 400.0 0.0 0 0 {name=l14 lab=vdd}
-C {lab_pin.sym} 400.0 20.0 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 200.0 0.0 0 0 {name=l16 lab=s2b}
-C {lab_pin.sym} 200.0 20.0 0 0 {name=l17 lab=s2a}
-C {lab_pin.sym} 400.0 40.0 0 0 {name=l18 lab=outp}
-C {lab_pin.sym} 400.0 60.0 0 0 {name=l19 lab=outn}
-C {lab_pin.sym} 200.0 40.0 0 0 {name=l20 lab=outp}
-C {lab_pin.sym} 200.0 60.0 0 0 {name=l21 lab=outn}
-C {lab_pin.sym} 200.0 80.0 0 0 {name=l22 lab=vcmb}
-C {lab_pin.sym} 200.0 100.0 0 0 {name=l23 lab=ibb}
-C {lab_pin.sym} 200.0 120.0 0 0 {name=l24 lab=vss}
-C {lab_pin.sym} 200.0 140.0 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 200.0 160.0 0 0 {name=l26 lab=vdd}
-T {integrator} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1a w=1u l=8.435u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -30 0 0 {name=l27 lab=inp}
-C {lab_pin.sym} 600 30 0 0 {name=l28 lab=s1a}
-T {R1 = R/G, 2.250 kOhm} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1b w=1u l=8.435u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 -30 0 0 {name=l29 lab=inn}
-C {lab_pin.sym} 900 30 0 0 {name=l30 lab=s1b}
-T {2.250 kOhm} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RQa w=1u l=14.455u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -30 0 0 {name=l31 lab=b1p}
-C {lab_pin.sym} 1200 30 0 0 {name=l32 lab=s1a}
-T {RQ 3.806 kOhm, low against Q enhancement} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RQb w=1u l=14.455u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l33 lab=b1n}
-C {lab_pin.sym} 1500 30 0 0 {name=l34 lab=s1b}
-T {3.806 kOhm} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3a w=1u l=17.141u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 170 0 0 {name=l35 lab=outn}
-C {lab_pin.sym} 0 230 0 0 {name=l36 lab=s1a}
-T {R3 crossed: loop inversion} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R3b w=1u l=17.141u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 170 0 0 {name=l37 lab=outp}
-C {lab_pin.sym} 300 230 0 0 {name=l38 lab=s1b}
-T {4.500 kOhm} 340 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R2a w=1u l=17.141u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 170 0 0 {name=l39 lab=b1p}
-C {lab_pin.sym} 600 230 0 0 {name=l40 lab=s2a}
-T {R2} 640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R2b w=1u l=17.141u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 170 0 0 {name=l41 lab=b1n}
-C {lab_pin.sym} 900 230 0 0 {name=l42 lab=s2b}
-T {4.500 kOhm} 940 240 0 0 0.2 0.2 {}
-C {bb_capdac.sym} 1200 200 0 0 {name=xc1a0}
-C {lab_pin.sym} 1120.0 220.0 0 0 {name=l43 lab=s1a}
-C {lab_pin.sym} 1120.0 240.0 0 0 {name=l44 lab=b1p}
-C {lab_pin.sym} 1120.0 260.0 0 0 {name=l45 lab=trim4}
-C {lab_pin.sym} 1120.0 280.0 0 0 {name=l46 lab=trim3}
-C {lab_pin.sym} 1120.0 300.0 0 0 {name=l47 lab=trim2}
-C {lab_pin.sym} 1120.0 320.0 0 0 {name=l48 lab=trim1}
-C {lab_pin.sym} 1120.0 340.0 0 0 {name=l49 lab=trim0}
-C {lab_pin.sym} 1120.0 360.0 0 0 {name=l50 lab=vdd}
-C {lab_pin.sym} 1120.0 380.0 0 0 {name=l51 lab=vss}
-T {C1} 1240 240 0 0 0.2 0.2 {}
-C {bb_capdac.sym} 1500 200 0 0 {name=xc1b0}
-C {lab_pin.sym} 1420.0 220.0 0 0 {name=l52 lab=s1b}
-C {lab_pin.sym} 1420.0 240.0 0 0 {name=l53 lab=b1n}
-C {lab_pin.sym} 1420.0 260.0 0 0 {name=l54 lab=trim4}
-C {lab_pin.sym} 1420.0 280.0 0 0 {name=l55 lab=trim3}
-C {lab_pin.sym} 1420.0 300.0 0 0 {name=l56 lab=trim2}
-C {lab_pin.sym} 1420.0 320.0 0 0 {name=l57 lab=trim1}
-C {lab_pin.sym} 1420.0 340.0 0 0 {name=l58 lab=trim0}
-C {lab_pin.sym} 1420.0 360.0 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 1420.0 380.0 0 0 {name=l60 lab=vss}
-C {bb_capdac.sym} 0 400 0 0 {name=xc2a0}
-C {lab_pin.sym} -80.0 420.0 0 0 {name=l61 lab=s2a}
-C {lab_pin.sym} -80.0 440.0 0 0 {name=l62 lab=outp}
-C {lab_pin.sym} -80.0 460.0 0 0 {name=l63 lab=trim4}
-C {lab_pin.sym} -80.0 480.0 0 0 {name=l64 lab=trim3}
-C {lab_pin.sym} -80.0 500.0 0 0 {name=l65 lab=trim2}
-C {lab_pin.sym} -80.0 520.0 0 0 {name=l66 lab=trim1}
-C {lab_pin.sym} -80.0 540.0 0 0 {name=l67 lab=trim0}
-C {lab_pin.sym} -80.0 560.0 0 0 {name=l68 lab=vdd}
-C {lab_pin.sym} -80.0 580.0 0 0 {name=l69 lab=vss}
-T {C2} 40 440 0 0 0.2 0.2 {}
-C {bb_capdac.sym} 300 400 0 0 {name=xc2a1}
-C {lab_pin.sym} 220.0 420.0 0 0 {name=l70 lab=s2a}
-C {lab_pin.sym} 220.0 440.0 0 0 {name=l71 lab=outp}
-C {lab_pin.sym} 220.0 460.0 0 0 {name=l72 lab=trim4}
-C {lab_pin.sym} 220.0 480.0 0 0 {name=l73 lab=trim3}
-C {lab_pin.sym} 220.0 500.0 0 0 {name=l74 lab=trim2}
-C {lab_pin.sym} 220.0 520.0 0 0 {name=l75 lab=trim1}
-C {lab_pin.sym} 220.0 540.0 0 0 {name=l76 lab=trim0}
-C {lab_pin.sym} 220.0 560.0 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 220.0 580.0 0 0 {name=l78 lab=vss}
-C {bb_capdac.sym} 600 400 0 0 {name=xc2a2}
-C {lab_pin.sym} 520.0 420.0 0 0 {name=l79 lab=s2a}
-C {lab_pin.sym} 520.0 440.0 0 0 {name=l80 lab=outp}
-C {lab_pin.sym} 520.0 460.0 0 0 {name=l81 lab=trim4}
-C {lab_pin.sym} 520.0 480.0 0 0 {name=l82 lab=trim3}
-C {lab_pin.sym} 520.0 500.0 0 0 {name=l83 lab=trim2}
-C {lab_pin.sym} 520.0 520.0 0 0 {name=l84 lab=trim1}
-C {lab_pin.sym} 520.0 540.0 0 0 {name=l85 lab=trim0}
-C {lab_pin.sym} 520.0 560.0 0 0 {name=l86 lab=vdd}
-C {lab_pin.sym} 520.0 580.0 0 0 {name=l87 lab=vss}
-C {bb_capdac.sym} 900 400 0 0 {name=xc2b0}
-C {lab_pin.sym} 820.0 420.0 0 0 {name=l88 lab=s2b}
-C {lab_pin.sym} 820.0 440.0 0 0 {name=l89 lab=outn}
-C {lab_pin.sym} 820.0 460.0 0 0 {name=l90 lab=trim4}
-C {lab_pin.sym} 820.0 480.0 0 0 {name=l91 lab=trim3}
-C {lab_pin.sym} 820.0 500.0 0 0 {name=l92 lab=trim2}
-C {lab_pin.sym} 820.0 520.0 0 0 {name=l93 lab=trim1}
-C {lab_pin.sym} 820.0 540.0 0 0 {name=l94 lab=trim0}
-C {lab_pin.sym} 820.0 560.0 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 820.0 580.0 0 0 {name=l96 lab=vss}
-C {bb_capdac.sym} 1200 400 0 0 {name=xc2b1}
-C {lab_pin.sym} 1120.0 420.0 0 0 {name=l97 lab=s2b}
-C {lab_pin.sym} 1120.0 440.0 0 0 {name=l98 lab=outn}
-C {lab_pin.sym} 1120.0 460.0 0 0 {name=l99 lab=trim4}
-C {lab_pin.sym} 1120.0 480.0 0 0 {name=l100 lab=trim3}
-C {lab_pin.sym} 1120.0 500.0 0 0 {name=l101 lab=trim2}
-C {lab_pin.sym} 1120.0 520.0 0 0 {name=l102 lab=trim1}
-C {lab_pin.sym} 1120.0 540.0 0 0 {name=l103 lab=trim0}
-C {lab_pin.sym} 1120.0 560.0 0 0 {name=l104 lab=vdd}
-C {lab_pin.sym} 1120.0 580.0 0 0 {name=l105 lab=vss}
-C {bb_capdac.sym} 1500 400 0 0 {name=xc2b2}
-C {lab_pin.sym} 1420.0 420.0 0 0 {name=l106 lab=s2b}
-C {lab_pin.sym} 1420.0 440.0 0 0 {name=l107 lab=outn}
-C {lab_pin.sym} 1420.0 460.0 0 0 {name=l108 lab=trim4}
-C {lab_pin.sym} 1420.0 480.0 0 0 {name=l109 lab=trim3}
-C {lab_pin.sym} 1420.0 500.0 0 0 {name=l110 lab=trim2}
-C {lab_pin.sym} 1420.0 520.0 0 0 {name=l111 lab=trim1}
-C {lab_pin.sym} 1420.0 540.0 0 0 {name=l112 lab=trim0}
-C {lab_pin.sym} 1420.0 560.0 0 0 {name=l113 lab=vdd}
-C {lab_pin.sym} 1420.0 580.0 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CWs1a C=15f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=l115 lab=s1a}
-C {lab_pin.sym} 0 630 0 0 {name=l116 lab=vss}
-T {wire load} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=CWs1b C=15f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 300 570 0 0 {name=l117 lab=s1b}
-C {lab_pin.sym} 300 630 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CWb1p C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 600 570 0 0 {name=l119 lab=b1p}
-C {lab_pin.sym} 600 630 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=CWb1n C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 900 570 0 0 {name=l121 lab=b1n}
-C {lab_pin.sym} 900 630 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=CWs2a C=15f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 0 {name=l123 lab=s2a}
-C {lab_pin.sym} 1200 630 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=CWs2b C=15f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1500 570 0 0 {name=l125 lab=s2b}
-C {lab_pin.sym} 1500 630 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CWoutp C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 770 0 0 {name=l127 lab=outp}
-C {lab_pin.sym} 0 830 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CWoutn C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 300 770 0 0 {name=l129 lab=outn}
-C {lab_pin.sym} 300 830 0 0 {name=l130 lab=vss}
-T {Tow-Thomas at Q 0.541, f0 5 MHz, gain 2} -200 -100 0 0 0.3 0.3 {}
-T {C1 one array, C2 three arrays (k = 1/3)} -200 -130 0 0 0.3 0.3 {}
-T {resistors 0.9 of nominal so that tt trims near code 13} -200 -160 0 0 0.3 0.3 {}
-T {C1 array, other side} 1540 240 0 0 0.2 0.2 {}
-T {C2, further array} 340 440 0 0 0.2 0.2 {}
-T {C2, further array} 640 440 0 0 0.2 0.2 {}
-T {C2 array, other side} 940 440 0 0 0.2 0.2 {}
-T {C2 array, other side} 1240 440 0 0 0.2 0.2 {}
-T {C2 array, other side} 1540 440 0 0 0.2 0.2 {}
-T {wire load estimate} 340 640 0 0 0.2 0.2 {}
-T {wire load estimate} 640 640 0 0 0.2 0.2 {}
-T {wire load estimate} 940 640 0 0 0.2 0.2 {}
-T {wire load estimate} 1240 640 0 0 0.2 0.2 {}
-T {wire load estimate} 1540 640 0 0 0.2 0.2 {}
-T {wire load estimate} 40 840 0 0 0.2 0.2 {}
-T {wire load estimate} 340 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 0 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 100 20 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} -100 0 0 0 {name=l3 lab=s1b}
+C {lab_pin.sym} -100 20 0 0 {name=l4 lab=s1a}
+C {lab_pin.sym} 100 40 0 0 {name=l5 lab=b1p}
+C {lab_pin.sym} 100 60 0 0 {name=l6 lab=b1n}
+C {lab_pin.sym} -100 40 0 0 {name=l7 lab=b1p}
+C {lab_pin.sym} -100 60 0 0 {name=l8 lab=b1n}
+C {lab_pin.sym} -100 80 0 0 {name=l9 lab=vcma}
+C {lab_pin.sym} -100 100 0 0 {name=l10 lab=iba}
+C {lab_pin.sym} -100 120 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} -100 140 0 0 {name=l12 lab=vdd}
+C {lab_pin.sym} -100 160 0 0 {name=l13 lab=vdd}
+T {lossy integrator, Cc code 3} -60 45 0 0 0.2 0.2 {}
+C {bb_ota.sym} 340 0 0 0 {name=x2}
+C {lab_pin.sym} 440 0 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 440 20 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 240 0 0 0 {name=l16 lab=s2b}
+C {lab_pin.sym} 240 20 0 0 {name=l17 lab=s2a}
+C {lab_pin.sym} 440 40 0 0 {name=l18 lab=outp}
+C {lab_pin.sym} 440 60 0 0 {name=l19 lab=outn}
+C {lab_pin.sym} 240 40 0 0 {name=l20 lab=outp}
+C {lab_pin.sym} 240 60 0 0 {name=l21 lab=outn}
+C {lab_pin.sym} 240 80 0 0 {name=l22 lab=vcmb}
+C {lab_pin.sym} 240 100 0 0 {name=l23 lab=ibb}
+C {lab_pin.sym} 240 120 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} 240 140 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 240 160 0 0 {name=l26 lab=vdd}
+T {integrator} 280 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 0 0 0 {name=R1a0 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 -30 0 0 {name=l27 lab=inp}
+C {lab_pin.sym} 680 30 0 0 {name=l28 lab=r1a}
+T {R1 = R/2, two strips of 754 Ohm with their contacts} 620 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 0 0 0 {name=R1a1 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 -30 0 0 {name=l29 lab=r1a}
+C {lab_pin.sym} 1020 30 0 0 {name=l30 lab=s1a}
+C {sg13g2_pr/rppd.sym} 1360 0 0 0 {name=R1b0 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 -30 0 0 {name=l31 lab=inn}
+C {lab_pin.sym} 1360 30 0 0 {name=l32 lab=r1b}
+C {sg13g2_pr/rppd.sym} 1700 0 0 0 {name=R1b1 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 -30 0 0 {name=l33 lab=r1b}
+C {lab_pin.sym} 1700 30 0 0 {name=l34 lab=s1b}
+C {sg13g2_pr/rppd.sym} 2040 0 0 0 {name=RQa0 w=2u l=4.64u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 -30 0 0 {name=l35 lab=b1p}
+C {lab_pin.sym} 2040 30 0 0 {name=l36 lab=rqa1}
+T {RQ 2.55 kOhm in four strips, low against Q enhancement} 1980 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2380 0 0 0 {name=RQa1 w=2u l=4.64u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 -30 0 0 {name=l37 lab=rqa1}
+C {lab_pin.sym} 2380 30 0 0 {name=l38 lab=rqa2}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RQa2 w=2u l=4.64u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 230 0 0 {name=l39 lab=rqa2}
+C {lab_pin.sym} 0 290 0 0 {name=l40 lab=rqa3}
+C {sg13g2_pr/rppd.sym} 340 260 0 0 {name=RQa3 w=2u l=4.64u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 230 0 0 {name=l41 lab=rqa3}
+C {lab_pin.sym} 340 290 0 0 {name=l42 lab=s1a}
+C {sg13g2_pr/rppd.sym} 680 260 0 0 {name=RQb0 w=2u l=4.64u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 230 0 0 {name=l43 lab=b1n}
+C {lab_pin.sym} 680 290 0 0 {name=l44 lab=rqb1}
+C {sg13g2_pr/rppd.sym} 1020 260 0 0 {name=RQb1 w=2u l=4.64u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 230 0 0 {name=l45 lab=rqb1}
+C {lab_pin.sym} 1020 290 0 0 {name=l46 lab=rqb2}
+C {sg13g2_pr/rppd.sym} 1360 260 0 0 {name=RQb2 w=2u l=4.64u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 230 0 0 {name=l47 lab=rqb2}
+C {lab_pin.sym} 1360 290 0 0 {name=l48 lab=rqb3}
+C {sg13g2_pr/rppd.sym} 1700 260 0 0 {name=RQb3 w=2u l=4.64u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 230 0 0 {name=l49 lab=rqb3}
+C {lab_pin.sym} 1700 290 0 0 {name=l50 lab=s1b}
+C {sg13g2_pr/rppd.sym} 2040 260 0 0 {name=R3a0 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 230 0 0 {name=l51 lab=outn}
+C {lab_pin.sym} 2040 290 0 0 {name=l52 lab=r3a1}
+T {R3 = R = 3.02 kOhm in four strips, crossed for the loop inversion} 1980 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2380 260 0 0 {name=R3a1 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 230 0 0 {name=l53 lab=r3a1}
+C {lab_pin.sym} 2380 290 0 0 {name=l54 lab=r3a2}
+C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R3a2 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 490 0 0 {name=l55 lab=r3a2}
+C {lab_pin.sym} 0 550 0 0 {name=l56 lab=r3a3}
+C {sg13g2_pr/rppd.sym} 340 520 0 0 {name=R3a3 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 490 0 0 {name=l57 lab=r3a3}
+C {lab_pin.sym} 340 550 0 0 {name=l58 lab=s1a}
+C {sg13g2_pr/rppd.sym} 680 520 0 0 {name=R3b0 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 490 0 0 {name=l59 lab=outp}
+C {lab_pin.sym} 680 550 0 0 {name=l60 lab=r3b1}
+C {sg13g2_pr/rppd.sym} 1020 520 0 0 {name=R3b1 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 490 0 0 {name=l61 lab=r3b1}
+C {lab_pin.sym} 1020 550 0 0 {name=l62 lab=r3b2}
+C {sg13g2_pr/rppd.sym} 1360 520 0 0 {name=R3b2 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 490 0 0 {name=l63 lab=r3b2}
+C {lab_pin.sym} 1360 550 0 0 {name=l64 lab=r3b3}
+C {sg13g2_pr/rppd.sym} 1700 520 0 0 {name=R3b3 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 490 0 0 {name=l65 lab=r3b3}
+C {lab_pin.sym} 1700 550 0 0 {name=l66 lab=s1b}
+C {sg13g2_pr/rppd.sym} 2040 520 0 0 {name=R2a0 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 490 0 0 {name=l67 lab=b1p}
+C {lab_pin.sym} 2040 550 0 0 {name=l68 lab=r2a1}
+T {R2 = R} 1980 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2380 520 0 0 {name=R2a1 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 490 0 0 {name=l69 lab=r2a1}
+C {lab_pin.sym} 2380 550 0 0 {name=l70 lab=r2a2}
+C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=R2a2 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 750 0 0 {name=l71 lab=r2a2}
+C {lab_pin.sym} 0 810 0 0 {name=l72 lab=r2a3}
+C {sg13g2_pr/rppd.sym} 340 780 0 0 {name=R2a3 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 750 0 0 {name=l73 lab=r2a3}
+C {lab_pin.sym} 340 810 0 0 {name=l74 lab=s2a}
+C {sg13g2_pr/rppd.sym} 680 780 0 0 {name=R2b0 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 750 0 0 {name=l75 lab=b1n}
+C {lab_pin.sym} 680 810 0 0 {name=l76 lab=r2b1}
+C {sg13g2_pr/rppd.sym} 1020 780 0 0 {name=R2b1 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 750 0 0 {name=l77 lab=r2b1}
+C {lab_pin.sym} 1020 810 0 0 {name=l78 lab=r2b2}
+C {sg13g2_pr/rppd.sym} 1360 780 0 0 {name=R2b2 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 750 0 0 {name=l79 lab=r2b2}
+C {lab_pin.sym} 1360 810 0 0 {name=l80 lab=r2b3}
+C {sg13g2_pr/rppd.sym} 1700 780 0 0 {name=R2b3 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 750 0 0 {name=l81 lab=r2b3}
+C {lab_pin.sym} 1700 810 0 0 {name=l82 lab=s2b}
+C {bb_capdac.sym} 2040 780 0 0 {name=xc1a0}
+C {lab_pin.sym} 1960 800 0 0 {name=l83 lab=s1a}
+C {lab_pin.sym} 1960 820 0 0 {name=l84 lab=b1p}
+C {lab_pin.sym} 1960 840 0 0 {name=l85 lab=trim4}
+C {lab_pin.sym} 1960 860 0 0 {name=l86 lab=trim3}
+C {lab_pin.sym} 1960 880 0 0 {name=l87 lab=trim2}
+C {lab_pin.sym} 1960 900 0 0 {name=l88 lab=trim1}
+C {lab_pin.sym} 1960 920 0 0 {name=l89 lab=trim0}
+C {lab_pin.sym} 1960 940 0 0 {name=l90 lab=vdd}
+C {lab_pin.sym} 1960 960 0 0 {name=l91 lab=vss}
+T {C1, one array (k = 1/3)} 1980 825 0 0 0.2 0.2 {}
+C {bb_capdac.sym} 2380 780 0 0 {name=xc1b0}
+C {lab_pin.sym} 2300 800 0 0 {name=l92 lab=s1b}
+C {lab_pin.sym} 2300 820 0 0 {name=l93 lab=b1n}
+C {lab_pin.sym} 2300 840 0 0 {name=l94 lab=trim4}
+C {lab_pin.sym} 2300 860 0 0 {name=l95 lab=trim3}
+C {lab_pin.sym} 2300 880 0 0 {name=l96 lab=trim2}
+C {lab_pin.sym} 2300 900 0 0 {name=l97 lab=trim1}
+C {lab_pin.sym} 2300 920 0 0 {name=l98 lab=trim0}
+C {lab_pin.sym} 2300 940 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 2300 960 0 0 {name=l100 lab=vss}
+C {bb_capdac.sym} 0 1040 0 0 {name=xc2a0}
+C {lab_pin.sym} -80 1060 0 0 {name=l101 lab=s2a}
+C {lab_pin.sym} -80 1080 0 0 {name=l102 lab=outp}
+C {lab_pin.sym} -80 1100 0 0 {name=l103 lab=trim4}
+C {lab_pin.sym} -80 1120 0 0 {name=l104 lab=trim3}
+C {lab_pin.sym} -80 1140 0 0 {name=l105 lab=trim2}
+C {lab_pin.sym} -80 1160 0 0 {name=l106 lab=trim1}
+C {lab_pin.sym} -80 1180 0 0 {name=l107 lab=trim0}
+C {lab_pin.sym} -80 1200 0 0 {name=l108 lab=vdd}
+C {lab_pin.sym} -80 1220 0 0 {name=l109 lab=vss}
+T {C2, three arrays} -60 1085 0 0 0.2 0.2 {}
+C {bb_capdac.sym} 340 1040 0 0 {name=xc2a1}
+C {lab_pin.sym} 260 1060 0 0 {name=l110 lab=s2a}
+C {lab_pin.sym} 260 1080 0 0 {name=l111 lab=outp}
+C {lab_pin.sym} 260 1100 0 0 {name=l112 lab=trim4}
+C {lab_pin.sym} 260 1120 0 0 {name=l113 lab=trim3}
+C {lab_pin.sym} 260 1140 0 0 {name=l114 lab=trim2}
+C {lab_pin.sym} 260 1160 0 0 {name=l115 lab=trim1}
+C {lab_pin.sym} 260 1180 0 0 {name=l116 lab=trim0}
+C {lab_pin.sym} 260 1200 0 0 {name=l117 lab=vdd}
+C {lab_pin.sym} 260 1220 0 0 {name=l118 lab=vss}
+C {bb_capdac.sym} 680 1040 0 0 {name=xc2a2}
+C {lab_pin.sym} 600 1060 0 0 {name=l119 lab=s2a}
+C {lab_pin.sym} 600 1080 0 0 {name=l120 lab=outp}
+C {lab_pin.sym} 600 1100 0 0 {name=l121 lab=trim4}
+C {lab_pin.sym} 600 1120 0 0 {name=l122 lab=trim3}
+C {lab_pin.sym} 600 1140 0 0 {name=l123 lab=trim2}
+C {lab_pin.sym} 600 1160 0 0 {name=l124 lab=trim1}
+C {lab_pin.sym} 600 1180 0 0 {name=l125 lab=trim0}
+C {lab_pin.sym} 600 1200 0 0 {name=l126 lab=vdd}
+C {lab_pin.sym} 600 1220 0 0 {name=l127 lab=vss}
+C {bb_capdac.sym} 1020 1040 0 0 {name=xc2b0}
+C {lab_pin.sym} 940 1060 0 0 {name=l128 lab=s2b}
+C {lab_pin.sym} 940 1080 0 0 {name=l129 lab=outn}
+C {lab_pin.sym} 940 1100 0 0 {name=l130 lab=trim4}
+C {lab_pin.sym} 940 1120 0 0 {name=l131 lab=trim3}
+C {lab_pin.sym} 940 1140 0 0 {name=l132 lab=trim2}
+C {lab_pin.sym} 940 1160 0 0 {name=l133 lab=trim1}
+C {lab_pin.sym} 940 1180 0 0 {name=l134 lab=trim0}
+C {lab_pin.sym} 940 1200 0 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 940 1220 0 0 {name=l136 lab=vss}
+C {bb_capdac.sym} 1360 1040 0 0 {name=xc2b1}
+C {lab_pin.sym} 1280 1060 0 0 {name=l137 lab=s2b}
+C {lab_pin.sym} 1280 1080 0 0 {name=l138 lab=outn}
+C {lab_pin.sym} 1280 1100 0 0 {name=l139 lab=trim4}
+C {lab_pin.sym} 1280 1120 0 0 {name=l140 lab=trim3}
+C {lab_pin.sym} 1280 1140 0 0 {name=l141 lab=trim2}
+C {lab_pin.sym} 1280 1160 0 0 {name=l142 lab=trim1}
+C {lab_pin.sym} 1280 1180 0 0 {name=l143 lab=trim0}
+C {lab_pin.sym} 1280 1200 0 0 {name=l144 lab=vdd}
+C {lab_pin.sym} 1280 1220 0 0 {name=l145 lab=vss}
+C {bb_capdac.sym} 1700 1040 0 0 {name=xc2b2}
+C {lab_pin.sym} 1620 1060 0 0 {name=l146 lab=s2b}
+C {lab_pin.sym} 1620 1080 0 0 {name=l147 lab=outn}
+C {lab_pin.sym} 1620 1100 0 0 {name=l148 lab=trim4}
+C {lab_pin.sym} 1620 1120 0 0 {name=l149 lab=trim3}
+C {lab_pin.sym} 1620 1140 0 0 {name=l150 lab=trim2}
+C {lab_pin.sym} 1620 1160 0 0 {name=l151 lab=trim1}
+C {lab_pin.sym} 1620 1180 0 0 {name=l152 lab=trim0}
+C {lab_pin.sym} 1620 1200 0 0 {name=l153 lab=vdd}
+C {lab_pin.sym} 1620 1220 0 0 {name=l154 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2040 1040 0 0 {name=CWs1a model=cparasitic C=15f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 2040 1010 0 0 {name=l155 lab=s1a}
+C {lab_pin.sym} 2040 1070 0 0 {name=l156 lab=vss}
+T {wire load estimates} 1980 1085 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2380 1040 0 0 {name=CWs1b model=cparasitic C=15f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 2380 1010 0 0 {name=l157 lab=s1b}
+C {lab_pin.sym} 2380 1070 0 0 {name=l158 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CWb1p model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 0 1270 0 0 {name=l159 lab=b1p}
+C {lab_pin.sym} 0 1330 0 0 {name=l160 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 340 1300 0 0 {name=CWb1n model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 340 1270 0 0 {name=l161 lab=b1n}
+C {lab_pin.sym} 340 1330 0 0 {name=l162 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 680 1300 0 0 {name=CWs2a model=cparasitic C=15f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 680 1270 0 0 {name=l163 lab=s2a}
+C {lab_pin.sym} 680 1330 0 0 {name=l164 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1020 1300 0 0 {name=CWs2b model=cparasitic C=15f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1020 1270 0 0 {name=l165 lab=s2b}
+C {lab_pin.sym} 1020 1330 0 0 {name=l166 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1360 1300 0 0 {name=CWoutp model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1360 1270 0 0 {name=l167 lab=outp}
+C {lab_pin.sym} 1360 1330 0 0 {name=l168 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1700 1300 0 0 {name=CWoutn model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1700 1270 0 0 {name=l169 lab=outn}
+C {lab_pin.sym} 1700 1330 0 0 {name=l170 lab=vss}

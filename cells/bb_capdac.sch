@@ -13,21 +13,21 @@ C {ipin.sym} -200 100 0 0 {name=p6 lab=t1}
 C {ipin.sym} -200 120 0 0 {name=p7 lab=t0}
 C {iopin.sym} -200 140 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -200 160 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CF w=6.81u l=6.81u m=39 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CF w=8.34u l=8.34u m=39 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=b}
-T {39 units of 70.7 fF, 0.75 of the tt value} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C4 w=6.81u l=6.81u m=16 model=cap_cmim m=1 spiceprefix=X}
+T {39 units of about 106 fF, 0.75 of the tt value} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C4 w=8.34u l=8.34u m=16 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=m4}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=b}
 T {bit 4, 16 units, top plate on the switch} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN4 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN4 l=0.5u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=a}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=t4}
 C {lab_pin.sym} 620 30 0 0 {name=l7 lab=m4}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=vss}
 T {long L for lower Vt at mid-rail} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP4 l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP4 l=0.13u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l9 lab=a}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=tb4}
 C {lab_pin.sym} 920 30 0 0 {name=l11 lab=m4}
@@ -50,20 +50,20 @@ C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=t4}
 C {lab_pin.sym} 1820 30 0 0 {name=l23 lab=b}
 C {lab_pin.sym} 1820 0 0 0 {name=l24 lab=vdd}
 T {holds an idle bit at the output, so that no node floats at dc} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CW4 C=5f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CW4 C=5f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 2100 -30 0 0 {name=l25 lab=m4}
 C {lab_pin.sym} 2100 30 0 0 {name=l26 lab=vss}
 T {switch node wiring} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=C3 w=6.81u l=6.81u m=8 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=C3 w=8.34u l=8.34u m=8 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 0 {name=l27 lab=m3}
 C {lab_pin.sym} 2400 30 0 0 {name=l28 lab=b}
 T {bit 3, 8 units} 2440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MN3 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MN3 l=0.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 0 {name=l29 lab=a}
 C {lab_pin.sym} 2680 0 0 0 {name=l30 lab=t3}
 C {lab_pin.sym} 2720 30 0 0 {name=l31 lab=m3}
 C {lab_pin.sym} 2720 0 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP3 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP3 l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l33 lab=a}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=tb3}
 C {lab_pin.sym} 20 230 0 0 {name=l35 lab=m3}
@@ -83,19 +83,19 @@ C {lab_pin.sym} 920 170 0 0 {name=l45 lab=m3}
 C {lab_pin.sym} 880 200 0 0 {name=l46 lab=t3}
 C {lab_pin.sym} 920 230 0 0 {name=l47 lab=b}
 C {lab_pin.sym} 920 200 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=CW3 C=5f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=CW3 C=5f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1200 170 0 0 {name=l49 lab=m3}
 C {lab_pin.sym} 1200 230 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 200 0 0 {name=C2 w=6.81u l=6.81u m=4 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 200 0 0 {name=C2 w=8.34u l=8.34u m=4 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 0 {name=l51 lab=m2}
 C {lab_pin.sym} 1500 230 0 0 {name=l52 lab=b}
 T {bit 2, 4 units} 1540 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MN2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MN2 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l53 lab=a}
 C {lab_pin.sym} 1780 200 0 0 {name=l54 lab=t2}
 C {lab_pin.sym} 1820 230 0 0 {name=l55 lab=m2}
 C {lab_pin.sym} 1820 200 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MP2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MP2 l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 0 {name=l57 lab=a}
 C {lab_pin.sym} 2080 200 0 0 {name=l58 lab=tb2}
 C {lab_pin.sym} 2120 230 0 0 {name=l59 lab=m2}
@@ -115,19 +115,19 @@ C {lab_pin.sym} 20 370 0 0 {name=l69 lab=m2}
 C {lab_pin.sym} -20 400 0 0 {name=l70 lab=t2}
 C {lab_pin.sym} 20 430 0 0 {name=l71 lab=b}
 C {lab_pin.sym} 20 400 0 0 {name=l72 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=CW2 C=5f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=CW2 C=5f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 300 370 0 0 {name=l73 lab=m2}
 C {lab_pin.sym} 300 430 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C1 w=6.81u l=6.81u m=2 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C1 w=8.34u l=8.34u m=2 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 0 {name=l75 lab=m1}
 C {lab_pin.sym} 600 430 0 0 {name=l76 lab=b}
 T {bit 1, 2 units} 640 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MN1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MN1 l=0.5u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l77 lab=a}
 C {lab_pin.sym} 880 400 0 0 {name=l78 lab=t1}
 C {lab_pin.sym} 920 430 0 0 {name=l79 lab=m1}
 C {lab_pin.sym} 920 400 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MP1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MP1 l=0.13u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l81 lab=a}
 C {lab_pin.sym} 1180 400 0 0 {name=l82 lab=tb1}
 C {lab_pin.sym} 1220 430 0 0 {name=l83 lab=m1}
@@ -147,19 +147,19 @@ C {lab_pin.sym} 2120 370 0 0 {name=l93 lab=m1}
 C {lab_pin.sym} 2080 400 0 0 {name=l94 lab=t1}
 C {lab_pin.sym} 2120 430 0 0 {name=l95 lab=b}
 C {lab_pin.sym} 2120 400 0 0 {name=l96 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 2400 400 0 0 {name=CW1 C=5f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2400 400 0 0 {name=CW1 C=5f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 2400 370 0 0 {name=l97 lab=m1}
 C {lab_pin.sym} 2400 430 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2700 400 0 0 {name=C0 w=6.81u l=6.81u m=1 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 400 0 0 {name=C0 w=8.34u l=8.34u m=1 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 370 0 0 {name=l99 lab=m0}
 C {lab_pin.sym} 2700 430 0 0 {name=l100 lab=b}
 T {bit 0, 1 units} 2740 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN0 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN0 l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l101 lab=a}
 C {lab_pin.sym} -20 600 0 0 {name=l102 lab=t0}
 C {lab_pin.sym} 20 630 0 0 {name=l103 lab=m0}
 C {lab_pin.sym} 20 600 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MP0 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MP0 l=0.13u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l105 lab=a}
 C {lab_pin.sym} 280 600 0 0 {name=l106 lab=tb0}
 C {lab_pin.sym} 320 630 0 0 {name=l107 lab=m0}
@@ -179,14 +179,14 @@ C {lab_pin.sym} 1220 570 0 0 {name=l117 lab=m0}
 C {lab_pin.sym} 1180 600 0 0 {name=l118 lab=t0}
 C {lab_pin.sym} 1220 630 0 0 {name=l119 lab=b}
 C {lab_pin.sym} 1220 600 0 0 {name=l120 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=CW0 C=5f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=CW0 C=5f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1500 570 0 0 {name=l121 lab=m0}
 C {lab_pin.sym} 1500 630 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=CWA C=20f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=CWA C=20f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1800 570 0 0 {name=l123 lab=a}
 C {lab_pin.sym} 1800 630 0 0 {name=l124 lab=vss}
 T {summing-node wiring across the array} 1840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 600 0 0 {name=CWB C=20f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2100 600 0 0 {name=CWB C=20f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 2100 570 0 0 {name=l125 lab=b}
 C {lab_pin.sym} 2100 630 0 0 {name=l126 lab=vss}
 T {output wiring across the array} 2140 640 0 0 0.2 0.2 {}
