@@ -14,6 +14,7 @@ OUTPUTS = (4, 5)
 TRIM_ENDS = (0, 31)
 START, STOP, POINTS = 1e6, 5e9, 10
 MODES = ("diff", "cm")
+AMPLIFIERS = ("bb_ota", "bb_ota1")
 
 
 class StabilityError(Exception):
@@ -35,7 +36,7 @@ def broken(block, name):
         if words and words[0].lower() == ".subckt":
             words[1] = name
             line = " ".join(words)
-        elif words and words[0][0] in "xX" and words[-1].lower() == "bb_ota":
+        elif words and words[0][0] in "xX" and words[-1].lower() in AMPLIFIERS:
             instance, nodes = words[0], words[1:-1]
             loads = [nodes[index] for index in OUTPUTS]
             drivers = [f"{instance}_drive{side}" for side in "pn"]
@@ -49,7 +50,7 @@ def broken(block, name):
             amplifiers.append(instance.lower())
         lines.append(line)
     if not amplifiers:
-        raise StabilityError(f"{name} holds no bb_ota")
+        raise StabilityError(f"{name} holds no op-amp")
     return "\n".join(lines), amplifiers
 
 

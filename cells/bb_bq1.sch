@@ -19,7 +19,7 @@ C {ipin.sym} -400 440 0 0 {name=p12 lab=trim3}
 C {ipin.sym} -400 480 0 0 {name=p13 lab=trim2}
 C {ipin.sym} -400 520 0 0 {name=p14 lab=trim1}
 C {ipin.sym} -400 560 0 0 {name=p15 lab=trim0}
-C {bb_ota.sym} 0 0 0 0 {name=x1}
+C {bb_ota1.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} 100 0 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 100 20 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -100 0 0 0 {name=l3 lab=s1b}
@@ -45,10 +45,10 @@ C {lab_pin.sym} 240 40 0 0 {name=l20 lab=outp}
 C {lab_pin.sym} 240 60 0 0 {name=l21 lab=outn}
 C {lab_pin.sym} 240 80 0 0 {name=l22 lab=vcmb}
 C {lab_pin.sym} 240 100 0 0 {name=l23 lab=ibb}
-C {lab_pin.sym} 240 120 0 0 {name=l24 lab=vss}
-C {lab_pin.sym} 240 140 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 240 160 0 0 {name=l26 lab=vdd}
-T {integrator} 280 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 240 120 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 240 140 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} 240 160 0 0 {name=l26 lab=vss}
+T {integrator, Cc code 4 for its larger C2 and the PGA load} 280 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 680 0 0 0 {name=R1a0 w=2u l=5.535u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 -30 0 0 {name=l27 lab=inp}
 C {lab_pin.sym} 680 30 0 0 {name=l28 lab=r1a}

@@ -49,38 +49,6 @@ C {lab_pin.sym} 200.0 120.0 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 200.0 140.0 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 200.0 160.0 0 0 {name=l26 lab=vdd}
 T {integrator} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1a w=1u l=45.459u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -30 0 0 {name=l27 lab=inp}
-C {lab_pin.sym} 600 30 0 0 {name=l28 lab=s1a}
-T {R1 = R/G, 11.819 kOhm} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1b w=1u l=45.459u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 -30 0 0 {name=l29 lab=inn}
-C {lab_pin.sym} 900 30 0 0 {name=l30 lab=s1b}
-T {11.819 kOhm} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RQa w=1u l=18.953u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -30 0 0 {name=l31 lab=b1p}
-C {lab_pin.sym} 1200 30 0 0 {name=l32 lab=s1a}
-T {RQ 4.968 kOhm, low against Q enhancement} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RQb w=1u l=18.953u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l33 lab=b1n}
-C {lab_pin.sym} 1500 30 0 0 {name=l34 lab=s1b}
-T {4.968 kOhm} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3a w=1u l=22.594u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 170 0 0 {name=l35 lab=outn}
-C {lab_pin.sym} 0 230 0 0 {name=l36 lab=s1a}
-T {R3 crossed: loop inversion} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R3b w=1u l=22.594u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 170 0 0 {name=l37 lab=outp}
-C {lab_pin.sym} 300 230 0 0 {name=l38 lab=s1b}
-T {5.909 kOhm} 340 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R2a w=1u l=22.594u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 170 0 0 {name=l39 lab=b1p}
-C {lab_pin.sym} 600 230 0 0 {name=l40 lab=s2a}
-T {R2} 640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R2b w=1u l=22.594u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 170 0 0 {name=l41 lab=b1n}
-C {lab_pin.sym} 900 230 0 0 {name=l42 lab=s2b}
-T {5.909 kOhm} 940 240 0 0 0.2 0.2 {}
 C {bb_capdac.sym} 1200 200 0 0 {name=xc1a0}
 C {lab_pin.sym} 1120.0 220.0 0 0 {name=l43 lab=s1a}
 C {lab_pin.sym} 1120.0 240.0 0 0 {name=l44 lab=b1p}
@@ -143,34 +111,34 @@ C {lab_pin.sym} 820.0 520.0 0 0 {name=l93 lab=trim1}
 C {lab_pin.sym} 820.0 540.0 0 0 {name=l94 lab=trim0}
 C {lab_pin.sym} 820.0 560.0 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 820.0 580.0 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=CWs1a C=15f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=CWs1a C=15f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1200 370 0 0 {name=l97 lab=s1a}
 C {lab_pin.sym} 1200 430 0 0 {name=l98 lab=vss}
 T {wire load} 1240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 400 0 0 {name=CWs1b C=15f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 400 0 0 {name=CWs1b C=15f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1500 370 0 0 {name=l99 lab=s1b}
 C {lab_pin.sym} 1500 430 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CWb1p C=20f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CWb1p C=20f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 0 570 0 0 {name=l101 lab=b1p}
 C {lab_pin.sym} 0 630 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=CWb1n C=20f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=CWb1n C=20f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 300 570 0 0 {name=l103 lab=b1n}
 C {lab_pin.sym} 300 630 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CWs2a C=15f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CWs2a C=15f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 600 570 0 0 {name=l105 lab=s2a}
 C {lab_pin.sym} 600 630 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=CWs2b C=15f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=CWs2b C=15f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 900 570 0 0 {name=l107 lab=s2b}
 C {lab_pin.sym} 900 630 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=CWoutp C=20f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=CWoutp C=20f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1200 570 0 0 {name=l109 lab=outp}
 C {lab_pin.sym} 1200 630 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=CWoutn C=20f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=CWoutn C=20f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1500 570 0 0 {name=l111 lab=outn}
 C {lab_pin.sym} 1500 630 0 0 {name=l112 lab=vss}
 T {Tow-Thomas at Q 1.307, f0 5 MHz, gain 0.5} -200 -100 0 0 0.3 0.3 {}
 T {C1 two arrays, C2 one array (k = 2)} -200 -130 0 0 0.3 0.3 {}
-T {resistors 0.965 of nominal so that tt trims near code 13} -200 -160 0 0 0.3 0.3 {}
+T {resistors 0.643 of nominal with the 1.5 times larger array unit} -200 -160 0 0 0.3 0.3 {}
 T {C1, further array} 1540 240 0 0 0.2 0.2 {}
 T {C1 array, other side} 40 440 0 0 0.2 0.2 {}
 T {C1 array, other side} 340 440 0 0 0.2 0.2 {}
@@ -182,3 +150,67 @@ T {wire load estimate} 640 640 0 0 0.2 0.2 {}
 T {wire load estimate} 940 640 0 0 0.2 0.2 {}
 T {wire load estimate} 1240 640 0 0 0.2 0.2 {}
 T {wire load estimate} 1540 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1030.0 0 0 {name=R1a0 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1000.0 0 0 {name=l113 lab=inp}
+C {lab_pin.sym} 0 1060.0 0 0 {name=l114 lab=r1a_1}
+T {R1 = R/G, 7.93 kOhm in four strips} -60 1075.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 1030.0 0 0 {name=R1a1 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 1000.0 0 0 {name=l115 lab=r1a_1}
+C {lab_pin.sym} 340 1060.0 0 0 {name=l116 lab=r1a_2}
+C {sg13g2_pr/rppd.sym} 680 1030.0 0 0 {name=R1a2 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 1000.0 0 0 {name=l117 lab=r1a_2}
+C {lab_pin.sym} 680 1060.0 0 0 {name=l118 lab=r1a_3}
+C {sg13g2_pr/rppd.sym} 1020 1030.0 0 0 {name=R1a3 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 1000.0 0 0 {name=l119 lab=r1a_3}
+C {lab_pin.sym} 1020 1060.0 0 0 {name=l120 lab=s1a}
+C {sg13g2_pr/rppd.sym} 0 1460.0 0 0 {name=R1b0 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1430.0 0 0 {name=l121 lab=inn}
+C {lab_pin.sym} 0 1490.0 0 0 {name=l122 lab=r1b_1}
+C {sg13g2_pr/rppd.sym} 340 1460.0 0 0 {name=R1b1 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 1430.0 0 0 {name=l123 lab=r1b_1}
+C {lab_pin.sym} 340 1490.0 0 0 {name=l124 lab=r1b_2}
+C {sg13g2_pr/rppd.sym} 680 1460.0 0 0 {name=R1b2 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 1430.0 0 0 {name=l125 lab=r1b_2}
+C {lab_pin.sym} 680 1490.0 0 0 {name=l126 lab=r1b_3}
+C {sg13g2_pr/rppd.sym} 1020 1460.0 0 0 {name=R1b3 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 1430.0 0 0 {name=l127 lab=r1b_3}
+C {lab_pin.sym} 1020 1490.0 0 0 {name=l128 lab=s1b}
+C {sg13g2_pr/rppd.sym} 0 1890.0 0 0 {name=RQa0 w=1u l=6.14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1860.0 0 0 {name=l129 lab=b1p}
+C {lab_pin.sym} 0 1920.0 0 0 {name=l130 lab=rqa_1}
+T {RQ 3.33 kOhm in two strips, low against Q enhancement} -60 1935.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 1890.0 0 0 {name=RQa1 w=1u l=6.14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 1860.0 0 0 {name=l131 lab=rqa_1}
+C {lab_pin.sym} 340 1920.0 0 0 {name=l132 lab=s1a}
+C {sg13g2_pr/rppd.sym} 0 2320.0 0 0 {name=RQb0 w=1u l=6.14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2290.0 0 0 {name=l133 lab=b1n}
+C {lab_pin.sym} 0 2350.0 0 0 {name=l134 lab=rqb_1}
+C {sg13g2_pr/rppd.sym} 340 2320.0 0 0 {name=RQb1 w=1u l=6.14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 2290.0 0 0 {name=l135 lab=rqb_1}
+C {lab_pin.sym} 340 2350.0 0 0 {name=l136 lab=s1b}
+C {sg13g2_pr/rppd.sym} 0 2750.0 0 0 {name=R3a0 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2720.0 0 0 {name=l137 lab=outn}
+C {lab_pin.sym} 0 2780.0 0 0 {name=l138 lab=r3a_1}
+T {R3 = R = 3.96 kOhm, crossed for the loop inversion} -60 2795.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 2750.0 0 0 {name=R3a1 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 2720.0 0 0 {name=l139 lab=r3a_1}
+C {lab_pin.sym} 340 2780.0 0 0 {name=l140 lab=s1a}
+C {sg13g2_pr/rppd.sym} 0 3180.0 0 0 {name=R3b0 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3150.0 0 0 {name=l141 lab=outp}
+C {lab_pin.sym} 0 3210.0 0 0 {name=l142 lab=r3b_1}
+C {sg13g2_pr/rppd.sym} 340 3180.0 0 0 {name=R3b1 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 3150.0 0 0 {name=l143 lab=r3b_1}
+C {lab_pin.sym} 340 3210.0 0 0 {name=l144 lab=s1b}
+C {sg13g2_pr/rppd.sym} 0 3610.0 0 0 {name=R2a0 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3580.0 0 0 {name=l145 lab=b1p}
+C {lab_pin.sym} 0 3640.0 0 0 {name=l146 lab=r2a_1}
+T {R2 = R} -60 3655.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 3610.0 0 0 {name=R2a1 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 3580.0 0 0 {name=l147 lab=r2a_1}
+C {lab_pin.sym} 340 3640.0 0 0 {name=l148 lab=s2a}
+C {sg13g2_pr/rppd.sym} 0 4040.0 0 0 {name=R2b0 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4010.0 0 0 {name=l149 lab=b1n}
+C {lab_pin.sym} 0 4070.0 0 0 {name=l150 lab=r2b_1}
+C {sg13g2_pr/rppd.sym} 340 4040.0 0 0 {name=R2b1 w=1u l=7.352u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 4010.0 0 0 {name=l151 lab=r2b_1}
+C {lab_pin.sym} 340 4070.0 0 0 {name=l152 lab=s2b}

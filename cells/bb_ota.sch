@@ -79,13 +79,13 @@ C {lab_pin.sym} 660 260 0 0 {name=l42 lab=pref2}
 C {lab_pin.sym} 700 230 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 700 260 0 0 {name=l44 lab=vdd}
 T {output stage reference} 620 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 260 0 0 {name=MIp l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 260 0 0 {name=MIp l=0.6u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 230 0 0 {name=l45 lab=foldp}
 C {lab_pin.sym} 1000 260 0 0 {name=l46 lab=inp}
 C {lab_pin.sym} 1040 290 0 0 {name=l47 lab=tail}
 C {lab_pin.sym} 1040 260 0 0 {name=l48 lab=vss}
-T {input pair} 960 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 260 0 0 {name=MIn l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, small to keep the summing nodes light} 960 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 260 0 0 {name=MIn l=0.6u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 230 0 0 {name=l49 lab=foldn}
 C {lab_pin.sym} 1340 260 0 0 {name=l50 lab=inn}
 C {lab_pin.sym} 1380 290 0 0 {name=l51 lab=tail}
@@ -123,24 +123,24 @@ C {lab_pin.sym} 700 490 0 0 {name=l73 lab=o1n}
 C {lab_pin.sym} 660 520 0 0 {name=l74 lab=vcasn}
 C {lab_pin.sym} 700 550 0 0 {name=l75 lab=sinkn}
 C {lab_pin.sym} 700 520 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 520 0 0 {name=MBSp l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 520 0 0 {name=MBSp l=2u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 490 0 0 {name=l77 lab=sinkp}
 C {lab_pin.sym} 1000 520 0 0 {name=l78 lab=ib}
 C {lab_pin.sym} 1040 550 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1040 520 0 0 {name=l80 lab=vss}
-T {fixed sink 1 ib} 960 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 520 0 0 {name=MBSn l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed sink 2 ib} 960 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 520 0 0 {name=MBSn l=2u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 490 0 0 {name=l81 lab=sinkn}
 C {lab_pin.sym} 1340 520 0 0 {name=l82 lab=ib}
 C {lab_pin.sym} 1380 550 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1380 520 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 520 0 0 {name=MBFp l=1u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 520 0 0 {name=MBFp l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 490 0 0 {name=l85 lab=sinkp}
 C {lab_pin.sym} 1680 520 0 0 {name=l86 lab=cmfb}
 C {lab_pin.sym} 1720 550 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1720 520 0 0 {name=l88 lab=vss}
-T {CMFB sink 2.5 ib, range 0 to 5 ib} 1640 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 520 0 0 {name=MBFn l=1u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB sink 1.25 ib, range 0 to 2.5 ib; a low CM loop gain keeps its crossover under the heavy CM load of the filter capacitors} 1640 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 520 0 0 {name=MBFn l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 490 0 0 {name=l89 lab=sinkn}
 C {lab_pin.sym} 2020 520 0 0 {name=l90 lab=cmfb}
 C {lab_pin.sym} 2060 550 0 0 {name=l91 lab=vss}

@@ -49,18 +49,6 @@ C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RSa2 w=1u l=8.671u model=rppd body=vss sp
 C {lab_pin.sym} 900 -30 0 0 {name=l18 lab=ta3}
 C {lab_pin.sym} 900 30 0 0 {name=l19 lab=ta2}
 T {string 2: 2.311 kOhm} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RSa3 w=1u l=13.142u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -30 0 0 {name=l20 lab=ta2}
-C {lab_pin.sym} 1200 30 0 0 {name=l21 lab=ta1}
-T {string 3: 3.467 kOhm} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RSa4 w=1u l=16.496u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l22 lab=ta1}
-C {lab_pin.sym} 1500 30 0 0 {name=l23 lab=ta0}
-T {string 4: 4.333 kOhm} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RSa5 w=1u l=50.029u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 -30 0 0 {name=l24 lab=ta0}
-C {lab_pin.sym} 1800 30 0 0 {name=l25 lab=outp}
-T {string 5: 13.000 kOhm} 1840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MNa4 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l26 lab=ta4}
 C {lab_pin.sym} 2080 0 0 0 {name=l27 lab=sel4}
@@ -142,11 +130,11 @@ C {lab_pin.sym} 1820 370 0 0 {name=l82 lab=la0}
 C {lab_pin.sym} 1780 400 0 0 {name=l83 lab=leadb0}
 C {lab_pin.sym} 1820 430 0 0 {name=l84 lab=sa}
 C {lab_pin.sym} 1820 400 0 0 {name=l85 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 2100 400 0 0 {name=CWsa C=20f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2100 400 0 0 {name=CWsa C=20f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 2100 370 0 0 {name=l86 lab=sa}
 C {lab_pin.sym} 2100 430 0 0 {name=l87 lab=vss}
 T {summing-node wiring} 2140 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CWoutp C=20f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CWoutp C=20f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 0 570 0 0 {name=l88 lab=outp}
 C {lab_pin.sym} 0 630 0 0 {name=l89 lab=vss}
 C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=RSb0 w=1u l=5.647u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -161,18 +149,6 @@ C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RSb2 w=1u l=8.671u model=rppd body=vss 
 C {lab_pin.sym} 900 570 0 0 {name=l94 lab=tb3}
 C {lab_pin.sym} 900 630 0 0 {name=l95 lab=tb2}
 T {2.311 kOhm} 940 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RSb3 w=1u l=13.142u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 570 0 0 {name=l96 lab=tb2}
-C {lab_pin.sym} 1200 630 0 0 {name=l97 lab=tb1}
-T {3.467 kOhm} 1240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSb4 w=1u l=16.496u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 570 0 0 {name=l98 lab=tb1}
-C {lab_pin.sym} 1500 630 0 0 {name=l99 lab=tb0}
-T {4.333 kOhm} 1540 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=RSb5 w=1u l=50.029u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 570 0 0 {name=l100 lab=tb0}
-C {lab_pin.sym} 1800 630 0 0 {name=l101 lab=outn}
-T {13.000 kOhm} 1840 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MNb4 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 0 {name=l102 lab=tb4}
 C {lab_pin.sym} 2080 600 0 0 {name=l103 lab=sel4}
@@ -249,10 +225,10 @@ C {lab_pin.sym} 1820 970 0 0 {name=l158 lab=lb0}
 C {lab_pin.sym} 1780 1000 0 0 {name=l159 lab=leadb0}
 C {lab_pin.sym} 1820 1030 0 0 {name=l160 lab=sb}
 C {lab_pin.sym} 1820 1000 0 0 {name=l161 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 2100 1000 0 0 {name=CWsb C=20f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2100 1000 0 0 {name=CWsb C=20f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 2100 970 0 0 {name=l162 lab=sb}
 C {lab_pin.sym} 2100 1030 0 0 {name=l163 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CWoutn C=20f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CWoutn C=20f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 0 1170 0 0 {name=l164 lab=outn}
 C {lab_pin.sym} 0 1230 0 0 {name=l165 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MIsel4n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -371,3 +347,66 @@ T {select inverter, static} 940 1440 0 0 0.2 0.2 {}
 T {inverter pmos, twice the nmos} 1240 1440 0 0 0.2 0.2 {}
 T {select inverter, static} 1540 1440 0 0 0.2 0.2 {}
 T {inverter pmos, twice the nmos} 1840 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1830.0 0 0 {name=RSa30 w=1u l=6.437u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1800.0 0 0 {name=l222 lab=ta2}
+C {lab_pin.sym} 0 1860.0 0 0 {name=l223 lab=rsa3_1}
+T {tap segment in two strips} -60 1875.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 1830.0 0 0 {name=RSa31 w=1u l=6.437u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 1800.0 0 0 {name=l224 lab=rsa3_1}
+C {lab_pin.sym} 340 1860.0 0 0 {name=l225 lab=ta1}
+C {sg13g2_pr/rppd.sym} 0 2260.0 0 0 {name=RSb30 w=1u l=6.437u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2230.0 0 0 {name=l226 lab=tb2}
+C {lab_pin.sym} 0 2290.0 0 0 {name=l227 lab=rsb3_1}
+C {sg13g2_pr/rppd.sym} 340 2260.0 0 0 {name=RSb31 w=1u l=6.437u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 2230.0 0 0 {name=l228 lab=rsb3_1}
+C {lab_pin.sym} 340 2290.0 0 0 {name=l229 lab=tb1}
+C {sg13g2_pr/rppd.sym} 0 2690.0 0 0 {name=RSa40 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2660.0 0 0 {name=l230 lab=ta1}
+C {lab_pin.sym} 0 2720.0 0 0 {name=l231 lab=rsa4_1}
+T {tap segment in two strips} -60 2735.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 2690.0 0 0 {name=RSa41 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 2660.0 0 0 {name=l232 lab=rsa4_1}
+C {lab_pin.sym} 340 2720.0 0 0 {name=l233 lab=ta0}
+C {sg13g2_pr/rppd.sym} 0 3120.0 0 0 {name=RSb40 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3090.0 0 0 {name=l234 lab=tb1}
+C {lab_pin.sym} 0 3150.0 0 0 {name=l235 lab=rsb4_1}
+C {sg13g2_pr/rppd.sym} 340 3120.0 0 0 {name=RSb41 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 3090.0 0 0 {name=l236 lab=rsb4_1}
+C {lab_pin.sym} 340 3150.0 0 0 {name=l237 lab=tb0}
+C {sg13g2_pr/rppd.sym} 0 3550.0 0 0 {name=RSa50 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3520.0 0 0 {name=l238 lab=ta0}
+C {lab_pin.sym} 0 3580.0 0 0 {name=l239 lab=rsa5_1}
+T {feedback segment in six strips} -60 3595.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 3550.0 0 0 {name=RSa51 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 3520.0 0 0 {name=l240 lab=rsa5_1}
+C {lab_pin.sym} 340 3580.0 0 0 {name=l241 lab=rsa5_2}
+C {sg13g2_pr/rppd.sym} 680 3550.0 0 0 {name=RSa52 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 3520.0 0 0 {name=l242 lab=rsa5_2}
+C {lab_pin.sym} 680 3580.0 0 0 {name=l243 lab=rsa5_3}
+C {sg13g2_pr/rppd.sym} 1020 3550.0 0 0 {name=RSa53 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 3520.0 0 0 {name=l244 lab=rsa5_3}
+C {lab_pin.sym} 1020 3580.0 0 0 {name=l245 lab=rsa5_4}
+C {sg13g2_pr/rppd.sym} 1360 3550.0 0 0 {name=RSa54 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 3520.0 0 0 {name=l246 lab=rsa5_4}
+C {lab_pin.sym} 1360 3580.0 0 0 {name=l247 lab=rsa5_5}
+C {sg13g2_pr/rppd.sym} 1700 3550.0 0 0 {name=RSa55 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 3520.0 0 0 {name=l248 lab=rsa5_5}
+C {lab_pin.sym} 1700 3580.0 0 0 {name=l249 lab=outp}
+C {sg13g2_pr/rppd.sym} 0 3980.0 0 0 {name=RSb50 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3950.0 0 0 {name=l250 lab=tb0}
+C {lab_pin.sym} 0 4010.0 0 0 {name=l251 lab=rsb5_1}
+C {sg13g2_pr/rppd.sym} 340 3980.0 0 0 {name=RSb51 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 3950.0 0 0 {name=l252 lab=rsb5_1}
+C {lab_pin.sym} 340 4010.0 0 0 {name=l253 lab=rsb5_2}
+C {sg13g2_pr/rppd.sym} 680 3980.0 0 0 {name=RSb52 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 3950.0 0 0 {name=l254 lab=rsb5_2}
+C {lab_pin.sym} 680 4010.0 0 0 {name=l255 lab=rsb5_3}
+C {sg13g2_pr/rppd.sym} 1020 3980.0 0 0 {name=RSb53 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 3950.0 0 0 {name=l256 lab=rsb5_3}
+C {lab_pin.sym} 1020 4010.0 0 0 {name=l257 lab=rsb5_4}
+C {sg13g2_pr/rppd.sym} 1360 3980.0 0 0 {name=RSb54 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 3950.0 0 0 {name=l258 lab=rsb5_4}
+C {lab_pin.sym} 1360 4010.0 0 0 {name=l259 lab=rsb5_5}
+C {sg13g2_pr/rppd.sym} 1700 3980.0 0 0 {name=RSb55 w=1u l=8.114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 3950.0 0 0 {name=l260 lab=rsb5_5}
+C {lab_pin.sym} 1700 4010.0 0 0 {name=l261 lab=outn}
