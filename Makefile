@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
-CELLS := bb_ota bb_capdac bb_bias bb_bq1 bb_pga bb_bq2
+CELLS := bb_ota bb_ota1 bb_capdac bb_bias bb_bq1 bb_pga bb_bq2
 NETLISTS := $(CELLS:%=build/sch/%.spice)
 MAIN_BENCHES := ac noise im3 function power
 CONFIGS := $(wildcard signoff/*.toml)
