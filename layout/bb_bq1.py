@@ -189,7 +189,7 @@ def tap(kind, x1, x2, y):
 class Block:
     """Rows of devices, each with a channel of Metal3 tracks above it, and a spine of Metal4 lines."""
 
-    def __init__(self, x, y, spine, ports):
+    def __init__(self, x, y, spine):
         self.x, self.y = x, y
         self.spine_x = {}
         px = x
@@ -198,14 +198,15 @@ class Block:
             self.spine_x[net] = px + width / 2
             px += width + 0.5
         self.x_devices = px + 1.0
-        self.ports = ports
         self.spine_y = {net: [] for net in spine}
         self.top = y
+        self.right = x
+        self.widths = []
 
-    def row(self, items, extra=(), skip=0.0):
+    def row(self, items, extra=()):
         """Places items left to right; extra terminals arrive on Metal4 from outside."""
         y = self.top + 0.5
-        x = self.x_devices + skip
+        x = self.x_devices
         terminals, height = [], 0
         groups = []
         last = None
@@ -226,8 +227,8 @@ class Block:
                 x += slot + 2.0
             terminals += [(net, tx, ty, kind == "cmim") for net, tx, ty in found]
             height = max(height, tall + 1.32)
-        self.right = max(getattr(self, "right", 0), x)
-        self.widths = getattr(self, "widths", []) + [round(x - self.x_devices, 1)]
+        self.right = max(self.right, x)
+        self.widths.append(round(x - self.x_devices, 1))
         # Tie strips and wells under each run of like devices
         runs = []
         for kind, x1, x2 in groups:
@@ -256,7 +257,6 @@ class Block:
             ty += width + 0.5
         # Drops from each terminal to its track
         for net, tx, tyy, raised in terminals:
-            level = "M2"
             if not raised:
                 square("V1", tx, tyy, 0.19)
             vline("M2", tx, tyy - 0.15, track[net] + 0.2, 0.3)
@@ -275,10 +275,6 @@ class Block:
             width = track_width(net)
             hline("M3", track[net], min(xs) - 0.2, max(xs) + 0.2, width)
         self.track = track
-        if os.environ.get("BQ1_DEBUG"):
-            print("row", round(y, 2), {k: round(v, 2) for k, v in track.items()})
-            for t in terminals:
-                print("   ", t[0], round(t[1], 2), round(t[2], 2))
         self.top = ty + 0.3
         return track
 
@@ -318,8 +314,9 @@ def interleave(kind, size, nets_a, nets_b, pattern):
 def ota_rows(OTA):
     """The op-amp's rows, bottom to top, in its own net names."""
     n, p = "nmos", "pmos"
-    mirror = [(n, size, ("tail", "ib", "vss")) for size in segments(OTA["MT"], 4)]
-    bank = (interleave(n, OTA["MBS"], ("sinkp", "ib", "vss"), ("sinkn", "ib", "vss"), "ABBA")
+    tail = [(n, size, ("tail", "ib", "vss")) for size in segments(OTA["MT"], 5)]
+    mirror = tail[:4]
+    bank = (tail[4:] + interleave(n, OTA["MBS"], ("sinkp", "ib", "vss"), ("sinkn", "ib", "vss"), "ABBA")
             + [(n, OTA["MB0"], ("ib", "ib", "vss")), (n, OTA["MCT"], ("ctail", "ib", "vss")),
                (n, OTA["MN1"], ("pref1", "ib", "vss")), (n, OTA["MN2"], ("pref2", "ib", "vss")),
                (n, OTA["MN3"], ("vcasp", "ib", "vss")), (n, OTA["MKN"], ("lat", "ib", "vss"))]
@@ -342,13 +339,13 @@ def ota_rows(OTA):
                (p, OTA["MCP"], ("vcasp", "vcasp", "vdd")), (p, OTA["MPD2"], ("pref2", "pref2", "vdd"))])
     c = "cmim"
     caps = [(c, OTA_CAP["CC3"], ("k2p", "outp")), (c, OTA_CAP["CC2"], ("k1p", "outp")),
-            (c, OTA_CAP["CC1"], ("k0p", "outp")), (c, OTA_CAP["CC0"], ("zp", "outp")),
-            (c, OTA_CAP["CC0"], ("zn", "outn")), (c, OTA_CAP["CC1"], ("k0n", "outn")),
+            (c, OTA_CAP["CC1"], ("k0p", "outp")), (c, OTA_CAP["CC1"], ("k0n", "outn")),
             (c, OTA_CAP["CC2"], ("k1n", "outn")), (c, OTA_CAP["CC3"], ("k2n", "outn"))]
     r = "rppd"
-    sense = [(c, OTA_CAP["CS"], ("senp", "mid")), (r, OTA_RES["RS"], ("senp", "mid")),
+    sense = [(c, OTA_CAP["CC0"], ("zp", "outp")), (c, OTA_CAP["CS"], ("senp", "mid")), (r, OTA_RES["RS"], ("senp", "mid")),
              (r, OTA_RES["RS"], ("senn", "mid")), (c, OTA_CAP["CS"], ("senn", "mid")),
-             (r, OTA_RES["RZ"], ("o1p", "zp")), (r, OTA_RES["RZ"], ("o1n", "zn"))]
+             (r, OTA_RES["RZ"], ("o1p", "zp")), (r, OTA_RES["RZ"], ("o1n", "zn")),
+             (c, OTA_CAP["CC0"], ("zn", "outn"))]
     return [mirror, bank, signal, fold, load, caps, sense]
 
 
@@ -387,7 +384,7 @@ def spine_nets(rows, ports):
 
 def draw_block(rows, x, y, ports):
     spine = spine_nets(rows, ports)
-    block = Block(x, y, spine, ports)
+    block = Block(x, y, spine)
     for row in rows:
         block.row(row)
     block.finish(up=[net for net in ports if net in spine])
@@ -451,6 +448,11 @@ def array_net(array, net):
 
 def columns():
     """(array, kind) for every active column, left to right."""
+    units = {}
+    for kind in ARRAY_KINDS:
+        for net, count in COLUMN_KINDS[kind]:
+            units[net] = units.get(net, 0) + count
+    assert units == {"a": FIXED_UNITS, **{f"m{bit}": count for bit, count in enumerate(BIT_UNITS)}}, units
     order = []
     for a, b in PAIRS:
         slots = [None] * 14
@@ -477,98 +479,83 @@ def switch_row(array):
     return [(kind, size, tuple(array_net(array, net) for net in nets)) for kind, size, nets in row]
 
 
+OTA_MAPS = {
+    "x1": {"vdd": "vdd", "vss": "vss", "inp": "s1b", "inn": "s1a", "outp": "b1p", "outn": "b1n",
+           "senp": "b1p", "senn": "b1n", "vcm": "vcma", "ib": "iba", "cc2": "vss", "cc1": "vdd", "cc0": "vdd"},
+    "x2": {"vdd": "vdd", "vss": "vss", "inp": "s2b", "inn": "s2a", "outp": "outp", "outn": "outn",
+           "senp": "outp", "senn": "outn", "vcm": "vcmb", "ib": "ibb", "cc2": "vdd", "cc1": "vss", "cc0": "vss"},
+}
+PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcma", "vcmb", "iba", "ibb",
+         "trim4", "trim3", "trim2", "trim1", "trim0"]
+GLOBAL_NETS = PORTS + ["s1a", "s1b", "b1p", "b1n", "s2a", "s2b"]
+
+
 def draw():
     pitch = UNIT_PITCH
-    # Lower blocks: resistors and the two op-amps
-    lower = []
-    res = draw_block(resistor_rows(), 0, 0, RES_PORTS)
-    lower.append((res, RES_PORTS))
-    x = res.right + 6
-    maps = {
-        "x1": {"vdd": "vdd", "vss": "vss", "inp": "s1b", "inn": "s1a", "outp": "b1p", "outn": "b1n",
-               "senp": "b1p", "senn": "b1n", "vcm": "vcma", "ib": "iba", "cc2": "vss", "cc1": "vdd", "cc0": "vdd"},
-        "x2": {"vdd": "vdd", "vss": "vss", "inp": "s2b", "inn": "s2a", "outp": "outp", "outn": "outn",
-               "senp": "outp", "senn": "outn", "vcm": "vcmb", "ib": "ibb", "cc2": "vdd", "cc1": "vss", "cc0": "vss"},
-    }
+
+    # Resistor strips and the two op-amps along the bottom
+    lower = [(draw_block(resistor_rows(), 0, 0, RES_PORTS), RES_PORTS)]
+    x = lower[0][0].right + 6
     for name, sizes in (("x1", OTA1), ("x2", OTA)):
-        mapping = maps[name]
+        mapping = OTA_MAPS[name]
         ports = sorted(set(mapping.values()), key=list(mapping.values()).index)
         block = draw_block(rename(ota_rows(sizes), mapping, name + "_"), x, 0, ports)
         lower.append((block, ports))
-        print(f"{name}: rows {block.widths}, spine {block.x_devices - block.x:.1f}, height {block.top:.1f}")
+        print(f"{name}: rows {block.widths} um wide, {block.top:.1f} um tall")
         x = block.right + 6
-    width = x
-    # Global channel
     channel_y = max(block.top for block, _ in lower) + 2
-    matrix_x = 4.0 + 10
+
+    # Column exits of the matrix: two top-plate tracks and the bottom-plate strap
+    matrix_x = 14.0
     order = columns()
-    cols = len(order) + 2
-    # Switch blocks under the matrix, one row per array
-    free = {p: [matrix_x + c * pitch + offset for c in range(1 + 14 * p, 15 + 14 * p)
-                for offset in (7.75, 8.65, 9.55, 10.45)] for p in range(len(PAIRS))}
-    glob = Block(-1.0, channel_y, [], [])
-    glob.x_devices = 0
-    down = []
-    pair_top = None
-    rows_y = None
     exits = {}
     for c, (array, kind) in enumerate(order):
         xc = matrix_x + (c + 1) * pitch
         runs = COLUMN_KINDS[kind]
-        nets = [array_net(array, runs[0][0]), array_net(array, runs[-1][0]), array_net(array, "b")]
-        exits[c] = [(nets[0], xc + 1.6), (nets[1], xc + 6.74), (nets[2], xc + 4.17)]
-    # Rough height of the global channel, found from its nets
-    global_nets = ["vdd", "vss", "trim4", "trim3", "trim2", "trim1", "trim0", "inp", "inn", "outp", "outn",
-                   "vcma", "vcmb", "iba", "ibb", "s1a", "s1b", "b1p", "b1n", "s2a", "s2b"]
-    gheight = sum(track_width(net) + 0.5 for net in global_nets) + 2
-    y = channel_y + gheight + 4
-    switch = Block(matrix_x, y, [], [])
-    slot = 0
-    for p, pair in enumerate(PAIRS):
-        pass
-    array_rows = {}
-    base_x = matrix_x + pitch
-    for p, pair in enumerate(PAIRS):
-        for array in pair:
-            array_rows.setdefault(p, []).append(array)
-    tracks = {}
+        exits[c] = [(array_net(array, runs[0][0]), xc + 1.6), (array_net(array, runs[-1][0]), xc + 6.74),
+                    (array_net(array, "b"), xc + 4.17)]
+
+    # Switch rows above the global channel, a and b halves in two rows
+    free = {p: [matrix_x + c * pitch + offset for c in range(1 + 14 * p, 15 + 14 * p)
+                for offset in (7.75, 8.65, 9.55, 10.45)] for p in range(len(PAIRS))}
+    gheight = sum(track_width(net) + 0.5 for net in GLOBAL_NETS) + 2
+    switch = Block(matrix_x, channel_y + gheight + 4, [])
+    tracks, down = {}, []
     for level in range(2):
-        block_top = switch.top
+        base = switch.top
+        tops = []
         for p, pair in enumerate(PAIRS):
             array = pair[level]
-            switch.top = block_top
-            switch.x_devices = base_x + p * 14 * pitch
-            extra = [(net, ex) for c, (arr, _) in enumerate(order) if arr == array for net, ex in exits[c]]
-            outs = []
-            for net in (array_net(array, "a"), array_net(array, "b"), "vdd", "vss") + tuple(f"trim{b}" for b in range(5)):
-                outs.append((net, free[p].pop(0 if level == 0 else -1)))
-            track = switch.row(switch_row(array), extra=extra + outs)
-            tracks[array] = track
-            down += [(net, ox, track[net]) for net, ox in outs]
-            top_here = switch.top
-        switch.top = max(switch.top, top_here)
-    matrix_y = switch.top + 4.0
-    # Global channel with every vertical that lands on it
-    ups = []
-    for block, ports in lower:
-        for net in ports:
-            if net in block.spine_x:
-                ups.append((net, block.spine_x[net], block.top))
-    ring_x = matrix_x - 0.3
+            switch.top = base
+            switch.x_devices = matrix_x + pitch + p * 14 * pitch
+            extra = [(net, ex) for c, (owner, _) in enumerate(order) if owner == array for net, ex in exits[c]]
+            outs = [(net, free[p].pop(0 if level == 0 else -1))
+                    for net in (array_net(array, "a"), array_net(array, "b"), *SUPPLIES, *(f"trim{b}" for b in range(5)))]
+            tracks[array] = switch.row(switch_row(array), extra=extra + outs)
+            down += [(net, ox, tracks[array][net]) for net, ox in outs]
+            tops.append(switch.top)
+        switch.top = max(tops)
+    print(f"switch rows: {len(PAIRS) * 2} arrays")
+
+    # Global channel, which every block reaches on Metal4
+    ups = [(net, block.spine_x[net], block.top) for block, ports in lower for net in ports if net in block.spine_x]
+    glob = Block(-1.0, channel_y, [])
+    glob.x_devices = 0
     gtrack = glob.row([], extra=[(net, ux) for net, ux, _ in ups] + [(net, dx) for net, dx, _ in down]
-                      + [("vss", ring_x)] + [(net, -1.5, False) for net in global_nets])
+                      + [("vss", matrix_x - 0.3)] + [(net, -1.5, False) for net in GLOBAL_NETS])
+    assert glob.top < switch.y, (glob.top, switch.y)
     for net, ux, start in ups:
         vline("M4", ux, start, gtrack[net] + 0.2, SUPPLY_W if net in SUPPLIES else 0.4, net)
     for net, dx, start in down:
         vline("M4", dx, gtrack[net] - 0.2, start + 0.2, 0.4, net)
-    for net in global_nets:
-        label = {"M3": (30, 25), "pin": (30, 2)}
-        w = track_width(net)
-        top.shapes(layout.layer(30, 2)).insert(pya.Box(nm(-1.5), nm(gtrack[net] - w / 2), nm(0.0), nm(gtrack[net] + w / 2)))
-        if net not in ("s1a", "s1b", "b1p", "b1n", "s2a", "s2b"):
-            top.shapes(layout.layer(30, 25)).insert(pya.Text(net, nm(-0.75), nm(gtrack[net])))
-    assert glob.top < y, (glob.top, y)
-    draw_matrix(matrix_x, matrix_y, order, exits, tracks, gtrack["vss"])
+
+    # Port labels at the left ends of the global tracks
+    for net in PORTS:
+        half = track_width(net) / 2
+        top.shapes(layout.layer(30, 2)).insert(pya.Box(nm(-1.5), nm(gtrack[net] - half), nm(0.0), nm(gtrack[net] + half)))
+        top.shapes(layout.layer(30, 25)).insert(pya.Text(net, nm(-0.75), nm(gtrack[net])))
+
+    draw_matrix(matrix_x, switch.top + 4.0, order, exits, tracks, gtrack["vss"])
 
 
 def draw_matrix(x0, y0, order, exits, tracks, vss_y):
@@ -641,7 +628,6 @@ if __name__ == "__main__":
     draw()
     if check_m4():
         raise SystemExit("Metal4 lines clash")
-    top.flatten(-1, True) if os.environ.get("BQ1_FLAT") else None
     os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
     layout.write(OUT)
     bbox = top.dbbox()
