@@ -1,0 +1,81 @@
+BQ1 layout
+==========
+
+The first biquad, bb_bq1, is drawn by one KLayout script, ``layout/bb_bq1.py``, from the kit's SG13_dev PCells (nmos, pmos, rppd, cmim). The script holds its own tables of device sizes and placements and sets every wire on a fixed track. It does not read the schematic. When you resize a device in ``cells/``, change the matching entry in the tables at the top of the script (``OTA`` for bb_ota, ``OTA1`` for the first op-amp's own sizes, ``SW_N``, ``SW_P``, ``INV_N``, ``INV_P`` and ``HOLD_P`` for bb_capdac, ``STRIP_L`` for the resistor strips) and rebuild.
+
+.. image:: bb_bq1_layout.png
+   :width: 100%
+
+Floorplan
+---------
+
+The block is 609 um wide and 422 um tall. From the top down it contains:
+
+- the capacitor matrix, 58 by 12 unit cap_cmim (8.34 um square) on a 10.14 um pitch, of which the inner 56 by 10 are the 560 units of the eight arrays and the outer ring is dummies,
+- two rows of bit switches, one row for the a-side arrays and one for the b-side arrays, each array placed under its own columns,
+- the global channel, where every port and every net between blocks has its own Metal3 track,
+- the 34 resistor strips, then the op-amps x1 (bb_ota1) and x2 (bb_ota) side by side.
+
+Each group of devices is placed in rows. Every row has a channel of Metal3 tracks above it, one track for each net of the row. A device brings its source, drain and gate out on Metal1 bars, and each bar drops to its track on Metal2. Nets that reach more than one channel of an op-amp, and its ports, run on Metal4 lines at the op-amp's left edge. The matrix and the switch rows meet the global channel on Metal4 verticals.
+
+Matching
+--------
+
+The capacitor matrix is built from columns of ten units. Every column belongs to one array, shares one Metal5 bottom plate, and holds at most two top-plate nets, each on its own TopMetal2 track over the column. An array fills seven columns: three of fixed units, one of nine fixed units and bit 0, one of bit 4, one of bit 4 and bit 2, and one of bit 3 and bit 1. The arrays are placed in four pairs of a-side and b-side arrays (C2 first, C1 second, then the other two C2 pairs), so C1 lies between the C2 arrays. Within a pair the a and b columns are interleaved in an ABBA pattern, and the b array is the mirror image of the a array about the pair's centre. The dummy ring's plates are joined on Metal5 and TopMetal1, shorted together, and tied to vss, so LVS drops them.
+
+The resistor strips (rppd, 2 um wide) stand in one row at a 3 um pitch. The a and b strips of each resistor alternate in an ABBA pattern, and a dummy strip with both ends on vss sits at each end of the row.
+
+In each op-amp the input pair is split into eight interleaved segments (ABBAABBA). The folding sources, the output stage, its loads, the cascodes, the sink mirrors and the common-mode pair are each split into ABBA segments in one row. The NMOS mirrors that share the bias gate (ib) stand together in two rows, and the Miller capacitors of the two halves are placed mirror-symmetric.
+
+Ports
+-----
+
+Every port is labelled on Metal3 at the left end of its track in the global channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Track width
+   * - vdd, vss
+     - 1.2 um
+   * - inp, inn, outp, outn, vcma, vcmb, iba, ibb, trim4 to trim0
+     - 0.3 um
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run time
+   * - DRC (the kit's KLayout deck, one thread)
+     - 0 errors
+     - 13 s
+   * - LVS against ``build/lvs/bb_bq1.spice``
+     - match
+     - 8 s
+   * - Area from LVS (bb_bq1.area_um2)
+     - 257,220 um2
+     -
+   * - Extraction (``build/extracted/bb_bq1.spice``)
+     - 2,390 devices, 209 nodes, 11.7 pF of wiring capacitance
+     - 8 s
+
+The extracted netlist holds every finger and every unit capacitor as a device, including the 136 shorted dummy units and the two dummy strips. Its largest wiring capacitances are about 0.4 pF from each bias input (iba, ibb) to vss and 0.12 pF between b1p and b1n.
+
+Rebuilding
+----------
+
+Build the GDS (``build/layout/bb_bq1.gds``), which ``make all`` also does::
+
+    make layout
+
+Run DRC and LVS, and extract the netlist that the benches simulate::
+
+    signoff run signoff/bb_bq1.toml --only drc,lvs
+    signoff extract signoff/bb_bq1.toml bb_bq1
+
+The picture above is written by ``make layout-png``. Rebuild it after you change the drawing.
