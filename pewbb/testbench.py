@@ -2,9 +2,11 @@
 
 import os
 import pathlib
+import re
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHAIN = ROOT / "chain" / "bb_chain.spice"
+DECODER = ROOT / "rtl" / "bb_ctrl.sv"
 
 # LNA output resistance per side, digital driver resistance, ADC load per side
 SOURCE_OHMS = 50
@@ -42,14 +44,84 @@ def pin_names():
             + [f"trim2_{index}" for index in (4, 3, 2, 1, 0)])
 
 
-def static_pins(gain, trim1, trim2):
-    """Each digital pin held at 0 or vdd through its driver resistance."""
-    levels = bits(gain, 3) + bits(trim1, 5) + bits(trim2, 5)
+def driven(names, levels):
+    """Each named pin held at 0 or vdd through its driver resistance."""
+    if len(names) != len(levels):
+        raise ValueError(f"{len(names)} pins and {len(levels)} levels")
     lines = []
-    for name, level in zip(pin_names(), levels):
+    for name, level in zip(names, levels):
         lines.append(f"v{name} d{name} 0 {{{level}*vdd}}")
         lines.append(f"r{name} d{name} {name} {PIN_OHMS}")
     return "\n".join(lines)
+
+
+# The PGA's control nets in the chain, in the decoder's output order (sel[4:0], cc[2:0], lead[1:0])
+CONTROL_PINS = ("sel4", "sel3", "sel2", "sel1", "sel0", "cc2", "cc1", "cc0", "lead1", "lead0")
+# One case of the decoder, as rtl/bb_ctrl.sv writes it
+CASE = re.compile(r"(?m)^\s*(?:3'd(\d)|(default))\s*:\s*begin\s+sel\s*=\s*5'b([01]{5})\s*;\s*"
+                  r"cc\s*=\s*3'b([01]{3})\s*;\s*lead\s*=\s*2'b([01]{2})\s*;\s*end\b")
+
+
+def decoded(gain, text=None):
+    """Levels of CONTROL_PINS for a gain code, as the decoder's RTL gives them."""
+    text = DECODER.read_text() if text is None else text
+    if isinstance(gain, bool) or not isinstance(gain, int) or gain not in range(8):
+        raise ValueError(f"gain code {gain!r} is not 0 to 7")
+    cases = {}
+    for match in CASE.finditer(text):
+        key = int(match[1]) if match[1] else "default"
+        if key in cases:
+            raise ValueError(f"the decoder lists gain code {key} twice")
+        cases[key] = [int(bit) for bit in match[3] + match[4] + match[5]]
+    levels = cases.get(gain, cases.get("default"))
+    if levels is None:
+        raise ValueError(f"the decoder has no case for gain code {gain} and no default")
+    return levels
+
+
+def subcircuit(text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise ValueError(f"the netlist has no .subckt {name}")
+    return match[0].replace("\n+", " ")
+
+
+def without_decoder(folder, name="bb_chain_direct", text=None):
+    """bb_chain with its decoder taken out and the PGA's control nets as pins, as a file, and its digital pins."""
+    lines = subcircuit(CHAIN.read_text() if text is None else text, "bb_chain").split("\n")
+    ports = lines[0].split()[2:]
+    if ports[:7] != ["vdd", "vss", "inp", "inn", "outp", "outn", "iref"]:
+        raise ValueError(f"bb_chain's ports begin {' '.join(ports[:7])}, not vdd vss inp inn outp outn iref")
+
+    # Find the decoder and the nets that it drives
+    decoders = [line for line in lines if line.split() and line.split()[-1].lower() == "bb_ctrl"]
+    if len(decoders) != 1:
+        raise ValueError(f"bb_chain holds {len(decoders)} instances of bb_ctrl, not one")
+    nodes = decoders[0].split()[1:-1]
+    inputs = [node for node in nodes if node in ports and node not in ("vdd", "vss")]
+    outputs = [node for node in nodes if node not in ports]
+    if tuple(outputs) != CONTROL_PINS:
+        raise ValueError(f"bb_ctrl drives {' '.join(outputs)} in bb_chain, not {' '.join(CONTROL_PINS)}")
+
+    # Put the control nets where the gain pins were
+    pins = []
+    for port in ports:
+        if port == inputs[0]:
+            pins += outputs
+        elif port not in inputs:
+            pins.append(port)
+    # Drop the decoder and its label
+    index = lines.index(decoders[0])
+    body = [line for number, line in enumerate(lines[1:-1], 1)
+            if number != index and not (number == index - 1 and line.startswith("*"))]
+    path = pathlib.Path(folder) / f"{name}.spice"
+    path.write_text(f"* bb_chain without its decoder\n.subckt {name} {' '.join(pins)}\n" + "\n".join(body) + f"\n.ends {name}\n")
+    return path, pins[7:]
+
+
+def static_pins(gain, trim1, trim2):
+    """Each digital pin held at 0 or vdd through its driver resistance."""
+    return driven(pin_names(), bits(gain, 3) + bits(trim1, 5) + bits(trim2, 5))
 
 
 def stepped_gain(trim1, trim2, codes, step_seconds, edge_seconds=1e-9):
@@ -72,13 +144,14 @@ def stepped_gain(trim1, trim2, codes, step_seconds, edge_seconds=1e-9):
     return "\n".join(lines)
 
 
-def chain(pins, source="vsig sig 0 dc 0 ac 1", supply="vdd vdd 0 {vdd}", iref=None, top="bb_chain", includes=()):
-    """The chain with its supply, reference current, differential source and ADC loads."""
+def chain(pins, source="vsig sig 0 dc 0 ac 1", supply="vdd vdd 0 {vdd}", iref=None, top="bb_chain", includes=(), ports=None):
+    """The chain with its supply, reference current, differential source and ADC loads.
+
+    A top other than bb_chain comes from includes, with its digital pins in ports."""
     iref = iref or f"iref vdd iref {IREF_AMPS}"
-    more = "".join(f".include {path}\n" for path in includes)
+    library = (stdcells(), CHAIN) if ports is None else ()
+    more = "".join(f".include {path}\n" for path in (*library, *includes))
     return f"""
-.include {stdcells()}
-.include {CHAIN}
 {more}
 * supply and reference
 {supply}
@@ -99,7 +172,7 @@ rsn sn inn {SOURCE_OHMS} noisy=0
 cloadp outp 0 {LOAD_FARADS}
 cloadn outn 0 {LOAD_FARADS}
 
-xdut vdd 0 inp inn outp outn iref {' '.join(pin_names())} {top}
+xdut vdd 0 inp inn outp outn iref {' '.join(ports or pin_names())} {top}
 """
 
 
@@ -107,17 +180,22 @@ xdut vdd 0 inp inn outp outn iref {' '.join(pin_names())} {top}
 AC_NODES = ("inp", "inn", "xdut.bq1p", "xdut.bq1n", "xdut.pgap", "xdut.pgan", "outp", "outn")
 
 
-def ac_body(gain, trim1, trim2, name, points=40, start=1e5, stop=4e7, includes=()):
-    """A chain AC run at one gain and one pair of trim codes."""
+def ac_analysis(circuit, name, points=40, start=1e5, stop=4e7, from_nodesets=True):
+    """An AC run of a circuit that holds the nodes of AC_NODES."""
     saved = " ".join(f"v({node})" for node in AC_NODES)
-    return chain(static_pins(gain, trim1, trim2), includes=includes) + f"""
+    return circuit + f"""
 .control
 set num_threads=1
-{FROM_NODESETS if includes else ""}
+{FROM_NODESETS if from_nodesets else ""}
 ac dec {points} {start:g} {stop:g}
 write {name}.raw {saved}
 .endc
 """
+
+
+def ac_body(gain, trim1, trim2, name, points=40, start=1e5, stop=4e7, includes=()):
+    """A chain AC run at one gain and one pair of trim codes."""
+    return ac_analysis(chain(static_pins(gain, trim1, trim2), includes=includes), name, points, start, stop, bool(includes))
 
 
 def responses(raw):
@@ -171,7 +249,7 @@ def one_tone(frequency, amplitude):
     return f"vsig sig 0 dc 0 sin(0 {amplitude:g} {frequency:g})"
 
 
-def nodesets(folder, gain=0, trim1=TT_CODE, trim2=TT_CODE):
+def nodesets(folder, gain=0, trim1=TT_CODE, trim2=TT_CODE, circuit=None, label=None):
     """The chain's operating point as .nodeset lines in a file.
 
     ngspice's gmin and source stepping never converge on the biquads, so this first run takes
@@ -180,10 +258,12 @@ def nodesets(folder, gain=0, trim1=TT_CODE, trim2=TT_CODE):
     steps; each run still solves its own operating point."""
     from . import ngspice, raw
 
-    name = f"operating_point_gain{gain}"
+    label = label or f"gain{gain}"
+    circuit = circuit or chain(static_pins(gain, trim1, trim2))
+    name = f"operating_point_{label}"
     failures = []
     for steps in FROM_ZERO:
-        body = chain(static_pins(gain, trim1, trim2)) + f"""
+        body = circuit + f"""
 .control
 set num_threads=1
 optran {steps}
@@ -198,12 +278,12 @@ write {name}.raw all
             print(f"{name} with optran {steps}: {error}", flush=True)
             failures.append(str(error))
     else:
-        raise ngspice.SimulationError(f"no operating point at gain code {gain}: {'; '.join(failures)}")
+        raise ngspice.SimulationError(f"no operating point for {label}: {'; '.join(failures)}")
     # Keep the devices' own inner nodes too, without which Newton does not converge
     lines = [f".nodeset {node}={plot.vector(node)[0].real:.9g}" for node in plot.variables if node.startswith("v(")]
     if len(lines) < 100:
         raise RuntimeError(f"the operating point holds only {len(lines)} node voltages")
-    path = pathlib.Path(folder) / f"nodesets_gain{gain}.spice"
+    path = pathlib.Path(folder) / f"nodesets_{label}.spice"
     path.write_text("* chain operating point, written by pewbb.testbench.nodesets\n" + "\n".join(lines) + "\n")
     return path
 

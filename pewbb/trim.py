@@ -4,99 +4,203 @@ import math
 
 LOWEST = 0
 HIGHEST = 31
+START = 13
 OFFSETS = 4
+
+# Each bb_capdac is a fixed 39 units plus code units, and both of a biquad's capacitors follow
+# its code, so f0 falls as 1/(39 + code)
+FIXED_UNITS = 39
 
 
 class TrimError(Exception):
     pass
 
 
-class _Cached:
-    def __init__(self, measure, label):
-        self.measure = measure
+def _number(value, label):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise TrimError(f"{label} returned {value!r}") from None
+    if not math.isfinite(number):
+        raise TrimError(f"{label} returned {number}")
+    return number
+
+
+def _code(value, label):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise TrimError(f"{label} {value!r} is not a whole code")
+    return value
+
+
+class Search:
+    """The code nearest a target on a falling curve, predicted from 1/(units + code) and proven by its neighbour.
+
+    The nearest code is proven once two adjacent codes bracket the target, or once the
+    target lies beyond an end of the range. At least two codes are always measured, so a
+    circuit whose trim does nothing is caught."""
+
+    def __init__(self, target, start=START, low=LOWEST, high=HIGHEST, units=FIXED_UNITS, label="measured frequency"):
+        self.target = _number(target, "target")
+        self.low, self.high = _code(low, "lowest code"), _code(high, "highest code")
+        if not low < high:
+            raise TrimError(f"bad code range {low} to {high}")
+        self.start = _code(start, "start code")
+        if not low <= start <= high:
+            raise TrimError(f"start code {start} is outside {low} to {high}")
+        self.units = _number(units, "fixed units")
+        if not self.target > 0 or self.units + low <= 0:
+            raise TrimError(f"target {target} and {units} fixed units do not give a positive curve")
         self.label = label
         self.values = {}
-        self.calls = 0
 
-    def __call__(self, *codes):
-        if codes not in self.values:
-            value = self.measure(*codes)
-            self.calls += 1
-            try:
-                value = float(value)
-            except (TypeError, ValueError):
-                raise TrimError(f"{self.label}{codes} returned {value!r}") from None
-            if not math.isfinite(value):
-                raise TrimError(f"{self.label}{codes} returned {value}")
-            self.values[codes] = value
-        return self.values[codes]
+    def add(self, code, value):
+        """Record one measurement. A code measured twice keeps its first value."""
+        code = _code(code, "measured code")
+        if not self.low <= code <= self.high:
+            raise TrimError(f"code {code} is outside {self.low} to {self.high}")
+        if code not in self.values:
+            self.values[code] = _number(value, f"{self.label} at code {code}")
+            self._check_falling()
 
+    def _check_falling(self):
+        codes = sorted(self.values)
+        for before, after in zip(codes, codes[1:]):
+            if self.values[after] < self.values[before]:
+                continue
+            if len(codes) == 2:
+                raise TrimError(f"{self.label} does not fall from code {before} ({self.values[before]:.4g}) to "
+                                f"code {after} ({self.values[after]:.4g}), so the circuit is not trimming")
+            raise TrimError(f"{self.label} is not monotonic: code {before} gives {self.values[before]:.4g} "
+                            f"and code {after} gives {self.values[after]:.4g}")
 
-def _bisect(value, target, low, high, label):
-    if not (isinstance(low, int) and isinstance(high, int) and low < high):
-        raise TrimError(f"bad code range {low} to {high}")
+    def _bracket(self):
+        """Highest code at or above the target, and lowest code below it (None where there is none)."""
+        over = [code for code, value in self.values.items() if value >= self.target]
+        under = [code for code, value in self.values.items() if value < self.target]
+        return max(over, default=None), min(under, default=None)
 
-    # Check the curve falls across the range
-    top, bottom = value(low), value(high)
-    if not top > bottom:
-        raise TrimError(f"{label} does not fall from code {low} ({top:.4g}) to "
-                        f"code {high} ({bottom:.4g}), so the circuit is not trimming")
-    if target >= top:
-        return low, top
-    if target <= bottom:
-        return high, bottom
+    def _predicted(self, over, under):
+        # Start from the 1/(units + code) curve through one point
+        if len(self.values) == 1:
+            (code, value), = self.values.items()
+            return (self.units + code) * value / self.target - self.units
 
-    # Bisect on the falling curve
-    while high - low > 1:
-        middle = (low + high) // 2
-        level = value(middle)
-        if not value(high) <= level <= value(low):
-            raise TrimError(f"{label} is not monotonic: code {middle} gives {level:.4g}, "
-                            f"outside codes {low} and {high} "
-                            f"({value(low):.4g}, {value(high):.4g})")
-        if level > target:
-            low = middle
+        # Then interpolate 1/value between the bracket, or extend it from the two codes nearest the target
+        if over is not None and under is not None:
+            first, second = over, under
+        elif under is None:
+            first, second = sorted(self.values)[-2:]
         else:
-            high = middle
+            first, second = sorted(self.values)[:2]
+        slope = (1 / self.values[second] - 1 / self.values[first]) / (second - first)
+        return first + (1 / self.target - 1 / self.values[first]) / slope
 
-    # Pick the nearer end of the final bracket
-    if abs(value(low) - target) <= abs(value(high) - target):
-        return low, value(low)
-    return high, value(high)
+    def next(self):
+        """The code to measure next, or None once the nearest code is proven."""
+        if not self.values:
+            return self.start
+        over, under = self._bracket()
+        if len(self.values) >= 2 and ((over is not None and under == over + 1)
+                                      or (under is None and over == self.high)
+                                      or (over is None and under == self.low)):
+            return None
+
+        # Aim strictly inside the bracket, which holds no measured code
+        first = self.low if over is None else over + 1
+        last = self.high if under is None else under - 1
+        if first > last:
+            # One code measured, at an end of the range, so measure its neighbour to show that the trim acts
+            code = self.high - 1 if over == self.high else self.low + 1
+        else:
+            code = min(max(round(self._predicted(over, under)), first), last)
+        if code in self.values:
+            raise TrimError(f"{self.label}: the search came back to code {code}")
+        return code
+
+    def result(self):
+        """(code, value) nearest the target, the lower code on a tie."""
+        if self.next() is not None:
+            raise TrimError(f"{self.label}: the search is not finished")
+        over, under = self._bracket()
+        if under is None:
+            return over, self.values[over]
+        if over is None:
+            return under, self.values[under]
+        if abs(self.values[over] - self.target) <= abs(self.values[under] - self.target):
+            return over, self.values[over]
+        return under, self.values[under]
 
 
-def search(measure, target, low=LOWEST, high=HIGHEST):
+def search(measure, target, low=LOWEST, high=HIGHEST, start=None):
     """(code, value) with measure(code) nearest target on a falling curve."""
-    value = _Cached(measure, "measure")
-    return _bisect(value, target, low, high, "measured frequency")
+    if start is None and isinstance(low, int) and isinstance(high, int):
+        start = min(max(START, low), high)
+    finder = Search(target, start, low, high)
+    while (code := finder.next()) is not None:
+        finder.add(code, measure(code))
+    return finder.result()
 
 
-def chain(measure_bq1, measure_bq2, measure_chain, target=5e6):
-    """Trim each biquad to target, then shift both codes to put the chain corner on target."""
-    bq1 = _Cached(measure_bq1, "measure_bq1")
-    bq2 = _Cached(measure_bq2, "measure_bq2")
-    whole = _Cached(measure_chain, "measure_chain")
+class _Runs:
+    def __init__(self, measure):
+        self.measure = measure
+        self.values = {}
 
-    # Trim each biquad on its own
-    code1, _ = _bisect(bq1, target, LOWEST, HIGHEST, "BQ1 f0")
-    code2, _ = _bisect(bq2, target, LOWEST, HIGHEST, "BQ2 f0")
+    def __call__(self, code1, code2):
+        if (code1, code2) not in self.values:
+            result = self.measure(code1, code2)
+            try:
+                values = {key: _number(result[key], f"measure{(code1, code2)}[{key!r}]") for key in ("bq1", "bq2", "chain")}
+            except (TypeError, KeyError, IndexError):
+                raise TrimError(f"measure{(code1, code2)} returned {result!r}, not bq1, bq2 and chain values") from None
+            self.values[code1, code2] = values
+        return self.values[code1, code2]
 
-    # Shift both codes together
-    lowest = max(-OFFSETS, LOWEST - code1, LOWEST - code2)
-    highest = min(OFFSETS, HIGHEST - code1, HIGHEST - code2)
-    shifted = _Cached(lambda offset: whole(code1 + offset, code2 + offset), "chain")
+
+def chain(measure, target=5e6, start=(START, START)):
+    """Trim each biquad's f0 to target, then shift both codes to put the chain corner on target.
+
+    measure(code1, code2) is one chain run, giving BQ1's f0, BQ2's f0 and the chain's -3 dB
+    corner under the keys bq1, bq2 and chain. BQ1's f0 follows code1 alone and BQ2's code2
+    alone, so each run serves both biquads' searches."""
+    run = _Runs(measure)
+    first = Search(target, start[0], label="BQ1 f0")
+    second = Search(target, start[1], label="BQ2 f0")
+
+    # Search both biquads in the same runs, holding a finished one at its code
+    while True:
+        code1, code2 = first.next(), second.next()
+        if code1 is None and code2 is None:
+            break
+        code1 = first.result()[0] if code1 is None else code1
+        code2 = second.result()[0] if code2 is None else code2
+        values = run(code1, code2)
+        first.add(code1, values["bq1"])
+        second.add(code2, values["bq2"])
+    (own1, own_f0), (own2, _) = first.result(), second.result()
+
+    # Shift both codes together, which scales both f0 and keeps the response's shape
+    lowest = max(-OFFSETS, LOWEST - own1, LOWEST - own2)
+    highest = min(OFFSETS, HIGHEST - own1, HIGHEST - own2)
+    offset = 0
     if lowest < highest:
-        offset, corner = _bisect(shifted, target, lowest, highest, "chain -3 dB corner")
-    else:
-        offset, corner = 0, shifted(0)
+        shift = Search(target, 0, lowest, highest, FIXED_UNITS + (own1 + own2) / 2, "chain -3 dB corner")
+        while (step := shift.next()) is not None:
+            shift.add(step, run(own1 + step, own2 + step)["chain"])
+        offset = shift.result()[0]
 
+    values = run(own1 + offset, own2 + offset)
     return {
-        "trim1": code1 + offset,
-        "trim2": code2 + offset,
+        "trim1": own1 + offset,
+        "trim2": own2 + offset,
         "offset": offset,
-        "f0_bq1": bq1(code1 + offset),
-        "f0_bq2": bq2(code2 + offset),
-        "f3db": corner,
+        "own1": own1,
+        "own2": own2,
+        "f0_bq1": values["bq1"],
+        "f0_bq2": values["bq2"],
+        "f0_bq1_own": own_f0,
+        "f3db": values["chain"],
+        "runs": len(run.values),
     }
 
 
@@ -104,35 +208,25 @@ def find(folder, target=5e6, starts=()):
     """Trim codes of the chain at the corner that signoff set, from chain AC runs at 0 dB."""
     from . import corner, raw, testbench
 
-    runs = {}
     starts = starts or (testbench.nodesets(folder),)
 
     def run(code1, code2):
-        if (code1, code2) not in runs:
-            name = f"trim_{code1}_{code2}"
-            path = testbench.simulate(testbench.ac_body(0, code1, code2, name, includes=starts), folder, name)
-            runs[code1, code2] = testbench.responses(raw.read(path))
-        return runs[code1, code2]
+        name = f"trim_{code1}_{code2}"
+        path = testbench.simulate(testbench.ac_body(0, code1, code2, name, includes=starts), folder, name)
+        result = testbench.responses(raw.read(path))
+        frequency = result["frequency"]
+        values = {
+            "bq1": corner.phase_cross(frequency, result["bq1"], -90),
+            "bq2": corner.phase_cross(frequency, result["bq2"], -90),
+            "chain": corner.f3db(frequency, result["chain"]),
+        }
+        print(f"trim run at codes {code1} and {code2}: BQ1 f0 {values['bq1'] / 1e6:.4f} MHz, "
+              f"BQ2 f0 {values['bq2'] / 1e6:.4f} MHz, corner {values['chain'] / 1e6:.4f} MHz", flush=True)
+        return values
 
-    def nearest(code, block):
-        # Each biquad's f0 follows its own code alone, so any earlier run with that code serves
-        for (code1, code2), result in runs.items():
-            if (code1 if block == "bq1" else code2) == code:
-                return result
-        return run(code, code)
-
-    def f0(block):
-        def measure(code):
-            result = nearest(code, block)
-            return corner.phase_cross(result["frequency"], result[block], -90)
-        return measure
-
-    def corner_of(code1, code2):
-        result = run(code1, code2)
-        return corner.f3db(result["frequency"], result["chain"])
-
-    found = chain(f0("bq1"), f0("bq2"), corner_of, target)
-    print(f"trim search: {len(runs)} chain AC runs, codes {found['trim1']} and {found['trim2']}", flush=True)
+    found = chain(run, target)
+    print(f"trim search: {found['runs']} chain AC runs, f0 codes {found['own1']} and {found['own2']}, "
+          f"shifted by {found['offset']:+d} to codes {found['trim1']} and {found['trim2']}", flush=True)
     return found
 
 
@@ -148,4 +242,5 @@ def for_bench(name):
     codes = find(folder, starts=starts)
     ngspice.printed("trim1_code", codes["trim1"])
     ngspice.printed("trim2_code", codes["trim2"])
+    ngspice.printed("trim_runs", codes["runs"])
     return folder, starts, codes

@@ -1,5 +1,7 @@
 """Trim search tests on synthetic f0 curves"""
 
+import math
+
 import pytest
 
 from pewbb import trim
@@ -8,6 +10,13 @@ from pewbb import trim
 def curve(skew):
     def f0(code):
         return 5e6 / (0.75 + 0.0194 * code) * skew
+    return f0
+
+
+def model(crossing, units=39):
+    """The 1/(units + code) curve that meets 5 MHz at the fractional code crossing."""
+    def f0(code):
+        return 5e6 * (units + crossing) / (units + code)
     return f0
 
 
@@ -36,8 +45,25 @@ def test_search_finds_nearest(skew):
     print(f"skew {skew}: code {code}, f0 {value / 1e6:.4f} MHz in {len(measure.codes)} calls")
     assert code == expected
     assert value == curve(skew)(code)
-    assert len(measure.codes) <= 8
+    assert len(measure.codes) <= 3
     assert len(set(measure.codes)) == len(measure.codes)
+
+
+def test_prediction_then_neighbour():
+    # Above the target at the predicted code, so the next code up is checked
+    measure = Counted(model(20.3))
+    assert trim.search(measure, 5e6)[0] == 20
+    assert measure.codes == [(13,), (20,), (21,)]
+
+    # Below the target at the predicted code, so the next code down is checked
+    measure = Counted(model(20.7))
+    assert trim.search(measure, 5e6)[0] == 21
+    assert measure.codes == [(13,), (21,), (20,)]
+
+    # Below the start code
+    measure = Counted(model(6.4))
+    assert trim.search(measure, 5e6)[0] == 6
+    assert measure.codes == [(13,), (6,), (7,)]
 
 
 def test_known_codes():
@@ -46,12 +72,58 @@ def test_known_codes():
     assert trim.search(curve(1.40), 5e6)[0] == 31
 
 
+def test_ends_of_the_range():
+    measure = Counted(curve(0.70))
+    assert trim.search(measure, 5e6) == (0, curve(0.70)(0))
+    assert measure.codes == [(13,), (0,)]
+
+    measure = Counted(curve(1.40))
+    assert trim.search(measure, 5e6) == (31, curve(1.40)(31))
+    assert measure.codes == [(13,), (31,)]
+
+    # A start at an end still measures a second code
+    measure = Counted(curve(1.40))
+    assert trim.search(measure, 5e6, start=31)[0] == 31
+    assert measure.codes == [(31,), (30,)]
+    measure = Counted(curve(0.70))
+    assert trim.search(measure, 5e6, start=0)[0] == 0
+    assert measure.codes == [(0,), (1,)]
+
+
+@pytest.mark.parametrize("start", [0, 5, 13, 24, 31])
+def test_any_start(start):
+    for crossing in (2.2, 13.6, 27.9):
+        measure = Counted(model(crossing))
+        assert trim.search(measure, 5e6, start=start)[0] == nearest(model(crossing), 5e6)
+        assert len(measure.codes) <= 3
+
+
 def test_every_target():
     function = curve(1.0)
     for code in range(32):
         for shift in (0.999, 1.001):
             target = function(code) * shift
             assert trim.search(function, target)[0] == nearest(function, target)
+
+
+def test_nearer_end_of_the_bracket():
+    def line(code):
+        return 10e6 - 0.2e6 * code
+
+    # 7.2 MHz at code 14 and 7.0 MHz at code 15
+    assert trim.search(line, 7.11e6)[0] == 14
+    assert trim.search(line, 7.09e6)[0] == 15
+    assert trim.search(line, 7.1e6)[0] == 14
+
+
+def test_curve_off_the_model():
+    # A steeper curve than 1/(39 + code), and one with a lag that grows with the code
+    for function in (model(17.4, units=8), lambda code: model(9.6)(code) * (1 - 0.006 * code)):
+        measure = Counted(function)
+        code, _ = trim.search(measure, 5e6)
+        assert code == nearest(function, 5e6)
+        assert len(measure.codes) <= 6
+        assert len(set(measure.codes)) == len(measure.codes)
 
 
 def test_sub_range():
@@ -71,24 +143,39 @@ def test_rising_or_flat_curve_raises():
 
 def test_non_monotonic_curve_raises():
     def bent(code):
-        return 9e6 if code == 15 else curve(1.0)(code)
+        return 9e6 if code == 21 else model(20.3)(code)
     with pytest.raises(trim.TrimError, match="monotonic"):
         trim.search(bent, 5e6)
 
 
-def test_bad_measurement_raises():
-    with pytest.raises(trim.TrimError):
-        trim.search(lambda code: float("nan"), 5e6)
-    with pytest.raises(trim.TrimError):
-        trim.search(lambda code: None, 5e6)
+def test_bad_input_raises():
+    for garbled in (float("nan"), float("inf"), None, "5 MHz", [5e6]):
+        with pytest.raises(trim.TrimError):
+            trim.search(lambda code: garbled, 5e6)
     with pytest.raises(trim.TrimError):
         trim.search(curve(1.0), 5e6, low=20, high=10)
+    with pytest.raises(trim.TrimError):
+        trim.search(curve(1.0), 5e6, start=32)
+    with pytest.raises(trim.TrimError):
+        trim.search(curve(1.0), 5e6, start=13.0)
+    with pytest.raises(trim.TrimError):
+        trim.search(curve(1.0), float("nan"))
+    with pytest.raises(trim.TrimError):
+        trim.search(curve(1.0), -5e6)
 
 
-def chain_corner(skew1, skew2, factor):
+def test_unfinished_search_has_no_result():
+    finder = trim.Search(5e6)
+    finder.add(13, 5.2e6)
+    with pytest.raises(trim.TrimError, match="not finished"):
+        finder.result()
+
+
+def chain_measure(skew1, skew2, factor):
     def measure(code1, code2):
         assert 0 <= code1 <= 31 and 0 <= code2 <= 31
-        return factor * (curve(skew1)(code1) * curve(skew2)(code2)) ** 0.5
+        first, second = curve(skew1)(code1), curve(skew2)(code2)
+        return {"bq1": first, "bq2": second, "chain": factor * math.sqrt(first * second)}
     return measure
 
 
@@ -96,43 +183,67 @@ def chain_corner(skew1, skew2, factor):
     (1.0, 1.1, 0.93),
     (1.1, 1.0, 1.05),
     (0.9, 1.2, 1.0),
+    (1.2, 0.9, 1.0),
     (0.77, 1.0, 0.8),
     (1.33, 1.0, 1.2),
+    (1.0, 1.0, 1.07),
 ])
 def test_chain(skew1, skew2, factor):
-    bq1, bq2 = Counted(curve(skew1)), Counted(curve(skew2))
-    whole = Counted(chain_corner(skew1, skew2, factor))
-    result = trim.chain(bq1, bq2, whole, target=5e6)
-    print(f"skews {skew1}, {skew2}, factor {factor}: {result}, "
-          f"{len(bq1.codes)} + {len(bq2.codes)} + {len(whole.codes)} calls")
+    measure = Counted(chain_measure(skew1, skew2, factor))
+    result = trim.chain(measure, target=5e6)
+    print(f"skews {skew1}, {skew2}, factor {factor}: {result}, {len(measure.codes)} runs")
 
     # Compare with a full sweep of the offset
     code1, code2 = nearest(curve(skew1), 5e6), nearest(curve(skew2), 5e6)
     offsets = [d for d in range(-4, 5) if 0 <= code1 + d <= 31 and 0 <= code2 + d <= 31]
-    measure = chain_corner(skew1, skew2, factor)
-    best = min(offsets, key=lambda d: abs(measure(code1 + d, code2 + d) - 5e6))
+    corner = lambda d: chain_measure(skew1, skew2, factor)(code1 + d, code2 + d)["chain"]
+    best = min(offsets, key=lambda d: abs(corner(d) - 5e6))
+    assert (result["own1"], result["own2"]) == (code1, code2)
+    assert result["f0_bq1_own"] == curve(skew1)(code1)
     assert result["trim1"] == code1 + best
     assert result["trim2"] == code2 + best
     assert result["offset"] == best
-    assert result["f3db"] == measure(code1 + best, code2 + best)
+    assert result["f3db"] == corner(best)
     assert result["f0_bq1"] == curve(skew1)(result["trim1"])
     assert result["f0_bq2"] == curve(skew2)(result["trim2"])
-    assert len(bq1.codes) <= 8 and len(bq2.codes) <= 8 and len(whole.codes) <= 5
-    for calls in (bq1.codes, bq2.codes, whole.codes):
-        assert len(set(calls)) == len(calls)
+    assert result["runs"] == len(measure.codes) <= 6
+    assert len(set(measure.codes)) == len(measure.codes)
+
+
+def test_chain_runs_serve_both_biquads():
+    # Both predictions land, so the start, the predicted pair and one neighbour pair settle both codes
+    def measure(code1, code2):
+        first, second = model(20.3)(code1), model(8.8)(code2)
+        return {"bq1": first, "bq2": second, "chain": math.sqrt(first * second)}
+
+    counted = Counted(measure)
+    result = trim.chain(counted)
+    assert counted.codes[:3] == [(13, 13), (20, 9), (21, 8)]
+    assert (result["own1"], result["own2"], result["offset"]) == (20, 9, 0)
+    assert result["runs"] == len(counted.codes) == 4
 
 
 def test_chain_clamps_codes():
-    result = trim.chain(curve(0.77), curve(1.0), chain_corner(0.77, 1.0, 0.8))
+    result = trim.chain(chain_measure(0.77, 1.0, 0.8))
     assert result["trim1"] == 0 and result["offset"] == -1
-    result = trim.chain(curve(1.4), curve(1.0), chain_corner(1.4, 1.0, 1.3))
+    result = trim.chain(chain_measure(1.4, 1.0, 1.3))
     assert result["trim1"] == 31 and result["offset"] == 0
 
 
 def test_chain_rising_corner_raises():
     def rising(code1, code2):
-        return 3e6 + 0.05e6 * (code1 + code2)
+        values = chain_measure(1.0, 1.0, 1.0)(code1, code2)
+        return values | {"chain": 3e6 + 0.05e6 * (code1 + code2)}
     with pytest.raises(trim.TrimError, match="not trimming"):
-        trim.chain(curve(1.0), curve(1.0), rising)
-    with pytest.raises(trim.TrimError):
-        trim.chain(lambda code: 3.7e6 + 0.1e6 * code, curve(1.0), chain_corner(1.0, 1.0, 1.0))
+        trim.chain(rising)
+
+    def flat_bq1(code1, code2):
+        return chain_measure(1.0, 1.0, 1.0)(code1, code2) | {"bq1": 3.7e6 + 0.1e6 * code1}
+    with pytest.raises(trim.TrimError, match="BQ1 f0"):
+        trim.chain(flat_bq1)
+
+
+def test_chain_garbled_run_raises():
+    for garbled in ((5e6, 5e6, 5e6), {"bq1": 5e6, "bq2": 5e6}, {"bq1": 5e6, "bq2": float("nan"), "chain": 5e6}, None):
+        with pytest.raises(trim.TrimError):
+            trim.chain(lambda code1, code2: garbled)
