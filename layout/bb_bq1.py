@@ -323,30 +323,31 @@ def ota_rows(OTA):
             + interleave(n, OTA["MBF"], ("sinkp", "cmfb", "vss"), ("sinkn", "cmfb", "vss"), "AB")
             + interleave(n, OTA["MAL"], ("sinkp", "lat", "vss"), ("sinkn", "lat", "vss"), "ABBA")
             + [(n, OTA["MND"], ("cmfb", "cmfb", "vss")), (n, OTA["MCN"], ("vcasn", "vcasn", "vss"))])
-    signal = (interleave(n, OTA["MI"], ("foldp", "inp", "tail"), ("foldn", "inn", "tail"), "ABBAABBA")
+    c, r = "cmim", "rppd"
+    signal = ([(c, OTA_CAP["CC0"], ("zp", "outp"))]
+              + interleave(n, OTA["MI"], ("foldp", "inp", "tail"), ("foldn", "inn", "tail"), "ABBAABBA")
               + interleave(n, OTA["MNC"], ("o1p", "vcasn", "sinkp"), ("o1n", "vcasn", "sinkn"), "ABBA")
               + interleave(n, OTA["MS"], ("outp", "o1p", "vss"), ("outn", "o1n", "vss"), "ABBA")
               + interleave(n, OTA["MC"], ("cd1", "mid", "ctail"), ("cd2", "vcm", "ctail"), "ABBA")
               + [(n, OTA["MSW0"], ("zp", "cc0", "k0p")), (n, OTA["MSW0"], ("zn", "cc0", "k0n")),
                  (n, OTA["MSW1"], ("zp", "cc1", "k1p")), (n, OTA["MSW1"], ("zn", "cc1", "k1n")),
-                 (n, OTA["MSW2"], ("zp", "cc2", "k2p")), (n, OTA["MSW2"], ("zn", "cc2", "k2n"))])
+                 (n, OTA["MSW2"], ("zp", "cc2", "k2p")), (n, OTA["MSW2"], ("zn", "cc2", "k2n")),
+                 (c, OTA_CAP["CC0"], ("zn", "outn"))])
     fold = (interleave(p, OTA["MPT"], ("foldp", "pref1", "vdd"), ("foldn", "pref1", "vdd"), "ABBA")
             + [(p, OTA["MPD1"], ("pref1", "pref1", "vdd")), (p, OTA["MPS1"], ("vcasn", "pref1", "vdd"))])
-    load = (interleave(p, OTA["ML"], ("outp", "pref2", "vdd"), ("outn", "pref2", "vdd"), "ABBA")
+    load = ([(r, OTA_RES["RZ"], ("o1p", "zp")), (c, OTA_CAP["CS"], ("senp", "mid"))]
+            + interleave(p, OTA["ML"], ("outp", "pref2", "vdd"), ("outn", "pref2", "vdd"), "ABBA")
             + interleave(p, OTA["MPC"], ("o1p", "vcasp", "foldp"), ("o1n", "vcasp", "foldn"), "ABBA")
             + interleave(p, OTA["MCL"], ("cd1", "cd1", "vdd"), ("cd2", "cd2", "vdd"), "ABBA")
             + [(p, OTA["MCM"], ("cmfb", "cd2", "vdd")), (p, OTA["MKP"], ("lat", "cd2", "vdd")),
-               (p, OTA["MCP"], ("vcasp", "vcasp", "vdd")), (p, OTA["MPD2"], ("pref2", "pref2", "vdd"))])
-    c = "cmim"
-    caps = [(c, OTA_CAP["CC3"], ("k2p", "outp")), (c, OTA_CAP["CC2"], ("k1p", "outp")),
+               (p, OTA["MCP"], ("vcasp", "vcasp", "vdd")), (p, OTA["MPD2"], ("pref2", "pref2", "vdd")),
+               (c, OTA_CAP["CS"], ("senn", "mid")), (r, OTA_RES["RZ"], ("o1n", "zn"))])
+    caps = [(r, OTA_RES["RS"], ("senp", "mid")),
+            (c, OTA_CAP["CC3"], ("k2p", "outp")), (c, OTA_CAP["CC2"], ("k1p", "outp")),
             (c, OTA_CAP["CC1"], ("k0p", "outp")), (c, OTA_CAP["CC1"], ("k0n", "outn")),
-            (c, OTA_CAP["CC2"], ("k1n", "outn")), (c, OTA_CAP["CC3"], ("k2n", "outn"))]
-    r = "rppd"
-    sense = [(c, OTA_CAP["CC0"], ("zp", "outp")), (c, OTA_CAP["CS"], ("senp", "mid")), (r, OTA_RES["RS"], ("senp", "mid")),
-             (r, OTA_RES["RS"], ("senn", "mid")), (c, OTA_CAP["CS"], ("senn", "mid")),
-             (r, OTA_RES["RZ"], ("o1p", "zp")), (r, OTA_RES["RZ"], ("o1n", "zn")),
-             (c, OTA_CAP["CC0"], ("zn", "outn"))]
-    return [mirror, bank, signal, fold, load, caps, sense]
+            (c, OTA_CAP["CC2"], ("k1n", "outn")), (c, OTA_CAP["CC3"], ("k2n", "outn")),
+            (r, OTA_RES["RS"], ("senn", "mid"))]
+    return [mirror, bank, signal, fold, load, caps]
 
 
 OTA_PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "senp", "senn", "vcm", "ib", "cc2", "cc1", "cc0"]
