@@ -34,7 +34,7 @@ HOLD_P = (1, 0.13, 1)
 STRIP_W = 2
 STRIP_L = {"R1": 5.535, "RQ": 4.64, "R3": 5.535, "R2": 5.535}
 
-# Grid
+# Grid (the unit pitch leaves 0.6 um between Metal5 plates, rule M5.f)
 UNIT_PITCH = 10.14
 STRIP_PITCH = 3.0
 GAP = 1.0
@@ -112,7 +112,7 @@ def track_width(net):
     return SUPPLY_W if net in SUPPLIES else TRACK_W
 
 
-# Devices: each returns its width, height and terminals (net, x, y) on Metal1 or Metal5
+# Devices, each giving its slot width, height and terminals (net, x, y)
 
 def mos(kind, size, nets, x, y):
     """A multi-finger MOS with its source, drain and gate joined by Metal1 bars."""
@@ -229,7 +229,7 @@ class Block:
             height = max(height, tall + 1.32)
         self.right = max(self.right, x)
         self.widths.append(round(x - self.x_devices, 1))
-        # Tie strips and wells under each run of like devices
+        # Tie each run of like devices
         runs = []
         for kind, x1, x2 in groups:
             if runs and runs[-1][0] == kind and x1 - runs[-1][2] < GAP + 0.1:
@@ -255,7 +255,7 @@ class Block:
             width = track_width(net)
             track[net] = ty + width / 2
             ty += width + 0.5
-        # Drops from each terminal to its track
+        # Drop terminals to their tracks
         for net, tx, tyy, raised in terminals:
             if not raised:
                 square("V1", tx, tyy, 0.19)
@@ -278,13 +278,13 @@ class Block:
         self.top = ty + 0.3
         return track
 
-    def finish(self, down=(), up=()):
-        """Draws the spine; ports in down run to the block's bottom edge and those in up to its top."""
+    def finish(self, up=()):
+        """Draws the spine; the nets in up run on to the block's top edge."""
         for net, ys in self.spine_y.items():
             width = SUPPLY_W if net in SUPPLIES else 0.4
-            low = self.y if net in down else min(ys)
+            low = min(ys)
             high = self.top if net in up else max(ys)
-            if ys or net in down or net in up:
+            if ys:
                 vline("M4", self.spine_x[net], low - 0.2, high + 0.2, width, net)
 
 
@@ -494,7 +494,7 @@ GLOBAL_NETS = PORTS + ["s1a", "s1b", "b1p", "b1n", "s2a", "s2b"]
 def draw():
     pitch = UNIT_PITCH
 
-    # Resistor strips and the two op-amps along the bottom
+    # Place resistor strips and op-amps
     lower = [(draw_block(resistor_rows(), 0, 0, RES_PORTS), RES_PORTS)]
     x = lower[0][0].right + 6
     for name, sizes in (("x1", OTA1), ("x2", OTA)):
@@ -506,7 +506,7 @@ def draw():
         x = block.right + 6
     channel_y = max(block.top for block, _ in lower) + 2
 
-    # Column exits of the matrix: two top-plate tracks and the bottom-plate strap
+    # Find the matrix column exits
     matrix_x = 14.0
     order = columns()
     exits = {}
@@ -516,7 +516,9 @@ def draw():
         exits[c] = [(array_net(array, runs[0][0]), xc + 1.6), (array_net(array, runs[-1][0]), xc + 6.74),
                     (array_net(array, "b"), xc + 4.17)]
 
-    # Switch rows above the global channel, a and b halves in two rows
+    # Place the switch rows
+    # Each array takes its exit slots from its own pair's columns, because the four arrays of a
+    # switch row share track heights and their tracks must not overlap.
     free = {p: [matrix_x + c * pitch + offset for c in range(1 + 14 * p, 15 + 14 * p)
                 for offset in (7.75, 8.65, 9.55, 10.45)] for p in range(len(PAIRS))}
     gheight = sum(track_width(net) + 0.5 for net in GLOBAL_NETS) + 2
@@ -538,7 +540,7 @@ def draw():
         switch.top = max(tops)
     print(f"switch rows: {len(PAIRS) * 2} arrays")
 
-    # Global channel, which every block reaches on Metal4
+    # Draw the global channel
     ups = [(net, block.spine_x[net], block.top) for block, ports in lower for net in ports if net in block.spine_x]
     glob = Block(-1.0, channel_y, [])
     glob.x_devices = 0
@@ -550,7 +552,7 @@ def draw():
     for net, dx, start in down:
         vline("M4", dx, gtrack[net] - 0.2, start + 0.2, 0.4, net)
 
-    # Port labels at the left ends of the global tracks
+    # Label the ports
     for net in PORTS:
         half = track_width(net) / 2
         top.shapes(layout.layer(30, 2)).insert(pya.Box(nm(-1.5), nm(gtrack[net] - half), nm(0.0), nm(gtrack[net] + half)))
@@ -568,7 +570,7 @@ def draw_matrix(x0, y0, order, exits, tracks, vss_y):
             place("cmim", unit, x0 + i * pitch, y0 + j * pitch)
     right = x0 + (cols - 1) * pitch + UNIT
     upper = y0 + (rows - 1) * pitch + UNIT
-    # Dummy ring: plates joined on Metal5 and TopMetal1, shorted at one corner
+    # Join and short the dummy ring
     for yy in (y0, y0 + (rows - 1) * pitch):
         box("M5", x0 - 0.6, yy - 0.6, right + 0.6, yy + UNIT + 0.6)
         box("TM1", x0 + 0.39, yy + 3.17, right - 0.39, yy + 5.17)
@@ -581,7 +583,7 @@ def draw_matrix(x0, y0, order, exits, tracks, vss_y):
     square("V4", x0 - 0.3, y0 - 0.3, 0.19)
     square("M4", x0 - 0.3, y0 - 0.3, 0.4)
     vline("M4", x0 - 0.3, vss_y - 0.2, y0 - 0.1, 0.4, "vss")
-    # Active columns
+    # Draw the active columns
     exit_y = y0 - 2.5
     for c, (array, kind) in enumerate(order):
         xc = x0 + (c + 1) * pitch
