@@ -303,6 +303,8 @@ def segments(size, parts):
 
 def interleave(kind, size, nets_a, nets_b, pattern):
     """ABBA-style segments of two matched devices; pattern is a string of A and B."""
+    if size[2] < pattern.count("A"):
+        pattern = "AB"
     parts = pattern.count("A")
     a, b = segments(size, parts), segments(size, parts)
     items = []
@@ -311,9 +313,10 @@ def interleave(kind, size, nets_a, nets_b, pattern):
     return items
 
 
-def ota_rows(OTA):
+def ota_rows(sizes):
     """The op-amp's rows, bottom to top, in its own net names."""
     n, p = "nmos", "pmos"
+    OTA = sizes
     tail = [(n, size, ("tail", "ib", "vss")) for size in segments(OTA["MT"], 5)]
     mirror = tail[:4]
     bank = (tail[4:] + interleave(n, OTA["MBS"], ("sinkp", "ib", "vss"), ("sinkn", "ib", "vss"), "ABBA")
@@ -350,9 +353,6 @@ def ota_rows(OTA):
     return [mirror, bank, signal, fold, load, caps]
 
 
-OTA_PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "senp", "senn", "vcm", "ib", "cc2", "cc1", "cc0"]
-
-
 def nets_of(item):
     return list(item[2])
 
@@ -375,12 +375,8 @@ def spine_nets(rows, ports):
         nets |= {"vss"} if "nmos" in kinds else set()
         for net in nets:
             seen.setdefault(net, set()).add(number)
-    ordered = []
-    for net in list(ports) + sorted(seen):
-        if net not in ordered and (net in ports or len(seen.get(net, ())) > 1):
-            if net in seen or net in ports:
-                ordered.append(net)
-    return [net for net in ordered if net in seen]
+    chosen = [net for net in ports if net in seen]
+    return chosen + [net for net in sorted(seen) if net not in chosen and len(seen[net]) > 1]
 
 
 def draw_block(rows, x, y, ports):
