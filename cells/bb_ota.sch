@@ -123,24 +123,24 @@ C {lab_pin.sym} 700 490 0 0 {name=l73 lab=o1n}
 C {lab_pin.sym} 660 520 0 0 {name=l74 lab=vcasn}
 C {lab_pin.sym} 700 550 0 0 {name=l75 lab=sinkn}
 C {lab_pin.sym} 700 520 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 520 0 0 {name=MBSp l=2u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 520 0 0 {name=MBSp l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 490 0 0 {name=l77 lab=sinkp}
 C {lab_pin.sym} 1000 520 0 0 {name=l78 lab=ib}
 C {lab_pin.sym} 1040 550 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1040 520 0 0 {name=l80 lab=vss}
-T {fixed sink 2 ib} 960 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 520 0 0 {name=MBSn l=2u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed sink 1 ib, under the fold excess even when the tail runs high, so the outputs cannot latch high} 960 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 520 0 0 {name=MBSn l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 490 0 0 {name=l81 lab=sinkn}
 C {lab_pin.sym} 1340 520 0 0 {name=l82 lab=ib}
 C {lab_pin.sym} 1380 550 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1380 520 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 520 0 0 {name=MBFp l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 520 0 0 {name=MBFp l=1u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 490 0 0 {name=l85 lab=sinkp}
 C {lab_pin.sym} 1680 520 0 0 {name=l86 lab=cmfb}
 C {lab_pin.sym} 1720 550 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1720 520 0 0 {name=l88 lab=vss}
-T {CMFB sink 1.25 ib, range 0 to 2.5 ib; a low CM loop gain keeps its crossover under the heavy CM load of the filter capacitors} 1640 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 520 0 0 {name=MBFn l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB sink 2.5 ib, range 0 to 5 ib} 1640 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 520 0 0 {name=MBFn l=1u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 490 0 0 {name=l89 lab=sinkn}
 C {lab_pin.sym} 2020 520 0 0 {name=l90 lab=cmfb}
 C {lab_pin.sym} 2060 550 0 0 {name=l91 lab=vss}
