@@ -9,7 +9,7 @@ The first biquad, bb_bq1, is drawn by one KLayout script, ``layout/bb_bq1.py``, 
 Floorplan
 ---------
 
-The block is 609 um wide and 386 um tall. From the top down it contains:
+The block is 603 um wide and 386 um tall. From the top down it contains:
 
 - the capacitor matrix, 58 by 12 unit cap_cmim (8.34 um square) on a 10.14 um pitch, of which the inner 56 by 10 are the 560 units of the eight arrays and the outer ring is dummies,
 - two rows of bit switches, one row for the a-side arrays and one for the b-side arrays, each array placed under its own columns,
@@ -58,13 +58,13 @@ Results
      - match
      - 8 s
    * - Area from LVS (bb_bq1.area_um2)
-     - 235,020 um2
+     - 232,440 um2
      -
    * - Extraction (``build/extracted/bb_bq1.spice``)
-     - 2,390 devices, 209 nodes, 11.8 pF of wiring capacitance
+     - 2,386 devices, 209 nodes, 11.8 pF of wiring capacitance
      - 7 s
 
-The extracted netlist holds every finger and every unit capacitor as a device (858 NMOS and 778 PMOS fingers, 716 MIM capacitors and 38 rppd strips), including the 136 shorted dummy units and the two dummy strips. Its largest wiring capacitances are 0.40 pF from each bias input (iba, ibb) to vss, 0.26 pF between outp and outn and 0.18 pF between s2a and s2b. The last two come from the interleaving, because every a and b column of a C2 pair lies beside its opposite half.
+The extracted netlist holds every finger and every unit capacitor as a device (854 NMOS and 778 PMOS fingers, 716 MIM capacitors and 38 rppd strips), including the 136 shorted dummy units and the two dummy strips. Its largest wiring capacitances are 0.38 pF from each bias input (iba, ibb) to vss, 0.26 pF between outp and outn and 0.18 pF between s2a and s2b. The last two come from the interleaving, because every a and b column of a C2 pair lies beside its opposite half.
 
 Rebuilding
 ----------
