@@ -44,12 +44,12 @@ C {lab_pin.sym} 1340 0 0 0 {name=l18 lab=pb}
 C {lab_pin.sym} 1380 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1380 0 0 0 {name=l20 lab=vdd}
 T {ib2, 14 uA} 1300 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MQ3 l=2u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MQ3 l=2u w=36u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 30 0 0 {name=l21 lab=ib3}
 C {lab_pin.sym} 1680 0 0 0 {name=l22 lab=pb}
 C {lab_pin.sym} 1720 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1720 0 0 0 {name=l24 lab=vdd}
-T {ib3, 16 uA} 1640 45 0 0 0.2 0.2 {}
+T {ib3, 24 uA for the PGA bandwidth at 24 dB} 1640 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MQ4 l=2u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l25 lab=ib4}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=pb}

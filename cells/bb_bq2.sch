@@ -30,10 +30,10 @@ C {lab_pin.sym} -100.0 40.0 0 0 {name=l7 lab=b1p}
 C {lab_pin.sym} -100.0 60.0 0 0 {name=l8 lab=b1n}
 C {lab_pin.sym} -100.0 80.0 0 0 {name=l9 lab=vcma}
 C {lab_pin.sym} -100.0 100.0 0 0 {name=l10 lab=iba}
-C {lab_pin.sym} -100.0 120.0 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} -100.0 140.0 0 0 {name=l12 lab=vdd}
-C {lab_pin.sym} -100.0 160.0 0 0 {name=l13 lab=vdd}
-T {lossy integrator} 40 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} -100.0 120.0 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} -100.0 140.0 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} -100.0 160.0 0 0 {name=l13 lab=vss}
+T {lossy integrator, Cc code 4} 40 40 0 0 0.2 0.2 {}
 C {bb_ota.sym} 300 0 0 0 {name=x2}
 C {lab_pin.sym} 400.0 0.0 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 400.0 20.0 0 0 {name=l15 lab=vss}
@@ -45,10 +45,10 @@ C {lab_pin.sym} 200.0 40.0 0 0 {name=l20 lab=outp}
 C {lab_pin.sym} 200.0 60.0 0 0 {name=l21 lab=outn}
 C {lab_pin.sym} 200.0 80.0 0 0 {name=l22 lab=vcmb}
 C {lab_pin.sym} 200.0 100.0 0 0 {name=l23 lab=ibb}
-C {lab_pin.sym} 200.0 120.0 0 0 {name=l24 lab=vss}
-C {lab_pin.sym} 200.0 140.0 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 200.0 160.0 0 0 {name=l26 lab=vdd}
-T {integrator} 340 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200.0 120.0 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 200.0 140.0 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} 200.0 160.0 0 0 {name=l26 lab=vss}
+T {integrator, Cc code 4 against the CM load of the ADC} 340 40 0 0 0.2 0.2 {}
 C {bb_capdac.sym} 1200 200 0 0 {name=xc1a0}
 C {lab_pin.sym} 1120.0 220.0 0 0 {name=l43 lab=s1a}
 C {lab_pin.sym} 1120.0 240.0 0 0 {name=l44 lab=b1p}

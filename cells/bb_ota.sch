@@ -282,12 +282,12 @@ C {lab_pin.sym} 1680 1560 0 0 {name=l186 lab=cd2}
 C {lab_pin.sym} 1720 1530 0 0 {name=l187 lab=vdd}
 C {lab_pin.sym} 1720 1560 0 0 {name=l188 lab=vdd}
 T {latch detector: twice the reference side of the pair} 1640 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1560 0 0 {name=MKN l=2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1560 0 0 {name=MKN l=2u w=112u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 1530 0 0 {name=l189 lab=lat}
 C {lab_pin.sym} 2020 1560 0 0 {name=l190 lab=ib}
 C {lab_pin.sym} 2060 1590 0 0 {name=l191 lab=vss}
 C {lab_pin.sym} 2060 1560 0 0 {name=l192 lab=vss}
-T {3 ib, so lat rises only when the reference side takes 1.5 of its 2 ib} 1980 1605 0 0 0.2 0.2 {}
+T {3.5 ib, so lat rises only when the reference side takes 1.75 of its 2 ib} 1980 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1560 0 0 {name=MALp l=0.3u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 1530 0 0 {name=l193 lab=sinkp}
 C {lab_pin.sym} 2360 1560 0 0 {name=l194 lab=lat}
