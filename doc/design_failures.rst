@@ -32,3 +32,55 @@ Transient operating point stalls
 --------------------------------
 
 One stab run at 6 dB stopped with 'timestep too small' inside ngspice's transient operating point from zero, at the default 100 ns step. The same deck passed with a 50 ns step over 20 us and with a 10 ns step over 10 us. The first operating point of each bench now tries these step settings in turn, each within three minutes, and the power bench takes its idle current from a transient that starts from zero and settles for 4 us.
+
+Op-amp noise of the first cut
+-----------------------------
+
+The chain's input noise was 23.6 nV/rtHz at 1 MHz and 24 dB at tt and 28.0 at ss_hot. A ``.noise`` run with one summary point at 1 MHz (``noise v(outp,outn) vsig lin 1 1e6 1e6 1``, the chain at 24 dB with trim codes 14 and 14, schematic, tt) ranked the devices as below, each referred to the chain's input and given for one side (the other side adds the same).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - nV/rtHz
+     - Note
+   * - BQ1 first op-amp, CMFB fold source MPM (L 0.3 um, 9.5 ib)
+     - 7.87
+     - 6.8 of it is 1/f noise
+   * - BQ1 R1
+     - 6.10
+     -
+   * - BQ1 first op-amp, input device
+     - 5.84
+     - 4.3 of it is 1/f noise
+   * - BQ1 R2, RQ, R3
+     - 5.24, 4.79, 4.40
+     -
+   * - BQ1 first op-amp, fold source MPT (L 1 um, 10 ib)
+     - 4.74
+     -
+   * - BQ1 first op-amp, CMFB sink MBF
+     - 3.96
+     -
+   * - PGA input segment, BQ1 second op-amp MPM, PGA MPM
+     - 2.64, 2.45, 2.09
+     -
+
+The short CMFB source on the fold node was the largest single source, and the first op-amp's input pair the second. The CMFB now acts on the NMOS sinks alone, every fold source is one long device (L 2 um), and BQ1's first op-amp is its own cell (bb_ota1) with an input pair of 160/1 um. BQ1's resistors were divided by 1.5 (R = 3.0 kOhm) and the capacitor unit's area multiplied by 1.5. The same run then gave 16.6 nV/rtHz at tt.
+
+A slow CMFB path that oscillated at start-up
+--------------------------------------------
+
+The first rework kept a CMFB source on the fold node, as one long device (L 2 um, 13 ib) driven from the error amplifier through a 50 kOhm rppd that, with its gate capacitance, set a pole near 1 MHz, and added a small fast path on the sinks. Its gain was eight times that of the fast path, so the CM loop fell at 40 dB a decade between 1 and 9 MHz. ``signoff sim signoff/pewbaseband.toml startup --corner ss_cold`` then left every op-amp's common mode 190 to 660 mV from its reference, and the node behind the resistor sat 0.16 V away from its driver at the end of the run, which no DC state allows. The slow path was removed. The CMFB now drives the NMOS sinks alone (MBF, 2.5 ib of a 0 to 5 ib range), with a fixed sink of 1 ib and no filter capacitor.
+
+Latches of the sink-side CMFB
+-----------------------------
+
+With the fold sources fixed, a first stage whose input pair is cut off keeps pushing the whole fold current into its output, which holds the outputs low, and the filter resistors then hold the inputs low. The transient operating point at ss_cold landed in that state (input pair at 35 uA, outputs at 15 mV). A latch detector now mirrors the reference side of the error pair at twice its current (MKP) against 3.5 ib (MKN). Only when that side carries more than 1.75 of its 2 ib, which happens only with the outputs far below vcm, does its node rise and turn on MAL, which pulls the sinks down and releases the stage. The threshold was first 1.5 ib, and stab at ff_cold then read 19 deg common-mode margin in BQ2's first op-amp, whose CMFB needed 1.47 ib on that side, so the detector had joined the CM loop.
+
+Two trials to tighten the CMFB failed too. Halving the CMFB sink (1.25 ib) with a fixed sink of 2 ib left BQ2's first op-amp without range at tt (the error pair fully on one side, the sink in triode), and stab stopped on a loop that never crossed 0 dB. Cascoding the reference of the fold sources (MN1 and MPD1), so that they track ib within a few percent, removed the 10 to 20% excess that the stage had relied on. The tail then took the whole fold current when the inputs sat high, and every op-amp latched with its outputs high. The fold sources therefore stay at 14.5 ib from the plain mirror, and the fixed sink of 1 ib stays under the fold excess even with the tail at its largest.
+
+A large input pair in every op-amp
+----------------------------------
+
+The 160/1 um input pair, tried first in every op-amp, cut the chain's noise by 0.3 nV/rtHz more than in BQ1's first op-amp alone, but stab at tt then read 42 to 52 deg differential margin in the PGA and 48 deg in BQ1's second op-amp at trim code 31. Its 1.3 pF on each summing node puts a pole in the feedback path near the crossover wherever the summing node is not held by a large integrating capacitor. Only BQ1's first op-amp keeps the large pair, as its own cell bb_ota1, and the other four places use bb_ota with an 80/0.6 um pair.
