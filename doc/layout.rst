@@ -61,10 +61,10 @@ Results
      - 232,440 um2
      -
    * - Extraction (``build/extracted/bb_bq1.spice``)
-     - 2,386 devices, 209 nodes, 11.8 pF of wiring capacitance
+     - 2,390 devices, 209 nodes, 11.8 pF of wiring capacitance
      - 7 s
 
-The extracted netlist holds every finger and every unit capacitor as a device (854 NMOS and 778 PMOS fingers, 716 MIM capacitors and 38 rppd strips), including the 136 shorted dummy units and the two dummy strips. Its largest wiring capacitances are 0.38 pF from each bias input (iba, ibb) to vss, 0.26 pF between outp and outn and 0.18 pF between s2a and s2b. The last two come from the interleaving, because every a and b column of a C2 pair lies beside its opposite half.
+The extracted netlist holds every finger and every unit capacitor as a device (858 NMOS and 778 PMOS fingers, 716 MIM capacitors and 38 rppd strips), including the 136 shorted dummy units and the two dummy strips. Its largest wiring capacitances are 0.38 pF from each bias input (iba, ibb) to vss, 0.26 pF between outp and outn and 0.18 pF between s2a and s2b. The last two come from the interleaving, because every a and b column of a C2 pair lies beside its opposite half.
 
 Rebuilding
 ----------
