@@ -72,5 +72,15 @@ signoff: all
 
 test: pytest signoff
 
+# Sweeps outside CI, each writing build/NAME/results.txt
+.PHONY: crossings mismatch
+
+# CROSSING=NAME runs one crossing, and SAMPLES=N fewer samples, to try a change
+crossings: netlists lvs ctrl
+	$(PYTHON) -m pewbb.sweeps crossings $(if $(CROSSING),--crossing $(CROSSING))
+
+mismatch: netlists ctrl
+	$(PYTHON) -m pewbb.sweeps mismatch $(if $(SAMPLES),--samples $(SAMPLES))
+
 clean:
 	rm -rf build
