@@ -65,3 +65,21 @@ The project needs `signoff`, its sign-off tool, besides ngspice, xschem, Yosys a
 To run one bench at one corner while you work:
 
     signoff sim signoff/pewbaseband.toml ac --corner tt
+
+## Sweeps outside CI
+
+Two make targets run longer sweeps on the schematics. Each writes a configuration under build/ that includes its configuration in signoff/ and adds corners or sample rows, runs `signoff sim` with two jobs, and writes every figure and every failure to a plain results file, which it also prints. A run that fails or a row that is missed makes the target fail after the file is written.
+
+    make crossings
+    make mismatch
+
+`make crossings` runs the chain's ac and stab benches and the bq1 bench at the crossings of the specified ranges that the locked corners leave out, and writes build/crossings/results.txt. The row lines in that file judge the locked rows at these crossings. To run one crossing, give its name, as in `make crossings CROSSING=x_ss_cold`.
+
+| Crossing | MOS | Supply (V) | Temperature (C) | rppd and cap_cmim |
+|---|---|---|---|---|
+| x_ss_cold | ss | 1.08 | 0 | typical |
+| x_ff_hot_low | ff | 1.08 | 85 | typical |
+| x_ss_rc_fast | ss | 1.2 | 27 | bcs |
+| x_ff_rc_slow | ff | 1.2 | 27 | wcs |
+
+`make mismatch` runs the offset and im3 benches over 30 fixed-seed mismatch samples at tt and writes the mean, sigma and worst value of each figure to build/mismatch/results.txt. The offset bench solves the chain's operating point at 24 dB with the input at its common mode, and prints the differential output (offset_mv) and the output common mode from vdd/2 (out_cm_mv), both in mV. `make mismatch SAMPLES=2` is a short trial.
