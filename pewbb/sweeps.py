@@ -22,7 +22,7 @@ CROSSINGS = (
 
 # Each block's shortest benches, by configuration
 CROSSING_BENCHES = (
-    ("pewbaseband", ("ac", "stab")),
+    ("pewbaseband", ("ac", "stab", "startup", "switches")),
     ("bb_bq1", ("bq1",)),
 )
 

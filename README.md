@@ -73,7 +73,7 @@ Two make targets run longer sweeps on the schematics. Each writes a configuratio
     make crossings
     make mismatch
 
-`make crossings` runs the chain's ac and stab benches and the bq1 bench at the crossings of the specified ranges that the locked corners leave out, and writes build/crossings/results.txt. The row lines in that file judge the locked rows at these crossings. To run one crossing, give its name, as in `make crossings CROSSING=x_ss_cold`.
+`make crossings` runs the chain's ac, stab, startup and switches benches and the bq1 bench at the crossings of the specified ranges that the locked corners leave out, and writes build/crossings/results.txt. The row lines in that file judge the locked rows at these crossings. To run one crossing, give its name, as in `make crossings CROSSING=x_ss_cold`.
 
 | Crossing | MOS | Supply (V) | Temperature (C) | rppd and cap_cmim |
 |---|---|---|---|---|
