@@ -15,6 +15,9 @@ TRIM_ENDS = (0, 31)
 START, STOP, POINTS = 1e6, 5e9, 10
 MODES = ("diff", "cm")
 AMPLIFIERS = ("bb_ota", "bb_ota1")
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+MILLER = ("z", "k0", "k1", "k2")
+SUPPLIES = ("vdd", "vss", "0")
 
 
 class StabilityError(Exception):
@@ -45,13 +48,90 @@ def broken(block, name):
             line = " ".join([instance, *nodes, words[-1]])
             # Sense pins stay on the load side, so the common-mode loop is broken too
             for side, driver, load in zip("pn", drivers, loads):
-                lines.append(f"v{instance}_probe{side} {driver} {load} dc 0 ac 0")
-                lines.append(f"i{instance}_probe{side} 0 {load} dc 0 ac 0")
+                lines += probe(instance, side, driver, load)
             amplifiers.append(instance.lower())
         lines.append(line)
     if not amplifiers:
-        raise StabilityError(f"{name} holds no op-amp")
+        return opened(block, name)
     return "\n".join(lines), amplifiers
+
+
+def probe(instance, side, driver, load):
+    return [f"v{instance}_probe{side} {driver} {load} dc 0 ac 0", f"i{instance}_probe{side} 0 {load} dc 0 ac 0"]
+
+
+def terminals(words):
+    """A device line's nodes and model, where a bare capacitor has no model."""
+    if words[0][0] in "cC":
+        return words[1:3], None
+    plain = [index for index, word in enumerate(words) if "=" not in word]
+    return words[1:plain[-1]], words[plain[-1]].lower()
+
+
+def flat_amplifiers(devices):
+    """Each op-amp of a flat netlist by its prefix (x1 of x1_o1p), with the net that each side drives."""
+    outputs = {}
+    for words in devices:
+        nodes, model = terminals(words)
+        match = model in MOS and re.fullmatch(r"(\w+)_o1([pn])", nodes[1])
+        if match:
+            outputs.setdefault(match.groups(), set()).update({nodes[0], nodes[2]} - set(SUPPLIES))
+    amplifiers = {}
+    for (instance, side), nets in sorted(outputs.items(), key=lambda item: (item[0][0], item[0][1] == "n")):
+        if len(nets) != 1:
+            raise StabilityError(f"{instance}_o1{side} gates MOS that drive {len(nets)} nets, not one")
+        amplifiers.setdefault(instance, {})[side] = nets.pop()
+    for instance, sides in amplifiers.items():
+        if list(sides) != ["p", "n"]:
+            raise StabilityError(f"op-amp {instance} has an output stage on side {''.join(sides)} alone")
+    return amplifiers
+
+
+def driving(words, instance, side, output):
+    """Positions in a device line of the terminals on output by which the op-amp drives it.
+
+    These are the drain of an output MOS that one of the op-amp's own nets gates, and the
+    output plate of a Miller capacitor. The sense resistors, the sense capacitor and
+    everything outside the op-amp are loads."""
+    nodes, model = terminals(words)
+    if model in MOS and nodes[1].startswith(f"{instance}_"):
+        return [index + 1 for index in (0, 2) if nodes[index] == output]
+    if model == "cap_cmim" and {f"{instance}_{stem}{side}" for stem in MILLER} & set(nodes):
+        return [index + 1 for index, node in enumerate(nodes) if node == output]
+    return []
+
+
+def opened(block, name):
+    """A copy of a flat block whose op-amps each drive everything they load through a probe."""
+    lines = [line.split() for line in block.split("\n")]
+    lines[0][1] = name
+    devices = [words for words in lines if words and words[0][0] in "xXcC"]
+    amplifiers = flat_amplifiers(devices)
+    if not amplifiers:
+        raise StabilityError(f"{name} holds no op-amp")
+    probes = []
+    for instance, sides in amplifiers.items():
+        for side, output in sides.items():
+            driver = f"{instance}_drive{side}"
+            kinds, inner = {"MOS": 0, "Miller": 0, "wire": 0}, set()
+            for words in devices:
+                for position in driving(words, instance, side, output):
+                    words[position] = driver
+                    kinds["MOS" if terminals(words)[1] in MOS else "Miller"] += 1
+                    inner.update(terminals(words)[0])
+            if not kinds["MOS"] or not kinds["Miller"]:
+                raise StabilityError(f"{name}: {output} has {kinds['MOS']} output MOS and {kinds['Miller']} Miller capacitors of {instance}")
+
+            # Put wire capacitance to the drivers' own nets on their side, where a MOS keeps its overlap capacitance
+            inner -= {driver, *SUPPLIES}
+            for words in devices:
+                if words[0][0] in "cC" and output in words[1:3] and inner & set(words[1:3]):
+                    words[words.index(output)] = driver
+                    kinds["wire"] += 1
+            print(f"{name}: {instance} drives {output} by {kinds['MOS']} MOS, {kinds['Miller']} Miller capacitors "
+                  f"and {kinds['wire']} wire capacitances", flush=True)
+            probes += probe(instance, side, driver, output)
+    return "\n".join([" ".join(words) for words in lines[:-1]] + probes + [" ".join(lines[-1])]), list(amplifiers)
 
 
 def probe_cells(folder):
@@ -144,7 +224,9 @@ def main():
                     frequency, gain_curve = loop_gain(voltage, current, place, instance, mode)
                     phase_margin, crossing = margin(frequency, gain_curve)
                     worst[mode] = min(worst[mode], phase_margin)
-                    print(f"{nominal:2d} dB, trim {trim:2d}, {place}.{instance} {mode}: {phase_margin:6.1f} deg at {crossing / 1e6:7.1f} MHz", flush=True)
+                    low = 20 * math.log10(abs(gain_curve[0]))
+                    print(f"{nominal:2d} dB, trim {trim:2d}, {place}.{instance} {mode}: {phase_margin:6.1f} deg at {crossing / 1e6:7.1f} MHz, "
+                          f"loop gain {low:5.1f} dB at {frequency[0] / 1e6:g} MHz", flush=True)
                     ngspice.printed(f"pm_{mode}_deg", phase_margin)
                     ngspice.printed(f"ugf_{mode}_mhz", crossing / 1e6)
     print(f"worst margins: {worst['diff']:.1f} deg differential, {worst['cm']:.1f} deg common mode", flush=True)

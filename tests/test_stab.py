@@ -1,0 +1,81 @@
+"""Loop opening tests"""
+
+import pytest
+
+from benches import stab
+
+# One op-amp of a flat block, with both finger orientations, its sense network and the loads on its outputs
+FLAT = """.subckt bb_flat vdd vss outp outn trim0
+X1 outp x1_o1p vss vss sg13_lv_nmos w=5u l=0.2u
+X2 vss x1_o1p outp vss sg13_lv_nmos w=5u l=0.2u
+X3 vdd x1_pref2 outp vdd sg13_lv_pmos w=2u l=0.3u
+X4 outn x1_o1n vss vss sg13_lv_nmos w=5u l=0.2u
+X5 outn x1_pref2 vdd vdd sg13_lv_pmos w=2u l=0.3u
+X6 x1_zp outp cap_cmim l=20u w=20u
+X7 outp x1_k2p cap_cmim l=40u w=40u
+X8 x1_zn outn cap_cmim l=20u w=20u
+X9 outp x1_mid vss rppd l=40u w=0.5u b=0
+X10 outn x1_mid vss rppd l=40u w=0.5u b=0
+X11 outp x1_mid cap_cmim l=6u w=6u
+X12 x1_cmfb outp vss vss sg13_lv_nmos w=1u l=1u
+X13 outp trim0 ma vdd sg13_lv_pmos w=1u l=0.13u
+X14 ma outp cap_cmim l=8u w=8u
+Cw0 outp x1_o1p 3e-15
+Cw1 outp x1_mid 15e-15
+Cw2 outp vss 150e-15
+Cw3 outn outp 100e-15
+.ends bb_flat"""
+
+# Each line of FLAT once opened, with every driver terminal on the op-amp's side of the probes
+OPENED = """.subckt bb_open vdd vss outp outn trim0
+X1 x1_drivep x1_o1p vss vss sg13_lv_nmos w=5u l=0.2u
+X2 vss x1_o1p x1_drivep vss sg13_lv_nmos w=5u l=0.2u
+X3 vdd x1_pref2 x1_drivep vdd sg13_lv_pmos w=2u l=0.3u
+X4 x1_driven x1_o1n vss vss sg13_lv_nmos w=5u l=0.2u
+X5 x1_driven x1_pref2 vdd vdd sg13_lv_pmos w=2u l=0.3u
+X6 x1_zp x1_drivep cap_cmim l=20u w=20u
+X7 x1_drivep x1_k2p cap_cmim l=40u w=40u
+X8 x1_zn x1_driven cap_cmim l=20u w=20u
+X9 outp x1_mid vss rppd l=40u w=0.5u b=0
+X10 outn x1_mid vss rppd l=40u w=0.5u b=0
+X11 outp x1_mid cap_cmim l=6u w=6u
+X12 x1_cmfb outp vss vss sg13_lv_nmos w=1u l=1u
+X13 outp trim0 ma vdd sg13_lv_pmos w=1u l=0.13u
+X14 ma outp cap_cmim l=8u w=8u
+Cw0 x1_drivep x1_o1p 3e-15
+Cw1 outp x1_mid 15e-15
+Cw2 outp vss 150e-15
+Cw3 outn outp 100e-15
+vx1_probep x1_drivep outp dc 0 ac 0
+ix1_probep 0 outp dc 0 ac 0
+vx1_proben x1_driven outn dc 0 ac 0
+ix1_proben 0 outn dc 0 ac 0
+.ends bb_flat"""
+
+
+def test_flat_drivers():
+    print("opening a flat op-amp by its driver terminals")
+    text, amplifiers = stab.broken(FLAT, "bb_open")
+    assert amplifiers == ["x1"]
+    assert text.split("\n") == OPENED.split("\n")
+
+
+def test_schematic_drivers():
+    print("opening an op-amp instance")
+    block = ".subckt bb_block vdd vss a b outp outn\nx2 vdd vss a b outp outn outp outn vcm ib vdd vss vss bb_ota\n.ends bb_block"
+    text, amplifiers = stab.broken(block, "bb_open")
+    assert amplifiers == ["x2"]
+    assert "x2 vdd vss a b x2_drivep x2_driven outp outn vcm ib vdd vss vss bb_ota" in text.split("\n")
+    assert "vx2_proben x2_driven outn dc 0 ac 0" in text.split("\n")
+
+
+def test_flat_refuses_missing_drivers():
+    print("checking flat op-amps that can't be opened")
+    with pytest.raises(stab.StabilityError, match="no op-amp"):
+        stab.broken(FLAT.replace("x1_o1", "x1_q1"), "bb_open")
+    with pytest.raises(stab.StabilityError, match="side p alone"):
+        stab.broken(FLAT.replace("x1_o1n", "x1_q1n"), "bb_open")
+    with pytest.raises(stab.StabilityError, match="0 Miller"):
+        stab.broken(FLAT.replace("x1_zp", "x1_qp").replace("x1_k2p", "x1_qp"), "bb_open")
+    with pytest.raises(stab.StabilityError, match="not one"):
+        stab.broken(FLAT.replace("X2 vss x1_o1p outp", "X2 vss x1_o1p outq"), "bb_open")
