@@ -108,7 +108,7 @@ def opened(block, name):
     devices = [words for words in lines if words and words[0][0] in "xXcC"]
     amplifiers = flat_amplifiers(devices)
     if not amplifiers:
-        raise StabilityError(f"{name} holds no op-amp")
+        raise StabilityError(f"{name} holds no op-amp, as an instance or as nets named like x1_o1p")
     probes = []
     for instance, sides in amplifiers.items():
         for side, output in sides.items():
@@ -209,9 +209,10 @@ def main():
     print(f"stab at {point['corner']}: {len(probes)} op-amps, {len(testbench.GAINS_DB)} gains, trim codes {TRIM_ENDS}", flush=True)
     worst = {"diff": 360.0, "cm": 360.0}
     for gain, nominal in enumerate(testbench.GAINS_DB):
-        # A new tap moves the PGA's operating point too far for the last nodesets
-        starts = testbench.nodesets(folder, gain=gain)
         for trim in TRIM_ENDS:
+            # Take nodesets at each gain and trim end, because a new tap or capacitor code moves the
+            # operating point too far for direct iteration on the extracted BQ1
+            starts = testbench.nodesets(folder, gain=gain, trim1=trim, trim2=trim, label=f"gain{gain}_trim{trim}")
             name = f"stab_gain{gain}_trim{trim}"
             body = testbench.chain(testbench.static_pins(gain, trim, trim), top="bb_chain_probed", includes=(path, starts))
             body += f"\n.control\n{control(probes, name)}\n.endc\n"
