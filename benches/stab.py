@@ -209,10 +209,9 @@ def main():
     print(f"stab at {point['corner']}: {len(probes)} op-amps, {len(testbench.GAINS_DB)} gains, trim codes {TRIM_ENDS}", flush=True)
     worst = {"diff": 360.0, "cm": 360.0}
     for gain, nominal in enumerate(testbench.GAINS_DB):
+        # A new tap moves the PGA's operating point too far for the last nodesets
+        starts = testbench.nodesets(folder, gain=gain)
         for trim in TRIM_ENDS:
-            # Take nodesets at each gain and trim end, because a new tap or capacitor code moves the
-            # operating point too far for direct iteration on the extracted BQ1
-            starts = testbench.nodesets(folder, gain=gain, trim1=trim, trim2=trim, label=f"gain{gain}_trim{trim}")
             name = f"stab_gain{gain}_trim{trim}"
             body = testbench.chain(testbench.static_pins(gain, trim, trim), top="bb_chain_probed", includes=(path, starts))
             body += f"\n.control\n{control(probes, name)}\n.endc\n"
