@@ -299,21 +299,39 @@ C {lab_pin.sym} 20 1790 0 0 {name=l197 lab=sinkn}
 C {lab_pin.sym} -20 1820 0 0 {name=l198 lab=lat}
 C {lab_pin.sym} 20 1850 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 20 1820 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 1820 0 0 {name=CWfoldp model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 340 1790 0 0 {name=l201 lab=foldp}
-C {lab_pin.sym} 340 1850 0 0 {name=l202 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 680 1820 0 0 {name=CWfoldn model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 680 1790 0 0 {name=l203 lab=foldn}
-C {lab_pin.sym} 680 1850 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1020 1820 0 0 {name=CWo1p model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1020 1790 0 0 {name=l205 lab=o1p}
-C {lab_pin.sym} 1020 1850 0 0 {name=l206 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1360 1820 0 0 {name=CWo1n model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1360 1790 0 0 {name=l207 lab=o1n}
-C {lab_pin.sym} 1360 1850 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 1820 0 0 {name=CWoutp model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1700 1790 0 0 {name=l209 lab=outp}
-C {lab_pin.sym} 1700 1850 0 0 {name=l210 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2040 1820 0 0 {name=CWoutn model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 2040 1790 0 0 {name=l211 lab=outn}
-C {lab_pin.sym} 2040 1850 0 0 {name=l212 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1820 0 0 {name=MKH l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 1850 0 0 {name=l201 lab=lath}
+C {lab_pin.sym} 320 1820 0 0 {name=l202 lab=cd1}
+C {lab_pin.sym} 360 1790 0 0 {name=l203 lab=vdd}
+C {lab_pin.sym} 360 1820 0 0 {name=l204 lab=vdd}
+T {high-side detector: twice the sense side of the pair} 280 1865 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1820 0 0 {name=MKL l=2u w=112u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 1790 0 0 {name=l205 lab=lath}
+C {lab_pin.sym} 660 1820 0 0 {name=l206 lab=ib}
+C {lab_pin.sym} 700 1850 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 700 1820 0 0 {name=l208 lab=vss}
+T {3.5 ib, as MKN} 620 1865 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1820 0 0 {name=MAH l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 1790 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 1000 1820 0 0 {name=l210 lab=lath}
+C {lab_pin.sym} 1040 1850 0 0 {name=l211 lab=tail}
+C {lab_pin.sym} 1040 1820 0 0 {name=l212 lab=vss}
+T {feeds the tail only with the outputs far above vcm, so the pair frees the fold current and the outputs cannot latch high} 960 1865 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 1820 0 0 {name=CWfoldp model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1360 1790 0 0 {name=l213 lab=foldp}
+C {lab_pin.sym} 1360 1850 0 0 {name=l214 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1700 1820 0 0 {name=CWfoldn model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1700 1790 0 0 {name=l215 lab=foldn}
+C {lab_pin.sym} 1700 1850 0 0 {name=l216 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2040 1820 0 0 {name=CWo1p model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 2040 1790 0 0 {name=l217 lab=o1p}
+C {lab_pin.sym} 2040 1850 0 0 {name=l218 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2380 1820 0 0 {name=CWo1n model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 2380 1790 0 0 {name=l219 lab=o1n}
+C {lab_pin.sym} 2380 1850 0 0 {name=l220 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 2080 0 0 {name=CWoutp model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 0 2050 0 0 {name=l221 lab=outp}
+C {lab_pin.sym} 0 2110 0 0 {name=l222 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 340 2080 0 0 {name=CWoutn model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 340 2050 0 0 {name=l223 lab=outn}
+C {lab_pin.sym} 340 2110 0 0 {name=l224 lab=vss}
