@@ -5,7 +5,8 @@ import math
 LOWEST = 0
 HIGHEST = 31
 START = 13
-OFFSETS = 4
+OFFSETS = 6
+HIGHEST_GAIN = 4
 
 # Each bb_capdac is a fixed 39 units plus code units, and both of a biquad's capacitors follow
 # its code, so f0 falls as 1/(39 + code)
@@ -157,12 +158,14 @@ class _Runs:
         return self.values[code1, code2]
 
 
-def chain(measure, target=5e6, start=(START, START)):
-    """Trim each biquad's f0 to target, then shift both codes to put the chain corner on target.
+def chain(measure, target=5e6, start=(START, START), aim=None):
+    """Trim each biquad's f0 to target, then move BQ2's code alone to put the chain corner on its aim.
 
     measure(code1, code2) is one chain run, giving BQ1's f0, BQ2's f0 and the chain's -3 dB
     corner under the keys bq1, bq2 and chain. BQ1's f0 follows code1 alone and BQ2's code2
-    alone, so each run serves both biquads' searches."""
+    alone, so each run serves both biquads' searches. aim(code1, code2, corner), if given,
+    returns the corner to aim the chain at from the codes that trim each f0, for example to
+    centre the corner over the gains; BQ1 keeps its own code."""
     run = _Runs(measure)
     first = Search(target, start[0], label="BQ1 f0")
     second = Search(target, start[1], label="BQ2 f0")
@@ -179,23 +182,24 @@ def chain(measure, target=5e6, start=(START, START)):
         second.add(code2, values["bq2"])
     (own1, own_f0), (own2, _) = first.result(), second.result()
 
-    # Shift both codes together, which scales both f0 and keeps the response's shape
-    lowest = max(-OFFSETS, LOWEST - own1, LOWEST - own2)
-    highest = min(OFFSETS, HIGHEST - own1, HIGHEST - own2)
-    offset = 0
-    if lowest < highest:
-        shift = Search(target, 0, lowest, highest, FIXED_UNITS + (own1 + own2) / 2, "chain -3 dB corner")
-        while (step := shift.next()) is not None:
-            shift.add(step, run(own1 + step, own2 + step)["chain"])
-        offset = shift.result()[0]
+    # Aim the chain corner
+    goal = target if aim is None else _number(aim(own1, own2, run(own1, own2)["chain"]), "aim")
 
-    values = run(own1 + offset, own2 + offset)
+    # Move BQ2's code alone, whose capacitors set about half the corner's 1/(units + code) slope
+    lowest, highest = max(LOWEST, own2 - OFFSETS), min(HIGHEST, own2 + OFFSETS)
+    shift = Search(goal, own2, lowest, highest, 2 * FIXED_UNITS + own1 + own2, "chain -3 dB corner")
+    while (code := shift.next()) is not None:
+        shift.add(code, run(own1, code)["chain"])
+    code2 = shift.result()[0]
+
+    values = run(own1, code2)
     return {
-        "trim1": own1 + offset,
-        "trim2": own2 + offset,
-        "offset": offset,
+        "trim1": own1,
+        "trim2": code2,
+        "offset": code2 - own2,
         "own1": own1,
         "own2": own2,
+        "aim": goal,
         "f0_bq1": values["bq1"],
         "f0_bq2": values["bq2"],
         "f0_bq1_own": own_f0,
@@ -205,7 +209,11 @@ def chain(measure, target=5e6, start=(START, START)):
 
 
 def find(folder, target=5e6, starts=()):
-    """Trim codes of the chain at the corner that signoff set, from chain AC runs at 0 dB."""
+    """Trim codes of the chain at the corner that signoff set, from chain AC runs at 0 dB.
+
+    The PGA's closed-loop pole lowers the corner at 24 dB, so one run at 24 dB with the
+    codes that trim each f0 measures that droop, and BQ2's code then centres the corners
+    of 0 and 24 dB on target."""
     from . import corner, raw, testbench
 
     starts = starts or (testbench.nodesets(folder),)
@@ -224,9 +232,20 @@ def find(folder, target=5e6, starts=()):
               f"BQ2 f0 {values['bq2'] / 1e6:.4f} MHz, corner {values['chain'] / 1e6:.4f} MHz", flush=True)
         return values
 
-    found = chain(run, target)
-    print(f"trim search: {found['runs']} chain AC runs, f0 codes {found['own1']} and {found['own2']}, "
-          f"shifted by {found['offset']:+d} to codes {found['trim1']} and {found['trim2']}", flush=True)
+    def centred(code1, code2, lowest_gain):
+        name = f"trim_gain{HIGHEST_GAIN}_{code1}_{code2}"
+        top = (testbench.nodesets(folder, gain=HIGHEST_GAIN, trim1=code1, trim2=code2),)
+        path = testbench.simulate(testbench.ac_body(HIGHEST_GAIN, code1, code2, name, includes=top), folder, name)
+        result = testbench.responses(raw.read(path))
+        highest_gain = corner.f3db(result["frequency"], result["chain"])
+        goal = 2 * target * lowest_gain / (lowest_gain + highest_gain)
+        print(f"trim run at 24 dB: corner {highest_gain / 1e6:.4f} MHz against {lowest_gain / 1e6:.4f} MHz at 0 dB, "
+              f"so the 0 dB corner aims at {goal / 1e6:.4f} MHz", flush=True)
+        return goal
+
+    found = chain(run, target, aim=centred)
+    print(f"trim search: {found['runs']} chain AC runs at 0 dB and one at 24 dB, f0 codes {found['own1']} and "
+          f"{found['own2']}, BQ2 moved by {found['offset']:+d} to code {found['trim2']}", flush=True)
     return found
 
 

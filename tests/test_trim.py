@@ -193,21 +193,39 @@ def test_chain(skew1, skew2, factor):
     result = trim.chain(measure, target=5e6)
     print(f"skews {skew1}, {skew2}, factor {factor}: {result}, {len(measure.codes)} runs")
 
-    # Compare with a full sweep of the offset
+    # Compare with a full sweep of BQ2's code, BQ1 held at its own
     code1, code2 = nearest(curve(skew1), 5e6), nearest(curve(skew2), 5e6)
-    offsets = [d for d in range(-4, 5) if 0 <= code1 + d <= 31 and 0 <= code2 + d <= 31]
-    corner = lambda d: chain_measure(skew1, skew2, factor)(code1 + d, code2 + d)["chain"]
-    best = min(offsets, key=lambda d: abs(corner(d) - 5e6))
+    codes = [code for code in range(code2 - 6, code2 + 7) if 0 <= code <= 31]
+    corner = lambda code: chain_measure(skew1, skew2, factor)(code1, code)["chain"]
+    best = min(codes, key=lambda code: abs(corner(code) - 5e6))
     assert (result["own1"], result["own2"]) == (code1, code2)
-    assert result["f0_bq1_own"] == curve(skew1)(code1)
-    assert result["trim1"] == code1 + best
-    assert result["trim2"] == code2 + best
-    assert result["offset"] == best
+    assert result["trim1"] == code1
+    assert result["trim2"] == best
+    assert result["offset"] == best - code2
     assert result["f3db"] == corner(best)
-    assert result["f0_bq1"] == curve(skew1)(result["trim1"])
-    assert result["f0_bq2"] == curve(skew2)(result["trim2"])
-    assert result["runs"] == len(measure.codes) <= 6
+    assert result["f0_bq1"] == result["f0_bq1_own"] == curve(skew1)(code1)
+    assert result["f0_bq2"] == curve(skew2)(best)
+    assert result["runs"] == len(measure.codes) <= 7
     assert len(set(measure.codes)) == len(measure.codes)
+
+
+def test_chain_aim_moves_bq2_alone():
+    # A 24 dB corner 6% under the 0 dB one asks for a 0 dB corner 3% over target
+    measure = Counted(chain_measure(1.0, 1.0, 1.0))
+    seen = []
+
+    def aim(code1, code2, corner):
+        seen.append((code1, code2, corner, len(measure.codes)))
+        return 5e6 * 2 / (1 + 0.94)
+
+    result = trim.chain(measure, target=5e6, aim=aim)
+    code = nearest(curve(1.0), 5e6)
+    assert seen == [(code, code, chain_measure(1.0, 1.0, 1.0)(code, code)["chain"], seen[0][3])]
+    assert result["aim"] == pytest.approx(5.155e6, rel=1e-3)
+    assert result["trim1"] == code and result["trim2"] < code
+    assert all(codes[0] == code for codes in measure.codes[seen[0][3]:])
+    corner = lambda code2: chain_measure(1.0, 1.0, 1.0)(code, code2)["chain"]
+    assert abs(result["f3db"] - result["aim"]) <= min(abs(corner(other) - result["aim"]) for other in range(code - 6, code + 7))
 
 
 def test_chain_runs_serve_both_biquads():
@@ -219,15 +237,15 @@ def test_chain_runs_serve_both_biquads():
     counted = Counted(measure)
     result = trim.chain(counted)
     assert counted.codes[:3] == [(13, 13), (20, 9), (21, 8)]
-    assert (result["own1"], result["own2"], result["offset"]) == (20, 9, 0)
-    assert result["runs"] == len(counted.codes) == 4
+    assert (result["own1"], result["own2"], result["trim1"]) == (20, 9, 20)
+    assert result["runs"] == len(counted.codes) <= 5
 
 
 def test_chain_clamps_codes():
-    result = trim.chain(chain_measure(0.77, 1.0, 0.8))
-    assert result["trim1"] == 0 and result["offset"] == -1
-    result = trim.chain(chain_measure(1.4, 1.0, 1.3))
-    assert result["trim1"] == 31 and result["offset"] == 0
+    result = trim.chain(chain_measure(1.0, 1.34, 1.2))
+    assert result["trim2"] == 31
+    result = trim.chain(chain_measure(1.0, 0.78, 0.8))
+    assert result["trim2"] == 0
 
 
 def test_chain_rising_corner_raises():
@@ -247,3 +265,5 @@ def test_chain_garbled_run_raises():
     for garbled in ((5e6, 5e6, 5e6), {"bq1": 5e6, "bq2": 5e6}, {"bq1": 5e6, "bq2": float("nan"), "chain": 5e6}, None):
         with pytest.raises(trim.TrimError):
             trim.chain(lambda code1, code2: garbled)
+    with pytest.raises(trim.TrimError, match="aim"):
+        trim.chain(chain_measure(1.0, 1.0, 1.0), aim=lambda code1, code2, corner: float("nan"))
