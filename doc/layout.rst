@@ -1,7 +1,7 @@
 BQ1 layout
 ==========
 
-The first biquad, bb_bq1, is drawn by one KLayout script, ``layout/bb_bq1.py``, from the kit's SG13_dev PCells (nmos, pmos, rppd, cmim). The script holds its own tables of device sizes and placements and sets every wire on a fixed track. It does not read the schematic. When you resize a device in ``cells/``, change the matching entry in the tables at the top of the script (``OTA`` for bb_ota, ``OTA1`` for the first op-amp's own sizes, ``SW_N``, ``SW_P``, ``INV_N``, ``INV_P`` and ``HOLD_P`` for bb_capdac, ``STRIP_L`` for the resistor strips) and rebuild.
+The first biquad, bb_bq1, is drawn by one KLayout script, ``layout/bb_bq1.py``, from the kit's SG13_dev PCells (nmos, pmos, rppd, cmim). The script holds its own tables of device sizes and placements and sets every wire on a fixed track. It does not read the schematic. When you resize a device in ``cells/``, change the matching entry in the tables at the top of the script (``OTA`` for bb_ota, ``OTA1`` and ``OTA1_RES`` for the first op-amp's own sizes, ``SW_N``, ``SW_P``, ``INV_N``, ``INV_P`` and ``HOLD_P`` for bb_capdac, ``STRIP_L`` for the resistor strips) and rebuild.
 
 .. image:: bb_bq1_layout.png
    :width: 100%
@@ -9,7 +9,7 @@ The first biquad, bb_bq1, is drawn by one KLayout script, ``layout/bb_bq1.py``, 
 Floorplan
 ---------
 
-The block is 603 um wide and 386 um tall. From the top down it contains:
+The block is 603 um wide and 390 um tall. From the top down it contains:
 
 - the capacitor matrix, 58 by 12 unit cap_cmim (8.34 um square) on a 10.14 um pitch, of which the inner 56 by 10 are the 560 units of the eight arrays and the outer ring is dummies,
 - two rows of bit switches, one row for the a-side arrays and one for the b-side arrays, each array placed under its own columns,
@@ -25,7 +25,7 @@ The capacitor matrix is built from columns of ten units. Every column belongs to
 
 The resistor strips (rppd, 2 um wide) stand in one row at a 3 um pitch. The a and b strips of each resistor alternate in an ABBA pattern, and a dummy strip with both ends on vss sits at each end of the row.
 
-In each op-amp the input pair is split into eight interleaved segments (ABBAABBA). The folding sources, the output stage, its loads, the cascodes, the sink mirrors and the common-mode pair are each split into ABBA segments in one row. The NMOS mirrors that share the bias gate (ib) stand together in two rows. The Miller capacitors, the zero resistors and the sense resistors and capacitors of the two halves are placed mirror-symmetric about the middle of their rows.
+In each op-amp the input pair is split into eight interleaved segments (ABBAABBA). The folding sources, the output stage, its loads, the cascodes, the sink mirrors and the common-mode pair are each split into ABBA segments in one row. The NMOS mirrors that share the bias gate (ib) stand together in two rows. The PMOS of both latch detectors (MKP, MKH) and MAH are placed at the end of the load row, next to the common-mode loads. The Miller capacitors, the zero resistors and the sense resistors and capacitors of the two halves are placed mirror-symmetric about the middle of their rows.
 
 Ports
 -----
@@ -53,18 +53,18 @@ Results
      - Run time
    * - DRC (the kit's KLayout deck, one thread)
      - 0 errors
-     - 13 s
+     - 17 s
    * - LVS against ``build/lvs/bb_bq1.spice``
      - match
-     - 8 s
+     - 11 s
    * - Area from LVS (bb_bq1.area_um2)
-     - 232,440 um2
+     - 234,913 um2
      -
    * - Extraction (``build/extracted/bb_bq1.spice``)
-     - 2,390 devices, 209 nodes, 11.8 pF of wiring capacitance
-     - 7 s
+     - 2,388 devices, 211 nodes, 12.1 pF of wiring capacitance
+     - 9 s
 
-The extracted netlist holds every finger and every unit capacitor as a device (858 NMOS and 778 PMOS fingers, 716 MIM capacitors and 38 rppd strips), including the 136 shorted dummy units and the two dummy strips. Its largest wiring capacitances are 0.38 pF from each bias input (iba, ibb) to vss, 0.26 pF between outp and outn and 0.18 pF between s2a and s2b. The last two come from the interleaving, because every a and b column of a C2 pair lies beside its opposite half.
+The extracted netlist holds every finger and every unit capacitor as a device (860 NMOS and 774 PMOS fingers, 716 MIM capacitors and 38 rppd strips), including the 136 shorted dummy units and the two dummy strips. Its largest wiring capacitances are 0.38 pF from each bias input (iba, ibb) to vss, 0.36 pF from each output to vss, 0.26 pF between outp and outn and 0.19 pF between s2a and s2b. The last two come from the interleaving, because every a and b column of a C2 pair lies beside its opposite half.
 
 Rebuilding
 ----------

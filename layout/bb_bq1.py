@@ -12,13 +12,15 @@ OTA = {
     "MBS": (32, 2, 4), "MBF": (20, 1, 5), "MS": (40, 0.2, 8), "ML": (84, 0.3, 42),
     "MSW0": (10, 0.13, 1), "MSW1": (20, 0.13, 2), "MSW2": (40, 0.13, 4),
     "MC": (8, 0.5, 2), "MCL": (8, 0.5, 2), "MCM": (8, 0.5, 2), "MND": (8, 1, 2),
-    "MKP": (16, 0.5, 4), "MKN": (112, 2, 14), "MAL": (10, 0.3, 2),
+    "MKP": (4, 0.5, 1), "MKN": (28, 2, 7), "MAL": (10, 0.3, 2),
+    "MKH": (4, 0.5, 1), "MKL": (28, 2, 7), "MAH": (4, 0.3, 1),
 }
-# The first op-amp (bb_ota1) differs in its input pair only
-OTA1 = dict(OTA, MI=(160, 1, 16))
 # Op-amp capacitors (w, l) and resistors (w, l)
 OTA_CAP = {"CC0": (20, 20), "CC1": (20, 20), "CC2": (20, 40), "CC3": (40, 40), "CS": (6, 6)}
 OTA_RES = {"RZ": (2, 1.5), "RS": (0.5, 40)}
+# The first op-amp (bb_ota1) differs in its input pair and zero resistors only
+OTA1 = dict(OTA, MI=(160, 2, 16))
+OTA1_RES = dict(OTA_RES, RZ=(2, 3.6))
 
 # Capacitor array: unit, bit switches and hold devices per bit (16, 8, 4, 2, 1 units)
 UNIT = 8.34
@@ -177,7 +179,7 @@ def tap(kind, x1, x2, y):
     """A substrate or well tie strip under a row, on Metal1."""
     box("Activ", x1, y, x2, y + 0.36)
     box("M1", x1, y + 0.03, x2, y + 0.33)
-    count = int((x2 - x1 - 0.3) / 0.36) + 1
+    count = int((x2 - x1 - 0.38) / 0.36) + 1
     for n in range(count):
         square("Cont", x1 + 0.15 + 0.08 + n * 0.36, y + 0.18, 0.16)
     if kind == "ptap":
@@ -313,16 +315,17 @@ def interleave(kind, size, nets_a, nets_b, pattern):
     return items
 
 
-def ota_rows(sizes):
+def ota_rows(sizes, resistors):
     """The op-amp's rows, bottom to top, in its own net names."""
     n, p = "nmos", "pmos"
-    OTA = sizes
+    OTA, OTA_RES = sizes, resistors
     tail = [(n, size, ("tail", "ib", "vss")) for size in segments(OTA["MT"], 5)]
     mirror = tail[:4]
     bank = (tail[4:] + interleave(n, OTA["MBS"], ("sinkp", "ib", "vss"), ("sinkn", "ib", "vss"), "ABBA")
             + [(n, OTA["MB0"], ("ib", "ib", "vss")), (n, OTA["MCT"], ("ctail", "ib", "vss")),
                (n, OTA["MN1"], ("pref1", "ib", "vss")), (n, OTA["MN2"], ("pref2", "ib", "vss")),
-               (n, OTA["MN3"], ("vcasp", "ib", "vss")), (n, OTA["MKN"], ("lat", "ib", "vss"))]
+               (n, OTA["MN3"], ("vcasp", "ib", "vss")), (n, OTA["MKN"], ("lat", "ib", "vss")),
+               (n, OTA["MKL"], ("lath", "ib", "vss"))]
             + interleave(n, OTA["MBF"], ("sinkp", "cmfb", "vss"), ("sinkn", "cmfb", "vss"), "AB")
             + interleave(n, OTA["MAL"], ("sinkp", "lat", "vss"), ("sinkn", "lat", "vss"), "ABBA")
             + [(n, OTA["MND"], ("cmfb", "cmfb", "vss")), (n, OTA["MCN"], ("vcasn", "vcasn", "vss"))])
@@ -342,8 +345,10 @@ def ota_rows(sizes):
             + interleave(p, OTA["ML"], ("outp", "pref2", "vdd"), ("outn", "pref2", "vdd"), "ABBA")
             + interleave(p, OTA["MPC"], ("o1p", "vcasp", "foldp"), ("o1n", "vcasp", "foldn"), "ABBA")
             + interleave(p, OTA["MCL"], ("cd1", "cd1", "vdd"), ("cd2", "cd2", "vdd"), "ABBA")
-            + [(p, OTA["MCM"], ("cmfb", "cd2", "vdd")), (p, OTA["MKP"], ("lat", "cd2", "vdd")),
-               (p, OTA["MCP"], ("vcasp", "vcasp", "vdd")), (p, OTA["MPD2"], ("pref2", "pref2", "vdd")),
+            + [(p, OTA["MCM"], ("cmfb", "cd2", "vdd")), (p, OTA["MCP"], ("vcasp", "vcasp", "vdd")),
+               (p, OTA["MPD2"], ("pref2", "pref2", "vdd")),
+               (p, OTA["MKP"], ("lat", "cd2", "vdd")), (p, OTA["MKH"], ("lath", "cd1", "vdd")),
+               (n, OTA["MAH"], ("vdd", "lath", "tail")),
                (c, OTA_CAP["CS"], ("senn", "mid")), (r, OTA_RES["RZ"], ("o1n", "zn"))])
     caps = [(r, OTA_RES["RS"], ("senp", "mid")),
             (c, OTA_CAP["CC3"], ("k2p", "outp")), (c, OTA_CAP["CC2"], ("k1p", "outp")),
@@ -478,7 +483,7 @@ def switch_row(array):
 
 OTA_MAPS = {
     "x1": {"vdd": "vdd", "vss": "vss", "inp": "s1b", "inn": "s1a", "outp": "b1p", "outn": "b1n",
-           "senp": "b1p", "senn": "b1n", "vcm": "vcma", "ib": "iba", "cc2": "vss", "cc1": "vdd", "cc0": "vdd"},
+           "senp": "b1p", "senn": "b1n", "vcm": "vcma", "ib": "iba", "cc2": "vss", "cc1": "vdd", "cc0": "vss"},
     "x2": {"vdd": "vdd", "vss": "vss", "inp": "s2b", "inn": "s2a", "outp": "outp", "outn": "outn",
            "senp": "outp", "senn": "outn", "vcm": "vcmb", "ib": "ibb", "cc2": "vdd", "cc1": "vss", "cc0": "vss"},
 }
@@ -493,10 +498,10 @@ def draw():
     # Place resistor strips and op-amps
     lower = [(draw_block(resistor_rows(), 0, 0, RES_PORTS), RES_PORTS)]
     x = lower[0][0].right + 6
-    for name, sizes in (("x1", OTA1), ("x2", OTA)):
+    for name, sizes, resistors in (("x1", OTA1, OTA1_RES), ("x2", OTA, OTA_RES)):
         mapping = OTA_MAPS[name]
         ports = sorted(set(mapping.values()), key=list(mapping.values()).index)
-        block = draw_block(rename(ota_rows(sizes), mapping, name + "_"), x, 0, ports)
+        block = draw_block(rename(ota_rows(sizes, resistors), mapping, name + "_"), x, 0, ports)
         lower.append((block, ports))
         print(f"{name}: rows {block.widths} um wide, {block.top:.1f} um tall")
         x = block.right + 6
