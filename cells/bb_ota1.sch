@@ -276,18 +276,18 @@ C {lab_pin.sym} 1380 1530 0 0 {name=l181 lab=cmfb}
 C {lab_pin.sym} 1340 1560 0 0 {name=l182 lab=cmfb}
 C {lab_pin.sym} 1380 1590 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 1380 1560 0 0 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1560 0 0 {name=MKP l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1560 0 0 {name=MKP l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 1590 0 0 {name=l185 lab=lat}
 C {lab_pin.sym} 1680 1560 0 0 {name=l186 lab=cd2}
 C {lab_pin.sym} 1720 1530 0 0 {name=l187 lab=vdd}
 C {lab_pin.sym} 1720 1560 0 0 {name=l188 lab=vdd}
-T {latch detector: half the reference side of the pair} 1640 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1560 0 0 {name=MKN l=2u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch detector: copies the reference side of the pair} 1640 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1560 0 0 {name=MKN l=2u w=56u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 1530 0 0 {name=l189 lab=lat}
 C {lab_pin.sym} 2020 1560 0 0 {name=l190 lab=ib}
 C {lab_pin.sym} 2060 1590 0 0 {name=l191 lab=vss}
 C {lab_pin.sym} 2060 1560 0 0 {name=l192 lab=vss}
-T {0.875 ib, so lat rises only when the reference side takes 1.75 of its 2 ib} 1980 1605 0 0 0.2 0.2 {}
+T {1.75 ib in 8 um fingers as MB0, so lat stays at ground until the reference side takes 1.75 of its 2 ib} 1980 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1560 0 0 {name=MALp l=0.3u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 1530 0 0 {name=l193 lab=sinkp}
 C {lab_pin.sym} 2360 1560 0 0 {name=l194 lab=lat}
@@ -299,18 +299,18 @@ C {lab_pin.sym} 20 1790 0 0 {name=l197 lab=sinkn}
 C {lab_pin.sym} -20 1820 0 0 {name=l198 lab=lat}
 C {lab_pin.sym} 20 1850 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 20 1820 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1820 0 0 {name=MKH l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1820 0 0 {name=MKH l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 1850 0 0 {name=l201 lab=lath}
 C {lab_pin.sym} 320 1820 0 0 {name=l202 lab=cd1}
 C {lab_pin.sym} 360 1790 0 0 {name=l203 lab=vdd}
 C {lab_pin.sym} 360 1820 0 0 {name=l204 lab=vdd}
-T {high-side detector: half the sense side of the pair} 280 1865 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 1820 0 0 {name=MKL l=2u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {high-side detector: copies the sense side of the pair} 280 1865 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1820 0 0 {name=MKL l=2u w=56u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 1790 0 0 {name=l205 lab=lath}
 C {lab_pin.sym} 660 1820 0 0 {name=l206 lab=ib}
 C {lab_pin.sym} 700 1850 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 700 1820 0 0 {name=l208 lab=vss}
-T {0.875 ib, as MKN} 620 1865 0 0 0.2 0.2 {}
+T {1.75 ib, as MKN} 620 1865 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1820 0 0 {name=MAH l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 1790 0 0 {name=l209 lab=vdd}
 C {lab_pin.sym} 1000 1820 0 0 {name=l210 lab=lath}
