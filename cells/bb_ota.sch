@@ -236,11 +236,11 @@ T {CM sense, about 21k} 960 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1360 1300 0 0 {name=RSn w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 1270 0 0 {name=l155 lab=senn}
 C {lab_pin.sym} 1360 1330 0 0 {name=l156 lab=mid}
-C {sg13g2_pr/cap_cmim.sym} 1700 1300 0 0 {name=CSp model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 1300 0 0 {name=CSp model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 1270 0 0 {name=l157 lab=senp}
 C {lab_pin.sym} 1700 1330 0 0 {name=l158 lab=mid}
-T {CM-only lead: mid carries no differential signal} 1640 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2040 1300 0 0 {name=CSn model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+T {bypass 0.22 pF swamps the wiring on mid, whose pole with the sense resistors would cost CM margin} 1640 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2040 1300 0 0 {name=CSn model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 2040 1270 0 0 {name=l159 lab=senn}
 C {lab_pin.sym} 2040 1330 0 0 {name=l160 lab=mid}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1300 0 0 {name=MC1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -70,33 +70,33 @@ The switches bench rebuilds every transmission gate of bb_capdac and bb_pga from
      - Size (NMOS and PMOS each)
      - On-resistance
      - Target
-   * - Trim bit 4 (16 units, 1.13 pF)
-     - 80 um, L 0.5 um and 0.13 um
-     - 176 Ohm
+   * - Trim bit 4 (16 units of about 106 fF, 1.7 pF)
+     - 120 um, L 0.5 um and 0.13 um
+     - 118 Ohm
      - 200 Ohm
    * - Trim bit 3
-     - 40 um
-     - 353 Ohm
+     - 60 um
+     - 235 Ohm
      -
    * - Trim bit 2
-     - 20 um
-     - 706 Ohm
+     - 30 um
+     - 470 Ohm
      -
    * - Trim bit 1
-     - 10 um
-     - 1411 Ohm
+     - 15 um
+     - 941 Ohm
      -
    * - Trim bit 0
-     - 5 um
-     - 2822 Ohm
+     - 7.5 um
+     - 1730 Ohm
      -
    * - PGA tap
      - 32 um
      - 464 Ohm
      - 500 Ohm
-   * - PGA lead (0.15 pF)
-     - 4 um
-     - 3709 Ohm
+   * - PGA lead (0.1 and 0.2 pF)
+     - 12 um
+     - 1126 Ohm
      -
 
 Each trim bit's resistance scales with its capacitance, so every bit has the same time constant (0.2 ns). A PGA tap carries no DC current, because it connects its tap to the op-amp's input, so its resistance only adds a pole with the summing-node capacitance.

@@ -16,7 +16,7 @@ OTA = {
     "MKH": (8, 0.5, 2), "MKL": (56, 2, 7), "MAH": (4, 0.3, 1),
 }
 # Op-amp capacitors (w, l) and resistors (w, l)
-OTA_CAP = {"CC0": (20, 20), "CC1": (20, 20), "CC2": (20, 40), "CC3": (40, 40), "CS": (6, 6)}
+OTA_CAP = {"CC0": (20, 20), "CC1": (20, 20), "CC2": (20, 40), "CC3": (40, 40), "CS": (12, 12)}
 OTA_RES = {"RZ": (2, 1.5), "RS": (0.5, 40)}
 # The first op-amp (bb_ota1) differs in its input pair and zero resistors only
 OTA1 = dict(OTA, MI=(160, 2, 16))
@@ -34,7 +34,7 @@ HOLD_P = (1, 0.13, 1)
 
 # Resistor strips
 STRIP_W = 2
-STRIP_L = {"R1": 5.535, "RQ": 4.64, "R3": 5.535, "R2": 5.535}
+STRIP_L = {"R1": 5.115, "RQ": 4.29, "R3": 5.115, "R2": 5.115}
 
 # Grid (the unit pitch leaves 0.6 um between Metal5 plates, rule M5.f)
 UNIT_PITCH = 10.14
@@ -485,7 +485,7 @@ OTA_MAPS = {
     "x1": {"vdd": "vdd", "vss": "vss", "inp": "s1b", "inn": "s1a", "outp": "b1p", "outn": "b1n",
            "senp": "b1p", "senn": "b1n", "vcm": "vcma", "ib": "iba", "cc2": "vss", "cc1": "vdd", "cc0": "vss"},
     "x2": {"vdd": "vdd", "vss": "vss", "inp": "s2b", "inn": "s2a", "outp": "outp", "outn": "outn",
-           "senp": "outp", "senn": "outn", "vcm": "vcmb", "ib": "ibb", "cc2": "vdd", "cc1": "vss", "cc0": "vss"},
+           "senp": "outp", "senn": "outn", "vcm": "vcmb", "ib": "ibb", "cc2": "vdd", "cc1": "vss", "cc0": "vdd"},
 }
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcma", "vcmb", "iba", "ibb",
          "trim4", "trim3", "trim2", "trim1", "trim0"]
