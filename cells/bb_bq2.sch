@@ -138,7 +138,7 @@ C {lab_pin.sym} 1500 570 0 0 {name=l111 lab=outn}
 C {lab_pin.sym} 1500 630 0 0 {name=l112 lab=vss}
 T {Tow-Thomas at Q 1.307, f0 5 MHz, gain 0.5} -200 -100 0 0 0.3 0.3 {}
 T {C1 two arrays, C2 one array (k = 2)} -200 -130 0 0 0.3 0.3 {}
-T {resistors 0.617 of nominal with the 1.5 times larger array unit, so tt trims near code 15} -200 -160 0 0 0.3 0.3 {}
+T {resistors 0.73 of nominal with the 1.5 times larger array unit and 30 fixed units, so tt trims near code 14} -200 -160 0 0 0.3 0.3 {}
 T {C1, further array} 1540 240 0 0 0.2 0.2 {}
 T {C1 array, other side} 40 440 0 0 0.2 0.2 {}
 T {C1 array, other side} 340 440 0 0 0.2 0.2 {}
@@ -150,67 +150,67 @@ T {wire load estimate} 640 640 0 0 0.2 0.2 {}
 T {wire load estimate} 940 640 0 0 0.2 0.2 {}
 T {wire load estimate} 1240 640 0 0 0.2 0.2 {}
 T {wire load estimate} 1540 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1030.0 0 0 {name=R1a0 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1030.0 0 0 {name=R1a0 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1000.0 0 0 {name=l113 lab=inp}
 C {lab_pin.sym} 0 1060.0 0 0 {name=l114 lab=r1a_1}
-T {R1 = R/G, 7.61 kOhm in four strips} -60 1075.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 340 1030.0 0 0 {name=R1a1 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R1 = R/G, 9.02 kOhm in four strips} -60 1075.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 1030.0 0 0 {name=R1a1 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 1000.0 0 0 {name=l115 lab=r1a_1}
 C {lab_pin.sym} 340 1060.0 0 0 {name=l116 lab=r1a_2}
-C {sg13g2_pr/rppd.sym} 680 1030.0 0 0 {name=R1a2 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 1030.0 0 0 {name=R1a2 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 1000.0 0 0 {name=l117 lab=r1a_2}
 C {lab_pin.sym} 680 1060.0 0 0 {name=l118 lab=r1a_3}
-C {sg13g2_pr/rppd.sym} 1020 1030.0 0 0 {name=R1a3 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 1030.0 0 0 {name=R1a3 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 1000.0 0 0 {name=l119 lab=r1a_3}
 C {lab_pin.sym} 1020 1060.0 0 0 {name=l120 lab=s1a}
-C {sg13g2_pr/rppd.sym} 0 1460.0 0 0 {name=R1b0 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1460.0 0 0 {name=R1b0 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1430.0 0 0 {name=l121 lab=inn}
 C {lab_pin.sym} 0 1490.0 0 0 {name=l122 lab=r1b_1}
-C {sg13g2_pr/rppd.sym} 340 1460.0 0 0 {name=R1b1 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 1460.0 0 0 {name=R1b1 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 1430.0 0 0 {name=l123 lab=r1b_1}
 C {lab_pin.sym} 340 1490.0 0 0 {name=l124 lab=r1b_2}
-C {sg13g2_pr/rppd.sym} 680 1460.0 0 0 {name=R1b2 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 1460.0 0 0 {name=R1b2 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 1430.0 0 0 {name=l125 lab=r1b_2}
 C {lab_pin.sym} 680 1490.0 0 0 {name=l126 lab=r1b_3}
-C {sg13g2_pr/rppd.sym} 1020 1460.0 0 0 {name=R1b3 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 1460.0 0 0 {name=R1b3 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 1430.0 0 0 {name=l127 lab=r1b_3}
 C {lab_pin.sym} 1020 1490.0 0 0 {name=l128 lab=s1b}
-C {sg13g2_pr/rppd.sym} 0 1890.0 0 0 {name=RQa0 w=1u l=5.881u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1890.0 0 0 {name=RQa0 w=1u l=7.023u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1860.0 0 0 {name=l129 lab=b1p}
 C {lab_pin.sym} 0 1920.0 0 0 {name=l130 lab=rqa_1}
-T {RQ 3.20 kOhm in two strips, low against Q enhancement} -60 1935.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 340 1890.0 0 0 {name=RQa1 w=1u l=5.881u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RQ 3.79 kOhm in two strips, low against Q enhancement} -60 1935.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 1890.0 0 0 {name=RQa1 w=1u l=7.023u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 1860.0 0 0 {name=l131 lab=rqa_1}
 C {lab_pin.sym} 340 1920.0 0 0 {name=l132 lab=s1a}
-C {sg13g2_pr/rppd.sym} 0 2320.0 0 0 {name=RQb0 w=1u l=5.881u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2320.0 0 0 {name=RQb0 w=1u l=7.023u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2290.0 0 0 {name=l133 lab=b1n}
 C {lab_pin.sym} 0 2350.0 0 0 {name=l134 lab=rqb_1}
-C {sg13g2_pr/rppd.sym} 340 2320.0 0 0 {name=RQb1 w=1u l=5.881u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 2320.0 0 0 {name=RQb1 w=1u l=7.023u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 2290.0 0 0 {name=l135 lab=rqb_1}
 C {lab_pin.sym} 340 2350.0 0 0 {name=l136 lab=s1b}
-C {sg13g2_pr/rppd.sym} 0 2750.0 0 0 {name=R3a0 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2750.0 0 0 {name=R3a0 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2720.0 0 0 {name=l137 lab=outn}
 C {lab_pin.sym} 0 2780.0 0 0 {name=l138 lab=r3a_1}
-T {R3 = R = 3.80 kOhm, crossed for the loop inversion} -60 2795.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 340 2750.0 0 0 {name=R3a1 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R3 = R = 4.51 kOhm, crossed for the loop inversion} -60 2795.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 2750.0 0 0 {name=R3a1 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 2720.0 0 0 {name=l139 lab=r3a_1}
 C {lab_pin.sym} 340 2780.0 0 0 {name=l140 lab=s1a}
-C {sg13g2_pr/rppd.sym} 0 3180.0 0 0 {name=R3b0 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 3180.0 0 0 {name=R3b0 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3150.0 0 0 {name=l141 lab=outp}
 C {lab_pin.sym} 0 3210.0 0 0 {name=l142 lab=r3b_1}
-C {sg13g2_pr/rppd.sym} 340 3180.0 0 0 {name=R3b1 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 3180.0 0 0 {name=R3b1 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 3150.0 0 0 {name=l143 lab=r3b_1}
 C {lab_pin.sym} 340 3210.0 0 0 {name=l144 lab=s1b}
-C {sg13g2_pr/rppd.sym} 0 3610.0 0 0 {name=R2a0 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 3610.0 0 0 {name=R2a0 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3580.0 0 0 {name=l145 lab=b1p}
 C {lab_pin.sym} 0 3640.0 0 0 {name=l146 lab=r2a_1}
 T {R2 = R} -60 3655.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 340 3610.0 0 0 {name=R2a1 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 3610.0 0 0 {name=R2a1 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 3580.0 0 0 {name=l147 lab=r2a_1}
 C {lab_pin.sym} 340 3640.0 0 0 {name=l148 lab=s2a}
-C {sg13g2_pr/rppd.sym} 0 4040.0 0 0 {name=R2b0 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 4040.0 0 0 {name=R2b0 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4010.0 0 0 {name=l149 lab=b1n}
 C {lab_pin.sym} 0 4070.0 0 0 {name=l150 lab=r2b_1}
-C {sg13g2_pr/rppd.sym} 340 4040.0 0 0 {name=R2b1 w=1u l=7.047u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 4040.0 0 0 {name=R2b1 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 4010.0 0 0 {name=l151 lab=r2b_1}
 C {lab_pin.sym} 340 4070.0 0 0 {name=l152 lab=s2b}

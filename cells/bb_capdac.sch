@@ -13,10 +13,10 @@ C {ipin.sym} -200 100 0 0 {name=p6 lab=t1}
 C {ipin.sym} -200 120 0 0 {name=p7 lab=t0}
 C {iopin.sym} -200 140 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -200 160 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CF w=8.34u l=8.34u m=39 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CF w=8.34u l=8.34u m=30 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=b}
-T {39 units of about 106 fF, 0.75 of the tt value} 40 40 0 0 0.2 0.2 {}
+T {30 units of about 106 fF, 0.68 of the tt value: the span covers ss_hot to ff_cold with three codes spare at each end} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C4 w=8.34u l=8.34u m=16 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=m4}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=b}

@@ -17,14 +17,14 @@ OTA = {
 }
 # Op-amp capacitors (w, l) and resistors (w, l)
 OTA_CAP = {"CC0": (20, 20), "CC1": (20, 20), "CC2": (20, 40), "CC3": (40, 40), "CS": (12, 12)}
-OTA_RES = {"RZ": (2, 1.5), "RS": (0.5, 40)}
+OTA_RES = {"RZ": (2, 1.5), "RS": (0.5, 40), "RL": (0.5, 20)}
 # The first op-amp (bb_ota1) differs in its input pair and zero resistors only
 OTA1 = dict(OTA, MI=(160, 2, 16))
 OTA1_RES = dict(OTA_RES, RZ=(2, 3.6))
 
 # Capacitor array: unit, bit switches and hold devices per bit (16, 8, 4, 2, 1 units)
 UNIT = 8.34
-FIXED_UNITS = 39
+FIXED_UNITS = 30
 BIT_UNITS = [1, 2, 4, 8, 16]
 SW_N = [(7.5, 0.5, 1), (15, 0.5, 3), (30, 0.5, 6), (60, 0.5, 12), (120, 0.5, 24)]
 SW_P = [(7.5, 0.13, 1), (15, 0.13, 3), (30, 0.13, 6), (60, 0.13, 12), (120, 0.13, 24)]
@@ -34,7 +34,7 @@ HOLD_P = (1, 0.13, 1)
 
 # Resistor strips
 STRIP_W = 2
-STRIP_L = {"R1": 5.115, "RQ": 4.29, "R3": 5.115, "R2": 5.115}
+STRIP_L = {"R1": 6.115, "RQ": 5.14, "R3": 6.115, "R2": 6.115}
 
 # Grid (the unit pitch leaves 0.6 um between Metal5 plates, rule M5.f)
 UNIT_PITCH = 10.14
@@ -352,7 +352,8 @@ def ota_rows(sizes, resistors):
                (c, OTA_CAP["CS"], ("senn", "mid")), (r, OTA_RES["RZ"], ("o1n", "zn"))])
     caps = [(r, OTA_RES["RS"], ("senp", "mid")),
             (c, OTA_CAP["CC3"], ("k2p", "outp")), (c, OTA_CAP["CC2"], ("k1p", "outp")),
-            (c, OTA_CAP["CC1"], ("k0p", "outp")), (c, OTA_CAP["CC1"], ("k0n", "outn")),
+            (c, OTA_CAP["CC1"], ("k0p", "outp")), (r, OTA_RES["RL"], ("mid", "vcm")),
+            (c, OTA_CAP["CC1"], ("k0n", "outn")),
             (c, OTA_CAP["CC2"], ("k1n", "outn")), (c, OTA_CAP["CC3"], ("k2n", "outn")),
             (r, OTA_RES["RS"], ("senn", "mid"))]
     return [mirror, bank, signal, fold, load, caps]
@@ -422,10 +423,10 @@ RES_PORTS = ["vss", "inp", "inn", "s1a", "s1b", "b1p", "b1n", "outp", "outn", "s
 # Capacitor matrix: columns of ten units, each column one array and at most two top-plate nets
 ROWS = 10
 COLUMN_KINDS = {
-    "F": [("a", 10)], "Fm0": [("a", 9), ("m0", 1)], "m4": [("m4", 10)],
+    "F": [("a", 10)], "Dm0": [("b", 9), ("m0", 1)], "m4": [("m4", 10)],
     "m4m2": [("m4", 6), ("m2", 4)], "m3m1": [("m3", 8), ("m1", 2)],
 }
-ARRAY_KINDS = ["F", "m4", "F", "m3m1", "F", "m4m2", "Fm0"]
+ARRAY_KINDS = ["F", "m4", "F", "m3m1", "F", "m4m2", "Dm0"]
 PAIR_A = [0, 3, 4, 7, 8, 11, 12]
 PAIRS = [("c2a0", "c2b0"), ("c1a0", "c1b0"), ("c2a1", "c2b1"), ("c2a2", "c2b2")]
 ARRAY_NETS = {
@@ -454,6 +455,8 @@ def columns():
     for kind in ARRAY_KINDS:
         for net, count in COLUMN_KINDS[kind]:
             units[net] = units.get(net, 0) + count
+    # Units with both plates on b fill the column of bit 0, and LVS drops them as shorted dummies
+    units.pop("b", None)
     assert units == {"a": FIXED_UNITS, **{f"m{bit}": count for bit, count in enumerate(BIT_UNITS)}}, units
     order = []
     for a, b in PAIRS:

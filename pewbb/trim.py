@@ -8,9 +8,9 @@ START = 13
 OFFSETS = 6
 HIGHEST_GAIN = 4
 
-# Each bb_capdac is a fixed 39 units plus code units, and both of a biquad's capacitors follow
-# its code, so f0 falls as 1/(39 + code)
-FIXED_UNITS = 39
+# Each bb_capdac is a fixed 30 units plus code units, and both of a biquad's capacitors follow
+# its code, so f0 falls as 1/(30 + code)
+FIXED_UNITS = 30
 
 
 class TrimError(Exception):

@@ -8,12 +8,12 @@ from pewbb import trim
 
 
 def curve(skew):
-    def f0(code):
-        return 5e6 / (0.75 + 0.0194 * code) * skew
-    return f0
+    """The 1/(units + code) curve that meets 5 MHz at code 13 at skew 1, 51.7 codes further on for each unit of skew."""
+    crossing = skew * (0.75 / 0.0194 + 13) - 0.75 / 0.0194
+    return model(crossing)
 
 
-def model(crossing, units=39):
+def model(crossing, units=trim.FIXED_UNITS):
     """The 1/(units + code) curve that meets 5 MHz at the fractional code crossing."""
     def f0(code):
         return 5e6 * (units + crossing) / (units + code)
@@ -117,7 +117,7 @@ def test_nearer_end_of_the_bracket():
 
 
 def test_curve_off_the_model():
-    # A steeper curve than 1/(39 + code), and one with a lag that grows with the code
+    # A steeper curve than 1/(units + code), and one with a lag that grows with the code
     for function in (model(17.4, units=8), lambda code: model(9.6)(code) * (1 - 0.006 * code)):
         measure = Counted(function)
         code, _ = trim.search(measure, 5e6)
