@@ -32,7 +32,7 @@ def main():
         print(f"trim1 {code}: BQ1 f0 {frequency / 1e6:.4f} MHz", flush=True)
         return frequency
 
-    code, frequency = trim.search(f0, TARGET)
+    code, frequency = trim.search(f0, TARGET, units=trim.units_of_netlist())
     print(f"trim search: {len(runs)} AC runs, code {code}", flush=True)
     ngspice.printed("trim1_code", code)
     ngspice.printed("trim_runs", len(runs))

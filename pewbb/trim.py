@@ -1,6 +1,8 @@
 """Capacitor trim search"""
 
 import math
+import os
+import re
 
 LOWEST = 0
 HIGHEST = 31
@@ -15,6 +17,51 @@ FIXED_UNITS = 30
 
 class TrimError(Exception):
     pass
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def _spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", word.lower())
+    if not match:
+        raise TrimError(f"{word!r} is not a SPICE number")
+    return float(match[1]) * SCALES.get(match[2], 1)
+
+
+def fixed_units(text):
+    """bb_capdac's fixed capacitor in units of its smallest bit, from a netlist, or None where it holds no bb_capdac."""
+    match = re.search(r"(?ims)^\.subckt\s+bb_capdac\s+(\S+)\s+(\S+)\s.*?^\.ends", text)
+    if not match:
+        return None
+    ends = {match[1].lower(), match[2].lower()}
+
+    # Sum each capacitor's area, the fixed one from pin to pin and the bits through their switches
+    fixed, bits = 0.0, []
+    for line in match[0].replace("\n+", " ").split("\n"):
+        words = line.split()
+        if len(words) < 4 or words[0][0] not in "xX" or "cap_cmim" not in (word.lower() for word in words):
+            continue
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        area = _spice_number(values.get("w", "0")) * _spice_number(values.get("l", "0")) * _spice_number(values.get("m", "1"))
+        if {words[1].lower(), words[2].lower()} == ends:
+            fixed += area
+        else:
+            bits.append(area)
+    if not fixed > 0 or not bits or not min(bits) > 0:
+        raise TrimError("bb_capdac holds no fixed cap_cmim from pin to pin beside its bits")
+    return fixed / min(bits)
+
+
+def units_of_netlist():
+    """fixed_units of the netlist that signoff gave, or FIXED_UNITS where it holds no bb_capdac."""
+    text = open(os.environ["SIGNOFF_NETLIST"]).read()
+    units = fixed_units(text)
+    if units is None:
+        print(f"the netlist holds no bb_capdac, so the trim search predicts from {FIXED_UNITS} fixed units", flush=True)
+        return FIXED_UNITS
+    print(f"bb_capdac: fixed part of {units:.4g} units", flush=True)
+    return units
 
 
 def _number(value, label):
@@ -132,11 +179,11 @@ class Search:
         return under, self.values[under]
 
 
-def search(measure, target, low=LOWEST, high=HIGHEST, start=None):
+def search(measure, target, low=LOWEST, high=HIGHEST, start=None, units=FIXED_UNITS):
     """(code, value) with measure(code) nearest target on a falling curve."""
     if start is None and isinstance(low, int) and isinstance(high, int):
         start = min(max(START, low), high)
-    finder = Search(target, start, low, high)
+    finder = Search(target, start, low, high, units)
     while (code := finder.next()) is not None:
         finder.add(code, measure(code))
     return finder.result()
@@ -158,7 +205,7 @@ class _Runs:
         return self.values[code1, code2]
 
 
-def chain(measure, target=5e6, start=(START, START), aim=None):
+def chain(measure, target=5e6, start=(START, START), aim=None, units=FIXED_UNITS):
     """Trim each biquad's f0 to target, then move BQ2's code alone to put the chain corner on its aim.
 
     measure(code1, code2) is one chain run, giving BQ1's f0, BQ2's f0 and the chain's -3 dB
@@ -167,8 +214,8 @@ def chain(measure, target=5e6, start=(START, START), aim=None):
     returns the corner to aim the chain at from the codes that trim each f0, for example to
     centre the corner over the gains; BQ1 keeps its own code."""
     run = _Runs(measure)
-    first = Search(target, start[0], label="BQ1 f0")
-    second = Search(target, start[1], label="BQ2 f0")
+    first = Search(target, start[0], units=units, label="BQ1 f0")
+    second = Search(target, start[1], units=units, label="BQ2 f0")
 
     # Search both biquads in the same runs, holding a finished one at its code
     while True:
@@ -187,7 +234,7 @@ def chain(measure, target=5e6, start=(START, START), aim=None):
 
     # Move BQ2's code alone, whose capacitors set about half the corner's 1/(units + code) slope
     lowest, highest = max(LOWEST, own2 - OFFSETS), min(HIGHEST, own2 + OFFSETS)
-    shift = Search(goal, own2, lowest, highest, 2 * FIXED_UNITS + own1 + own2, "chain -3 dB corner")
+    shift = Search(goal, own2, lowest, highest, 2 * units + own1 + own2, "chain -3 dB corner")
     while (code := shift.next()) is not None:
         shift.add(code, run(own1, code)["chain"])
     code2 = shift.result()[0]
@@ -243,7 +290,7 @@ def find(folder, target=5e6, starts=()):
               f"so the 0 dB corner aims at {goal / 1e6:.4f} MHz", flush=True)
         return goal
 
-    found = chain(run, target, aim=centred)
+    found = chain(run, target, aim=centred, units=units_of_netlist())
     print(f"trim search: {found['runs']} chain AC runs at 0 dB and one at 24 dB, f0 codes {found['own1']} and "
           f"{found['own2']}, BQ2 moved by {found['offset']:+d} to code {found['trim2']}", flush=True)
     return found

@@ -267,3 +267,36 @@ def test_chain_garbled_run_raises():
             trim.chain(lambda code1, code2: garbled)
     with pytest.raises(trim.TrimError, match="aim"):
         trim.chain(chain_measure(1.0, 1.0, 1.0), aim=lambda code1, code2, corner: float("nan"))
+
+
+CAPDAC = """* test array
+.subckt bb_capdac a b t4 t3 t2 t1 t0 vdd vss
+XCF a b cap_cmim w=8.34u l=8.34u m=39
+XC4 m4 b cap_cmim w=8.34u l=8.34u m=16
+XC0 m0 b cap_cmim w=8.34u l=8.34u m=1
+XC1 m1 b cap_cmim w=8.34u
++ l=8.34u m=2
+XMN0 a t0 m0 vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+.ends
+"""
+
+
+def test_fixed_units_of_a_netlist():
+    print("reading the array's fixed units")
+    assert trim.fixed_units(CAPDAC) == pytest.approx(39)
+    assert trim.fixed_units(CAPDAC.replace("m=39", "m=30")) == pytest.approx(30)
+    # Fixed part in two devices, listed after a bit
+    split = CAPDAC.replace("XCF a b cap_cmim w=8.34u l=8.34u m=39\n", "").replace(
+        ".ends", "XCF1 b a cap_cmim w=8.34u l=8.34u m=20\nXCF2 a b cap_cmim w=8.34u l=8.34u m=19\n.ends")
+    assert trim.fixed_units(split) == pytest.approx(39)
+    # Larger fixed units count by area
+    assert trim.fixed_units(CAPDAC.replace("XCF a b cap_cmim w=8.34u l=8.34u m=39", "XCF a b cap_cmim w=16.68u l=8.34u m=20")) == pytest.approx(40)
+    assert trim.fixed_units("* no array\n.subckt other a b\n.ends\n") is None
+
+
+def test_fixed_units_refuses_garbled_arrays():
+    print("checking garbled arrays")
+    with pytest.raises(trim.TrimError):
+        trim.fixed_units(CAPDAC.replace("XCF a b", "XCF a mf"))
+    with pytest.raises(trim.TrimError):
+        trim.fixed_units(CAPDAC.replace("w=8.34u l=8.34u m=16", "w=wide l=8.34u m=16"))
