@@ -236,106 +236,102 @@ T {CM sense, about 21k} 960 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1360 1300 0 0 {name=RSn w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 1270 0 0 {name=l155 lab=senn}
 C {lab_pin.sym} 1360 1330 0 0 {name=l156 lab=mid}
-C {sg13g2_pr/rppd.sym} 1700 1300 0 0 {name=RL w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 1270 0 0 {name=l157 lab=mid}
-C {lab_pin.sym} 1700 1330 0 0 {name=l158 lab=vcm}
-T {halves the CM sense below the bypass zero, so the CM crossover drops under the parasitic poles of the drawn block} 1640 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2040 1300 0 0 {name=CSp model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-C {lab_pin.sym} 2040 1270 0 0 {name=l159 lab=senp}
+C {sg13g2_pr/cap_cmim.sym} 1700 1300 0 0 {name=CSp model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 1270 0 0 {name=l157 lab=senp}
+C {lab_pin.sym} 1700 1330 0 0 {name=l158 lab=mid}
+T {bypass 0.22 pF swamps the wiring on mid, whose pole with the sense resistors would cost CM margin} 1640 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2040 1300 0 0 {name=CSn model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 2040 1270 0 0 {name=l159 lab=senn}
 C {lab_pin.sym} 2040 1330 0 0 {name=l160 lab=mid}
-T {bypass 0.22 pF swamps the wiring on mid, whose pole with the sense resistors would cost CM margin} 1980 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2380 1300 0 0 {name=CSn model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-C {lab_pin.sym} 2380 1270 0 0 {name=l161 lab=senn}
-C {lab_pin.sym} 2380 1330 0 0 {name=l162 lab=mid}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MC1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 0 {name=l163 lab=cd1}
-C {lab_pin.sym} -20 1560 0 0 {name=l164 lab=mid}
-C {lab_pin.sym} 20 1590 0 0 {name=l165 lab=ctail}
-C {lab_pin.sym} 20 1560 0 0 {name=l166 lab=vss}
-T {CM error pair, 1 ib each} -60 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1560 0 0 {name=MC2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 1530 0 0 {name=l167 lab=cd2}
-C {lab_pin.sym} 320 1560 0 0 {name=l168 lab=vcm}
-C {lab_pin.sym} 360 1590 0 0 {name=l169 lab=ctail}
-C {lab_pin.sym} 360 1560 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 1560 0 0 {name=MCL1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 1590 0 0 {name=l171 lab=cd1}
-C {lab_pin.sym} 660 1560 0 0 {name=l172 lab=cd1}
-C {lab_pin.sym} 700 1530 0 0 {name=l173 lab=vdd}
-C {lab_pin.sym} 700 1560 0 0 {name=l174 lab=vdd}
-T {balances the pair} 620 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1560 0 0 {name=MCL2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 1590 0 0 {name=l175 lab=cd2}
-C {lab_pin.sym} 1000 1560 0 0 {name=l176 lab=cd2}
-C {lab_pin.sym} 1040 1530 0 0 {name=l177 lab=vdd}
-C {lab_pin.sym} 1040 1560 0 0 {name=l178 lab=vdd}
-T {small devices keep the CM path poles high} 960 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1560 0 0 {name=MCM l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1590 0 0 {name=l179 lab=cmfb}
-C {lab_pin.sym} 1340 1560 0 0 {name=l180 lab=cd2}
-C {lab_pin.sym} 1380 1530 0 0 {name=l181 lab=vdd}
-C {lab_pin.sym} 1380 1560 0 0 {name=l182 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1560 0 0 {name=MND l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1530 0 0 {name=l183 lab=cmfb}
-C {lab_pin.sym} 1680 1560 0 0 {name=l184 lab=cmfb}
-C {lab_pin.sym} 1720 1590 0 0 {name=l185 lab=vss}
-C {lab_pin.sym} 1720 1560 0 0 {name=l186 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 1560 0 0 {name=MKP l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2060 1590 0 0 {name=l187 lab=lat}
-C {lab_pin.sym} 2020 1560 0 0 {name=l188 lab=cd2}
-C {lab_pin.sym} 2060 1530 0 0 {name=l189 lab=vdd}
-C {lab_pin.sym} 2060 1560 0 0 {name=l190 lab=vdd}
-T {latch detector: copies the reference side of the pair} 1980 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1560 0 0 {name=MKN l=2u w=56u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2400 1530 0 0 {name=l191 lab=lat}
-C {lab_pin.sym} 2360 1560 0 0 {name=l192 lab=ib}
-C {lab_pin.sym} 2400 1590 0 0 {name=l193 lab=vss}
-C {lab_pin.sym} 2400 1560 0 0 {name=l194 lab=vss}
-T {1.75 ib in 8 um fingers as MB0, so lat stays at ground until the reference side takes 1.75 of its 2 ib} 2320 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MALp l=0.3u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 0 {name=l195 lab=sinkp}
-C {lab_pin.sym} -20 1820 0 0 {name=l196 lab=lat}
-C {lab_pin.sym} 20 1850 0 0 {name=l197 lab=vss}
-C {lab_pin.sym} 20 1820 0 0 {name=l198 lab=vss}
-T {pulls the first stage down only when the outputs sit far below vcm} -60 1865 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1820 0 0 {name=MALn l=0.3u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 1790 0 0 {name=l199 lab=sinkn}
-C {lab_pin.sym} 320 1820 0 0 {name=l200 lab=lat}
-C {lab_pin.sym} 360 1850 0 0 {name=l201 lab=vss}
-C {lab_pin.sym} 360 1820 0 0 {name=l202 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 1820 0 0 {name=MKH l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 1850 0 0 {name=l203 lab=lath}
-C {lab_pin.sym} 660 1820 0 0 {name=l204 lab=cd1}
-C {lab_pin.sym} 700 1790 0 0 {name=l205 lab=vdd}
-C {lab_pin.sym} 700 1820 0 0 {name=l206 lab=vdd}
-T {high-side detector: copies the sense side of the pair} 620 1865 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1820 0 0 {name=MKL l=2u w=56u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 1790 0 0 {name=l207 lab=lath}
-C {lab_pin.sym} 1000 1820 0 0 {name=l208 lab=ib}
-C {lab_pin.sym} 1040 1850 0 0 {name=l209 lab=vss}
-C {lab_pin.sym} 1040 1820 0 0 {name=l210 lab=vss}
-T {1.75 ib, as MKN} 960 1865 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1820 0 0 {name=MAH l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 1790 0 0 {name=l211 lab=vdd}
-C {lab_pin.sym} 1340 1820 0 0 {name=l212 lab=lath}
-C {lab_pin.sym} 1380 1850 0 0 {name=l213 lab=tail}
-C {lab_pin.sym} 1380 1820 0 0 {name=l214 lab=vss}
-T {feeds the tail only with the outputs far above vcm, so the pair frees the fold current and the outputs cannot latch high} 1300 1865 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 1820 0 0 {name=CWfoldp model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1700 1790 0 0 {name=l215 lab=foldp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1300 0 0 {name=MC1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 1270 0 0 {name=l161 lab=cd1}
+C {lab_pin.sym} 2360 1300 0 0 {name=l162 lab=mid}
+C {lab_pin.sym} 2400 1330 0 0 {name=l163 lab=ctail}
+C {lab_pin.sym} 2400 1300 0 0 {name=l164 lab=vss}
+T {CM error pair, 1 ib each} 2320 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MC2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 0 {name=l165 lab=cd2}
+C {lab_pin.sym} -20 1560 0 0 {name=l166 lab=vcm}
+C {lab_pin.sym} 20 1590 0 0 {name=l167 lab=ctail}
+C {lab_pin.sym} 20 1560 0 0 {name=l168 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1560 0 0 {name=MCL1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 1590 0 0 {name=l169 lab=cd1}
+C {lab_pin.sym} 320 1560 0 0 {name=l170 lab=cd1}
+C {lab_pin.sym} 360 1530 0 0 {name=l171 lab=vdd}
+C {lab_pin.sym} 360 1560 0 0 {name=l172 lab=vdd}
+T {balances the pair} 280 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 1560 0 0 {name=MCL2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 1590 0 0 {name=l173 lab=cd2}
+C {lab_pin.sym} 660 1560 0 0 {name=l174 lab=cd2}
+C {lab_pin.sym} 700 1530 0 0 {name=l175 lab=vdd}
+C {lab_pin.sym} 700 1560 0 0 {name=l176 lab=vdd}
+T {small devices keep the CM path poles high} 620 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1560 0 0 {name=MCM l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 1590 0 0 {name=l177 lab=cmfb}
+C {lab_pin.sym} 1000 1560 0 0 {name=l178 lab=cd2}
+C {lab_pin.sym} 1040 1530 0 0 {name=l179 lab=vdd}
+C {lab_pin.sym} 1040 1560 0 0 {name=l180 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1560 0 0 {name=MND l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1530 0 0 {name=l181 lab=cmfb}
+C {lab_pin.sym} 1340 1560 0 0 {name=l182 lab=cmfb}
+C {lab_pin.sym} 1380 1590 0 0 {name=l183 lab=vss}
+C {lab_pin.sym} 1380 1560 0 0 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1560 0 0 {name=MKP l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1590 0 0 {name=l185 lab=lat}
+C {lab_pin.sym} 1680 1560 0 0 {name=l186 lab=cd2}
+C {lab_pin.sym} 1720 1530 0 0 {name=l187 lab=vdd}
+C {lab_pin.sym} 1720 1560 0 0 {name=l188 lab=vdd}
+T {latch detector: copies the reference side of the pair} 1640 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1560 0 0 {name=MKN l=2u w=56u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 1530 0 0 {name=l189 lab=lat}
+C {lab_pin.sym} 2020 1560 0 0 {name=l190 lab=ib}
+C {lab_pin.sym} 2060 1590 0 0 {name=l191 lab=vss}
+C {lab_pin.sym} 2060 1560 0 0 {name=l192 lab=vss}
+T {1.75 ib in 8 um fingers as MB0, so lat stays at ground until the reference side takes 1.75 of its 2 ib} 1980 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1560 0 0 {name=MALp l=0.3u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 1530 0 0 {name=l193 lab=sinkp}
+C {lab_pin.sym} 2360 1560 0 0 {name=l194 lab=lat}
+C {lab_pin.sym} 2400 1590 0 0 {name=l195 lab=vss}
+C {lab_pin.sym} 2400 1560 0 0 {name=l196 lab=vss}
+T {pulls the first stage down only when the outputs sit far below vcm} 2320 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MALn l=0.3u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l197 lab=sinkn}
+C {lab_pin.sym} -20 1820 0 0 {name=l198 lab=lat}
+C {lab_pin.sym} 20 1850 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 20 1820 0 0 {name=l200 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1820 0 0 {name=MKH l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 1850 0 0 {name=l201 lab=lath}
+C {lab_pin.sym} 320 1820 0 0 {name=l202 lab=cd1}
+C {lab_pin.sym} 360 1790 0 0 {name=l203 lab=vdd}
+C {lab_pin.sym} 360 1820 0 0 {name=l204 lab=vdd}
+T {high-side detector: copies the sense side of the pair} 280 1865 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1820 0 0 {name=MKL l=2u w=56u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 1790 0 0 {name=l205 lab=lath}
+C {lab_pin.sym} 660 1820 0 0 {name=l206 lab=ib}
+C {lab_pin.sym} 700 1850 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 700 1820 0 0 {name=l208 lab=vss}
+T {1.75 ib, as MKN} 620 1865 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1820 0 0 {name=MAH l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 1790 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 1000 1820 0 0 {name=l210 lab=lath}
+C {lab_pin.sym} 1040 1850 0 0 {name=l211 lab=tail}
+C {lab_pin.sym} 1040 1820 0 0 {name=l212 lab=vss}
+T {feeds the tail only with the outputs far above vcm, so the pair frees the fold current and the outputs cannot latch high} 960 1865 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 1820 0 0 {name=CWfoldp model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1360 1790 0 0 {name=l213 lab=foldp}
+C {lab_pin.sym} 1360 1850 0 0 {name=l214 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1700 1820 0 0 {name=CWfoldn model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1700 1790 0 0 {name=l215 lab=foldn}
 C {lab_pin.sym} 1700 1850 0 0 {name=l216 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2040 1820 0 0 {name=CWfoldn model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 2040 1790 0 0 {name=l217 lab=foldn}
+C {sg13g2_pr/cap_cpara.sym} 2040 1820 0 0 {name=CWo1p model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 2040 1790 0 0 {name=l217 lab=o1p}
 C {lab_pin.sym} 2040 1850 0 0 {name=l218 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2380 1820 0 0 {name=CWo1p model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 2380 1790 0 0 {name=l219 lab=o1p}
+C {sg13g2_pr/cap_cpara.sym} 2380 1820 0 0 {name=CWo1n model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 2380 1790 0 0 {name=l219 lab=o1n}
 C {lab_pin.sym} 2380 1850 0 0 {name=l220 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2080 0 0 {name=CWo1n model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 0 2050 0 0 {name=l221 lab=o1n}
+C {sg13g2_pr/cap_cpara.sym} 0 2080 0 0 {name=CWoutp model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 0 2050 0 0 {name=l221 lab=outp}
 C {lab_pin.sym} 0 2110 0 0 {name=l222 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 2080 0 0 {name=CWoutp model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 340 2050 0 0 {name=l223 lab=outp}
+C {sg13g2_pr/cap_cpara.sym} 340 2080 0 0 {name=CWoutn model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 340 2050 0 0 {name=l223 lab=outn}
 C {lab_pin.sym} 340 2110 0 0 {name=l224 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 680 2080 0 0 {name=CWoutn model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 680 2050 0 0 {name=l225 lab=outn}
-C {lab_pin.sym} 680 2110 0 0 {name=l226 lab=vss}

@@ -17,7 +17,7 @@ OTA = {
 }
 # Op-amp capacitors (w, l) and resistors (w, l)
 OTA_CAP = {"CC0": (20, 20), "CC1": (20, 20), "CC2": (20, 40), "CC3": (40, 40), "CS": (12, 12)}
-OTA_RES = {"RZ": (2, 1.5), "RS": (0.5, 40), "RL": (0.5, 20)}
+OTA_RES = {"RZ": (2, 1.5), "RS": (0.5, 40)}
 # The first op-amp (bb_ota1) differs in its input pair and zero resistors only
 OTA1 = dict(OTA, MI=(160, 2, 16))
 OTA1_RES = dict(OTA_RES, RZ=(2, 3.6))
@@ -352,8 +352,7 @@ def ota_rows(sizes, resistors):
                (c, OTA_CAP["CS"], ("senn", "mid")), (r, OTA_RES["RZ"], ("o1n", "zn"))])
     caps = [(r, OTA_RES["RS"], ("senp", "mid")),
             (c, OTA_CAP["CC3"], ("k2p", "outp")), (c, OTA_CAP["CC2"], ("k1p", "outp")),
-            (c, OTA_CAP["CC1"], ("k0p", "outp")), (r, OTA_RES["RL"], ("mid", "vcm")),
-            (c, OTA_CAP["CC1"], ("k0n", "outn")),
+            (c, OTA_CAP["CC1"], ("k0p", "outp")), (c, OTA_CAP["CC1"], ("k0n", "outn")),
             (c, OTA_CAP["CC2"], ("k1n", "outn")), (c, OTA_CAP["CC3"], ("k2n", "outn")),
             (r, OTA_RES["RS"], ("senn", "mid"))]
     return [mirror, bank, signal, fold, load, caps]
