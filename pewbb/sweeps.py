@@ -144,7 +144,7 @@ def mismatch(samples):
     config = generated("pewbaseband", "mismatch_pewbaseband", "mismatch", mismatch_tables(samples))
     out = BUILD / "mismatch" / "signoff"
     lines, code = simulate(config, ["offset", "im3"], out, ["--corner", "tt", "--samples", str(samples)])
-    results = [f"# make mismatch: {samples} fixed-seed mismatch samples at tt, on the schematics",
+    results = [f"# make mismatch: {samples} fixed-seed mismatch samples at tt, BQ1 from its merged extraction",
                f"{'figure':14} {'unit':5} {'samples':>7} {'mean':>10} {'sigma':>10} {'worst':>10}"]
     failed = code != 0
     table = out / "spec" / "values.csv"
