@@ -84,3 +84,18 @@ A large input pair in every op-amp
 ----------------------------------
 
 The 160/1 um input pair, tried first in every op-amp, cut the chain's noise by 0.3 nV/rtHz more than in BQ1's first op-amp alone, but stab at tt then read 42 to 52 deg differential margin in the PGA and 48 deg in BQ1's second op-amp at trim code 31. Its 1.3 pF on each summing node puts a pole in the feedback path near the crossover wherever the summing node is not held by a large integrating capacitor. Only BQ1's first op-amp keeps the large pair, as its own cell bb_ota1, and the other four places use bb_ota with an 80/0.6 um pair.
+
+The trim range after extraction
+-------------------------------
+
+The first extracted runs (``signoff run signoff/pewbaseband.toml`` on the merged extraction, with 39 fixed units an array) trimmed BQ1 at code 10 at tt, at 0 at ss_hot with f0 at 4.85 MHz, and at 24 at ff_cold. The drawn resistors' contacts and the wiring lower f0, as the plan expected, and the span from ss_hot to ff_cold needed 26 of the 31 codes, so no centring could leave three codes at each end. Each array now has 30 fixed units (0.68 of its typical value), which widens its span to 2.0 to 1 with an LSB near 2.3% at the typical code, and BQ1's and BQ2's resistors were raised to put the typical corner near code 14.
+
+A CM sense resistor to vcm
+--------------------------
+
+A 10.5 kOhm resistor from each op-amp's sense midpoint to its vcm pin halves the CM loop gain below the bypass zero, and it carries no current while the outputs sit at vcm. In the chain the vcm pins of several op-amps share one divider of bb_bias, so a latched op-amp pulled the shared reference with it (vcm1 at 0.90 V, BQ1's outputs at 1.18 V, from the bq1 bench at tt), and the ac bench at ss_hot then found no -90 degree point. The resistor was removed.
+
+Magic's netlist in the chain
+----------------------------
+
+With Magic's extraction of BQ1 (1636 transistor fingers, 716 MIM units) in the chain, one chain AC run took about 75 s against 5 s for the schematic, and a stab run at tt did not finish within its 30 minutes. The chain now simulates a merged extraction (``make extracted``, pewbb/merge.py), in which parallel fingers and units of the same nets and size are one device each, fully shorted dummies are dropped, and every wiring capacitance is kept. It has 292 transistors and 64 MIM devices, matches the schematic in signoff's pex check, and a stab run at tt takes about 10 minutes.

@@ -21,7 +21,7 @@ Each group of devices is placed in rows. Every row has a channel of Metal3 track
 Matching
 --------
 
-The capacitor matrix is built from columns of ten units. Every column belongs to one array, shares one Metal5 bottom plate, and holds at most two top-plate nets, each on its own TopMetal2 track over the column. An array fills seven columns: three of fixed units, one of nine fixed units and bit 0, one of bit 4, one of bit 4 and bit 2, and one of bit 3 and bit 1. The arrays are placed in four pairs of a-side and b-side arrays (C2 first, C1 second, then the other two C2 pairs), so C1 lies between the C2 arrays. Within a pair the a and b columns are interleaved in an ABBA pattern, and the b array is the mirror image of the a array about the pair's centre. The dummy ring's plates are joined on Metal5 and TopMetal1, shorted together, and tied to vss, so LVS drops them.
+The capacitor matrix is built from columns of ten units. Every column belongs to one array, shares one Metal5 bottom plate, and holds at most two top-plate nets, each on its own TopMetal2 track over the column. An array fills seven columns: three of fixed units (30), one of bit 4, one of bit 4 and bit 2, one of bit 3 and bit 1, and one of bit 0 with nine units whose plates both sit on the array's output net. LVS drops those nine as shorted dummies, and they keep the column's surroundings equal to its neighbours'. The arrays are placed in four pairs of a-side and b-side arrays (C2 first, C1 second, then the other two C2 pairs), so C1 lies between the C2 arrays. Within a pair the a and b columns are interleaved in an ABBA pattern, and the b array is the mirror image of the a array about the pair's centre. The dummy ring's plates are joined on Metal5 and TopMetal1, shorted together, and tied to vss, so LVS drops them.
 
 The resistor strips (rppd, 2 um wide) stand in one row at a 3 um pitch. The a and b strips of each resistor alternate in an ABBA pattern, and a dummy strip with both ends on vss sits at each end of the row.
 
@@ -58,13 +58,13 @@ Results
      - match
      - 11 s
    * - Area from LVS (bb_bq1.area_um2)
-     - 234,913 um2
+     - 235,810 um2
      -
    * - Extraction (``build/extracted/bb_bq1.spice``)
-     - 2,388 devices, 211 nodes, 12.1 pF of wiring capacitance
+     - 2,392 devices, 12.1 pF of wiring capacitance
      - 9 s
 
-The extracted netlist holds every finger and every unit capacitor as a device (860 NMOS and 774 PMOS fingers, 716 MIM capacitors and 38 rppd strips), including the 136 shorted dummy units and the two dummy strips. Its largest wiring capacitances are 0.38 pF from each bias input (iba, ibb) to vss, 0.36 pF from each output to vss, 0.26 pF between outp and outn and 0.19 pF between s2a and s2b. The last two come from the interleaving, because every a and b column of a C2 pair lies beside its opposite half.
+Magic's netlist holds every finger and every unit capacitor as a device (1638 transistor fingers, 716 MIM capacitors and 38 rppd strips), including 208 shorted dummy units and the two dummy strips. Its largest wiring capacitances are 0.38 pF from each bias input (iba, ibb) to vss, 0.36 pF from each output to vss, 0.26 pF between outp and outn and 0.19 pF between s2a and s2b. The last two come from the interleaving, because every a and b column of a C2 pair lies beside its opposite half.
 
 Rebuilding
 ----------
@@ -73,9 +73,12 @@ Build the GDS (``build/layout/bb_bq1.gds``), which ``make all`` also does::
 
     make layout
 
-Run DRC and LVS, and extract the netlist that the benches simulate::
+Extract Magic's netlist and merge it into the netlist that the chain's benches simulate (``build/extracted/bb_bq1.merged.spice``, named by the ``extracted`` key of both configurations)::
 
-    signoff run signoff/bb_bq1.toml --only drc,lvs
-    signoff extract signoff/bb_bq1.toml bb_bq1
+    make extracted
+
+The merge (pewbb/merge.py) joins parallel fingers and MIM units of the same nets and size into one device each, drops fully shorted dummies and keeps every wiring capacitance, so 1638 fingers become 292 transistors and 716 units become 64 MIM devices. A chain AC run then takes about 8 s instead of about 75 s. Run DRC, LVS and signoff's check of the merged netlist::
+
+    signoff run signoff/bb_bq1.toml --only drc,lvs,pex
 
 The picture above is written by ``make layout-png``. Rebuild it after you change the drawing.

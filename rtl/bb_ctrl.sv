@@ -14,7 +14,7 @@ module bb_ctrl (
             3'd1:    begin sel = 5'b00010; cc = 3'b110; lead = 2'b11; end
             3'd2:    begin sel = 5'b00100; cc = 3'b100; lead = 2'b11; end
             3'd3:    begin sel = 5'b01000; cc = 3'b010; lead = 2'b11; end
-            default: begin sel = 5'b10000; cc = 3'b011; lead = 2'b10; end
+            default: begin sel = 5'b10000; cc = 3'b011; lead = 2'b11; end
         endcase
     end
 
