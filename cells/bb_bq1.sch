@@ -33,7 +33,7 @@ C {lab_pin.sym} -100 100 0 0 {name=l10 lab=iba}
 C {lab_pin.sym} -100 120 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} -100 140 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} -100 160 0 0 {name=l13 lab=vdd}
-T {lossy integrator, Cc code 3 with a 500 Ohm zero resistor: the highest GBW in the chain that keeps its margin on the extraction} -60 45 0 0 0.2 0.2 {}
+T {lossy integrator, Cc code 3} -60 45 0 0 0.2 0.2 {}
 C {bb_ota.sym} 340 0 0 0 {name=x2}
 C {lab_pin.sym} 440 0 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 440 20 0 0 {name=l15 lab=vss}

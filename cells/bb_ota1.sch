@@ -166,11 +166,11 @@ C {lab_pin.sym} 700 810 0 0 {name=l105 lab=outn}
 C {lab_pin.sym} 660 780 0 0 {name=l106 lab=pref2}
 C {lab_pin.sym} 700 750 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 700 780 0 0 {name=l108 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1020 780 0 0 {name=RZp w=2u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 780 0 0 {name=RZp w=2u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 750 0 0 {name=l109 lab=o1p}
 C {lab_pin.sym} 1020 810 0 0 {name=l110 lab=zp}
-T {Rz about 500 Ohm puts the zero in the left half-plane near the output pole} 960 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1360 780 0 0 {name=RZn w=2u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rz cancels the RHP zero} 960 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1360 780 0 0 {name=RZn w=2u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 750 0 0 {name=l111 lab=o1n}
 C {lab_pin.sym} 1360 810 0 0 {name=l112 lab=zn}
 C {sg13g2_pr/cap_cmim.sym} 1700 780 0 0 {name=CC0p model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
