@@ -99,3 +99,35 @@ Magic's netlist in the chain
 ----------------------------
 
 With Magic's extraction of BQ1 (1636 transistor fingers, 716 MIM units) in the chain, one chain AC run took about 75 s against 5 s for the schematic, and a stab run at tt did not finish within its 30 minutes. The chain now simulates a merged extraction (``make extracted``, pewbb/merge.py), in which parallel fingers and units of the same nets and size are one device each, fully shorted dummies are dropped, and every wiring capacitance is kept. It has 292 transistors and 64 MIM devices, matches the schematic in signoff's pex check, and a stab run at tt takes about 10 minutes.
+
+BQ1's first op-amp between IM3 and its margin
+---------------------------------------------
+
+The im3 row at ss_hot is set by BQ1's first op-amp, whose summing node carries the error of the 10 and 17 MHz tones, and its margin on the extraction is set by how fast that op-amp is. Each step below was run with ``signoff sim signoff/pewbaseband.toml BENCH --corner CORNER`` on the extracted BQ1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - First op-amp
+     - IM3 at ss_hot (dB)
+     - Differential margin at ss_cold (deg)
+   * - 160/1 um pair, Cc code 3 (schematic BQ1)
+     - 51.4
+     -
+   * - 160/2 um pair, Cc code 2, 500 Ohm zero resistor
+     - 53.2
+     - 25.3 at 280 MHz
+   * - 160/2 um pair, Cc code 3, 500 Ohm
+     - 49.3
+     - 30.1
+   * - 160/2 um pair, Cc code 2, 230 or 350 Ohm
+     - 53.0
+     - 25.3 and 26.5
+   * - 160/2 um pair, Cc code 3, 230 Ohm
+     -
+     - 35.8 at trim code 31
+   * - 80/2 um pair, Cc code 3, 230 Ohm (as drawn)
+     - 53.7
+     - 50.8 at trim code 31
+
+The wide pair's gate capacitance on the summing node and the drawn wiring put a second pole in this op-amp's loop near its crossover, which is highest at ss_cold. A 1.45 times larger bias (ib1 at 42 uA) latched the chain high at ss_hot. The drawn op-amp keeps the 80/2 um pair at Cc code 3, which meets the IM3 row but leaves the differential margin short at ss_cold, and raises the noise at ss_hot to 22.9 nV/rtHz.

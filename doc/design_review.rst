@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand through the requirements and the plan, and reported only faults that they could show. A second review of the plan added finding 9. The table keeps each finding, the fix in the design, and the test or run that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand through the requirements and the plan, and reported only faults that they could show. A second review of the plan added finding 9, and the review of the second step added findings 10 to 18 below. The table keeps each finding, the fix in the design, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -57,6 +57,66 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Moderate
      - The digital high level is the corner's vdd. Every bench drives the gain and trim pins from 0 to that vdd through 1 kOhm with 1 ns edges, and bb_ctrl runs from the same supply.
      - every bench (pewbb/testbench.py, benches/power.sp, benches/startup.sp).
+
+Second step: the corners and the drawn BQ1
+------------------------------------------
+
+A second review worked cases through the measured first cut and the plan to draw BQ1. Its findings, and the ones that the first cut's own figures raised, are kept here with the run that covers each. Figures are from ``signoff run signoff/pewbaseband.toml`` with BQ1 from its merged extraction, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 10
+     - Noise split. The op-amps gave about 19 of the 23.6 nV/rtHz at tt (28.0 at ss_hot), against a budget of about 10. The largest single source was the short CMFB source on the first op-amp's fold node (7.9 nV/rtHz referred to the input, mostly 1/f).
+     - Serious
+     - The ranked contributors are in doc/design_failures.rst. The CMFB acts on the sinks, the fold sources are long devices, BQ1's first op-amp is its own cell (bb_ota1) with an 80/2 um pair at 1.45 times the bias, and BQ1's resistors are about 3.3 kOhm.
+     - noise row at every corner (noise bench).
+   * - 11
+     - Common-mode margin. 40.4 deg at ff_cold and 45.0 at tt, with the CM loop through the Miller capacitance and a 15 pF CMFB capacitor.
+     - Serious
+     - The CMFB capacitor is gone and the CM loop has a single path with its gain set low. The PGA and BQ2 keep 52 deg or more, but BQ1's op-amps read 38 to 48 deg on the extraction (49 to 55 on the schematic), because wiring on the outputs and on the sense node adds poles near the CM crossover. Open, in signoff/pending.
+     - pm_cm row at every corner (stab bench, which opens BQ1's loops on the flat extraction).
+   * - 12
+     - Op-amp area. Each op-amp held about 16,000 um2 of cap_cmim, 15 pF of it the CMFB capacitor, about twice the biquads' filter capacitance over the five op-amps.
+     - Moderate
+     - The CMFB capacitor is removed, so an op-amp holds 6,688 um2. The README's block table gives each block's capacitor area.
+     - README block table, summed from the schematic netlists.
+   * - 13
+     - A device note that did not match the netlist: bb_ota's input pair read "gm/Id 14 at 2.2 mA" where BQ1's first op-amp ran its tail at about 0.48 mA.
+     - Minor
+     - Every note of bb_ota and bb_ota1 was rewritten with the resize, as a reason rather than a figure that the netlist can outgrow.
+     - Labelled by reading each note against build/sch/bb_ota.spice and build/sch/bb_ota1.spice.
+   * - 14
+     - Centring the corner. The 24 dB corners sat 2 to 3% low, and a higher trim target would also move BQ1's own f0 off the locked 4.9 to 5.1 MHz.
+     - Serious
+     - Each biquad aims at its own f0 of 5.00 MHz, and BQ2's code alone then centres the corners of 0 and 24 dB (one extra AC run at 24 dB). The PGA's closed-loop pole at 24 dB still spreads the five gains by 6 to 10%, so the 3% margin to 5.4 MHz is not kept at ss_hot.
+     - corner row at every corner (ac bench); tests/test_trim.py; bq1_f0 (bq1 bench).
+   * - 15
+     - CI time. The chain transients took most of 28 minutes, and the extracted BQ1 holds every finger and unit as a device.
+     - Serious
+     - The chain simulates a merged extraction (292 transistors and 64 MIM devices from 1638 fingers and 716 units), which signoff's pex check accepts. The trim search predicts its codes from 1/(30 + code) and takes 6 or 7 AC runs.
+     - The CI time in the closing note; signoff's pex check of bb_bq1.
+   * - 16
+     - stab on a flat extraction finds no bb_ota instance, and splitting the output nets by name would put the CMFB sense resistors on the driver side.
+     - Serious
+     - stab picks the drivers of each output net by device and terminal (the output MOS gated by the op-amp's own first-stage nets, and the Miller capacitors), and leaves the sense network on the load side. Against the schematic at tt the opened loops agree within 0.5 dB of DC loop gain.
+     - pm_diff and pm_cm rows on the extracted BQ1; tests/test_stab.py.
+   * - 17
+     - Trim headroom with the resistor contacts. A one-device resistor hides (N-1) times 70 Ohm of contacts that the drawn strips add, which would move f0 by several codes after extraction.
+     - Serious
+     - Every filter and PGA resistor is drawn in its schematic as the series strips of the layout, and the arrays have 30 fixed units. The CI run trims BQ1 at code 1 at ss_hot and 24 at ff_cold, so the three codes at the low end are not kept since BQ1's first op-amp went to its smaller pair; BQ1's resistors must drop by about 5% to recentre.
+     - trim codes printed by every chain bench at every corner (trim1_code, trim2_code).
+   * - 18
+     - Planted circuit faults can't reach a drawn block, whose layout script draws fixed sizes.
+     - Moderate
+     - The circuit fault is in bb_bias (ib5's mirror ten times too wide, caught by the power row), and the layout fault is in the layout script (R3 drawn uncrossed, caught by LVS).
+     - faults check of both configurations.
 
 Switch on-resistance at ss_cold
 -------------------------------
