@@ -160,3 +160,54 @@ The switches bench rebuilds every transmission gate of bb_capdac and bb_pga from
      -
 
 Each trim bit's resistance scales with its capacitance, so every bit has the same time constant (0.2 ns). A PGA tap carries no DC current, because it connects its tap to the op-amp's input, so its resistance only adds a pole with the summing-node capacitance.
+
+Crossings
+---------
+
+``make crossings`` ran once on commit e6086e2, with every block from its schematic (``--schematic``) and BQ1's bench with its extraction. The table gives the worst value of each figure, failures included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner (MHz)
+     - pm_diff (deg)
+     - pm_cm (deg)
+     - Start-up CM error (mV)
+     - Switch Ron (Ohm)
+     - bq1 f0 (MHz)
+   * - ss, 1.08 V, 0 C, typical passives
+     - 4.82 to 5.22
+     - 56.7
+     - 54.2
+     - 39.8 (missed)
+     - 1730
+     - 5.04
+   * - ff, 1.08 V, 85 C
+     - 4.85 to 5.25
+     - 38.3 (missed)
+     - 50.7
+     - 101.6 (missed)
+     - 570
+     - 5.05
+   * - ss, 1.2 V, res and cap bcs
+     - 4.91 to 5.20
+     - 38.8 (missed)
+     - 52.7
+     - 40.7 (missed)
+     - 917
+     - 4.97
+   * - ff, 1.2 V, res and cap wcs
+     - 4.84 to 5.22
+     - 51.4 (missed)
+     - 54.5
+     - 41.7 (missed)
+     - 426
+     - 5.05
+
+The attenuation at 20 MHz is 46.3 dB or more at every crossing. The misses are the ones that the locked corners show too (the PGA's margin at 24 dB and the static CM offset of the CMFB), and they stand in signoff/pending under their rows.
+
+Mismatch
+--------
+
+``make mismatch`` was not completed on the design as it stands. A run on an earlier state of the op-amp (the CMFB as now, BQ1's first op-amp with its 160/1 um pair) was stopped after 23 offset samples and 7 IM3 samples, and gave an output offset at 24 dB of -5.5 mV mean, 17.2 mV sigma and 32.8 mV worst, an output common mode of -7.4 mV mean, 8.5 mV sigma and 25.7 mV worst from vdd/2, and IM3 of 69.5 dB mean and 68.5 dB worst. Those figures mix two builds of the netlists and are not those of this design. The IM3 row over five samples at tt reads 66.3 to 67.9 dB in the CI run.
