@@ -66,7 +66,7 @@ The chain's input noise was 23.6 nV/rtHz at 1 MHz and 24 dB at tt and 28.0 at ss
      - 2.64, 2.45, 2.09
      -
 
-The short CMFB source on the fold node was the largest single source, and the first op-amp's input pair the second. The CMFB now acts on the NMOS sinks alone, every fold source is one long device (L 2 um), and BQ1's first op-amp is its own cell (bb_ota1) with an input pair of 160/1 um. BQ1's resistors were divided by 1.5 (R = 3.0 kOhm) and the capacitor unit's area multiplied by 1.5. The same run then gave 16.6 nV/rtHz at tt.
+The short CMFB source on the fold node was the largest single source, and the first op-amp's input pair the second. The CMFB now acts on the NMOS sinks alone, every fold source is one long device (L 2 um), and BQ1's first op-amp became its own cell (bb_ota1), first with an input pair of 160/1 um. BQ1's resistors were divided by 1.5 (R = 3.0 kOhm) and the capacitor unit's area multiplied by 1.5. The same run then gave 16.6 nV/rtHz at tt. The pair later went to 80/2 um for the margin at ss_cold (below), and the CI run reads 19.2 nV/rtHz at tt and 22.9 at ss_hot.
 
 A slow CMFB path that oscillated at start-up
 --------------------------------------------
@@ -83,7 +83,7 @@ Two trials to tighten the CMFB failed too. Halving the CMFB sink (1.25 ib) with 
 A large input pair in every op-amp
 ----------------------------------
 
-The 160/1 um input pair, tried first in every op-amp, cut the chain's noise by 0.3 nV/rtHz more than in BQ1's first op-amp alone, but stab at tt then read 42 to 52 deg differential margin in the PGA and 48 deg in BQ1's second op-amp at trim code 31. Its 1.3 pF on each summing node puts a pole in the feedback path near the crossover wherever the summing node is not held by a large integrating capacitor. Only BQ1's first op-amp keeps the large pair, as its own cell bb_ota1, and the other four places use bb_ota with an 80/0.6 um pair.
+The 160/1 um input pair, tried first in every op-amp, cut the chain's noise by 0.3 nV/rtHz more than in BQ1's first op-amp alone, but stab at tt then read 42 to 52 deg differential margin in the PGA and 48 deg in BQ1's second op-amp at trim code 31. Its 1.3 pF on each summing node puts a pole in the feedback path near the crossover wherever the summing node is not held by a large integrating capacitor. Only BQ1's first op-amp kept a large pair, as its own cell bb_ota1 (now 80/2 um, see below), and the other four places use bb_ota with an 80/0.6 um pair.
 
 The trim range after extraction
 -------------------------------
