@@ -32,7 +32,7 @@ C {lab_pin.sym} 920 -30 0 0 {name=l9 lab=a}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=tb4}
 C {lab_pin.sym} 920 30 0 0 {name=l11 lab=m4}
 C {lab_pin.sym} 920 0 0 0 {name=l12 lab=vdd}
-T {with the nmos 200 Ohm at ss_cold} 940 40 0 0 0.2 0.2 {}
+T {with the nmos 118 Ohm at ss_cold, under the 200 Ohm target} 940 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MI4n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=tb4}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=t4}

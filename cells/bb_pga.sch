@@ -60,7 +60,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l30 lab=ta4}
 C {lab_pin.sym} -20 200 0 0 {name=l31 lab=selb4}
 C {lab_pin.sym} 20 230 0 0 {name=l32 lab=sa}
 C {lab_pin.sym} 20 200 0 0 {name=l33 lab=vdd}
-T {pmos half: 500 Ohm at ss_cold} 40 240 0 0 0.2 0.2 {}
+T {pmos half: 464 Ohm at ss_cold, under the 500 Ohm target} 40 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MNa3 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l34 lab=ta3}
 C {lab_pin.sym} 280 200 0 0 {name=l35 lab=sel3}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l68 lab=la1}
 C {lab_pin.sym} 580 400 0 0 {name=l69 lab=lead1}
 C {lab_pin.sym} 620 430 0 0 {name=l70 lab=sa}
 C {lab_pin.sym} 620 400 0 0 {name=l71 lab=vss}
-T {1.2 kOhm at ss_cold} 640 440 0 0 0.2 0.2 {}
+T {1.1 kOhm at ss_cold} 640 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MLa1p l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l72 lab=la1}
 C {lab_pin.sym} 880 400 0 0 {name=l73 lab=leadb1}
