@@ -18,6 +18,7 @@ AMPLIFIERS = ("bb_ota", "bb_ota1")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 MILLER = ("z", "k0", "k1", "k2")
 SUPPLIES = ("vdd", "vss", "0")
+QUIET_SOURCE = "vsig sig 0 dc 0"
 
 
 class StabilityError(Exception):
@@ -202,6 +203,16 @@ def margin(frequency, gain):
     return (angle + 360) % 360 - 180, math.exp(logf)
 
 
+def chain_body(gain, trim, path, starts, probes, name):
+    """The probed chain at one gain and trim, with its runs.
+
+    Its input carries no AC part: the injections alone drive the AC runs, or the chain's response
+    to its input is read as loop gain."""
+    body = testbench.chain(testbench.static_pins(gain, trim, trim), source=QUIET_SOURCE, top="bb_chain_probed",
+                           includes=(path, starts))
+    return body + f"\n.control\n{control(probes, name)}\n.endc\n"
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     point = ngspice.corner()
@@ -213,8 +224,7 @@ def main():
         starts = testbench.nodesets(folder, gain=gain)
         for trim in TRIM_ENDS:
             name = f"stab_gain{gain}_trim{trim}"
-            body = testbench.chain(testbench.static_pins(gain, trim, trim), top="bb_chain_probed", includes=(path, starts))
-            body += f"\n.control\n{control(probes, name)}\n.endc\n"
+            body = chain_body(gain, trim, path, starts, probes, name)
             plots = raw.read(testbench.simulate(body, folder, name, minutes=5, again=20)).plots
             if len(plots) != 2 * len(probes):
                 raise StabilityError(f"{name}: {len(plots)} AC plots, not {2 * len(probes)}")

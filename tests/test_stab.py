@@ -1,5 +1,6 @@
 """Loop opening tests"""
 
+import numpy
 import pytest
 
 from benches import stab
@@ -79,3 +80,52 @@ def test_flat_refuses_missing_drivers():
         stab.broken(FLAT.replace("x1_zp", "x1_qp").replace("x1_k2p", "x1_qp"), "bb_open")
     with pytest.raises(stab.StabilityError, match="not one"):
         stab.broken(FLAT.replace("X2 vss x1_o1p outp", "X2 vss x1_o1p outq"), "bb_open")
+
+
+def test_chain_input_is_quiet(tmp_path):
+    print("checking that the probed chain's input has no AC part")
+    body = stab.chain_body(4, 0, tmp_path / "probed.spice", tmp_path / "nodesets.spice", [("xpga", "x1")], "run")
+    sources = [line for line in body.split("\n") if line.lower().startswith("vsig")]
+    print(sources)
+    assert len(sources) == 1
+    assert " ac" not in sources[0].lower()
+
+
+# An ideal differential loop: gain 100 from the feedback nodes, 1 kOhm out, a divider of 0.5 back
+# to the input, so the loop gain at low frequency is 100 * 0.5 * 20k / 21k = 47.62
+LOOP = """.subckt ideal_loop sp sn
+ep x1_ip 0 fbn fbp 50
+en x1_in 0 fbp fbn 50
+rop x1_ip x1_drivep 1k
+ron x1_in x1_driven 1k
+{probes}
+r1p outp fbp 10k
+r2p fbp sp 10k
+r1n outn fbn 10k
+r2n fbn sn 10k
+.ends ideal_loop
+
+.subckt ideal_top sp sn
+xp sp sn ideal_loop
+.ends ideal_top
+"""
+
+
+def test_loop_gain_known_answer(tmp_path, monkeypatch):
+    print("reading an ideal loop's gain with the bench's probes, runs and formula")
+    from pewbb import ngspice, raw
+
+    probes = "\n".join(line for side in "pn" for line in stab.probe("x1", side, f"x1_drive{side}", f"out{side}"))
+    header, netlist = tmp_path / "header.spi", tmp_path / "netlist.spi"
+    header.write_text("* test header\n.param vdd=1.2\n")
+    netlist.write_text(LOOP.format(probes=probes))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    # The input drives both sides as the chain's does, from the bench's own source line
+    control = stab.control([("xp", "x1")], "loop").replace(stab.testbench.FROM_NODESETS, "op")
+    body = f"{stab.QUIET_SOURCE}\nep sp 0 sig 0 0.5\nen sn 0 sig 0 -0.5\nxdut sp sn ideal_top\n.control\n{control}\n.endc\n"
+    plots = raw.read(ngspice.run(body, tmp_path / "run", "loop")).plots
+    frequency, gain = stab.loop_gain(plots[-2], plots[-1], "xp", "x1", "diff")
+    print(f"loop gain {abs(gain[0]):.3f} at {frequency[0]:g} Hz, angle {numpy.degrees(numpy.angle(gain[0])):.2f} deg")
+    assert abs(gain[0]) == pytest.approx(100 * 0.5 * 20 / 21, rel=1e-3)
+    assert abs(numpy.angle(gain[0])) < 1e-3
