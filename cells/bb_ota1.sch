@@ -248,12 +248,13 @@ C {lab_pin.sym} 2400 1270 0 0 {name=l161 lab=cd1}
 C {lab_pin.sym} 2360 1300 0 0 {name=l162 lab=mid}
 C {lab_pin.sym} 2400 1330 0 0 {name=l163 lab=ctail}
 C {lab_pin.sym} 2400 1300 0 0 {name=l164 lab=vss}
-T {CM error pair, 1 ib each} 2320 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MC2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast CM pair: mid against MC2a (vcm) and MC2b (cmi) together; 1 ib a side at balance} 2320 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MC2a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l165 lab=cd2}
 C {lab_pin.sym} -20 1560 0 0 {name=l166 lab=vcm}
 C {lab_pin.sym} 20 1590 0 0 {name=l167 lab=ctail}
 C {lab_pin.sym} 20 1560 0 0 {name=l168 lab=vss}
+T {a quarter of the reference side at vcm} -60 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 1560 0 0 {name=MCL1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 1590 0 0 {name=l169 lab=cd1}
 C {lab_pin.sym} 320 1560 0 0 {name=l170 lab=cd1}
@@ -335,3 +336,43 @@ C {lab_pin.sym} 0 2110 0 0 {name=l222 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 340 2080 0 0 {name=CWoutn model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 340 2050 0 0 {name=l223 lab=outn}
 C {lab_pin.sym} 340 2110 0 0 {name=l224 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 2080 0 0 {name=MC2b l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 2050 0 0 {name=l3001 lab=cd2}
+C {lab_pin.sym} 660 2080 0 0 {name=l3002 lab=cmi}
+C {lab_pin.sym} 700 2110 0 0 {name=l3003 lab=ctail}
+C {lab_pin.sym} 700 2080 0 0 {name=l3004 lab=vss}
+T {three quarters at cmi: the slow path shifts the fast pair split over 0.4 to 2 ib of cd2} 620 2125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 2080 0 0 {name=MDT l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 2050 0 0 {name=l3005 lab=dtail}
+C {lab_pin.sym} 1000 2080 0 0 {name=l3006 lab=ib}
+C {lab_pin.sym} 1040 2110 0 0 {name=l3007 lab=vss}
+C {lab_pin.sym} 1040 2080 0 0 {name=l3008 lab=vss}
+T {slow path tail, 1/16 ib: enough to slew cmi in a microsecond} 960 2125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2080 0 0 {name=MD1 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2050 0 0 {name=l3009 lab=cmi}
+C {lab_pin.sym} 1340 2080 0 0 {name=l3010 lab=mid}
+C {lab_pin.sym} 1380 2110 0 0 {name=l3011 lab=dtail}
+C {lab_pin.sym} 1380 2080 0 0 {name=l3012 lab=vss}
+T {slow CM pair, W/L 0.05 for low gm (crossover a decade under the CM loop), small gate on mid: mid high pulls cmi down} 1300 2125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2080 0 0 {name=MD2 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 2050 0 0 {name=l3013 lab=dd2}
+C {lab_pin.sym} 1680 2080 0 0 {name=l3014 lab=vcm}
+C {lab_pin.sym} 1720 2110 0 0 {name=l3015 lab=dtail}
+C {lab_pin.sym} 1720 2080 0 0 {name=l3016 lab=vss}
+T {vcm side of the slow pair} 1640 2125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 2080 0 0 {name=MDL2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 2110 0 0 {name=l3017 lab=dd2}
+C {lab_pin.sym} 2020 2080 0 0 {name=l3018 lab=dd2}
+C {lab_pin.sym} 2060 2050 0 0 {name=l3019 lab=vdd}
+C {lab_pin.sym} 2060 2080 0 0 {name=l3020 lab=vdd}
+T {slow pair mirror diode} 1980 2125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 2080 0 0 {name=MDL1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 2110 0 0 {name=l3021 lab=cmi}
+C {lab_pin.sym} 2360 2080 0 0 {name=l3022 lab=dd2}
+C {lab_pin.sym} 2400 2050 0 0 {name=l3023 lab=vdd}
+C {lab_pin.sym} 2400 2080 0 0 {name=l3024 lab=vdd}
+T {mirror output: cmi is a high-gain node, so the output CM settles on vcm with no static error} 2320 2125 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2340 0 0 {name=CI model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2310 0 0 {name=l3025 lab=cmi}
+C {lab_pin.sym} 0 2370 0 0 {name=l3026 lab=vcm}
+T {3 pF integrates the slow path; tied to vcm so cmi starts at the balanced split} -60 2385 0 0 0.2 0.2 {}

@@ -14,9 +14,10 @@ OTA = {
     "MC": (8, 0.5, 2), "MCL": (8, 0.5, 2), "MCM": (8, 0.5, 2), "MND": (8, 1, 2),
     "MKP": (8, 0.5, 2), "MKN": (56, 2, 7), "MAL": (10, 0.3, 2),
     "MKH": (8, 0.5, 2), "MKL": (56, 2, 7), "MAH": (4, 0.3, 1),
+    "MC2A": (2, 0.5, 1), "MC2B": (6, 0.5, 1), "MDT": (2, 2, 1), "MD": (0.3, 6, 1), "MDL": (2, 2, 1),
 }
 # Op-amp capacitors (w, l) and resistors (w, l)
-OTA_CAP = {"CC0": (20, 20), "CC1": (20, 20), "CC2": (20, 40), "CC3": (40, 40), "CS": (12, 12)}
+OTA_CAP = {"CC0": (20, 20), "CC1": (20, 20), "CC2": (20, 40), "CC3": (40, 40), "CS": (12, 12), "CI": (45, 45)}
 OTA_RES = {"RZ": (2, 1.5), "RS": (0.5, 40)}
 # The first op-amp (bb_ota1) differs in its input pair and zero resistors only
 OTA1 = dict(OTA, MI=(80, 2, 8))
@@ -325,22 +326,27 @@ def ota_rows(sizes, resistors):
             + [(n, OTA["MB0"], ("ib", "ib", "vss")), (n, OTA["MCT"], ("ctail", "ib", "vss")),
                (n, OTA["MN1"], ("pref1", "ib", "vss")), (n, OTA["MN2"], ("pref2", "ib", "vss")),
                (n, OTA["MN3"], ("vcasp", "ib", "vss")), (n, OTA["MKN"], ("lat", "ib", "vss")),
-               (n, OTA["MKL"], ("lath", "ib", "vss"))]
+               (n, OTA["MKL"], ("lath", "ib", "vss")), (n, OTA["MDT"], ("dtail", "ib", "vss"))]
             + interleave(n, OTA["MBF"], ("sinkp", "cmfb", "vss"), ("sinkn", "cmfb", "vss"), "AB")
             + interleave(n, OTA["MAL"], ("sinkp", "lat", "vss"), ("sinkn", "lat", "vss"), "ABBA")
             + [(n, OTA["MND"], ("cmfb", "cmfb", "vss")), (n, OTA["MCN"], ("vcasn", "vcasn", "vss"))])
     c, r = "cmim", "rppd"
+    fast = segments(OTA["MC"], 2)
     signal = ([(c, OTA_CAP["CC0"], ("zp", "outp"))]
               + interleave(n, OTA["MI"], ("foldp", "inp", "tail"), ("foldn", "inn", "tail"), "ABBAABBA")
               + interleave(n, OTA["MNC"], ("o1p", "vcasn", "sinkp"), ("o1n", "vcasn", "sinkn"), "ABBA")
               + interleave(n, OTA["MS"], ("outp", "o1p", "vss"), ("outn", "o1n", "vss"), "ABBA")
-              + interleave(n, OTA["MC"], ("cd1", "mid", "ctail"), ("cd2", "vcm", "ctail"), "ABBA")
+              # The fast pair's reference side (vcm and cmi) sits between the halves of its sense side
+              + [(n, fast[0], ("cd1", "mid", "ctail")), (n, OTA["MC2A"], ("cd2", "vcm", "ctail")),
+                 (n, OTA["MC2B"], ("cd2", "cmi", "ctail")), (n, fast[1], ("cd1", "mid", "ctail"))]
+              + [(n, OTA["MD"], ("cmi", "mid", "dtail")), (n, OTA["MD"], ("dd2", "vcm", "dtail"))]
               + [(n, OTA["MSW0"], ("zp", "cc0", "k0p")), (n, OTA["MSW0"], ("zn", "cc0", "k0n")),
                  (n, OTA["MSW1"], ("zp", "cc1", "k1p")), (n, OTA["MSW1"], ("zn", "cc1", "k1n")),
                  (n, OTA["MSW2"], ("zp", "cc2", "k2p")), (n, OTA["MSW2"], ("zn", "cc2", "k2n")),
                  (c, OTA_CAP["CC0"], ("zn", "outn"))])
     fold = (interleave(p, OTA["MPT"], ("foldp", "pref1", "vdd"), ("foldn", "pref1", "vdd"), "ABBA")
-            + [(p, OTA["MPD1"], ("pref1", "pref1", "vdd")), (p, OTA["MPS1"], ("vcasn", "pref1", "vdd"))])
+            + [(p, OTA["MPD1"], ("pref1", "pref1", "vdd")), (p, OTA["MPS1"], ("vcasn", "pref1", "vdd")),
+               (c, OTA_CAP["CI"], ("cmi", "vcm"))])
     load = ([(r, OTA_RES["RZ"], ("o1p", "zp")), (c, OTA_CAP["CS"], ("senp", "mid"))]
             + interleave(p, OTA["ML"], ("outp", "pref2", "vdd"), ("outn", "pref2", "vdd"), "ABBA")
             + interleave(p, OTA["MPC"], ("o1p", "vcasp", "foldp"), ("o1n", "vcasp", "foldn"), "ABBA")
@@ -349,6 +355,7 @@ def ota_rows(sizes, resistors):
                (p, OTA["MPD2"], ("pref2", "pref2", "vdd")),
                (p, OTA["MKP"], ("lat", "cd2", "vdd")), (p, OTA["MKH"], ("lath", "cd1", "vdd")),
                (n, OTA["MAH"], ("vdd", "lath", "tail")),
+               (p, OTA["MDL"], ("dd2", "dd2", "vdd")), (p, OTA["MDL"], ("cmi", "dd2", "vdd")),
                (c, OTA_CAP["CS"], ("senn", "mid")), (r, OTA_RES["RZ"], ("o1n", "zn"))])
     caps = [(r, OTA_RES["RS"], ("senp", "mid")),
             (c, OTA_CAP["CC3"], ("k2p", "outp")), (c, OTA_CAP["CC2"], ("k1p", "outp")),
