@@ -46,9 +46,9 @@ C {lab_pin.sym} 240 60 0 0 {name=l21 lab=outn}
 C {lab_pin.sym} 240 80 0 0 {name=l22 lab=vcmb}
 C {lab_pin.sym} 240 100 0 0 {name=l23 lab=ibb}
 C {lab_pin.sym} 240 120 0 0 {name=l24 lab=vdd}
-C {lab_pin.sym} 240 140 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} 240 140 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 240 160 0 0 {name=l26 lab=vdd}
-T {integrator, Cc code 5 for its larger C2, the PGA load and the drawn wiring} 280 45 0 0 0.2 0.2 {}
+T {integrator, Cc code 7: its CM loop, which the drawn wiring slows, needs the lowest crossover} 280 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 680 0 0 0 {name=R1a0 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 -30 0 0 {name=l27 lab=inp}
 C {lab_pin.sym} 680 30 0 0 {name=l28 lab=r1a}

@@ -79,13 +79,13 @@ C {lab_pin.sym} 660 260 0 0 {name=l42 lab=pref2}
 C {lab_pin.sym} 700 230 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 700 260 0 0 {name=l44 lab=vdd}
 T {output stage reference} 620 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 260 0 0 {name=MIp l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 260 0 0 {name=MIp l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 230 0 0 {name=l45 lab=foldp}
 C {lab_pin.sym} 1000 260 0 0 {name=l46 lab=inp}
 C {lab_pin.sym} 1040 290 0 0 {name=l47 lab=tail}
 C {lab_pin.sym} 1040 260 0 0 {name=l48 lab=vss}
-T {input pair, 160 um2 against 1/f noise; W/L 40 keeps it out of weak inversion for IM3 and its gate capacitance off the summing node} 960 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 260 0 0 {name=MIn l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, W/L 80 for a low Vgs, so the tail keeps its headroom at ss_hot with the outputs on vcm (CM margin); 80 um2 of gate keeps the summing node light for the margin at ss_cold} 960 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 260 0 0 {name=MIn l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 230 0 0 {name=l49 lab=foldn}
 C {lab_pin.sym} 1340 260 0 0 {name=l50 lab=inn}
 C {lab_pin.sym} 1380 290 0 0 {name=l51 lab=tail}
@@ -376,3 +376,4 @@ C {sg13g2_pr/cap_cmim.sym} 0 2340 0 0 {name=CI model=cap_cmim w=45u l=45u m=1 sp
 C {lab_pin.sym} 0 2310 0 0 {name=l3025 lab=cmi}
 C {lab_pin.sym} 0 2370 0 0 {name=l3026 lab=vcm}
 T {3 pF integrates the slow path; tied to vcm so cmi starts at the balanced split} -60 2385 0 0 0.2 0.2 {}
+

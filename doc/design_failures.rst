@@ -21,12 +21,12 @@ With the first-cut op-amps in place, BQ1's Q read 0.607 against 0.541 and BQ2's 
 Stability margins of the first-cut compensation
 -----------------------------------------------
 
-With the biquads' op-amps at Cc code 2, stab at tt read a differential margin of 54.2 deg for BQ1's second op-amp at trim code 31 and common-mode margins of 41 to 48 deg in all four biquad places. The op-amp's common-mode loop runs through its first stage and so through the Miller capacitance, so its crossover falls as Cc rises. The biquads now tie Cc code 3, which lowers both crossovers. The PGA read 39 deg differential at 12 dB with no lead capacitor, because its summing node (about 0.45 pF with the op-amp's long-L input pair) sets a pole near 130 MHz. The lead capacitors are now 0.2 and 0.1 pF, switched as 11, 10 and 01 at 0, 6 and 12 dB, and the PGA's Cc codes are 7, 6, 4, 2 and 1 from 0 to 24 dB.
+With the biquads' op-amps at Cc code 2, stab at tt read a differential margin of 54.2 deg for BQ1's second op-amp at trim code 31 and common-mode margins of 41 to 48 deg in all four biquad places. The op-amp's common-mode loop runs through its first stage and so through the Miller capacitance, so its crossover falls as Cc rises. The biquads now tie Cc code 3, which lowers both crossovers. The differential margins of this entry were read by the stab bench before its input was made quiet (see "A loop-gain bench that read the chain's input") and are void; the common-mode margins stand. The PGA read 39 deg differential at 12 dB with no lead capacitor, because its summing node (about 0.45 pF with the op-amp's long-L input pair) sets a pole near 130 MHz. The lead capacitors are now 0.2 and 0.1 pF, switched as 11, 10 and 01 at 0, 6 and 12 dB, and the PGA's Cc codes are 7, 6, 4, 2 and 1 from 0 to 24 dB.
 
 PGA phase margin at 18 and 24 dB
 --------------------------------
 
-With no lead capacitor above 12 dB, stab at tt read a differential margin of 35 deg for the PGA at 24 dB and 38 deg at 18 dB with BQ1 at trim code 0, and 10 to 12 deg more at code 31. The PGA's input string is driven by BQ1's second op-amp, whose closed-loop output impedance rises with frequency and depends on its trim, and the summing node carries about 0.45 pF. A larger Cc (code 3 at 18 and 24 dB) gained only 3 deg. The full 0.3 pF lead at 12, 18 and 24 dB gave 72 deg at 24 dB. It also puts a closed-loop pole near 22 MHz at 24 dB, which lowers the chain's corner there to 4.77 MHz at tt, so the PGA keeps Cc codes 2 and 1 at 18 and 24 dB.
+With no lead capacitor above 12 dB, stab at tt read a differential margin of 35 deg for the PGA at 24 dB and 38 deg at 18 dB with BQ1 at trim code 0, and 10 to 12 deg more at code 31. The PGA's input string is driven by BQ1's second op-amp, whose closed-loop output impedance rises with frequency and depends on its trim, and the summing node carries about 0.45 pF. A larger Cc (code 3 at 18 and 24 dB) gained only 3 deg. The full 0.3 pF lead at 12, 18 and 24 dB gave 72 deg at 24 dB. It also puts a closed-loop pole near 22 MHz at 24 dB, which lowers the chain's corner there to 4.77 MHz at tt, so the PGA keeps Cc codes 2 and 1 at 18 and 24 dB. Every margin of this entry was read by the stab bench before its input was made quiet and is void.
 
 Transient operating point stalls
 --------------------------------
@@ -130,4 +130,99 @@ The im3 row at ss_hot is set by BQ1's first op-amp, whose summing node carries t
      - 53.7
      - 50.8 at trim code 31
 
-The wide pair's gate capacitance on the summing node and the drawn wiring put a second pole in this op-amp's loop near its crossover, which is highest at ss_cold. A 1.45 times larger bias (ib1 at 42 uA) latched the chain high at ss_hot. The drawn op-amp keeps the 80/2 um pair at Cc code 3, which meets the IM3 row but leaves the differential margin short at ss_cold, and raises the noise at ss_hot to 22.9 nV/rtHz.
+The wide pair's gate capacitance on the summing node and the drawn wiring put a second pole in this op-amp's loop near its crossover, which is highest at ss_cold. A 1.45 times larger bias (ib1 at 42 uA) latched the chain high at ss_hot. The drawn op-amp keeps the 80/2 um pair at Cc code 3, which meets the IM3 row but leaves the differential margin short at ss_cold, and raises the noise at ss_hot to 22.9 nV/rtHz. The differential margins of the table were read by the stab bench before its input was made quiet and are void; the same op-amp reads 78 to 94 deg with the bench mended (extracted at tt, schematic at ss_hot).
+
+A loop-gain bench that read the chain's input
+---------------------------------------------
+
+The stab bench built its probed chain with the chain benches' default input source, which carries ``ac 1``. Every AC run of the double injection therefore added the chain's response to its input to the response to the probe, and the differential loop gains read near -1 at 1 MHz (about 0 dB and 180 deg) in every place, where an op-amp in feedback has 20 to 50 dB. The bench had done so since the first cut, so every differential margin recorded before, including the rows' figures in the CI runs (39.9 to 50.8 deg on e6086e2), came from this fault; the common-mode margins were not touched, as the input is differential. The fault showed while the PGA's 43 deg at 24 dB was traced: its "loop gain" stayed within 2 dB of 0 dB from 1 to 17 MHz. With the source's AC part removed (``stab.QUIET_SOURCE``), the same run (schematic, ss_hot, 24 dB, trim code 0) reads 113 deg at 9.1 MHz with 17.9 dB at 1 MHz for the PGA, and 105 and 78 deg for BQ1's op-amps. tests/test_stab.py now runs an ideal loop (gain 100, divider 0.5, 1 kOhm into 20 kOhm) through the bench's own probes, runs and formula with the input source beside it and expects 47.62; with ``ac 1`` on that source it reads 0.001.
+
+A slow CMFB path: the trials
+----------------------------
+
+The start-up row missed by 33 to 92 mV on the sink-side CMFB, whose static error is the fold mirror's error (up to 2 ib of the 29 ib fold current, by corner and op-amp) over the fast pair's gm. Each trial below ran ``signoff sim CONFIG startup --corner C`` and ``stab`` at tt and ss_hot on the schematics (prototype netlists under build/, not kept), then the chosen one on the extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slow path
+     - Start-up (worst, mV)
+     - What went wrong
+   * - A 5T integrator (1 pF) driving a new sink MBF2, no fixed sink, fast sink 1 ib
+     - 645 at ss_hot
+     - the integrator's output fell into the pair's triode region; the op-amps latched low
+   * - The integrator's PMOS (MCI) adding current to the fast mirror's diode, MAL on the first-stage node
+     - 14 at tt, 6 at ss_cold; ff_cold oscillated at 44 MHz
+     - the latch detector, half on during start-up, joined the CM loop at full gain
+   * - The same with 2 pF and a 1/32 ib tail
+     - 56 at ss_cold
+     - too slow: cmi still moving 10 us after the ramp
+   * - The same with MAL back on the sinks, 1/16 ib tail
+     - 9.7 at ss_hot; tt oscillated at 39 MHz
+     - while the slow path lagged, the fast pair ran into the detector's threshold
+   * - The integrator shifting the fast pair's split (MC2b, three quarters of its reference side), 2 pF to vss
+     - 7.1
+     - CM margin 47.6 deg at ss_hot in BQ1's first op-amp (56.7 before): the slow path's crossover near 2 MHz
+   * - The same, 3 pF to vcm, W/L 0.1 pair at 1/32 ib
+     - 33 at ss_cold
+     - BQ2's slow paths (ib near 10 uA) still moving 10 us after the ramp
+   * - The same, 3 pF to vcm, W/L 0.05 pair at 1/16 ib (as built)
+     - 6.0
+     - none in start-up; see below for the CM margin
+
+The built path keeps the fast CMFB, its range and its latch detectors as they were, so the latch escapes found before still hold, and it starts with cmi at vcm, where the split is balanced. Degenerating the fast pair (2.5 and 5 kOhm) to lower its gain latched every op-amp at ss_hot.
+
+BQ1's first op-amp: its tail headroom and its pair
+--------------------------------------------------
+
+With the slow CMFB path, BQ1's first op-amp sits with its outputs on vcm (0.67 V at ss_hot), where the sink-side CMFB had left them 38 mV higher. Its inputs then sit near 0.61 V, between the chain's input common mode (vdd/2) and its outputs, and its tail near 0.14 V, where the 25 ib tail source leaves saturation. The inputs follow the outputs' common mode through the filter resistors, so a tail source in triode feeds the output common mode back through the input pair, against the CMFB. stab read 32.3 deg common-mode margin at ss_hot and trim code 31 on the schematic (45.0 before). Each trial below changed bb_ota1 alone and ran ``signoff sim CONFIG stab --corner C`` on the schematics (prototype netlists under build/, not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bb_ota1
+     - CM margin at ss_hot (deg)
+     - Differential margin at ss_cold (deg)
+     - Other
+   * - 80/2 um pair, Cc code 3 (before)
+     - 32.3
+     -
+     -
+   * - vcm1 raised by 20 and 40 mV (bb_bias)
+     - 49.0 to 51.1 at trim code 0, 40.3 at code 31
+     -
+     - moves every op-amp's outputs
+   * - Tail source 1200/2 um, or 800/1 um
+     -
+     -
+     - every op-amp latched in the operating point (loop gains below -20 dB)
+   * - 160/2 um pair, Cc code 3
+     - 56.8
+     - 38.0 at 284 MHz
+     - IM3 at ss_hot 56.2 dB
+   * - 160/2 um pair, Cc code 2
+     - 50.6
+     -
+     -
+   * - 160/2 um pair, Cc code 4
+     - 61.2
+     - 49.7
+     -
+   * - 160/2 um pair, Cc code 3, zero resistor 2/3 um
+     - 59.1
+     - 35.2
+     -
+   * - 120/2 um pair, Cc code 3
+     - 52.9
+     - 46.3
+     -
+   * - 120/1.5 um pair, Cc code 3
+     - 55.3
+     - 46.0
+     -
+   * - 80/1 um pair, Cc code 3 (as built)
+     - 52.8
+     - 59.2
+     - noise at ss_hot 21.2 nV/rtHz
+
+A wider pair runs at a lower Vgs and gives the tail its headroom back; its gate capacitance on the summing node sets the margin at ss_cold, where this op-amp's loop crosses 0 dB again near 280 MHz. The 80/1 um pair keeps the gate area of 80 um2 at W/L 80.

@@ -20,7 +20,7 @@ OTA = {
 OTA_CAP = {"CC0": (20, 20), "CC1": (20, 20), "CC2": (20, 40), "CC3": (40, 40), "CS": (12, 12), "CI": (45, 45)}
 OTA_RES = {"RZ": (2, 1.5), "RS": (0.5, 40)}
 # The first op-amp (bb_ota1) differs in its input pair and zero resistors only
-OTA1 = dict(OTA, MI=(80, 2, 8))
+OTA1 = dict(OTA, MI=(80, 1, 8))
 OTA1_RES = dict(OTA_RES)
 
 # Capacitor array: unit, bit switches and hold devices per bit (16, 8, 4, 2, 1 units)
@@ -494,7 +494,7 @@ OTA_MAPS = {
     "x1": {"vdd": "vdd", "vss": "vss", "inp": "s1b", "inn": "s1a", "outp": "b1p", "outn": "b1n",
            "senp": "b1p", "senn": "b1n", "vcm": "vcma", "ib": "iba", "cc2": "vss", "cc1": "vdd", "cc0": "vdd"},
     "x2": {"vdd": "vdd", "vss": "vss", "inp": "s2b", "inn": "s2a", "outp": "outp", "outn": "outn",
-           "senp": "outp", "senn": "outn", "vcm": "vcmb", "ib": "ibb", "cc2": "vdd", "cc1": "vss", "cc0": "vdd"},
+           "senp": "outp", "senn": "outn", "vcm": "vcmb", "ib": "ibb", "cc2": "vdd", "cc1": "vdd", "cc0": "vdd"},
 }
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcma", "vcmb", "iba", "ibb",
          "trim4", "trim3", "trim2", "trim1", "trim0"]
