@@ -87,12 +87,12 @@ test: pytest signoff
 # Sweeps outside CI, each writing build/NAME/results.txt
 .PHONY: crossings mismatch
 
-# CROSSING=NAME runs one crossing, and SAMPLES=N fewer samples, to try a change
+# CROSSING=NAME runs one crossing, SAMPLES=N fewer samples, to try a change, and JOBS=N more parallel runs
 crossings: netlists lvs ctrl
 	$(PYTHON) -m pewbb.sweeps crossings $(if $(CROSSING),--crossing $(CROSSING))
 
 mismatch: netlists ctrl
-	$(PYTHON) -m pewbb.sweeps mismatch $(if $(SAMPLES),--samples $(SAMPLES))
+	$(PYTHON) -m pewbb.sweeps mismatch $(if $(SAMPLES),--samples $(SAMPLES)) $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build

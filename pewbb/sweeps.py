@@ -84,9 +84,9 @@ def figures(summary):
     return found or None
 
 
-def simulate(config, benches, out, options):
+def simulate(config, benches, out, options, jobs=CORES):
     """Run signoff sim, echo its lines, and return them with its exit code."""
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "-j", str(CORES), "--out", str(out.relative_to(ROOT)), *options]
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "-j", str(jobs), "--out", str(out.relative_to(ROOT)), *options]
     print("$ " + " ".join(command), flush=True)
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     lines = []
@@ -139,11 +139,11 @@ def summary(values, sense):
     return statistics.fmean(values), statistics.stdev(values), worst
 
 
-def mismatch(samples):
+def mismatch(samples, jobs=CORES):
     """The chain's output offset, output common mode and IM3 over fixed-seed mismatch samples at typical."""
     config = generated("pewbaseband", "mismatch_pewbaseband", "mismatch", mismatch_tables(samples))
     out = BUILD / "mismatch" / "signoff"
-    lines, code = simulate(config, ["offset", "im3"], out, ["--corner", "tt", "--samples", str(samples)])
+    lines, code = simulate(config, ["offset", "im3"], out, ["--corner", "tt", "--samples", str(samples)], jobs)
     results = [f"# make mismatch: {samples} fixed-seed mismatch samples at tt, BQ1 from its merged extraction",
                f"{'figure':14} {'unit':5} {'samples':>7} {'mean':>10} {'sigma':>10} {'worst':>10}"]
     failed = code != 0
@@ -179,10 +179,11 @@ def main(argv=None):
     parser.add_argument("sweep", choices=("crossings", "mismatch"))
     parser.add_argument("--crossing", action="append", default=[], help="this crossing alone (crossings only)")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples, 2 or more (mismatch only)")
+    parser.add_argument("--jobs", type=int, default=CORES, help="parallel signoff jobs (mismatch only)")
     args = parser.parse_args(argv)
     if args.samples < 2:
         parser.error("--samples takes 2 or more")
-    results, failed = crossings(args.crossing) if args.sweep == "crossings" else mismatch(args.samples)
+    results, failed = crossings(args.crossing) if args.sweep == "crossings" else mismatch(args.samples, args.jobs)
 
     # Record every figure and failure, then print them
     path = BUILD / args.sweep / "results.txt"
