@@ -30,10 +30,10 @@ C {lab_pin.sym} -100 40 0 0 {name=l7 lab=b1p}
 C {lab_pin.sym} -100 60 0 0 {name=l8 lab=b1n}
 C {lab_pin.sym} -100 80 0 0 {name=l9 lab=vcma}
 C {lab_pin.sym} -100 100 0 0 {name=l10 lab=iba}
-C {lab_pin.sym} -100 120 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} -100 140 0 0 {name=l12 lab=vdd}
-C {lab_pin.sym} -100 160 0 0 {name=l13 lab=vdd}
-T {lossy integrator, Cc code 3} -60 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} -100 120 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} -100 140 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} -100 160 0 0 {name=l13 lab=vss}
+T {lossy integrator, Cc code 4: its loop crosses 0 dB again near 280 MHz at ss_cold on the drawn wiring} -60 45 0 0 0.2 0.2 {}
 C {bb_ota.sym} 340 0 0 0 {name=x2}
 C {lab_pin.sym} 440 0 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 440 20 0 0 {name=l15 lab=vss}

@@ -492,7 +492,7 @@ def switch_row(array):
 
 OTA_MAPS = {
     "x1": {"vdd": "vdd", "vss": "vss", "inp": "s1b", "inn": "s1a", "outp": "b1p", "outn": "b1n",
-           "senp": "b1p", "senn": "b1n", "vcm": "vcma", "ib": "iba", "cc2": "vss", "cc1": "vdd", "cc0": "vdd"},
+           "senp": "b1p", "senn": "b1n", "vcm": "vcma", "ib": "iba", "cc2": "vdd", "cc1": "vss", "cc0": "vss"},
     "x2": {"vdd": "vdd", "vss": "vss", "inp": "s2b", "inn": "s2a", "outp": "outp", "outn": "outn",
            "senp": "outp", "senn": "outn", "vcm": "vcmb", "ib": "ibb", "cc2": "vdd", "cc1": "vdd", "cc0": "vdd"},
 }
