@@ -30,10 +30,10 @@ C {lab_pin.sym} -100 40 0 0 {name=l7 lab=b1p}
 C {lab_pin.sym} -100 60 0 0 {name=l8 lab=b1n}
 C {lab_pin.sym} -100 80 0 0 {name=l9 lab=vcma}
 C {lab_pin.sym} -100 100 0 0 {name=l10 lab=iba}
-C {lab_pin.sym} -100 120 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} -100 140 0 0 {name=l12 lab=vss}
-C {lab_pin.sym} -100 160 0 0 {name=l13 lab=vss}
-T {lossy integrator, Cc code 4: its loop crosses 0 dB again near 280 MHz at ss_cold on the drawn wiring} -60 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} -100 120 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} -100 140 0 0 {name=l12 lab=vdd}
+C {lab_pin.sym} -100 160 0 0 {name=l13 lab=vdd}
+T {lossy integrator, Cc code 3: a larger Cc costs the IM3 row at ss_hot} -60 45 0 0 0.2 0.2 {}
 C {bb_ota.sym} 340 0 0 0 {name=x2}
 C {lab_pin.sym} 440 0 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 440 20 0 0 {name=l15 lab=vss}
@@ -49,92 +49,92 @@ C {lab_pin.sym} 240 120 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 240 140 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 240 160 0 0 {name=l26 lab=vdd}
 T {integrator, Cc code 7: its CM loop, which the drawn wiring slows, needs the lowest crossover} 280 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 680 0 0 0 {name=R1a0 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 0 0 0 {name=R1a0 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 -30 0 0 {name=l27 lab=inp}
 C {lab_pin.sym} 680 30 0 0 {name=l28 lab=r1a}
-T {R1 = R/2, two strips of 830 Ohm with their contacts} 620 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1020 0 0 0 {name=R1a1 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R1 = R/2, two strips of 789 Ohm with their contacts} 620 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 0 0 0 {name=R1a1 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 -30 0 0 {name=l29 lab=r1a}
 C {lab_pin.sym} 1020 30 0 0 {name=l30 lab=s1a}
-C {sg13g2_pr/rppd.sym} 1360 0 0 0 {name=R1b0 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1360 0 0 0 {name=R1b0 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 -30 0 0 {name=l31 lab=inn}
 C {lab_pin.sym} 1360 30 0 0 {name=l32 lab=r1b}
-C {sg13g2_pr/rppd.sym} 1700 0 0 0 {name=R1b1 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 0 0 0 {name=R1b1 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -30 0 0 {name=l33 lab=r1b}
 C {lab_pin.sym} 1700 30 0 0 {name=l34 lab=s1b}
-C {sg13g2_pr/rppd.sym} 2040 0 0 0 {name=RQa0 w=2u l=5.14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2040 0 0 0 {name=RQa0 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 -30 0 0 {name=l35 lab=b1p}
 C {lab_pin.sym} 2040 30 0 0 {name=l36 lab=rqa1}
-T {RQ 2.81 kOhm in four strips, low against Q enhancement} 1980 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2380 0 0 0 {name=RQa1 w=2u l=5.14u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RQ 2.67 kOhm in four strips, low against Q enhancement} 1980 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2380 0 0 0 {name=RQa1 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2380 -30 0 0 {name=l37 lab=rqa1}
 C {lab_pin.sym} 2380 30 0 0 {name=l38 lab=rqa2}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RQa2 w=2u l=5.14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RQa2 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 230 0 0 {name=l39 lab=rqa2}
 C {lab_pin.sym} 0 290 0 0 {name=l40 lab=rqa3}
-C {sg13g2_pr/rppd.sym} 340 260 0 0 {name=RQa3 w=2u l=5.14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 260 0 0 {name=RQa3 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 230 0 0 {name=l41 lab=rqa3}
 C {lab_pin.sym} 340 290 0 0 {name=l42 lab=s1a}
-C {sg13g2_pr/rppd.sym} 680 260 0 0 {name=RQb0 w=2u l=5.14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 260 0 0 {name=RQb0 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 230 0 0 {name=l43 lab=b1n}
 C {lab_pin.sym} 680 290 0 0 {name=l44 lab=rqb1}
-C {sg13g2_pr/rppd.sym} 1020 260 0 0 {name=RQb1 w=2u l=5.14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 260 0 0 {name=RQb1 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 230 0 0 {name=l45 lab=rqb1}
 C {lab_pin.sym} 1020 290 0 0 {name=l46 lab=rqb2}
-C {sg13g2_pr/rppd.sym} 1360 260 0 0 {name=RQb2 w=2u l=5.14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1360 260 0 0 {name=RQb2 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 230 0 0 {name=l47 lab=rqb2}
 C {lab_pin.sym} 1360 290 0 0 {name=l48 lab=rqb3}
-C {sg13g2_pr/rppd.sym} 1700 260 0 0 {name=RQb3 w=2u l=5.14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 260 0 0 {name=RQb3 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 230 0 0 {name=l49 lab=rqb3}
 C {lab_pin.sym} 1700 290 0 0 {name=l50 lab=s1b}
-C {sg13g2_pr/rppd.sym} 2040 260 0 0 {name=R3a0 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2040 260 0 0 {name=R3a0 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 230 0 0 {name=l51 lab=outn}
 C {lab_pin.sym} 2040 290 0 0 {name=l52 lab=r3a1}
-T {R3 = R = 3.32 kOhm in four strips, crossed for the loop inversion} 1980 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2380 260 0 0 {name=R3a1 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R3 = R = 3.15 kOhm in four strips (0.95 of 3.32 so that every corner trims inside the arrays), crossed for the loop inversion} 1980 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2380 260 0 0 {name=R3a1 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2380 230 0 0 {name=l53 lab=r3a1}
 C {lab_pin.sym} 2380 290 0 0 {name=l54 lab=r3a2}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R3a2 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R3a2 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 490 0 0 {name=l55 lab=r3a2}
 C {lab_pin.sym} 0 550 0 0 {name=l56 lab=r3a3}
-C {sg13g2_pr/rppd.sym} 340 520 0 0 {name=R3a3 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 520 0 0 {name=R3a3 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 490 0 0 {name=l57 lab=r3a3}
 C {lab_pin.sym} 340 550 0 0 {name=l58 lab=s1a}
-C {sg13g2_pr/rppd.sym} 680 520 0 0 {name=R3b0 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 520 0 0 {name=R3b0 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 490 0 0 {name=l59 lab=outp}
 C {lab_pin.sym} 680 550 0 0 {name=l60 lab=r3b1}
-C {sg13g2_pr/rppd.sym} 1020 520 0 0 {name=R3b1 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 520 0 0 {name=R3b1 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 490 0 0 {name=l61 lab=r3b1}
 C {lab_pin.sym} 1020 550 0 0 {name=l62 lab=r3b2}
-C {sg13g2_pr/rppd.sym} 1360 520 0 0 {name=R3b2 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1360 520 0 0 {name=R3b2 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 490 0 0 {name=l63 lab=r3b2}
 C {lab_pin.sym} 1360 550 0 0 {name=l64 lab=r3b3}
-C {sg13g2_pr/rppd.sym} 1700 520 0 0 {name=R3b3 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 520 0 0 {name=R3b3 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 490 0 0 {name=l65 lab=r3b3}
 C {lab_pin.sym} 1700 550 0 0 {name=l66 lab=s1b}
-C {sg13g2_pr/rppd.sym} 2040 520 0 0 {name=R2a0 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2040 520 0 0 {name=R2a0 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 490 0 0 {name=l67 lab=b1p}
 C {lab_pin.sym} 2040 550 0 0 {name=l68 lab=r2a1}
 T {R2 = R} 1980 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2380 520 0 0 {name=R2a1 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2380 520 0 0 {name=R2a1 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2380 490 0 0 {name=l69 lab=r2a1}
 C {lab_pin.sym} 2380 550 0 0 {name=l70 lab=r2a2}
-C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=R2a2 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=R2a2 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 750 0 0 {name=l71 lab=r2a2}
 C {lab_pin.sym} 0 810 0 0 {name=l72 lab=r2a3}
-C {sg13g2_pr/rppd.sym} 340 780 0 0 {name=R2a3 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 780 0 0 {name=R2a3 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 750 0 0 {name=l73 lab=r2a3}
 C {lab_pin.sym} 340 810 0 0 {name=l74 lab=s2a}
-C {sg13g2_pr/rppd.sym} 680 780 0 0 {name=R2b0 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 780 0 0 {name=R2b0 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 750 0 0 {name=l75 lab=b1n}
 C {lab_pin.sym} 680 810 0 0 {name=l76 lab=r2b1}
-C {sg13g2_pr/rppd.sym} 1020 780 0 0 {name=R2b1 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 780 0 0 {name=R2b1 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 750 0 0 {name=l77 lab=r2b1}
 C {lab_pin.sym} 1020 810 0 0 {name=l78 lab=r2b2}
-C {sg13g2_pr/rppd.sym} 1360 780 0 0 {name=R2b2 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1360 780 0 0 {name=R2b2 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 750 0 0 {name=l79 lab=r2b2}
 C {lab_pin.sym} 1360 810 0 0 {name=l80 lab=r2b3}
-C {sg13g2_pr/rppd.sym} 1700 780 0 0 {name=R2b3 w=2u l=6.115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 780 0 0 {name=R2b3 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 750 0 0 {name=l81 lab=r2b3}
 C {lab_pin.sym} 1700 810 0 0 {name=l82 lab=s2b}
 C {bb_capdac.sym} 2040 780 0 0 {name=xc1a0}

@@ -35,7 +35,7 @@ HOLD_P = (1, 0.13, 1)
 
 # Resistor strips
 STRIP_W = 2
-STRIP_L = {"R1": 6.115, "RQ": 5.14, "R3": 6.115, "R2": 6.115}
+STRIP_L = {"R1": 5.795, "RQ": 4.87, "R3": 5.795, "R2": 5.795}
 
 # Grid (the unit pitch leaves 0.6 um between Metal5 plates, rule M5.f)
 UNIT_PITCH = 10.14
@@ -492,7 +492,7 @@ def switch_row(array):
 
 OTA_MAPS = {
     "x1": {"vdd": "vdd", "vss": "vss", "inp": "s1b", "inn": "s1a", "outp": "b1p", "outn": "b1n",
-           "senp": "b1p", "senn": "b1n", "vcm": "vcma", "ib": "iba", "cc2": "vdd", "cc1": "vss", "cc0": "vss"},
+           "senp": "b1p", "senn": "b1n", "vcm": "vcma", "ib": "iba", "cc2": "vss", "cc1": "vdd", "cc0": "vdd"},
     "x2": {"vdd": "vdd", "vss": "vss", "inp": "s2b", "inn": "s2a", "outp": "outp", "outn": "outn",
            "senp": "outp", "senn": "outn", "vcm": "vcmb", "ib": "ibb", "cc2": "vdd", "cc1": "vdd", "cc0": "vdd"},
 }
