@@ -226,3 +226,50 @@ With the slow CMFB path, BQ1's first op-amp sits with its outputs on vcm (0.67 V
      - noise at ss_hot 21.2 nV/rtHz
 
 A wider pair runs at a lower Vgs and gives the tail its headroom back; its gate capacitance on the summing node sets the margin at ss_cold, where this op-amp's loop crosses 0 dB again near 280 MHz. The 80/1 um pair keeps the gate area of 80 um2 at W/L 80.
+
+BQ1's compensation on the extraction
+------------------------------------
+
+With the 80/1 um pair, BQ1's Cc codes were tried on the merged extraction, each with ``signoff sim signoff/pewbaseband.toml stab --corner C`` (every gain and both trim ends) and ``im3 --corner ss_hot``. The differential margin of the first op-amp is read at ss_cold, where its loop crosses 0 dB again near 280 MHz; its IM3 at ss_hot is the im3 row's worst corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cc codes (first, second), other change
+     - Diff. margin, first op-amp, ss_cold (deg)
+     - CM margin, first / second op-amp, worst corner (deg)
+     - IM3 at ss_hot (dB)
+   * - 3, 5
+     - 45.2
+     - 38.0 / 38.2 at ff_cold
+     -
+   * - 3, 7
+     -
+     - 39.6 / 46.1 (ss_hot, tt)
+     -
+   * - 4, 5
+     - 56.1
+     - 44.0 / 38.6 at ff_cold
+     -
+   * - 4, 7
+     - 56.1
+     - 44.0 / 44.7 at ff_cold
+     - 48.9 (trim code 0)
+   * - 5, 7
+     -
+     - 49.2 / 44.8 at ff_cold
+     - 45.4 (trim code 0)
+   * - 5, 7, ib2 1.29 times larger
+     -
+     - 49.3 / 43.5 at ff_cold
+     -
+   * - 3, 7, resistors at 0.95 (as built)
+     - 45.9
+     - 38.3 / 44.7 at ff_cold
+     - 52.8 (trim code 3)
+   * - 3, 7, resistors at 0.95, 80/2 um pair
+     - 53.4
+     - 40.5 / 44.7 at ff_cold
+     - 52.5 (trim code 1)
+
+A larger Cc in the first op-amp lowers both of its crossovers and so raises both margins, but its GBW then leaves more of the 10 and 17 MHz tones on its summing node (24 to 28 mV against 20), and the im3 row misses. The second op-amp gains CM margin with Cc and loses it with bias. BQ1 stays at codes 3 and 7, which keeps the im3 row and the trim range; both margins stand in signoff/pending with these figures. The slower op-amps had moved BQ1's f0 down until ss_hot trimmed at code 0, so BQ1's resistor strips went to 0.95 of their length.

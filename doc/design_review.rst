@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand through the requirements and the plan, and reported only faults that they could show. A second review of the plan added finding 9, and the review of the second step added findings 10 to 18 below. The table keeps each finding, the fix in the design, and the test or run that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand through the requirements and the plan, and reported only faults that they could show. A second review of the plan added finding 9, the review of the second step added findings 10 to 18, and findings 19 to 21 were found while the start-up row was mended. The table keeps each finding, the fix in the design, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ A second review worked cases through the measured first cut and the plan to draw
    * - 11
      - Common-mode margin. 40.4 deg at ff_cold and 45.0 at tt, with the CM loop through the Miller capacitance and a 15 pF CMFB capacitor.
      - Serious
-     - The CMFB capacitor is gone and the CM loop has a single path with its gain set low. The PGA and BQ2 keep 52 deg or more, but BQ1's op-amps read 38 to 48 deg on the extraction (49 to 55 on the schematic), because wiring on the outputs and on the sense node adds poles near the CM crossover. Open, in signoff/pending.
+     - The 15 pF capacitor is gone. The CMFB has a fast path on the sinks and a slow path on 3 pF that shifts the fast pair's split (finding 20). The PGA and BQ2 keep 51.9 deg or more, but BQ1's op-amps read 38.3 to 44.7 deg at ff_cold on the extraction (about 53 to 60 on the schematic), because the drawn wiring adds poles near the CM crossover, and the Cc that would raise them costs the im3 row (doc/design_failures.rst). Open, in signoff/pending.
      - pm_cm row at every corner (stab bench, which opens BQ1's loops on the flat extraction).
    * - 12
      - Op-amp area. Each op-amp held about 16,000 um2 of cap_cmim, 15 pF of it the CMFB capacitor, about twice the biquads' filter capacitance over the five op-amps.
@@ -110,13 +110,28 @@ A second review worked cases through the measured first cut and the plan to draw
    * - 17
      - Trim headroom with the resistor contacts. A one-device resistor hides (N-1) times 70 Ohm of contacts that the drawn strips add, which would move f0 by several codes after extraction.
      - Serious
-     - Every filter and PGA resistor is drawn in its schematic as the series strips of the layout, and the arrays have 30 fixed units. The CI run trims BQ1 at code 1 at ss_hot and 24 at ff_cold, so the three codes at the low end are not kept since BQ1's first op-amp went to its smaller pair; BQ1's resistors must drop by about 5% to recentre.
+     - Every filter and PGA resistor is drawn in its schematic as the series strips of the layout, and the arrays have 30 fixed units. BQ1's strips went to 0.95 of their length when the slower op-amps moved the ss_hot trim to code 0; ``signoff sim signoff/pewbaseband.toml im3 --corner ss_hot`` on the extraction then trims BQ1 at code 3.
      - trim codes printed by every chain bench at every corner (trim1_code, trim2_code).
    * - 18
      - Planted circuit faults can't reach a drawn block, whose layout script draws fixed sizes.
      - Moderate
      - The circuit fault is in bb_bias (ib5's mirror ten times too wide, caught by the power row), and the layout fault is in the layout script (R3 drawn uncrossed, caught by LVS).
      - faults check of both configurations.
+   * - 19
+     - The stab bench kept the chain's input source with its ``ac 1``, so each double-injection run added the chain's response to its input, and every differential loop gain read near -1 at 1 MHz. Every differential margin recorded before (39.9 to 50.8 deg in the CI run of e6086e2) came from it, and so did the Cc choices made on them.
+     - Serious
+     - The probed chain's source has no AC part (``stab.QUIET_SOURCE``). The PGA reads 65.8 deg or more at every gain; BQ1's first op-amp reads 45.9 deg at ss_cold on the extraction and stands in signoff/pending.
+     - tests/test_stab.py (an ideal loop of known gain through the bench's probes, runs and formula; the probed chain's input has no AC part); pm_diff row.
+   * - 20
+     - Start-up. The sink-side CMFB left a static error of the output common mode equal to the fold mirror's error over the fast pair's gm: 33 to 92 mV against 20.
+     - Serious
+     - A slow error pair (W/L 0.05 at 1/16 ib, mirror load) integrates mid - vcm on 3 pF tied to vcm and moves three quarters of the fast pair's reference side (MC2b). The fast path, its range and the latch detectors are as they were. The trials, with the ones that latched or oscillated, are in doc/design_failures.rst.
+     - startup row at every corner (startup deck, 10 us after a 1 us ramp).
+   * - 21
+     - BQ1's first op-amp with its outputs on vcm. Its inputs sit near 0.61 V at ss_hot and its tail near 0.14 V, where the tail source leaves saturation and the input pair feeds the output common mode back against the CMFB: 32 deg CM margin on the schematic with the 80/2 um pair.
+     - Serious
+     - An 80/1 um pair (W/L 80, the same gate area) lowers Vgs and gives the tail its headroom back, and keeps the summing node light for the differential margin at ss_cold.
+     - pm_cm and pm_diff rows (stab bench); doc/design_failures.rst records the pairs tried.
 
 Switch on-resistance at ss_cold
 -------------------------------
