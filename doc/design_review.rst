@@ -85,7 +85,7 @@ A second review worked cases through the measured first cut and the plan to draw
    * - 12
      - Op-amp area. Each op-amp held about 16,000 um2 of cap_cmim, 15 pF of it the CMFB capacitor, about twice the biquads' filter capacitance over the five op-amps.
      - Moderate
-     - The CMFB capacitor is removed, so an op-amp holds 6,688 um2. The README's block table gives each block's capacitor area.
+     - The 15 pF CMFB capacitor is removed. An op-amp now holds 8,713 um2, of which 2,025 um2 are the 3 pF of the slow CMFB path that the start-up row needed (finding 20). The README's block table gives each block's capacitor area.
      - README block table, summed from the schematic netlists.
    * - 13
      - A device note that did not match the netlist: bb_ota's input pair read "gm/Id 14 at 2.2 mA" where BQ1's first op-amp ran its tail at about 0.48 mA.
@@ -100,7 +100,7 @@ A second review worked cases through the measured first cut and the plan to draw
    * - 15
      - CI time. The chain transients took most of 28 minutes, and the extracted BQ1 holds every finger and unit as a device.
      - Serious
-     - The chain simulates a merged extraction (292 transistors and 64 MIM devices from 1638 fingers and 716 units), which signoff's pex check accepts. The trim search predicts its codes from 1/(30 + code) and takes 6 or 7 AC runs.
+     - The chain simulates a merged extraction (304 transistors and 66 MIM devices from 1632 fingers and 718 units), which signoff's pex check accepts. The trim search predicts its codes from 1/(30 + code) and takes 6 or 7 AC runs.
      - The CI time in the closing note; signoff's pex check of bb_bq1.
    * - 16
      - stab on a flat extraction finds no bb_ota instance, and splitting the output nets by name would put the CMFB sense resistors on the driver side.
@@ -179,7 +179,7 @@ Each trim bit's resistance scales with its capacitance, so every bit has the sam
 Crossings
 ---------
 
-``make crossings`` ran once on commit e6086e2, with every block from its schematic (``--schematic``) and BQ1's bench with its extraction. The table gives the worst value of each figure, failures included.
+``make crossings`` ran once on commit 2102b11, with every block from its schematic (``--schematic``) and BQ1's bench with its extraction; build/crossings/results.txt holds every figure. The table gives the worst value of each figure, failures included. An earlier run on e6086e2, before the slow CMFB path and the mended stab bench, missed the start-up row at every crossing (39.8 to 101.6 mV).
 
 .. list-table::
    :header-rows: 1
@@ -192,35 +192,35 @@ Crossings
      - Switch Ron (Ohm)
      - bq1 f0 (MHz)
    * - ss, 1.08 V, 0 C, typical passives
-     - 4.82 to 5.22
-     - 56.7
-     - 54.2
-     - 39.8 (missed)
+     - 4.81 to 5.22
+     - 54.3 (missed)
+     - 53.3
+     - 1.7
      - 1730
      - 5.04
    * - ff, 1.08 V, 85 C
-     - 4.85 to 5.25
-     - 38.3 (missed)
-     - 50.7
-     - 101.6 (missed)
+     - 4.86 to 5.24
+     - 65.5
+     - 51.4
+     - 7.2
      - 570
-     - 5.05
+     - 5.04
    * - ss, 1.2 V, res and cap bcs
-     - 4.91 to 5.20
-     - 38.8 (missed)
-     - 52.7
-     - 40.7 (missed)
+     - 4.88 to 5.18
+     - 64.2
+     - 51.7
+     - 3.2
      - 917
-     - 4.97
+     - 5.00
    * - ff, 1.2 V, res and cap wcs
-     - 4.84 to 5.22
-     - 51.4 (missed)
-     - 54.5
-     - 41.7 (missed)
+     - 4.87 to 5.25
+     - 67.7
+     - 53.2
+     - 5.9
      - 426
-     - 5.05
+     - 5.01
 
-The attenuation at 20 MHz is 46.3 dB or more at every crossing. The misses are the ones that the locked corners show too (the PGA's margin at 24 dB and the static CM offset of the CMFB), and they stand in signoff/pending under their rows.
+The attenuation at 20 MHz is 46.0 dB or more at every crossing. The one miss, the differential margin at ss, 1.08 V and 0 C, is in BQ1's first op-amp at trim code 31 (its loop crosses 0 dB again near 390 MHz on the schematic), the same loop that misses at ss_cold on the extraction; it stands under the pm_diff row in signoff/pending. The margins of this table are from the schematic BQ1 and are higher than the extraction's (the locked corners' figures are in the README).
 
 Mismatch
 --------

@@ -9,7 +9,7 @@ The first biquad, bb_bq1, is drawn by one KLayout script, ``layout/bb_bq1.py``, 
 Floorplan
 ---------
 
-The block is 603 um wide and 390 um tall. From the top down it contains:
+The block is 614 um wide and 436 um tall. From the top down it contains:
 
 - the capacitor matrix, 58 by 12 unit cap_cmim (8.34 um square) on a 10.14 um pitch, of which the inner 56 by 10 are the 560 units of the eight arrays and the outer ring is dummies,
 - two rows of bit switches, one row for the a-side arrays and one for the b-side arrays, each array placed under its own columns,
@@ -25,7 +25,7 @@ The capacitor matrix is built from columns of ten units. Every column belongs to
 
 The resistor strips (rppd, 2 um wide) stand in one row at a 3 um pitch. The a and b strips of each resistor alternate in an ABBA pattern, and a dummy strip with both ends on vss sits at each end of the row.
 
-In each op-amp the input pair is split into eight interleaved segments (ABBAABBA). The folding sources, the output stage, its loads, the cascodes, the sink mirrors and the common-mode pair are each split into ABBA segments in one row. The NMOS mirrors that share the bias gate (ib) stand together in two rows. The PMOS of both latch detectors (MKP, MKH) and MAH are placed at the end of the load row, next to the common-mode loads. The Miller capacitors, the zero resistors and the sense resistors and capacitors of the two halves are placed mirror-symmetric about the middle of their rows.
+In each op-amp the input pair is split into eight interleaved segments (ABBAABBA). The folding sources, the output stage, its loads, the cascodes, the sink mirrors and the common-mode pair are each split into ABBA segments in one row. The NMOS mirrors that share the bias gate (ib) stand together in two rows. The PMOS of both latch detectors (MKP, MKH) and MAH are placed at the end of the load row, next to the common-mode loads. The fast common-mode pair's reference side (MC2a at vcm, MC2b at cmi) stands between the two halves of its sense side (MC1); the slow pair (MD1, MD2) follows it in the signal row, its mirror (MDL1, MDL2) ends the load row, and its 3 pF capacitor (CI) ends the fold row. The Miller capacitors, the zero resistors and the sense resistors and capacitors of the two halves are placed mirror-symmetric about the middle of their rows.
 
 Ports
 -----
@@ -58,13 +58,13 @@ Results
      - match
      - 11 s
    * - Area from LVS (bb_bq1.area_um2)
-     - 235,810 um2
+     - 268,010 um2
      -
    * - Extraction (``build/extracted/bb_bq1.spice``)
-     - 2,392 devices, 12.1 pF of wiring capacitance
+     - 2,388 devices, 12.7 pF of wiring capacitance
      - 9 s
 
-Magic's netlist holds every finger and every unit capacitor as a device (1638 transistor fingers, 716 MIM capacitors and 38 rppd strips), including 208 shorted dummy units and the two dummy strips. Its largest wiring capacitances are 0.38 pF from each bias input (iba, ibb) to vss, 0.36 pF from each output to vss, 0.26 pF between outp and outn and 0.19 pF between s2a and s2b. The last two come from the interleaving, because every a and b column of a C2 pair lies beside its opposite half.
+Magic's netlist holds every finger and every unit capacitor as a device (1632 transistor fingers, 718 MIM capacitors and 38 rppd strips), including 208 shorted dummy units and the two dummy strips. On the drawing before the slow CMFB path was added (not remeasured since), its largest wiring capacitances were 0.38 pF from each bias input (iba, ibb) to vss, 0.36 pF from each output to vss, 0.26 pF between outp and outn and 0.19 pF between s2a and s2b. The last two come from the interleaving, because every a and b column of a C2 pair lies beside its opposite half.
 
 Rebuilding
 ----------
@@ -77,7 +77,7 @@ Extract Magic's netlist and merge it into the netlist that the chain's benches s
 
     make extracted
 
-The merge (pewbb/merge.py) joins parallel fingers and MIM units of the same nets and size into one device each, drops fully shorted dummies and keeps every wiring capacitance, so 1638 fingers become 292 transistors and 716 units become 64 MIM devices. A chain AC run then takes about 8 s instead of about 75 s. Run DRC, LVS and signoff's check of the merged netlist::
+The merge (pewbb/merge.py) joins parallel fingers and MIM units of the same nets and size into one device each, drops fully shorted dummies and keeps every wiring capacitance, so 1632 fingers become 304 transistors and 718 units become 66 MIM devices. A chain AC run then takes about 8 s instead of about 75 s. Run DRC, LVS and signoff's check of the merged netlist::
 
     signoff run signoff/bb_bq1.toml --only drc,lvs,pex
 

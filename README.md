@@ -18,36 +18,36 @@ BQ1 is drawn (layout/bb_bq1.py, doc/layout.rst) and every chain bench simulates 
 
 | Block | File | Ports | cap_cmim (um2) |
 |---|---|---|---|
-| bb_ota | cells/bb_ota.sch | vdd vss inp inn outp outn senp senn vcm ib cc2 cc1 cc0 | 6,688 |
-| bb_ota1 | cells/bb_ota1.sch | as bb_ota | 6,688 |
+| bb_ota | cells/bb_ota.sch | vdd vss inp inn outp outn senp senn vcm ib cc2 cc1 cc0 | 8,713 |
+| bb_ota1 | cells/bb_ota1.sch | as bb_ota | 8,713 |
 | bb_capdac | cells/bb_capdac.sch | a b t4 t3 t2 t1 t0 vdd vss | 4,243 |
-| bb_bq1 | cells/bb_bq1.sch, layout/bb_bq1.py | vdd vss inp inn outp outn vcma vcmb iba ibb trim4 ... trim0 | 47,319 |
-| bb_pga | cells/bb_pga.sch | vdd vss inp inn outp outn vcm ib sel4 ... sel0 cc2 cc1 cc0 lead1 lead0 | 7,084 |
-| bb_bq2 | cells/bb_bq2.sch | as bb_bq1 | 38,833 |
+| bb_bq1 | cells/bb_bq1.sch, layout/bb_bq1.py | vdd vss inp inn outp outn vcma vcmb iba ibb trim4 ... trim0 | 51,369 |
+| bb_pga | cells/bb_pga.sch | vdd vss inp inn outp outn vcm ib sel4 ... sel0 cc2 cc1 cc0 lead1 lead0 | 9,109 |
+| bb_bq2 | cells/bb_bq2.sch | as bb_bq1 | 42,883 |
 | bb_bias | cells/bb_bias.sch | vdd vss iref ib1 ... ib5 vcm1 vcm2 | 2,592 |
 | bb_ctrl | rtl/bb_ctrl.sv | gain[2:0] in, sel[4:0], cc[2:0], lead[1:0] out | |
 | bb_chain | chain/bb_chain.spice | vdd vss inp inn outp outn iref gain2 gain1 gain0 trim1_4 ... trim1_0 trim2_4 ... trim2_0 | |
 
-The capacitor areas are the drawn cap_cmim of each schematic, the block's cells included, and the chain holds about 95,800 um2 of them (the first cut held about 127,000). BQ1's whole area from LVS is 235,810 um2 (603 by 391 um). The bench sources 10 uA into iref. The digital pins take CMOS levels from 0 to vdd, and the decoder bb_ctrl runs from the same supply. Gain codes 4 to 7 all give 24 dB.
+The capacitor areas are the drawn cap_cmim of each schematic, the block's cells included, and the chain holds about 106,000 um2 of them (the first cut held about 127,000); 2,025 um2 of each op-amp's is the slow CMFB path's 3 pF. BQ1's whole area from LVS is 268,010 um2 (614 by 436 um). The bench sources 10 uA into iref. The digital pins take CMOS levels from 0 to vdd, and the decoder bb_ctrl runs from the same supply. Gain codes 4 to 7 all give 24 dB.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pewbaseband.toml`, run by `.ci/run` in a fresh clone of commit e6086e2. BQ1 is simulated from its merged extraction and every other block from its schematic, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner.
+Every figure below comes from `signoff run signoff/pewbaseband.toml`, run by `.ci/run` in a fresh clone of commit 2102b11. BQ1 is simulated from its merged extraction and every other block from its schematic, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| -3 dB corner, five gains (MHz) | 4.6 to 5.4 | 4.88 to 5.21 | 4.82 to 5.33 | 4.79 to 5.26 | 4.93 to 5.14 |
-| Attenuation at 20 MHz, five gains (dB) | 35 or more | 46.6 | 48.0 | 48.8 | 46.0 |
-| Input noise at 1 MHz, 24 dB (nV/rtHz) | 25 or less | 19.2 | 22.9 | 18.8 | 17.2 |
-| IM3 below the 3 MHz tone, 0 dB (dB) | 50 or more | 66.9 | 53.7 | 54.6 | 74.9 |
-| Differential phase margin, every op-amp (deg) | 55 or more | 40.8 | 40.7 | 50.8 | 39.9 |
-| Common-mode phase margin, every op-amp (deg) | 45 or more | 42.2 | 32.5 | 45.1 | 41.6 |
+| -3 dB corner, five gains (MHz) | 4.6 to 5.4 | 4.89 to 5.22 | 4.79 to 5.30 | 4.81 to 5.29 | 4.92 to 5.13 |
+| Attenuation at 20 MHz, five gains (dB) | 35 or more | 46.2 | 47.8 | 48.3 | 45.8 |
+| Input noise at 1 MHz, 24 dB (nV/rtHz) | 25 or less | 17.8 | 21.0 | 17.5 | 15.9 |
+| IM3 below the 3 MHz tone, 0 dB (dB) | 50 or more | 64.4 | 52.8 | 54.0 | 72.8 |
+| Differential phase margin, every op-amp (deg) | 55 or more | 64.7 | 69.0 | 45.9 (missed) | 62.3 |
+| Common-mode phase margin, every op-amp (deg) | 45 or more | 40.9 (missed) | 40.3 (missed) | 49.5 | 38.3 (missed) |
 | Supply power at 24 dB (mW) | 12 or less | 10.87 |  |  |  |
-| Gain error at 1 MHz while the code steps (dB) | 0.5 or less | 0.137 | 0.220 | 0.137 | 0.084 |
-| Output common-mode error 10 us after the ramp (mV) | 20 or less | 33.5 | 92.1 | 39.7 | 32.7 |
-| IM3 over five mismatch samples at tt (dB) | 50 or more | 66.3 to 67.9 | | | |
+| Gain error at 1 MHz while the code steps (dB) | 0.5 or less | 0.133 | 0.204 | 0.134 | 0.077 |
+| Output common-mode error 10 us after the ramp (mV) | 20 or less | 4.5 | 4.0 | 1.8 | 6.0 |
+| IM3 over five mismatch samples at tt (dB) | 50 or more | 63.9 to 64.7 | | | |
 
-The trim search set codes 12 and 18 at tt, 1 and 10 at ss_hot, 4 and 9 at ss_cold, and 24 and 29 at ff_cold (trim1 and trim2). The noise stretch row (18 nV/rtHz) is missed at tt and ss_hot, and the IM3 stretch row (60 dB) at ss_hot and ss_cold. BQ1's own f0 after its trim search (the bq1 bench of `signoff run signoff/bb_bq1.toml`, extracted BQ1 with schematic loads) reads 5.05 MHz at tt, 4.95 at ss_hot, 4.95 at ss_cold and 5.01 at ff_cold, within 4.9 to 5.1. The whole CI run took 35 minutes on 8 cores and 164 minutes of CPU time, and its longest jobs are the stab bench (about 13 minutes a corner) and the im3 bench (about 9).
+The trim search set codes 14 and 18 at tt, 3 and 10 at ss_hot, 5 and 9 at ss_cold, and 27 and 29 at ff_cold (trim1 and trim2), in 5 to 7 AC runs. BQ1 keeps three codes at each end; BQ2 keeps two at ff_cold. The noise stretch row (18 nV/rtHz) is met at tt, ss_cold and ff_cold and missed at ss_hot, and the IM3 stretch row (60 dB) is missed at ss_hot and ss_cold. BQ1's own f0 after its trim search (the bq1 bench of `signoff run signoff/bb_bq1.toml`, extracted BQ1 with schematic loads) reads 5.02 MHz at tt, 5.03 at ss_hot, 5.00 at ss_cold and 4.97 at ff_cold, within 4.9 to 5.1. The whole CI run took 37 minutes on 8 cores, beside two sweeps that shared the machine, and 156 minutes of CPU time; its longest jobs are the stab bench (15 to 17 minutes a corner), the im3 bench (10 to 15) and the ac bench at ff_cold (20).
 
 ## Open items
 
