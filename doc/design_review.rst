@@ -220,7 +220,7 @@ Crossings
      - 426
      - 5.01
 
-The attenuation at 20 MHz is 46.0 dB or more at every crossing. The one miss, the differential margin at ss, 1.08 V and 0 C, is in BQ1's first op-amp at trim code 31 (its loop crosses 0 dB again near 390 MHz on the schematic), the same loop that misses at ss_cold on the extraction; it stands under the pm_diff row in signoff/pending. The margins of this table are from the schematic BQ1 and are higher than the extraction's (the locked corners' figures are in the README).
+The attenuation at 20 MHz is 46.0 dB or more at every crossing. The one miss, the differential margin at ss, 1.08 V and 0 C, is in BQ1's first op-amp at trim code 31 (54.3 deg where its loop crosses 0 dB near 350 MHz on the schematic), the same loop that misses at ss_cold on the extraction; it stands under the pm_diff row in signoff/pending. The margins of this table are from the schematic BQ1 and are higher than the extraction's (the locked corners' figures are in the README).
 
 Mismatch
 --------
