@@ -225,4 +225,26 @@ The attenuation at 20 MHz is 46.0 dB or more at every crossing. The one miss, th
 Mismatch
 --------
 
-``make mismatch`` was not completed on the design as it stands. A run on an earlier state of the op-amp (the CMFB as now, BQ1's first op-amp with its 160/1 um pair) was stopped after 23 offset samples and 7 IM3 samples, and gave an output offset at 24 dB of -5.5 mV mean, 17.2 mV sigma and 32.8 mV worst, an output common mode of -7.4 mV mean, 8.5 mV sigma and 25.7 mV worst from vdd/2, and IM3 of 69.5 dB mean and 68.5 dB worst. Those figures mix two builds of the netlists and are not those of this design. The IM3 row over five samples at tt reads 66.3 to 67.9 dB in the CI run.
+``make mismatch JOBS=3`` ran once on commit 2102b11: 30 fixed-seed mismatch samples at tt, BQ1 from its merged extraction and the other blocks from their schematics, with the chain at 24 dB and its input at its common mode for the offset, and at 0 dB for IM3. build/mismatch/results.txt holds every figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Worst
+   * - Differential output offset at 24 dB (mV)
+     - -0.83
+     - 23.5
+     - -46.6
+   * - Output common mode from vdd/2 at 24 dB (mV)
+     - 3.9
+     - 5.6
+     - 15.3
+   * - IM3 at 0 dB (dB)
+     - 64.3
+     - 0.59
+     - 62.4
+
+The offset at 24 dB, about 24 mV sigma and 47 mV worst over these samples, is what a later offset-correction loop must absorb; it is input offset of BQ1's first op-amp and the PGA's, multiplied by the chain's gain. The output common mode stays within 16 mV of vdd/2 with the slow CMFB path. IM3 moves by 2 dB at most from its value without mismatch (64.4 dB). The earlier partial run on a previous op-amp is superseded and no longer quoted.

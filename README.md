@@ -53,7 +53,7 @@ The trim search set codes 14 and 18 at tt, 3 and 10 at ss_hot, 5 and 9 at ss_col
 
 Every row that misses, and every part of the specification that is not built yet, stands in signoff/pending with its figure and its reason. Two rows miss, both in BQ1's op-amps on the extraction: the differential margin of the first op-amp at ss_cold, where its loop crosses 0 dB again near 280 MHz, and the common-mode margin of both at ff_cold and ss_hot, which the drawn wiring lowers by 10 to 15 deg against the schematic. A larger Cc in the first op-amp meets the differential margin but costs the im3 row, which is kept. The differential margins recorded before this step came from a fault of the stab bench (its input source carried an AC part) and are void. The bq1_f0 row of the drawn block is judged by signoff only when its loads are drawn too, so it stands as a 'tool:' row, with its figure met. The Python model, the decoder's own bench and flow, the model's and the logic's planted faults and the datasheet are not built yet.
 
-The switch on-resistance at ss_cold and the reviews' findings with the runs that cover them are in doc/design_review.rst, and the failures met while the circuits were brought up are in doc/design_failures.rst.
+The crossings (`make crossings`) and a 30-sample mismatch run (`make mismatch`), both on commit 2102b11, are recorded in doc/design_review.rst: the output offset at 24 dB is 23.5 mV sigma and 46.6 mV worst, and IM3 at tt 62.4 dB worst. The switch on-resistance at ss_cold and the reviews' findings with the runs that cover them are in doc/design_review.rst, and the failures met while the circuits were brought up are in doc/design_failures.rst.
 
 ## Commands
 
