@@ -347,7 +347,7 @@ C {lab_pin.sym} 1040 2050 0 0 {name=l3005 lab=dtail}
 C {lab_pin.sym} 1000 2080 0 0 {name=l3006 lab=ib}
 C {lab_pin.sym} 1040 2110 0 0 {name=l3007 lab=vss}
 C {lab_pin.sym} 1040 2080 0 0 {name=l3008 lab=vss}
-T {slow path tail, 1/16 ib: enough to slew cmi in a microsecond} 960 2125 0 0 0.2 0.2 {}
+T {slow path tail, 1/16 ib: cmi starts at vcm and needs only this to settle within a few microseconds of start-up} 960 2125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2080 0 0 {name=MD1 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2050 0 0 {name=l3009 lab=cmi}
 C {lab_pin.sym} 1340 2080 0 0 {name=l3010 lab=mid}

@@ -19,7 +19,7 @@ OTA = {
 # Op-amp capacitors (w, l) and resistors (w, l)
 OTA_CAP = {"CC0": (20, 20), "CC1": (20, 20), "CC2": (20, 40), "CC3": (40, 40), "CS": (12, 12), "CI": (45, 45)}
 OTA_RES = {"RZ": (2, 1.5), "RS": (0.5, 40)}
-# The first op-amp (bb_ota1) differs in its input pair and zero resistors only
+# The first op-amp (bb_ota1) differs in its input pair only
 OTA1 = dict(OTA, MI=(80, 1, 8))
 OTA1_RES = dict(OTA_RES)
 
