@@ -94,5 +94,25 @@ crossings: netlists lvs ctrl
 mismatch: netlists ctrl
 	$(PYTHON) -m pewbb.sweeps mismatch $(if $(SAMPLES),--samples $(SAMPLES)) $(if $(JOBS),--jobs $(JOBS))
 
+# Datasheet plots from runs at tt (matplotlib), and the figures table from the last signoff run
+.PHONY: plots figures area
+PLOT_BENCHES := ac noise im3
+
+plots: all
+	@for bench in $(PLOT_BENCHES); do \
+	  echo "== $$bench at tt"; \
+	  signoff sim signoff/pewbaseband.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+	$(PYTHON) -m pewbb.plots --commit $$(git rev-parse --short HEAD)
+
+figures:
+	@test -n "$(RUN)" || { echo "give the run that left the values, as RUN='...'"; exit 1; }
+	$(PYTHON) -m pewbb.figures signoff/pewbaseband.toml build/signoff/pewbaseband/spec/values.csv --run "$(RUN)" -o doc/figures_pewbaseband.rst
+	$(PYTHON) -m pewbb.figures signoff/bb_bq1.toml build/signoff/bb_bq1/spec/values.csv --run "$(RUN)" -o doc/figures_bb_bq1.rst
+
+# BQ1's area is its LVS bounding box (614 by 436 um); the rest scale their devices by BQ1's ratio
+area: netlists
+	$(PYTHON) -m pewbb.area --reference-um2 268010
+
 clean:
 	rm -rf build
