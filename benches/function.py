@@ -15,10 +15,11 @@ SAMPLE = 5e-9
 def main():
     folder, starts, codes = trim.for_bench("function")
 
-    # Step the gain code through the decoder while a 1 MHz tone runs
+    # Reset the register, then load each gain code with its own strobe while a 1 MHz tone runs
     pins = testbench.stepped_gain(codes["trim1"], codes["trim2"], CODES, STEP_SECONDS)
     stop = STEP_SECONDS * len(CODES)
-    body = testbench.tran_body(pins, testbench.one_tone(TONE, AMPLITUDE), "function", stop, SAMPLE, ("inp", "inn", "outp", "outn"), includes=starts)
+    body = testbench.tran_body(pins, testbench.one_tone(TONE, AMPLITUDE), "function", stop, SAMPLE, ("inp", "inn", "outp", "outn"),
+                               includes=starts, top="bb_chain")
     plot = raw.read(testbench.simulate(body, folder, "function", minutes=25, again=25)).plot("tran")
     time = plot.vector("time").real
     source = (plot.vector("v(inp)") - plot.vector("v(inn)")).real

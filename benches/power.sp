@@ -13,6 +13,12 @@ vcmin cmin 0 {vdd/2}
 rsp cmin inp 50
 rsn cmin inn 50
 
+* reset the gain register, then load code 4 (24 dB) on one strobe
+vreset_n dreset_n 0 pwl(0 0 20n 0 21n {vdd})
+vload dload 0 pwl(0 0 100n 0 101n {vdd} 150n {vdd} 151n 0)
+rreset_n dreset_n reset_n 1k
+rload dload load 1k
+
 * gain code 4 (24 dB), trim codes 13
 vgain2 dgain2 0 {vdd}
 vgain1 dgain1 0 0
@@ -40,12 +46,13 @@ rt20 dtrim0 trim2_0 1k
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-xdut vdd 0 inp inn outp outn iref gain2 gain1 gain0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
+xdut vdd 0 inp inn outp outn iref gain2 gain1 gain0 load reset_n trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
 + trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 bb_chain
 
 * take the idle current from a transient that starts from zero, settled after 4 us
 .tran 10n 5u uic
 .meas tran supply_ma avg par('-i(vdd)*1e3') from=4u to=5u
 .meas tran power_mw param='supply_ma*vdd'
+.meas tran tap_24db_v find v(xdut.sel4) at=5u
 
 .end

@@ -138,7 +138,7 @@ def opened(block, name):
 def probe_cells(folder):
     """The chain with every op-amp's outputs opened by a probe, as a file, and the probes."""
     cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    chain = subcircuit(testbench.CHAIN.read_text(), "bb_chain")
+    chain = testbench.direct_text("bb_chain")[0]
     texts, probes = [], []
     for place, cell in PLACES:
         text, amplifiers = broken(subcircuit(cells, cell), f"{cell}_probed")

@@ -14,6 +14,12 @@ vcmin cmin 0 pwl(0 0 1u {vdd/2})
 rsp cmin inp 50
 rsn cmin inn 50
 
+* hold the gain register in reset through the ramp, then load code 4 (24 dB) on one strobe
+vreset_n dreset_n 0 pwl(0 0 1.2u 0 1.201u {vdd})
+vload dload 0 pwl(0 0 1.3u 0 1.301u {vdd} 1.35u {vdd} 1.351u 0)
+rreset_n dreset_n reset_n 1k
+rload dload load 1k
+
 * gain code 4 (24 dB), trim codes 13
 rgain2 high gain2 1k
 rgain1 0 gain1 1k
@@ -33,7 +39,7 @@ rt20 high trim2_0 1k
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-xdut vdd 0 inp inn outp outn iref gain2 gain1 gain0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
+xdut vdd 0 inp inn outp outn iref gain2 gain1 gain0 load reset_n trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
 + trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 bb_chain
 
 .control

@@ -2,7 +2,7 @@
 
 .include ../build/ctrl/bb_ctrl.spice
 
-.subckt bb_chain vdd vss inp inn outp outn iref gain2 gain1 gain0
+.subckt bb_chain vdd vss inp inn outp outn iref gain2 gain1 gain0 load reset_n
 + trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0
 
 * bias and common-mode references
@@ -17,7 +17,7 @@ xpga vdd vss bq1p bq1n pgap pgan vcm1 ib3 sel4 sel3 sel2 sel1 sel0 cc2 cc1 cc0 l
 * second biquad, Q 1.307, gain 0.5, crossed at its input so that the chain does not invert
 xbq2 vdd vss pgan pgap outp outn vcm1 vcm2 ib4 ib5 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 bb_bq2
 
-* gain decoder
-xctrl vdd vss gain2 gain1 gain0 sel4 sel3 sel2 sel1 sel0 cc2 cc1 cc0 lead1 lead0 bb_ctrl
+* gain register, loaded on the rising edge of load
+xctrl vdd vss gain2 gain1 gain0 load reset_n sel4 sel3 sel2 sel1 sel0 cc2 cc1 cc0 lead1 lead0 bb_ctrl
 
 .ends bb_chain

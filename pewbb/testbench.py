@@ -16,6 +16,11 @@ IREF_AMPS = 10e-6
 GAINS_DB = (0, 6, 12, 18, 24)
 TT_CODE = 13
 
+# Register strobes: reset_n released, then each load strobe set after its gain code and held high
+RELEASE_SECONDS = 20e-9
+LOAD_DELAY = 100e-9
+LOAD_SECONDS = 50e-9
+
 # Direct iteration from the nodesets, then ngspice's transient operating point if that fails
 FROM_NODESETS = "optran 1 0 0 50n 20u 0"
 # Transient operating points from zero, tried in turn, since one step size can stall where another passes
@@ -38,10 +43,19 @@ def bits(code, width):
     return [(code >> index) & 1 for index in reversed(range(width))]
 
 
+def trim_names():
+    """Trim pins of bb_chain, most significant bit first."""
+    return [f"trim{block}_{index}" for block in (1, 2) for index in (4, 3, 2, 1, 0)]
+
+
 def pin_names():
     """Digital pins of bb_chain, most significant bit first."""
-    return (["gain2", "gain1", "gain0"] + [f"trim1_{index}" for index in (4, 3, 2, 1, 0)]
-            + [f"trim2_{index}" for index in (4, 3, 2, 1, 0)])
+    return ["gain2", "gain1", "gain0", "load", "reset_n"] + trim_names()
+
+
+def static_names():
+    """Digital pins of the chain without its register, most significant bit first."""
+    return list(CONTROL_PINS) + trim_names()
 
 
 def driven(names, levels):
@@ -57,9 +71,11 @@ def driven(names, levels):
 
 # The PGA's control nets in the chain, in the decoder's output order (sel[4:0], cc[2:0], lead[1:0])
 CONTROL_PINS = ("sel4", "sel3", "sel2", "sel1", "sel0", "cc2", "cc1", "cc0", "lead1", "lead0")
-# One case of the decoder, as rtl/bb_ctrl.sv writes it
-CASE = re.compile(r"(?m)^\s*(?:3'd(\d)|(default))\s*:\s*begin\s+sel\s*=\s*5'b([01]{5})\s*;\s*"
-                  r"cc\s*=\s*3'b([01]{3})\s*;\s*lead\s*=\s*2'b([01]{2})\s*;\s*end\b")
+# One case of the decode table, as rtl/bb_ctrl.sv writes it
+CASE = re.compile(r"(?m)^\s*(?:3'd(\d)|(default))\s*:\s*begin\s+next_sel\s*=\s*5'b([01]{5})\s*;\s*"
+                  r"next_cc\s*=\s*3'b([01]{3})\s*;\s*next_lead\s*=\s*2'b([01]{2})\s*;\s*end\b")
+# The chain with its register taken out, which the static benches simulate
+DIRECT = "bb_chain_direct"
 
 
 def decoded(gain, text=None):
@@ -86,14 +102,14 @@ def subcircuit(text, name):
     return match[0].replace("\n+", " ")
 
 
-def without_decoder(folder, name="bb_chain_direct", text=None):
-    """bb_chain with its decoder taken out and the PGA's control nets as pins, as a file, and its digital pins."""
+def direct_text(name=DIRECT, text=None):
+    """bb_chain with its register taken out and the PGA's control nets as pins, and its digital pins."""
     lines = subcircuit(CHAIN.read_text() if text is None else text, "bb_chain").split("\n")
     ports = lines[0].split()[2:]
     if ports[:7] != ["vdd", "vss", "inp", "inn", "outp", "outn", "iref"]:
         raise ValueError(f"bb_chain's ports begin {' '.join(ports[:7])}, not vdd vss inp inn outp outn iref")
 
-    # Find the decoder and the nets that it drives
+    # Find the register and the nets that it drives
     decoders = [line for line in lines if line.split() and line.split()[-1].lower() == "bb_ctrl"]
     if len(decoders) != 1:
         raise ValueError(f"bb_chain holds {len(decoders)} instances of bb_ctrl, not one")
@@ -110,22 +126,55 @@ def without_decoder(folder, name="bb_chain_direct", text=None):
             pins += outputs
         elif port not in inputs:
             pins.append(port)
-    # Drop the decoder and its label
+
+    # Drop the register and its label
     index = lines.index(decoders[0])
     body = [line for number, line in enumerate(lines[1:-1], 1)
             if number != index and not (number == index - 1 and line.startswith("*"))]
+    text = f"* bb_chain without its register\n.subckt {name} {' '.join(pins)}\n" + "\n".join(body) + f"\n.ends {name}\n"
+    return text, pins[7:]
+
+
+def without_decoder(folder, name=DIRECT, text=None):
+    """bb_chain with its register taken out and the PGA's control nets as pins, as a file, and its digital pins."""
+    text, pins = direct_text(name, text)
     path = pathlib.Path(folder) / f"{name}.spice"
-    path.write_text(f"* bb_chain without its decoder\n.subckt {name} {' '.join(pins)}\n" + "\n".join(body) + f"\n.ends {name}\n")
-    return path, pins[7:]
+    path.write_text(text)
+    return path, pins
 
 
 def static_pins(gain, trim1, trim2):
-    """Each digital pin held at 0 or vdd through its driver resistance."""
-    return driven(pin_names(), bits(gain, 3) + bits(trim1, 5) + bits(trim2, 5))
+    """The PGA's control nets at the RTL's decode of gain, and the trim pins, each held through its driver resistance.
+
+    A flip-flop's state is not defined by a DC operating point, so the static benches leave the
+    register out (DIRECT) and hold the levels that it would load."""
+    return driven(static_names(), decoded(gain) + bits(trim1, 5) + bits(trim2, 5))
+
+
+def register_pins(strobes, stop, edge_seconds=1e-9):
+    """reset_n asserted from the start and released at RELEASE_SECONDS, then one load strobe of LOAD_SECONDS at each time of strobes."""
+    release = f"0 0 {RELEASE_SECONDS:.6e} 0 {RELEASE_SECONDS + edge_seconds:.6e} {{vdd}}"
+    points = ["0 0"]
+    free = RELEASE_SECONDS + edge_seconds
+    for start in strobes:
+        if start <= free:
+            raise ValueError(f"a load strobe at {start:g} s overlaps reset or the strobe before it")
+        free = start + LOAD_SECONDS + edge_seconds
+        if free > stop:
+            raise ValueError(f"a load strobe at {start:g} s ends after the run's {stop:g} s")
+        points += [f"{start:.6e} 0", f"{start + edge_seconds:.6e} {{vdd}}",
+                   f"{start + LOAD_SECONDS:.6e} {{vdd}}", f"{free:.6e} 0"]
+    return "\n".join([
+        f"vreset_n dreset_n 0 pwl({release})",
+        f"rreset_n dreset_n reset_n {PIN_OHMS}",
+        f"vload dload 0 pwl({' '.join(points)})",
+        f"rload dload load {PIN_OHMS}",
+    ])
 
 
 def stepped_gain(trim1, trim2, codes, step_seconds, edge_seconds=1e-9):
-    """Gain pins stepping through codes every step_seconds, with real edges; trim pins static."""
+    """Gain pins stepping through codes every step_seconds, each code loaded by a strobe LOAD_DELAY after it is set,
+    after a reset at the start, all with real edges; trim pins static."""
     lines = []
     for position, name in enumerate(["gain2", "gain1", "gain0"]):
         points = []
@@ -137,22 +186,29 @@ def stepped_gain(trim1, trim2, codes, step_seconds, edge_seconds=1e-9):
                 points.append(f"{(index + 1) * step_seconds:.6e} {{{level}*vdd}}")
         lines.append(f"v{name} d{name} 0 pwl({' '.join(points)})")
         lines.append(f"r{name} d{name} {name} {PIN_OHMS}")
+    strobes = [index * step_seconds + LOAD_DELAY for index in range(len(codes))]
+    lines.append(register_pins(strobes, step_seconds * len(codes), edge_seconds))
     levels = bits(trim1, 5) + bits(trim2, 5)
-    for name, level in zip(pin_names()[3:], levels):
+    for name, level in zip(trim_names(), levels):
         lines.append(f"v{name} d{name} 0 {{{level}*vdd}}")
         lines.append(f"r{name} d{name} {name} {PIN_OHMS}")
     return "\n".join(lines)
 
 
-def chain(pins, source="vsig sig 0 dc 0 ac 1", supply="vdd vdd 0 {vdd}", iref=None, top="bb_chain", includes=(), ports=None):
+def chain(pins, source="vsig sig 0 dc 0 ac 1", supply="vdd vdd 0 {vdd}", iref=None, top=DIRECT, includes=(), ports=None):
     """The chain with its supply, reference current, differential source and ADC loads.
 
-    A top other than bb_chain comes from includes, with its digital pins in ports."""
+    The default top is the chain without its register, whose pins static_pins drives, and
+    bb_chain is the whole chain with its register, whose pins stepped_gain drives. Another
+    top comes from includes, with its digital pins in ports (by default those of DIRECT)."""
     iref = iref or f"iref vdd iref {IREF_AMPS}"
-    library = (stdcells(), CHAIN) if ports is None else ()
+    library = (stdcells(), CHAIN) if top == "bb_chain" else ()
+    ports = ports or (pin_names() if top == "bb_chain" else static_names())
+    definition = direct_text()[0] if top == DIRECT else ""
     more = "".join(f".include {path}\n" for path in (*library, *includes))
     return f"""
 {more}
+{definition}
 * supply and reference
 {supply}
 {iref}
@@ -172,7 +228,7 @@ rsn sn inn {SOURCE_OHMS} noisy=0
 cloadp outp 0 {LOAD_FARADS}
 cloadn outn 0 {LOAD_FARADS}
 
-xdut vdd 0 inp inn outp outn iref {' '.join(ports or pin_names())} {top}
+xdut vdd 0 inp inn outp outn iref {' '.join(ports)} {top}
 """
 
 
@@ -227,10 +283,10 @@ write {name}.raw inoise_spectrum onoise_spectrum
 """
 
 
-def tran_body(pins, source, name, stop, step, nodes, supply="vdd vdd 0 {vdd}", iref=None, uic=False, includes=()):
+def tran_body(pins, source, name, stop, step, nodes, supply="vdd vdd 0 {vdd}", iref=None, uic=False, includes=(), top=DIRECT):
     """A chain transient, written on an even grid of step so that a coherent DFT reads it as it is."""
     saved = " ".join(f"v({node})" for node in nodes)
-    return chain(pins, source=source, supply=supply, iref=iref, includes=includes) + f"""
+    return chain(pins, source=source, supply=supply, iref=iref, top=top, includes=includes) + f"""
 .control
 set num_threads=1
 {FROM_NODESETS if includes else ""}

@@ -4,23 +4,30 @@ import pytest
 
 from pewbb import testbench
 
-DECODER = """module bb_ctrl (input logic [2:0] gain, output logic [4:0] sel, output logic [2:0] cc, output logic [1:0] lead);
+DECODER = """module bb_ctrl (input logic [2:0] gain, input logic load, input logic reset_n,
+                output logic [4:0] sel, output logic [2:0] cc, output logic [1:0] lead);
+    logic [4:0] next_sel;
+    logic [2:0] next_cc;
+    logic [1:0] next_lead;
     always_comb begin
         case (gain)
-            3'd0:    begin sel = 5'b00001; cc = 3'b111; lead = 2'b11; end
-            3'd1:    begin sel = 5'b00010; cc = 3'b110; lead = 2'b10; end
-            default: begin sel = 5'b10000; cc = 3'b001; lead = 2'b01; end
+            3'd0:    begin next_sel = 5'b00001; next_cc = 3'b111; next_lead = 2'b11; end
+            3'd1:    begin next_sel = 5'b00010; next_cc = 3'b110; next_lead = 2'b10; end
+            default: begin next_sel = 5'b10000; next_cc = 3'b001; next_lead = 2'b01; end
         endcase
     end
+    always_ff @(posedge load or negedge reset_n)
+        if (!reset_n) {sel, cc, lead} <= 10'b00001_111_11;
+        else {sel, cc, lead} <= {next_sel, next_cc, next_lead};
 endmodule
 """
 
 CHAIN = """* test chain
-.subckt bb_chain vdd vss inp inn outp outn iref gain2 gain1 gain0
+.subckt bb_chain vdd vss inp inn outp outn iref gain2 gain1 gain0 load reset_n
 + trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0
 xpga vdd vss bq1p bq1n pgap pgan vcm1 ib3 sel4 sel3 sel2 sel1 sel0 cc2 cc1 cc0 lead1 lead0 bb_pga
-* gain decoder
-xctrl vdd vss gain2 gain1 gain0 sel4 sel3 sel2 sel1 sel0 cc2 cc1 cc0 lead1 lead0 bb_ctrl
+* gain register
+xctrl vdd vss gain2 gain1 gain0 load reset_n sel4 sel3 sel2 sel1 sel0 cc2 cc1 cc0 lead1 lead0 bb_ctrl
 .ends bb_chain
 """
 
@@ -52,7 +59,7 @@ def test_without_decoder(tmp_path):
     assert pins == list(testbench.CONTROL_PINS) + [f"trim{block}_{bit}" for block in (1, 2) for bit in (4, 3, 2, 1, 0)]
     text = path.read_text()
     assert ".subckt bb_chain_direct vdd vss inp inn outp outn iref sel4 sel3" in text
-    assert "bb_ctrl" not in text and "gain" not in text
+    assert "bb_ctrl" not in text and "gain" not in text and "load" not in text and "reset_n" not in text
     assert "xpga" in text and text.rstrip().endswith(".ends bb_chain_direct")
 
 
@@ -64,3 +71,55 @@ def test_without_decoder_refuses_other_chains(tmp_path):
         testbench.without_decoder(tmp_path, text=CHAIN.replace("lead1 lead0 bb_ctrl", "lead0 lead1 bb_ctrl"))
     with pytest.raises(ValueError, match="no .subckt"):
         testbench.without_decoder(tmp_path, text="* empty\n")
+
+
+def test_pins_follow_the_chain():
+    print("checking pin lists against chain/bb_chain.spice")
+    ports = testbench.subcircuit(testbench.CHAIN.read_text(), "bb_chain").split("\n")[0].split()[2:]
+    assert ports[7:] == testbench.pin_names()
+    assert testbench.pin_names()[:5] == ["gain2", "gain1", "gain0", "load", "reset_n"]
+    assert testbench.direct_text(text=CHAIN)[1] == testbench.static_names()
+
+
+def test_static_pins_drive_the_decode(monkeypatch, tmp_path):
+    print("checking static pins against the decode table")
+    (tmp_path / "bb_ctrl.sv").write_text(DECODER)
+    monkeypatch.setattr(testbench, "DECODER", tmp_path / "bb_ctrl.sv")
+    lines = testbench.static_pins(1, 13, 31).split("\n")
+    levels = {line.split()[0][1:]: line.split()[3] for line in lines if line.startswith("v")}
+    assert list(levels) == testbench.static_names()
+    assert [levels[name] for name in testbench.CONTROL_PINS] == [f"{{{bit}*vdd}}" for bit in (0, 0, 0, 1, 0, 1, 1, 0, 1, 0)]
+    assert [levels[f"trim1_{bit}"] for bit in (4, 3, 2, 1, 0)] == [f"{{{bit}*vdd}}" for bit in (0, 1, 1, 0, 1)]
+    assert all(levels[f"trim2_{bit}"] == "{1*vdd}" for bit in range(5))
+
+
+def pwl(text, name):
+    line = next(line for line in text.split("\n") if line.startswith(f"v{name} "))
+    numbers = line[line.index("pwl(") + 4:line.rindex(")")].replace("{vdd}", "1").replace("{1*vdd}", "1").replace("{0*vdd}", "0")
+    values = [float(word) for word in numbers.split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_stepped_gain_strobes_each_code():
+    print("checking reset and load strobes of the stepped gain")
+    text = testbench.stepped_gain(13, 13, (0, 4, 1), 4e-6)
+    reset = pwl(text, "reset_n")
+    assert reset[0] == (0, 0) and reset[-1][1] == 1
+    assert reset[-1][0] == pytest.approx(testbench.RELEASE_SECONDS + 1e-9)
+    load = pwl(text, "load")
+    rises = [time for (time, level), (_, before) in zip(load[1:], load) if level == 1 and before == 0]
+    assert rises == pytest.approx([step * 4e-6 + testbench.LOAD_DELAY + 1e-9 for step in range(3)])
+    # each strobe rises while its code is held on the gain pins
+    gain2 = pwl(text, "gain2")
+    assert gain2[1][1] == 0 and gain2[2] == pytest.approx((4e-6 + 1e-9, 1))
+    assert "rload dload load 1000" in text and "rreset_n dreset_n reset_n 1000" in text
+
+
+def test_register_pins_refuse_bad_strobes():
+    print("checking strobes that overlap or overrun")
+    with pytest.raises(ValueError, match="overlaps"):
+        testbench.register_pins([10e-9], 1e-6)
+    with pytest.raises(ValueError, match="overlaps"):
+        testbench.register_pins([100e-9, 120e-9], 1e-6)
+    with pytest.raises(ValueError, match="after the run"):
+        testbench.register_pins([990e-9], 1e-6)
