@@ -20,6 +20,10 @@ def main():
     stop = STEP_SECONDS * len(CODES)
     body = testbench.tran_body(pins, testbench.one_tone(TONE, AMPLITUDE), "function", stop, SAMPLE, ("inp", "inn", "outp", "outn"),
                                includes=starts, top="bb_chain")
+
+    # Take the operating point from zero with reset asserted, because direct iteration from the
+    # nodesets of the chain without its register stops at the first time step (at the gain pins)
+    body = body.replace(testbench.FROM_NODESETS, f"optran {testbench.FROM_ZERO[0]}")
     plot = raw.read(testbench.simulate(body, folder, "function", minutes=25, again=25)).plot("tran")
     time = plot.vector("time").real
     source = (plot.vector("v(inp)") - plot.vector("v(inn)")).real
