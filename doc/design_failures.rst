@@ -273,3 +273,8 @@ With the 80/1 um pair, BQ1's Cc codes were tried on the merged extraction, each 
      - 52.5 (trim code 1)
 
 A larger Cc in the first op-amp lowers both of its crossovers and so raises both margins, but its GBW then leaves more of the 10 and 17 MHz tones on its summing node (24 to 28 mV against 20), and the im3 row misses. The second op-amp gains CM margin with Cc and loses it with bias. BQ1 stays at codes 3 and 7, which keeps the im3 row and the trim range; both margins stand in signoff/pending with these figures. The slower op-amps had moved BQ1's f0 down until ss_hot trimmed at code 0, so BQ1's resistor strips went to 0.95 of their length.
+
+Function bench from the static chain's nodesets
+-----------------------------------------------
+
+When the gain decoder became a register, the function bench first kept its habit of solving the operating point by direct iteration from the nodesets of the trim search, which now come from the chain without its register. At tt that operating point stopped with 'timestep too small' at the first time step (ngspice named the gain2 node), both with the nodesets as written and with the lines of the missing control nets removed, and the bench then ran again from zero. The function bench now takes its operating point from zero at once (``optran 0 0 0 50n 20u 0``) with reset_n held low, which defines every flip-flop, and reads the same gain errors as the run from zero (0.087 to 0.133 dB at tt).

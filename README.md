@@ -6,7 +6,7 @@ pewbaseband is the receive baseband for the echo channel of a wearable ultrasoun
  inp/inn ─► BQ1 ──────────► PGA ──────────► BQ2 ──────────► outp/outn ─► ADC (2 pF a side)
             Tow-Thomas      0 to 24 dB      Tow-Thomas
             Q 0.541, x2     tap string      Q 1.307, x0.5
-            trim1[4:0]      sel, cc, lead ◄── bb_ctrl ◄── gain[2:0]      trim2[4:0]
+            trim1[4:0]      sel, cc, lead ◄── bb_ctrl ◄── gain[2:0], load, reset_n      trim2[4:0]
  iref ─► bb_bias: one current per op-amp, common-mode references 0.62 vdd and 0.5 vdd
 ```
 
@@ -25,10 +25,10 @@ BQ1 is drawn (layout/bb_bq1.py, doc/layout.rst) and every chain bench simulates 
 | bb_pga | cells/bb_pga.sch | vdd vss inp inn outp outn vcm ib sel4 ... sel0 cc2 cc1 cc0 lead1 lead0 | 9,109 |
 | bb_bq2 | cells/bb_bq2.sch | as bb_bq1 | 42,883 |
 | bb_bias | cells/bb_bias.sch | vdd vss iref ib1 ... ib5 vcm1 vcm2 | 2,592 |
-| bb_ctrl | rtl/bb_ctrl.sv | gain[2:0] in, sel[4:0], cc[2:0], lead[1:0] out | |
-| bb_chain | chain/bb_chain.spice | vdd vss inp inn outp outn iref gain2 gain1 gain0 trim1_4 ... trim1_0 trim2_4 ... trim2_0 | |
+| bb_ctrl | rtl/bb_ctrl.sv | gain[2:0], load, reset_n in, sel[4:0], cc[2:0], lead[1:0] out | |
+| bb_chain | chain/bb_chain.spice | vdd vss inp inn outp outn iref gain2 gain1 gain0 load reset_n trim1_4 ... trim1_0 trim2_4 ... trim2_0 | |
 
-The capacitor areas are the drawn cap_cmim of each schematic, the block's cells included, and the chain holds about 106,000 um2 of them (the first cut held about 127,000); 2,025 um2 of each op-amp's is the slow CMFB path's 3 pF. BQ1's whole area from LVS is 268,010 um2 (614 by 436 um). The bench sources 10 uA into iref. The digital pins take CMOS levels from 0 to vdd, and the decoder bb_ctrl runs from the same supply. Gain codes 4 to 7 all give 24 dB.
+The capacitor areas are the drawn cap_cmim of each schematic, the block's cells included, and the chain holds about 106,000 um2 of them (the first cut held about 127,000); 2,025 um2 of each op-amp's is the slow CMFB path's 3 pF. BQ1's whole area from LVS is 268,010 um2 (614 by 436 um). The bench sources 10 uA into iref. The digital pins take CMOS levels from 0 to vdd, and the gain register bb_ctrl runs from the same supply. It loads the decoded gain code on the rising edge of load, and reset_n (active low, asynchronous) sets 0 dB. Gain codes 4 to 7 all give 24 dB. The register, its timing, its testbench and its run through the OpenROAD flow are described in doc/logic.rst.
 
 ## Results
 
@@ -51,7 +51,7 @@ The trim search set codes 14 and 18 at tt, 3 and 10 at ss_hot, 5 and 9 at ss_col
 
 ## Open items
 
-Every row that misses, and every part of the specification that is not built yet, stands in signoff/pending with its figure and its reason. Two rows miss, both in BQ1's op-amps on the extraction: the differential margin of the first op-amp at ss_cold, where its loop crosses 0 dB again near 280 MHz, and the common-mode margin of both at ff_cold and ss_hot, which the drawn wiring lowers by 10 to 15 deg against the schematic. A larger Cc in the first op-amp meets the differential margin but costs the im3 row, which is kept. The differential margins recorded before this step came from a fault of the stab bench (its input source carried an AC part) and are void. The bq1_f0 row of the drawn block is judged by signoff only when its loads are drawn too, so it stands as a 'tool:' row, with its figure met. The Python model, the decoder's own bench and flow, the model's and the logic's planted faults and the datasheet are not built yet.
+Every row that misses, and every part of the specification that is not built yet, stands in signoff/pending with its figure and its reason. Two rows miss, both in BQ1's op-amps on the extraction: the differential margin of the first op-amp at ss_cold, where its loop crosses 0 dB again near 280 MHz, and the common-mode margin of both at ff_cold and ss_hot, which the drawn wiring lowers by 10 to 15 deg against the schematic. A larger Cc in the first op-amp meets the differential margin but costs the im3 row, which is kept. The differential margins recorded before this step came from a fault of the stab bench (its input source carried an AC part) and are void. The bq1_f0 row of the drawn block is judged by signoff only when its loads are drawn too, so it stands as a 'tool:' row, with its figure met. The Python model, the model's planted fault and the datasheet are not built yet.
 
 The crossings (`make crossings`) and a 30-sample mismatch run (`make mismatch`), both on commit 2102b11, are recorded in doc/design_review.rst: the output offset at 24 dB is 23.5 mV sigma and 46.6 mV worst, and IM3 at tt 62.4 dB worst. The switch on-resistance at ss_cold and the reviews' findings with the runs that cover them are in doc/design_review.rst, and the failures met while the circuits were brought up are in doc/design_failures.rst.
 
@@ -65,7 +65,7 @@ Pass the tests, which run the measurement code's tests with pytest and then `sig
 
     make test
 
-The project needs `signoff`, its sign-off tool, besides ngspice, xschem, Yosys, KLayout, Magic, Netgen and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending, each with its measured figure and its reason.
+The project needs `signoff`, its sign-off tool, besides ngspice, xschem, Yosys, Icarus Verilog, KLayout, Magic, Netgen, the OpenROAD flow scripts in $FLOW_HOME and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending, each with its measured figure and its reason.
 
 To run one bench at one corner while you work:
 
