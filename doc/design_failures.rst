@@ -21,7 +21,7 @@ With the first-cut op-amps in place, BQ1's Q read 0.607 against 0.541 and BQ2's 
 Stability margins of the first-cut compensation
 -----------------------------------------------
 
-With the biquads' op-amps at Cc code 2, stab at tt read a differential margin of 54.2 deg for BQ1's second op-amp at trim code 31 and common-mode margins of 41 to 48 deg in all four biquad places. The op-amp's common-mode loop runs through its first stage and so through the Miller capacitance, so its crossover falls as Cc rises. The biquads now tie Cc code 3, which lowers both crossovers. The differential margins of this entry were read by the stab bench before its input was made quiet (see "A loop-gain bench that read the chain's input") and are void; the common-mode margins stand. The PGA read 39 deg differential at 12 dB with no lead capacitor, because its summing node (about 0.45 pF with the op-amp's long-L input pair) sets a pole near 130 MHz. The lead capacitors are now 0.2 and 0.1 pF, switched as 11, 10 and 01 at 0, 6 and 12 dB, and the PGA's Cc codes are 7, 6, 4, 2 and 1 from 0 to 24 dB.
+With the biquads' op-amps at Cc code 2, stab at tt read a differential margin of 54.2 deg for BQ1's second op-amp at trim code 31 and common-mode margins of 41 to 48 deg in all four biquad places. The op-amp's common-mode loop runs through its first stage and so through the Miller capacitance, so its crossover falls as Cc rises. The biquads now tie Cc code 3, which lowers both crossovers. The differential margins of this entry were read by the stab bench before its input was made quiet (see "A loop-gain bench that read the chain's input") and are void; the common-mode margins stand. The PGA read 39 deg differential at 12 dB with no lead capacitor, because its summing node (about 0.45 pF with the op-amp's long-L input pair) sets a pole near 130 MHz. The lead capacitors are now 0.2 and 0.1 pF, which were first switched as 11, 10 and 01 at 0, 6 and 12 dB with the PGA's Cc codes 7, 6, 4, 2 and 1 from 0 to 24 dB. The decode table that every run since has used (rtl/bb_ctrl.sv) sets lead code 11 at every gain and Cc codes 7, 6, 4, 2 and 3.
 
 PGA phase margin at 18 and 24 dB
 --------------------------------

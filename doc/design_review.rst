@@ -20,12 +20,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 2
      - Corner at 24 dB. The PGA's feedback factor is 1/17 there, so a fixed 200 MHz GBW puts its closed-loop pole near 12 MHz and moves the chain's corner to 4.79 MHz. A bench at 0 dB alone would not see it.
      - Serious
-     - The decoder lowers the PGA op-amp's Miller capacitance as the gain rises (cc codes 7, 6, 4, 2 and 1 from 0 to 24 dB, so Cc falls from 8 to 2 units). The ac bench trims once at 0 dB and then prints the corner and the 20 MHz attenuation at all five gains.
+     - The decoder lowers the PGA op-amp's Miller capacitance as the gain rises (cc codes 7, 6, 4, 2 and 3 from 0 to 24 dB, so Cc falls from 8 units at 0 dB to 3 at 18 dB, and is 4 at 24 dB). The ac bench trims once at 0 dB and then prints the corner and the 20 MHz attenuation at all five gains.
      - corner and atten20 rows, five values at each corner (ac bench).
    * - 3
      - PGA phase margin at 0 dB. The 26 kOhm tap string leaves 6.5 kOhm on the summing node, and about 0.2 pF there puts a feedback pole near the crossover.
      - Serious
-     - Lead capacitors of 0.2 and 0.1 pF from each output to its summing node are switched by the decoder (lead codes 11, 10, 11, 11 and 11 from 0 to 24 dB). The tap switches' junctions and the op-amp's long-L input pair (about 0.45 pF on the summing node) are in the schematic, so stab sees them.
+     - Lead capacitors of 0.2 and 0.1 pF from each output to its summing node are switched by the gain register, and the decode table in rtl/bb_ctrl.sv sets both at every gain (lead code 11). The tap switches' junctions and the op-amp's long-L input pair (about 0.45 pF on the summing node) are in the schematic, so stab sees them.
      - pm_diff row at every gain (stab bench).
    * - 4
      - Switch drive at ss_cold. Every trim and tap switch sits near 0.55 to 0.67 V. A minimum-length transmission gate has almost no drive there at 1.08 V and 0 C.
