@@ -8,7 +8,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SOURCES = (ROOT / "benches" / "ctrl_tb.sv", ROOT / "rtl" / "bb_ctrl.sv")
+BENCH = ROOT / "benches" / "ctrl_tb.sv"
+NETLIST = ROOT / "build" / "ctrl" / "bb_ctrl.v"
+CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 FIGURES = ("loads", "fails", "x_after_reset")
 # Every code in each of the bench's four orders
 LEAST_LOADS = 32
@@ -61,6 +63,19 @@ def run(command, folder, label):
     return result
 
 
+def designs():
+    """The RTL, and the synthesised netlist on the kit's cell models, each as its Verilog sources."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the kit's cell models can't be found")
+    models = [pathlib.Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog" / name for name in CELL_MODELS]
+    sources = {"rtl": [ROOT / "rtl" / "bb_ctrl.sv"], "netlist": [NETLIST, *models]}
+    for path in (BENCH, *sources["rtl"], *sources["netlist"]):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing (make ctrl writes the netlist)")
+    return sources
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "ctrl_sim")
     folder.mkdir(parents=True, exist_ok=True)
@@ -68,20 +83,22 @@ def main():
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on the PATH")
 
-    # Compile the bench ahead of the RTL, whose timescale it sets
-    print(f"ctrl_sim: compiling {' '.join(os.path.relpath(path, ROOT) for path in SOURCES)}", flush=True)
-    image = folder / "ctrl_tb.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), *map(str, SOURCES)], folder, "iverilog")
+    # Run the same bench on the RTL and on the netlist that the chain simulates
+    for label, sources in designs().items():
+        print(f"ctrl_sim: compiling the bench with the {label}", flush=True)
+        image = folder / f"ctrl_tb_{label}.vvp"
+        # The kit's cell models hold timing paths that Icarus skips with a warning
+        warnings = ["-Wall"] if label == "rtl" else []
+        run(["iverilog", "-g2012", *warnings, "-Wno-timescale", "-o", str(image), str(BENCH), *map(str, sources)], folder, f"iverilog ({label})")
 
-    # Run and read it
-    result = run(["vvp", "-n", str(image)], folder, "vvp")
-    (folder / "ctrl_tb.log").write_text(result.stdout)
-    figures, errors = parse(result.stdout)
-    for line in errors:
-        print(f"ctrl_sim: {line}", flush=True)
-    print(f"ctrl_sim: {figures['loads']} codes loaded", flush=True)
-    print(f"fails = {figures['fails']}", flush=True)
-    print(f"x_after_reset = {figures['x_after_reset']}", flush=True)
+        result = run(["vvp", "-n", str(image)], folder, f"vvp ({label})")
+        (folder / f"ctrl_tb_{label}.log").write_text(result.stdout)
+        figures, errors = parse(result.stdout)
+        for line in errors:
+            print(f"ctrl_sim: {label}: {line}", flush=True)
+        print(f"ctrl_sim: {label}: {figures['loads']} codes loaded", flush=True)
+        print(f"fails = {figures['fails']}", flush=True)
+        print(f"x_after_reset = {figures['x_after_reset']}", flush=True)
 
 
 if __name__ == "__main__":

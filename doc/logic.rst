@@ -1,7 +1,7 @@
 Gain register
 =============
 
-The PGA's switches are set by bb_ctrl (``rtl/bb_ctrl.sv``), a register of the decoded gain. The gain code on gain[2:0] is decoded into a one-hot tap select (sel), the PGA's compensation code (cc) and its lead capacitors (lead), and the decoded word is loaded into flip-flops on the rising edge of ``load``. Every select line therefore changes at one instant, and a code that is still settling on the gain pins never reaches the PGA. The active-low ``reset_n`` clears the register asynchronously to the 0 dB code, so the state is known as soon as the supply is up and reset is released.
+The PGA's switches are set by bb_ctrl (``rtl/bb_ctrl.sv``), a register of the decoded gain. The gain code on gain[2:0] is decoded into a one-hot tap select (sel), the PGA's compensation code (cc) and its lead capacitors (lead), and the decoded word is loaded into flip-flops on the rising edge of ``load``. Every select line therefore changes at one instant, and a code that settles on the gain pins ahead of the strobe never reaches the PGA half-set. The active-low ``reset_n`` clears the register asynchronously to the 0 dB code, so the state is known as soon as the supply is up and reset is released.
 
 The register is synthesised with Yosys (``rtl/bb_ctrl_synth.ys``, ``make ctrl``) to 27 of the kit's standard cells, with 8 flip-flops of type sg13g2_dfrbpq_1. Bits that reset to 1 are stored inverted, with an inverter after the flip-flop. The lead bits are the same at every gain, so they are tied high and have no flip-flop. The chain (``chain/bb_chain.spice``) contains the register as its synthesised netlist at transistor level.
 
@@ -21,7 +21,7 @@ All pins take CMOS levels from 0 to vdd, and the register runs from the chain's 
      - Gain code, sampled at the rising edge of load
    * - load
      - in
-     - Load strobe, rising edge active (the ADC's 40 MHz clock or a slower strobe)
+     - Load strobe, rising edge active, held low between gain changes
    * - reset_n
      - in
      - Asynchronous reset to 0 dB, active low
@@ -78,6 +78,10 @@ To change the gain, set gain[2:0] and then raise load. Hold reset_n low while th
 
 Timing
 ------
+
+load is a strobe that stays low between gain changes. The benches simulate the chain with the register only in runs that give load one edge per gain step, so a free-running clock on load (the ADC's 40 MHz, say) is outside what has been simulated. The flow times load as a 40 MHz clock, which bounds any strobe rate that you will use.
+
+Set gain[2:0] at least 5 ns before the rising edge of load and keep it until 5 ns after. The register's own window is much narrower. An ngspice run of ``build/ctrl/bb_ctrl.spice`` alone at tt (pins through 1 kOhm with 1 ns edges, 50 fF on each output), with the edge of load swept across a change from code 4 to code 3, kept code 4 for edges up to 0.4 ns before the change and loaded code 3 for edges from 0.4 to 1.2 ns after it. An edge 0.2 ns after the change stored sel = 00000, with no tap selected, and held it until the next strobe, because sel4 follows gain2 directly while sel3 passes through two gates. Release reset_n at least 5 ns before the first strobe.
 
 The constraints are in ``rtl/flow/bb_ctrl.sdc``.
 
@@ -144,4 +148,4 @@ The figures below come from ``signoff sim signoff/pewbaseband.toml ctrl_flow`` o
      -
      -
 
-The flow adds input and output buffers, a clock tree of three sg13g2_buf_4 and five delay cells on the inputs for hold. The testbench reads fails = 0 and x_after_reset = 0 (``signoff sim signoff/pewbaseband.toml ctrl_sim``, 1 s). The planted fault ``tests/faults/ctrl_cc_bit_order.patch`` swaps the compensation bits of code 2, and the testbench then counts 12 fails.
+The flow adds input and output buffers, a clock tree of three sg13g2_buf_4 and five delay cells on the inputs for hold. ctrl_sim runs the testbench twice, on the RTL and on the synthesised netlist that the chain simulates (``build/ctrl/bb_ctrl.v`` with the kit's Verilog cell models), and both read fails = 0 and x_after_reset = 0 (``signoff sim signoff/pewbaseband.toml ctrl_sim``, about 2 s). The flow's routed netlist, with its clock tree and hold buffers, is not simulated. The planted fault ``tests/faults/ctrl_cc_bit_order.patch`` swaps the compensation bits of code 2, and the testbench then counts 12 fails.

@@ -74,6 +74,8 @@ CONTROL_PINS = ("sel4", "sel3", "sel2", "sel1", "sel0", "cc2", "cc1", "cc0", "le
 # One case of the decode table, as rtl/bb_ctrl.sv writes it
 CASE = re.compile(r"(?m)^\s*(?:3'd(\d)|(default))\s*:\s*begin\s+next_sel\s*=\s*5'b([01]{5})\s*;\s*"
                   r"next_cc\s*=\s*3'b([01]{3})\s*;\s*next_lead\s*=\s*2'b([01]{2})\s*;\s*end\b")
+# Any case item's label, which CASE must then read in full
+LABEL = re.compile(r"(?m)^\s*(?:\d*'[sS]?[bdhBDH][0-9a-fA-F_xXzZ?]+|\d+|default)\s*:")
 # The chain with its register taken out, which the static benches simulate
 DIRECT = "bb_chain_direct"
 
@@ -89,6 +91,11 @@ def decoded(gain, text=None):
         if key in cases:
             raise ValueError(f"the decoder lists gain code {key} twice")
         cases[key] = [int(bit) for bit in match[3] + match[4] + match[5]]
+
+    # Refuse a table with an item that CASE does not read, which would fall to the default silently
+    labels = len(LABEL.findall(text))
+    if labels != len(cases):
+        raise ValueError(f"the decoder's case table has {labels} items, of which {len(cases)} are in the form read here")
     levels = cases.get(gain, cases.get("default"))
     if levels is None:
         raise ValueError(f"the decoder has no case for gain code {gain} and no default")

@@ -72,6 +72,13 @@ def test_compile_error_fails(monkeypatch, tmp_path):
     broken = tmp_path / "broken.sv"
     broken.write_text("module broken (input logic a;\nendmodule\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(ctrl_sim, "SOURCES", (broken,))
-    with pytest.raises(ctrl_sim.BenchError, match="iverilog exited"):
+    monkeypatch.setattr(ctrl_sim, "designs", lambda: {"rtl": [broken]})
+    with pytest.raises(ctrl_sim.BenchError, match="iverilog .rtl. exited"):
         ctrl_sim.main()
+
+
+def test_missing_netlist_fails(monkeypatch, tmp_path):
+    print("running without the synthesised netlist")
+    monkeypatch.setattr(ctrl_sim, "NETLIST", tmp_path / "absent.v")
+    with pytest.raises(ctrl_sim.BenchError, match="missing"):
+        ctrl_sim.designs()

@@ -53,6 +53,16 @@ def test_decoded_refuses_bad_input():
         testbench.decoded(0, "module bb_ctrl; endmodule")
 
 
+def test_decoded_refuses_items_it_cannot_read():
+    print("checking decoder items in other forms")
+    swapped = DECODER.replace("begin next_sel = 5'b00010; next_cc = 3'b110;", "begin next_cc = 3'b110; next_sel = 5'b00010;")
+    sized = DECODER.replace("3'd1:", "3'b001:")
+    spaced = DECODER.replace("5'b00010", "5'b0_0010")
+    for text in (swapped, sized, spaced):
+        with pytest.raises(ValueError, match="items"):
+            testbench.decoded(1, text)
+
+
 def test_without_decoder(tmp_path):
     print("rewriting a chain without its decoder")
     path, pins = testbench.without_decoder(tmp_path, text=CHAIN)
