@@ -81,7 +81,7 @@ Timing
 
 load is a strobe that stays low between gain changes. The benches simulate the chain with the register only in runs that give load one edge per gain step, so a free-running clock on load (the ADC's 40 MHz, say) is outside what has been simulated. The flow times load as a 40 MHz clock, which bounds any strobe rate that you will use.
 
-Set gain[2:0] at least 5 ns before the rising edge of load and keep it until 5 ns after. The register's own window is much narrower. An ngspice run of ``build/ctrl/bb_ctrl.spice`` alone at tt (pins through 1 kOhm with 1 ns edges, 50 fF on each output), with the edge of load swept across a change from code 4 to code 3, kept code 4 for edges up to 0.4 ns before the change and loaded code 3 for edges from 0.4 to 1.2 ns after it. An edge 0.2 ns after the change stored sel = 00000, with no tap selected, and held it until the next strobe, because sel4 follows gain2 directly while sel3 passes through two gates. Release reset_n at least 5 ns before the first strobe.
+Set gain[2:0] at least 5 ns before the rising edge of load and keep it until 5 ns after. The register's own window is much narrower. An ngspice run of ``build/ctrl/bb_ctrl.spice`` alone at tt, from a deck written for this check and not kept in the project (pins through 1 kOhm with 1 ns edges, 50 fF on each output), with the edge of load swept across a change from code 4 to code 3, kept code 4 for edges up to 0.4 ns before the change and loaded code 3 for edges from 0.4 to 1.2 ns after it. An edge 0.2 ns after the change stored sel = 00000, with no tap selected, and held it until the next strobe, because sel4 follows gain2 directly while sel3 passes through two gates. Release reset_n at least 5 ns before the first strobe.
 
 The constraints are in ``rtl/flow/bb_ctrl.sdc``.
 
