@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand through the requirements and the plan, and reported only faults that they could show. A second review of the plan added finding 9, the review of the second step added findings 10 to 18, and findings 19 to 21 were found while the start-up row was mended. The table keeps each finding, the fix in the design, and the test or run that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand through the requirements and the plan, and reported only faults that they could show. A second review of the plan added finding 9, the review of the second step added findings 10 to 18, findings 19 to 21 were found while the start-up row was mended, and findings 22 to 26 come from a review of the gain register that replaced the combinational decoder. The table keeps each finding, the fix in the design, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,31 @@ A second review worked cases through the measured first cut and the plan to draw
      - Serious
      - An 80/1 um pair (W/L 80, the same gate area) lowers Vgs and gives the tail its headroom back, and keeps the summing node light for the differential margin at ss_cold.
      - pm_cm and pm_diff rows (stab bench); doc/design_failures.rst records the pairs tried.
+   * - 22
+     - Static benches with a register. A flip-flop has no defined state in a DC operating point, so ac, noise, stab and the trim search cannot solve the chain at a chosen gain with the register in it.
+     - Serious
+     - The static benches simulate the chain without its register and drive the PGA's control nets through 1 kOhm at the levels of the RTL's decode table. The function bench keeps the register and loads each code through real edges, and the power and start-up decks reach 24 dB through it.
+     - function and function_tt rows (function bench), power and startup rows; tests/test_testbench.py.
+   * - 23
+     - Decode table read from text. The reader of the RTL's table fell back to the default row for a case line that it did not parse (assignments in another order, a sized label such as 3'b010, or 5'b0_0100), so the static benches would have run 24 dB for 12 dB with no warning.
+     - Moderate
+     - The reader counts every case item and refuses a table with an item that it cannot read.
+     - tests/test_testbench.py (test_decoded_refuses_items_it_cannot_read).
+   * - 24
+     - Load edge during a code change. With the edge of load 0.2 ns after gain changes from 4 to 3, the register stored sel = 00000 and held it, because sel4 follows gain2 directly while sel3 passes through two gates (an ngspice run of the register alone at tt, from a deck not kept in the project).
+     - Moderate
+     - gain[2:0] must be steady from 5 ns before the rising edge of load until 5 ns after, as the flow's input delays assume. doc/logic.rst gives the window and the measured one.
+     - ctrl_setup and ctrl_hold rows (ctrl_flow bench); the function bench sets each code 100 ns before its strobe.
+   * - 25
+     - A free-running clock on load. If the ADC's 40 MHz drove load, the register would clock during every transient, including im3, which simulates the chain without it.
+     - Moderate
+     - load is defined as a strobe that stays low between gain changes, which is how every bench drives it. The flow times it as a 40 MHz clock, a bound on any strobe rate.
+     - doc/logic.rst; function bench.
+   * - 26
+     - The register's netlist was not checked against its RTL. A pin swapped by the netlist writer on one gate would have set a wrong cc code at one gain while ctrl_sim, which ran the RTL, and the function bench, which reads only the gain, both passed.
+     - Moderate
+     - ctrl_sim runs its testbench on the RTL and on the synthesised netlist with the kit's Verilog cell models, and the worse of the two counts is judged.
+     - ctrl_bench and ctrl_reset rows (ctrl_sim bench).
 
 Switch on-resistance at ss_cold
 -------------------------------
