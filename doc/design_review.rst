@@ -153,10 +153,10 @@ A second review worked cases through the measured first cut and the plan to draw
      - load is defined as a strobe that stays low between gain changes, which is how every bench drives it. The flow times it as a 40 MHz clock, a bound on any strobe rate.
      - doc/logic.rst; function bench.
    * - 26
-     - The register's netlist was not checked against its RTL. A pin swapped by the netlist writer on one gate would have set a wrong cc code at one gain while ctrl_sim, which ran the RTL, and the function bench, which reads only the gain, both passed.
+     - The register's netlists were not checked against its RTL. A slip in synthesis, or a pin swapped on one gate by the SPICE writer, would have set a wrong cc code at one gain while ctrl_sim, which ran the RTL, and the function bench, which reads only the gain, both passed.
      - Moderate
-     - ctrl_sim runs its testbench on the RTL and on the synthesised netlist with the kit's Verilog cell models, and the worse of the two counts is judged.
-     - ctrl_bench and ctrl_reset rows (ctrl_sim bench).
+     - ctrl_sim runs its testbench on the RTL and on the synthesised Verilog netlist with the kit's cell models, and the worse count is judged. The SPICE writer connects each pin by name in the kit's .subckt order, which a test checks with a cell whose pins Yosys lists in another order. The SPICE netlist itself is exercised only by the function, power and start-up runs, which read the gain and not the cc code.
+     - ctrl_bench and ctrl_reset rows (ctrl_sim bench); tests/test_stdcell_spice.py.
 
 Switch on-resistance at ss_cold
 -------------------------------
