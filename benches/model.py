@@ -1,0 +1,229 @@
+"""Chain model bench"""
+
+import math
+import os
+import resource
+import time
+
+import numpy
+
+from pewbb import blocks, model, ngspice, raw, testbench
+
+HIGHEST_GAIN = 4
+TARGET = 5e6
+NOISE_AT = 1e6
+TONES = (10e6, 17e6)
+AMPLITUDE = 0.16
+# Stage runs: 1 us of record after 0.5 us of settling, on the im3 bench's grid
+STEP = 0.25e-9
+START, STOP = 0.5e-6, 1.5e-6
+SPLITS = numpy.geomspace(0.25, 8, 16)
+
+
+def elapsed(clock):
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return f"{time.time() - clock[0]:.0f} s wall, {used.ru_utime + used.ru_stime - clock[1]:.0f} s CPU"
+
+
+def start_clock():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.time(), used.ru_utime + used.ru_stime
+
+
+def measure_passives(folder, text, levels):
+    body, names = blocks.passives_deck(text, levels)
+    path = ngspice.run(body, folder, "passives", minutes=3)
+    log = (path.parent / "passives.log").read_text(errors="replace")
+    return blocks.passives(log, path, names)
+
+
+def measure_noise(folder, text, instances, levels, gain):
+    """Each op-amp's input noise density at 1 MHz, biased as in its place."""
+    bq1, pga, bq2 = instances["xbq1"], instances["xpga"], instances["xbq2"]
+    places = [
+        ("bq1_first", "bb_ota1", bq1[9], bq1[7], blocks.miller_code(text, "bb_bq1", "x1"), levels["xdut.xbq1.s1a"]),
+        ("bq1_second", "bb_ota", bq1[10], bq1[8], blocks.miller_code(text, "bb_bq1", "x2"), levels["xdut.xbq1.s2a"]),
+        ("pga", "bb_ota", pga[8], pga[7], testbench.decoded(gain)[5:8], levels["xdut.xpga.sa"]),
+        ("bq2_first", "bb_ota", bq2[9], bq2[7], blocks.miller_code(text, "bb_bq2", "x1"), levels["xdut.xbq2.s1a"]),
+        ("bq2_second", "bb_ota", bq2[10], bq2[8], blocks.miller_code(text, "bb_bq2", "x2"), levels["xdut.xbq2.s2a"]),
+    ]
+    blocks.balanced(ngspice.run(blocks.opamp_deck(places), folder, "opamps", minutes=3), [place[0] for place in places])
+    return blocks.noise_figures(folder, [place[0] for place in places])
+
+
+def chain_run(folder, starts, gain, trim1, trim2, noise):
+    """A chain .noise run at 1 MHz, or an AC run of the op-amps in place, at one gain and pair of codes."""
+    name = f"chain_{'noise' if noise else 'ac'}_gain{gain}_{trim1}_{trim2}"
+    if noise:
+        analysis = f"noise v(outp,outn) vsig lin 1 {NOISE_AT:g} {NOISE_AT:g}\nwrite {name}.raw inoise_spectrum"
+    else:
+        analysis = f"ac dec 10 1e4 1e8\nwrite {name}.raw {' '.join(f'v({node})' for node in blocks.saved_nodes())}"
+    body = testbench.chain(testbench.static_pins(gain, trim1, trim2), includes=starts) + f"""
+.control
+set num_threads=1
+{testbench.FROM_NODESETS}
+{analysis}
+.endc
+"""
+    path = testbench.simulate(body, folder, name)
+    if not noise:
+        return path
+    density = numpy.abs(raw.read(path).plot("noise").vector("inoise_spectrum"))
+    if len(density) != 1 or not density[0] > 0:
+        raise blocks.BlockError(f"the chain's noise run gave {density}")
+    return float(density[0])
+
+
+class Parts:
+    """The measured figures, and the model built from them at any pair of codes and gain."""
+
+    def __init__(self, text, resistance, capacitor, lead, kelvin):
+        self.text, self.resistance, self.capacitor, self.lead, self.kelvin = text, resistance, capacitor, lead, kelvin
+        self.amplifiers = {}
+        self.noise = {}
+        self.intercepts = ((), (), ())
+        self.arrays = {cell: {role: blocks.arrays(text, cell, *nets) for role, nets in blocks.BIQUAD_CAPACITORS.items()}
+                       for cell in ("bb_bq1", "bb_bq2")}
+
+    def amplifier(self, label, gain=None):
+        key = (label, gain) if label == "pga" else label
+        if key not in self.amplifiers:
+            return model.OpAmp(math.inf, math.inf, noise=self.noise.get(label, 0.0))
+        return self.amplifiers[key]
+
+    def biquad(self, cell, code, prefix, source=0.0):
+        values = {role: self.resistance[f"{cell}_{role}"] for role in blocks.BIQUAD_RESISTORS}
+        values.update({role: count * self.capacitor[code] for role, count in self.arrays[cell].items()})
+        return model.Biquad(**values, first=self.amplifier(f"{prefix}_first"), second=self.amplifier(f"{prefix}_second"), source=source)
+
+    def pga(self, gain):
+        segments = [self.resistance[f"bb_pga_segment{index}"] for index in range(len(blocks.PGA_TAPS) - 1)]
+        # Gain code 0 taps the string nearest the output, code 4 nearest the input
+        tap = len(segments) - 1 - min(gain, HIGHEST_GAIN)
+        return model.Amplifier(sum(segments[:tap]), sum(segments[tap:]), self.amplifier("pga", min(gain, HIGHEST_GAIN)), self.lead)
+
+    def chain(self, gain, trim1, trim2):
+        return model.Chain(self.biquad("bb_bq1", trim1, "bq1", testbench.SOURCE_OHMS), self.pga(gain),
+                           self.biquad("bb_bq2", trim2, "bq2"), self.kelvin, self.intercepts)
+
+    def codes(self):
+        """BQ1's code nearest its own f0 of 5 MHz, then BQ2's code that centres the model's 0 and 24 dB corners on 5 MHz."""
+        def f0(biquad):
+            frequency = numpy.geomspace(2e6, 12e6, 2000)
+            phase = numpy.unwrap(numpy.angle(biquad.response(frequency)))
+            return float(numpy.interp(math.pi / 2, -phase, frequency))
+
+        trim1 = min(range(32), key=lambda code: abs(f0(self.biquad("bb_bq1", code, "bq1", testbench.SOURCE_OHMS)) - TARGET))
+        trim2 = min(range(32), key=lambda code: abs(
+            (self.chain(0, trim1, code).f3db() + self.chain(HIGHEST_GAIN, trim1, code).f3db()) / 2 - TARGET))
+        return trim1, trim2
+
+
+def stage_runs(folder, parts, trim1, trim2, levels):
+    """Each stage's IM3 product from its own two-tone run at 0 dB, and its op-amps' intercepts fitted to it."""
+    commons = {"bq1": levels["inp"], "pga": levels["xdut.bq1p"], "bq2": levels["xdut.pgap"]}
+    chain = parts.chain(0, trim1, trim2)
+    intercepts = []
+    for stage, unit in zip(("bq1", "pga", "bq2"), chain.stages):
+        clock = start_clock()
+        name = f"two_tone_{stage}"
+        body = blocks.stage_deck(stage, trim1, trim2, 0, TONES, AMPLITUDE, commons[stage], name, STOP, STEP)
+        value = blocks.product(ngspice.run(body, folder, name, minutes=10), stage, TONES, START, STOP)
+        intercepts.append(model.fit_intercepts(unit, TONES, AMPLITUDE, value))
+        print(f"{stage} two-tone run: IM3 product {value * 1e6:.3f} uV at its output, op-amp intercept "
+              f"{intercepts[-1][0]:.4g} V ({elapsed(clock)})", flush=True)
+    parts.intercepts = tuple(intercepts)
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    corner = ngspice.corner()
+    kelvin = corner["temp"] + model.CELSIUS
+    text = open(os.environ["SIGNOFF_NETLIST"]).read()
+    instances = blocks.chain_instances()
+    clock = start_clock()
+    print(f"model at {corner['corner']}", flush=True)
+
+    # Find the chain's operating point at 24 dB
+    starts = (testbench.nodesets(folder, gain=HIGHEST_GAIN, trim1=testbench.TT_CODE, trim2=testbench.TT_CODE),)
+    levels = blocks.levels_of(starts[0])
+    print(f"operating point ({elapsed(clock)})", flush=True)
+
+    # Measure the resistors, the arrays and each op-amp's noise
+    resistance, capacitor, lead = measure_passives(folder, text, {"summing": levels["xdut.xbq1.s1a"], "output": levels["xdut.bq1p"]})
+    parts = Parts(text, resistance, capacitor, lead, kelvin)
+    parts.noise = measure_noise(folder, text, instances, levels, HIGHEST_GAIN)
+    for name, value in resistance.items():
+        print(f"{name}: {value:.1f} ohm", flush=True)
+    print(f"bb_capdac: {capacitor[0] * 1e12:.3f} pF at code 0, {capacitor[31] * 1e12:.3f} pF at code 31; PGA lead {lead * 1e15:.0f} fF", flush=True)
+    for label, value in parts.noise.items():
+        print(f"{label} op-amp: {value * 1e9:.2f} nV/rtHz at 1 MHz", flush=True)
+    print(f"passives and op-amp noise ({elapsed(clock)})", flush=True)
+
+    # Measure the op-amps in place, the PGA at 0 dB in its own run, then pick the codes with them
+    path = chain_run(folder, starts, HIGHEST_GAIN, testbench.TT_CODE, testbench.TT_CODE, False)
+    frequency, gains = blocks.in_place(path)
+    pga_gains = {HIGHEST_GAIN: blocks.stage_gain(path, "pga")}
+    name = "pga_gain0"
+    body = blocks.pga_deck(testbench.TT_CODE, testbench.TT_CODE, 0, levels["xdut.bq1p"], name)
+    low_frequency, gains[("pga", 0)], pga_gains[0] = blocks.pga_alone(ngspice.run(body, folder, name, minutes=3))
+    gains[("pga", HIGHEST_GAIN)] = gains.pop("pga")
+    for label, values in gains.items():
+        if isinstance(label, tuple):
+            parts.amplifiers[label] = model.fitted(low_frequency if label[1] == 0 else frequency, values, noise=parts.noise["pga"])
+        else:
+            parts.amplifiers[label] = model.fitted(frequency, values, noise=parts.noise[label])
+    for label, amplifier in parts.amplifiers.items():
+        label = f"pga at {6 * label[1]} dB" if isinstance(label, tuple) else label
+        print(f"{label}: A0 {20 * math.log10(amplifier.a0):.1f} dB, GBW {amplifier.gbw / 1e6:.1f} MHz, "
+              f"second pole {amplifier.pole2 / 1e6:.0f} MHz", flush=True)
+    trim1, trim2 = parts.codes()
+    ngspice.printed("trim1_code", trim1)
+    ngspice.printed("trim2_code", trim2)
+    print(f"op-amps in place ({elapsed(clock)})", flush=True)
+
+    # Run the chain's noise at those codes
+    chain_density = chain_run(folder, starts, HIGHEST_GAIN, trim1, trim2, True)
+    print(f"chain noise run ({elapsed(clock)})", flush=True)
+
+    # Compare the model's noise with the chain's
+    chain = parts.chain(HIGHEST_GAIN, trim1, trim2)
+    density, shares = chain.input_noise(NOISE_AT)
+    density = float(density[0])
+    for share, power in sorted(shares.items(), key=lambda item: -item[1][0]):
+        print(f"  {share}: {math.sqrt(power[0]) * 1e9:.2f} nV/rtHz", flush=True)
+    ngspice.printed("model_in_nv", density * 1e9)
+    ngspice.printed("chain_in_nv", chain_density * 1e9)
+    ngspice.printed("noise_err_db", abs(20 * math.log10(density / chain_density)))
+
+    # Compare the PGA's gains
+    for gain, measured in sorted(pga_gains.items()):
+        amplifier = parts.pga(gain)
+        print(f"PGA at {6 * gain} dB: tap string {20 * math.log10(amplifier.gain):.3f} dB, model "
+              f"{20 * math.log10(abs(amplifier.response(1e6)[0])):.3f} dB, simulated {20 * math.log10(measured):.3f} dB", flush=True)
+
+    # Run each stage's two tones
+    stage_runs(folder, parts, trim1, trim2, levels)
+    low = parts.chain(0, trim1, trim2)
+    ngspice.printed("f3db_mhz", low.f3db() / 1e6)
+    ngspice.printed("f3db_24db_mhz", parts.chain(HIGHEST_GAIN, trim1, trim2).f3db() / 1e6)
+    ngspice.printed("im3_dbc", low.im3_dbc(*TONES, AMPLITUDE))
+    for stage, value in zip(("bq1", "pga", "bq2"), low.stage_intercepts(*TONES, AMPLITUDE)[1]):
+        ngspice.printed(f"iip3_{stage}_mv", value * 1e3)
+
+    # Search the gain split at 0 and 24 dB
+    for gain in (0, HIGHEST_GAIN):
+        design = parts.chain(gain, trim1, trim2)
+        best, results = model.split_search(design, SPLITS, *TONES, AMPLITUDE)
+        print(f"gain split at {6 * gain} dB (this design has G1 = {design.first.gain:.3f}):", flush=True)
+        for result in results:
+            print(f"  G1 {result['g1']:5.2f}: SFDR {result['sfdr_db']:.1f} dB, noise {result['noise'] * 1e9:.1f} nV/rtHz, "
+                  f"IM3 {result['im3_dbc']:.1f} dB", flush=True)
+        ngspice.printed(f"best_g1_{6 * gain}db", best["g1"])
+        ngspice.printed(f"sfdr_{6 * gain}db", best["sfdr_db"])
+        ngspice.printed(f"sfdr_g1_design_{6 * gain}db", model.sfdr_db(design, *TONES, AMPLITUDE))
+    print(f"model bench done ({elapsed(clock)})", flush=True)
+
+
+if __name__ == "__main__":
+    ngspice.bench("model", main, blocks.BlockError, model.ModelError, raw.RawError)

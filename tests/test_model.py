@@ -1,0 +1,132 @@
+"""Chain model tests"""
+
+import math
+import shutil
+
+import numpy
+import pytest
+
+from pewbb import blocks, model
+
+CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+F0 = 5e6
+R = 5e3
+C = 1 / (2 * math.pi * F0 * R)
+Q1 = 1 / (2 * math.cos(math.pi / 8))
+Q2 = 1 / (2 * math.cos(3 * math.pi / 8))
+KELVIN = 300.0
+
+
+def butterworth(first=model.IDEAL, second=model.IDEAL):
+    return model.Chain(model.Biquad(R / 2, Q1 * R, R, R, C, C, first, second), model.Amplifier(1e4, 1e4, first),
+                       model.Biquad(2 * R, Q2 * R, R, R, C, C, first, second), KELVIN)
+
+
+def test_ideal_chain_is_butterworth():
+    print("ideal op-amps: fourth-order Butterworth at 5 MHz")
+    chain = butterworth()
+    level = numpy.abs(chain.response([1.0, F0, 20e6]))
+    level_db = 20 * numpy.log10(level / level[0])
+    assert level[0] == pytest.approx(1.0, rel=1e-9)
+    assert level_db[1] == pytest.approx(-10 * math.log10(2), abs=1e-6)
+    assert level_db[2] == pytest.approx(-10 * math.log10(1 + 4 ** 8), abs=1e-6)
+    assert chain.f3db() == pytest.approx(F0, rel=1e-3)
+
+
+def closed_form_q(gbw):
+    """Q of BQ1 with both op-amps at gbw, to first order in 1/GBW."""
+    wt = 2 * math.pi * gbw
+    damping = 1 / (Q1 * R)
+    first = C + (damping + 2 / R + 1 / R) / wt
+    second = C + 1 / (R * wt)
+    square = R * R * (first * second + damping * C / wt)
+    linear = R * R * (damping * second - 2 * C * C / (square * wt))
+    return math.sqrt(square) / linear
+
+
+def test_q_enhancement_matches_first_order():
+    gbw = 1e9
+    print(f"BQ1 with {gbw / 1e6:.0f} MHz op-amps against its first-order Q")
+    amplifier = model.OpAmp(math.inf, gbw)
+    biquad = model.Biquad(R / 2, Q1 * R, R, R, C, C, amplifier, amplifier)
+    frequency = numpy.linspace(4e6, 6e6, 200001)
+    response = biquad.response(frequency)
+    index = numpy.argmin(numpy.abs(numpy.degrees(numpy.angle(response)) + 90))
+    q = abs(response[index]) / abs(biquad.response(1.0)[0])
+    assert q > Q1 * 1.01
+    assert q - Q1 == pytest.approx(closed_form_q(gbw) - Q1, rel=0.05)
+
+
+def test_lone_resistor_noise_is_4ktr():
+    print("a PGA with an ideal op-amp: each resistor's noise against 4kTR")
+    stage = model.Amplifier(1e3, 4e3)
+    _, shares = stage.output_noise([1e6], KELVIN)
+    four_kt = 4 * model.BOLTZMANN * KELVIN
+    # A differential pair of resistors makes twice one side's 4kTR
+    assert shares["input resistor"][0] / stage.gain ** 2 / 2 == pytest.approx(four_kt * 1e3, rel=1e-9)
+    assert shares["feedback resistor"][0] / 2 == pytest.approx(four_kt * 4e3, rel=1e-9)
+    assert shares["op-amp"][0] == 0
+
+
+def test_biquad_input_resistor_noise_at_dc():
+    print("BQ1's R1 referred to its input at low frequency")
+    biquad = model.Biquad(R / 2, Q1 * R, R, R, C, C)
+    _, shares = biquad.output_noise([1.0], KELVIN)
+    referred = shares["R1"][0] / abs(biquad.response(1.0)[0]) ** 2
+    assert referred == pytest.approx(2 * 4 * model.BOLTZMANN * KELVIN * R / 2, rel=1e-6)
+
+
+def test_op_amp_fit_recovers_its_figures():
+    print("an op-amp of 60 dB, 200 MHz and a 400 MHz second pole, fitted from its gain")
+    known = model.OpAmp(1000.0, 200e6, 400e6)
+    frequency = numpy.geomspace(1e4, 1e8, 41)
+    fitted = model.fitted(frequency, 1 / known.inverse(frequency))
+    assert fitted.a0 == pytest.approx(1000.0, rel=1e-3)
+    assert fitted.gbw == pytest.approx(200e6, rel=1e-3)
+    assert fitted.pole2 == pytest.approx(400e6, rel=1e-2)
+
+
+def test_intercept_fit_gives_back_its_product():
+    print("a stage fitted to a known IM3 product, then run in the chain")
+    chain = butterworth(model.OpAmp(1e4, 200e6), model.OpAmp(1e4, 200e6))
+    intercepts = tuple(model.fit_intercepts(stage, (10e6, 17e6), 0.16, 1e-4) for stage in chain.stages)
+    fitted = model.Chain(*chain.stages, KELVIN, intercepts)
+    first = fitted.products(10e6, 17e6, 0.16)[0]
+    assert first * abs(chain.first.response(3e6)[0]) == pytest.approx(1e-4, rel=1e-9)
+    # Halving the tones lowers a third-order product by 18 dB
+    assert fitted.im3_dbc(10e6, 17e6, 0.08) - fitted.im3_dbc(10e6, 17e6, 0.16) == pytest.approx(20 * math.log10(4), abs=1e-9)
+
+
+def test_op_amp_noise_file_reads(tmp_path):
+    shutil.copy(CASES / "model_opamp_noise.txt", tmp_path / "bq1_first_noise.txt")
+    assert blocks.noise_figures(tmp_path, ["bq1_first"])["bq1_first"] == pytest.approx(5.1668806868e-09)
+
+
+def test_garbled_op_amp_noise_fails(tmp_path):
+    shutil.copy(CASES / "model_opamp_noise_garbled.txt", tmp_path / "bq1_first_noise.txt")
+    with pytest.raises(blocks.BlockError):
+        blocks.noise_figures(tmp_path, ["bq1_first"])
+
+
+def test_missing_op_amp_noise_fails(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.noise_figures(tmp_path, ["bq1_first"])
+
+
+def test_missing_resistor_current_fails():
+    log = "i(vl_bb_bq1_r1) = 6.378e-06\n"
+    with pytest.raises(blocks.BlockError):
+        blocks._read_print(log, "bb_bq1_r2")
+    assert blocks._read_print(log, "bb_bq1_r1") == pytest.approx(6.378e-06)
+
+
+def test_resistor_chain_is_traced():
+    lines = [line.split() for line in [
+        ".subckt cell inp s1a b1p",
+        "XR0 inp n1 vss rppd w=1u l=8u",
+        "XR1 n1 s1a vss rppd w=1u l=8u",
+        "XR2 b1p s1a vss rppd w=1u l=4u",
+        ".ends"]]
+    assert [strip[0] for strip in blocks.chain_between(lines, "inp", "s1a")] == ["XR0", "XR1"]
+    with pytest.raises(blocks.BlockError):
+        blocks.chain_between(lines, "inp", "b1p")
