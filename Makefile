@@ -85,7 +85,7 @@ signoff: all
 test: pytest signoff
 
 # Sweeps outside CI, each writing build/NAME/results.txt
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch im3-grid
 
 # CROSSING=NAME runs one crossing, SAMPLES=N fewer samples, to try a change, and JOBS=N more parallel runs
 crossings: netlists lvs ctrl
@@ -93,6 +93,10 @@ crossings: netlists lvs ctrl
 
 mismatch: netlists ctrl
 	$(PYTHON) -m pewbb.sweeps mismatch $(if $(SAMPLES),--samples $(SAMPLES)) $(if $(JOBS),--jobs $(JOBS))
+
+# Writes doc/im3_grid.csv and doc/im3_grid.png, which are committed
+im3-grid: netlists ctrl extracted
+	$(PYTHON) -m pewbb.sweeps im3-grid
 
 clean:
 	rm -rf build

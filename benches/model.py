@@ -135,14 +135,12 @@ def stage_runs(folder, parts, trim1, trim2, levels):
     parts.intercepts = tuple(intercepts)
 
 
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
+def measure(folder, clock):
+    """Every block figure that the model takes at the corner that signoff set, and the codes that the model picks."""
     corner = ngspice.corner()
     kelvin = corner["temp"] + model.CELSIUS
     text = open(os.environ["SIGNOFF_NETLIST"]).read()
     instances = blocks.chain_instances()
-    clock = start_clock()
-    print(f"model at {corner['corner']}", flush=True)
 
     # Find the chain's operating point at 24 dB
     starts = (testbench.nodesets(folder, gain=HIGHEST_GAIN, trim1=testbench.TT_CODE, trim2=testbench.TT_CODE),)
@@ -182,6 +180,18 @@ def main():
     ngspice.printed("trim2_code", trim2)
     print(f"op-amps in place ({elapsed(clock)})", flush=True)
 
+    # Run each stage's two tones
+    stage_runs(folder, parts, trim1, trim2, levels)
+    return {"parts": parts, "trim1": trim1, "trim2": trim2, "starts": starts, "levels": levels, "pga_gains": pga_gains}
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    clock = start_clock()
+    print(f"model at {ngspice.corner()['corner']}", flush=True)
+    found = measure(folder, clock)
+    parts, trim1, trim2, starts, pga_gains = (found[key] for key in ("parts", "trim1", "trim2", "starts", "pga_gains"))
+
     # Run the chain's noise at those codes
     chain_density = chain_run(folder, starts, HIGHEST_GAIN, trim1, trim2, True)
     print(f"chain noise run ({elapsed(clock)})", flush=True)
@@ -202,8 +212,7 @@ def main():
         print(f"PGA at {6 * gain} dB: tap string {20 * math.log10(amplifier.gain):.3f} dB, model "
               f"{20 * math.log10(abs(amplifier.response(1e6)[0])):.3f} dB, simulated {20 * math.log10(measured):.3f} dB", flush=True)
 
-    # Run each stage's two tones
-    stage_runs(folder, parts, trim1, trim2, levels)
+    # Give the model's corner and IM3
     low = parts.chain(0, trim1, trim2)
     ngspice.printed("f3db_mhz", low.f3db() / 1e6)
     ngspice.printed("f3db_24db_mhz", parts.chain(HIGHEST_GAIN, trim1, trim2).f3db() / 1e6)

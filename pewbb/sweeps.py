@@ -174,16 +174,56 @@ def mismatch(samples, jobs=CORES):
     return results, failed
 
 
+# Largest distance of the model's IM3 from a chain transient that the grid's checks accept
+GRID_TOLERANCE_DB = 3.0
+GRID_BENCH = """[[bench]]
+name = "im3_grid"
+command = "PYTHONPATH=. python3 benches/im3_grid.py"
+cell = ["bb_ota", "bb_ota1", "bb_capdac", "bb_bias", "bb_bq1", "bb_pga", "bb_bq2"]
+minutes = 60
+"""
+
+
+def im3_grid():
+    """The model's IM3 grid at tt, written to doc/, and its three chain checks."""
+    config = generated("pewbaseband", "pewbaseband-im3-grid", "im3-grid", GRID_BENCH)
+    lines, code = simulate(config, ["im3_grid"], BUILD / "im3-grid" / "signoff", ["--corner", "tt"], jobs=1)
+    results = [f"# make im3-grid: the model's IM3 grid at tt against chain transients, tolerance {GRID_TOLERANCE_DB} dB",
+               f"{'figure':28} {'value':>10}"]
+    failed = code != 0
+    values = None
+    for line in lines:
+        match = SUMMARY.match(line)
+        if match and match[1] == "im3_grid":
+            values = figures(match[4])
+    if not values:
+        results.append(f"# signoff sim exited with {code} and printed no figures")
+        return results, True
+    for name, (least, _) in sorted(values.items()):
+        verdict = ""
+        if name.startswith("error_"):
+            missed = least is None or abs(least) > GRID_TOLERANCE_DB
+            failed |= missed
+            verdict = "  missed" if missed else "  met"
+        results.append(f"{name:28} {'none' if least is None else f'{least:10.2f}'}{verdict}")
+    return results, failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pewbb.sweeps")
-    parser.add_argument("sweep", choices=("crossings", "mismatch"))
+    parser.add_argument("sweep", choices=("crossings", "mismatch", "im3-grid"))
     parser.add_argument("--crossing", action="append", default=[], help="this crossing alone (crossings only)")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples, 2 or more (mismatch only)")
     parser.add_argument("--jobs", type=int, default=CORES, help="parallel signoff jobs (mismatch only)")
     args = parser.parse_args(argv)
     if args.samples < 2:
         parser.error("--samples takes 2 or more")
-    results, failed = crossings(args.crossing) if args.sweep == "crossings" else mismatch(args.samples, args.jobs)
+    if args.sweep == "im3-grid":
+        results, failed = im3_grid()
+    elif args.sweep == "crossings":
+        results, failed = crossings(args.crossing)
+    else:
+        results, failed = mismatch(args.samples, args.jobs)
 
     # Record every figure and failure, then print them
     path = BUILD / args.sweep / "results.txt"
