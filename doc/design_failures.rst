@@ -273,3 +273,8 @@ With the 80/1 um pair, BQ1's Cc codes were tried on the merged extraction, each 
      - 52.5 (trim code 1)
 
 A larger Cc in the first op-amp lowers both of its crossovers and so raises both margins, but its GBW then leaves more of the 10 and 17 MHz tones on its summing node (24 to 28 mV against 20), and the im3 row misses. The second op-amp gains CM margin with Cc and loses it with bias. BQ1 stays at codes 3 and 7, which keeps the im3 row and the trim range; both margins stand in signoff/pending with these figures. The slower op-amps had moved BQ1's f0 down until ss_hot trimmed at code 0, so BQ1's resistor strips went to 0.95 of their length.
+
+A 0 dB run from the 24 dB operating point
+-----------------------------------------
+
+The model bench first took its op-amps' gains at 0 dB from a chain AC run that started from the nodesets of 24 dB. Direct iteration failed there at tt, the transient fallback stopped with "timestep too small", and ``pewbb.testbench.simulate`` ran the deck again from zero, which took about 170 s of the bench's 495 s. A separate nodesets run at 0 dB cost 13 s at tt but failed its first transient step setting at ff_cold and took 146 s there. The PGA's op-amp at 0 dB is now measured in its own AC run (``pewbb.blocks.pga_deck``, the PGA loaded by BQ2), which solves its operating point from zero in a few seconds, and the bench takes 142 to 190 s of CPU at every corner.

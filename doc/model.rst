@@ -1,0 +1,189 @@
+Chain model
+===========
+
+The model (``pewbb/model.py``) describes the chain as three stages in cascade, each written as its node equations with the op-amps in place. It takes every figure from block simulations at the corner under test (``benches/model.py``, the ``model`` bench), predicts the input noise, the -3 dB corner and the out-of-band IM3, and searches the split of gain between the two biquads. You can run it at one corner with::
+
+    signoff sim signoff/pewbaseband.toml model --corner tt
+
+Equations
+---------
+
+Each op-amp is written as its inverse gain, 1/A(jf) = 1/A0 + jf/GBW - f²/(GBW·f2), where A0 is the DC gain, GBW the gain-bandwidth product and f2 the second pole. Each output is an ideal source, because A0, GBW and f2 are measured with the op-amp loaded as in its place.
+
+In a Tow-Thomas biquad the first op-amp's summing node takes R1 from the input, RQ and C1 from its own output and R3 from the crossed output of the second op-amp, whose summing node takes R2 and C2. With ideal op-amps the gain is R3/R1, f0 = 1/(2π·sqrt(R2·R3·C1·C2)) and Q = RQ·sqrt(C1/(R2·R3·C2)). The model solves the four node equations at each frequency, so the integrators' excess phase, the Q enhancement and the f0 shift follow from the op-amps' figures without a separate rule. To first order in 1/GBW, the characteristic polynomial becomes s²·M + s·N + 1, with
+
+* M = R2·R3·(C1'·C2' + C2/(RQ·ωt)),
+* N = R2·R3·(C2'/RQ - 2·C1·C2/(M·ωt)),
+* C1' = C1 + (1/RQ + 1/R1 + 1/R3)/ωt and C2' = C2 + 1/(R2·ωt),
+
+so the Q is sqrt(M)/N and f0 falls as the integrators' noise gains load ωt = 2π·GBW. ``tests/test_model.py`` holds the model to this form at one point.
+
+The PGA at each gain is an inverting stage whose input and feedback resistors are the two parts of its tap string on either side of the selected tap, with the lead capacitors across the feedback part. Its step error is the gain at 1 MHz against the tap string's ratio, which the loop gain A·β sets.
+
+Noise is referred to the chain's input stage by stage. Each op-amp's differential input noise enters at its own input through its transfer to the stage's output. Each resistor of a differential pair makes 2·4kTR, entered as a noise current at the node that it feeds. The 50 Ohm source resistance is in series with R1 and makes no noise, as in the chain's testbench.
+
+Each stage's IM3 follows the cascade of intercepts in Section II (equations 2 to 5) of "Design Methodology of Baseband Analog Chain to Maximize a Spurious Free Dynamic Range for ATSC Terrestrial and Cable Digital TV Tuner". A later stage sees the tones after the rejection of the stages ahead of it, and its product is referred back through their passband gain, which raises its intercept at the chain's input. The products of the three stages are summed in amplitude, which is the worst case and what the sum of 1/IIP3² terms in equation 2 gives. Within a stage, each op-amp makes a product e1²·e2/V² at its own input, where e1 and e2 are its input error voltages at the two tones (its output over A(jf)) and V is its intercept. The stage's one two-tone run fits V, shared by the op-amps of that stage, and the error voltages carry it to other tone pairs and other gain splits.
+
+The spurious-free dynamic range is (2/3)·10·log10(IIP3²/(vn²·B)), with the cascaded IIP3 for the 10 and 17 MHz pair, the input noise density vn at 1 MHz and B = 5 MHz. The gain search sweeps BQ1's gain G1 from 0.25 to 8 by R1 alone and sets BQ2's gain to 1/G1 by its R1, which keeps f0, Q and the chain's gain.
+
+Parameters
+----------
+
+Every figure is simulated at the bench's corner through the header and netlist that signoff gives. None is typed in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Source
+   * - R1, RQ, R2, R3 of each biquad, the PGA's tap string
+     - Each rppd chain is traced between its nets in the block's netlist (the merged extraction for BQ1) and copied into one DC run, with 10 mV across it at the output common mode.
+   * - C1, C2 at every code
+     - Every code of bb_capdac is driven at 5 MHz in one AC run, switches biased at the summing-node and output common modes. The arrays per capacitor are counted from the block (for the extracted BQ1, from its fixed cap_cmim area).
+   * - PGA lead capacitance
+     - The same AC run, with the PGA's lead cap_cmim copied.
+   * - A0, GBW and f2 of each op-amp
+     - One chain AC run at 24 dB reads each op-amp's output over its input in place, with its real loads and feedback. The PGA's op-amp at 0 dB comes from an AC run of the PGA alone, loaded by BQ2. A0 is read at 10 kHz, and GBW and f2 from 1/A at 5 MHz.
+   * - Input noise of each op-amp
+     - One .noise run at 1 MHz of the five op-amps alone, open loop, each biased from bb_bias at its own current, common modes and Cc code.
+   * - Intercepts
+     - A 1.5 us two-tone transient of each stage at 0 dB (BQ1 loaded by the PGA, the PGA loaded by BQ2, BQ2 by the ADC load), with 160 mV tones at 10 and 17 MHz at its input, read over the last 1 us.
+   * - Trim codes
+     - The model's own choice: BQ1's code puts BQ1's f0 nearest 5 MHz, and BQ2's code centres the model's corners at 0 and 24 dB on 5 MHz.
+
+The bench then runs the chain's .noise at 1 MHz and 24 dB at the model's codes and prints noise_err_db, the absolute difference from the model, which the model_noise row holds to 1.5 dB. It also prints the model's f3db_mhz and im3_dbc at 0 dB and the search's results, which no row judges.
+
+Figures
+-------
+
+The table gives the model bench at each corner, with its CPU time as user and system time of the whole ``signoff sim`` command (``signoff sim signoff/pewbaseband.toml model --corner C`` on commit 3611d74, ff_cold on the commit before it, whose bench differs only in how its code is split into functions, BQ1 from its merged extraction, the other blocks from their schematics), beside the transistor figures of the last CI run (ac, noise and im3 benches, at the trim search's codes). The model's codes differ from the trim search's by one to three codes, because the model reads neither wire loads nor BQ1's extracted capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Model trim codes
+     - 15, 16
+     - 4, 9
+     - 7, 8
+     - 29, 25
+   * - Model input noise (nV/rtHz)
+     - 17.67
+     - 20.85
+     - 17.31
+     - 15.88
+   * - Chain .noise at the model's codes (nV/rtHz)
+     - 17.76
+     - 21.02
+     - 17.53
+     - 15.96
+   * - noise_err_db (limit 1.5)
+     - 0.05
+     - 0.07
+     - 0.11
+     - 0.04
+   * - Model f3db at 0 dB, 24 dB (MHz)
+     - 5.20, 4.86
+     - 5.23, 4.77
+     - 5.22, 4.80
+     - 5.15, 4.90
+   * - Transistors, ac bench over five gains (MHz)
+     - 4.89 to 5.22
+     - 4.79 to 5.30
+     - 4.81 to 5.29
+     - 4.92 to 5.13
+   * - Model IM3 at 0 dB (dB)
+     - 64.2
+     - 51.0
+     - 54.2
+     - 73.3
+   * - Transistors, im3 bench (dB)
+     - 64.4
+     - 52.8
+     - 54.0
+     - 72.8
+   * - Bench CPU time (s)
+     - 219
+     - 189
+     - 211
+     - 151
+
+The PGA's gain agrees with the simulation within 0.01 dB at 0 and 24 dB, and its step error from the tap string is -0.10 dB at 24 dB at tt. At tt BQ1's first op-amp reads A0 66.6 dB and 188 MHz in place, its second op-amp 65.8 dB and 62 MHz, and BQ2's 69.6 dB, 98 MHz and 73.6 dB, 125 MHz. BQ1's first op-amp gives 11.0 of the 17.7 nV/rtHz at tt, and BQ1's four resistors give 12.2 together.
+
+Gain split
+----------
+
+The transistors use G1 = 2 (+6 dB) and G2 = 0.5. The search does not agree, and the split is kept for the noise row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Best G1 at 24 dB
+     - 1.00
+     - 0.79
+     - 0.63
+     - 1.26
+   * - Its SFDR, and at G1 = 2 (dB)
+     - 62.9, 62.5
+     - 57.6, 57.2
+     - 61.0, 60.4
+     - 66.6, 66.4
+   * - Best G1 at 0 dB
+     - 0.40
+     - 0.40
+     - 0.31
+     - 0.50
+   * - Its SFDR, and at G1 = 2 (dB)
+     - 68.0, 64.8
+     - 62.5, 59.5
+     - 65.1, 61.6
+     - 71.5, 68.4
+
+At 24 dB the SFDR is flat: every G1 from 0.6 to 2.5 lies within 0.6 dB of the best. A lower G1 lowers BQ1's swing and its IM3, but the PGA's and BQ2's noise then weigh more at the input, and the model's input noise at 24 dB rises from 17.3 nV/rtHz at G1 = 2 to 29.8 at G1 = 1 (tt) and from 20.4 to 35.1 (ss_hot), above the specification's 25 nV/rtHz. G1 = 2 is the lowest split that keeps the noise row at every corner with margin and the stretch row of 18 nV/rtHz at tt, and it costs at most 0.6 dB of SFDR at 24 dB. At 0 dB the SFDR is set by IM3 and favours attenuating first (G1 below 1), which would raise the noise at 24 dB further. The search keeps each op-amp's intercept as fitted at G1 = 2 and assumes that the PGA's op-amp at 24 dB has the intercept fitted at 0 dB.
+
+IM3 grid
+--------
+
+``make im3-grid`` runs the model at tt and writes its IM3 at 0 dB for 405 tone pairs (the lower tone from 6 to 22 MHz, the upper one at most 40 MHz, the product 2·f1 - f2 at 1 to 4 MHz, 160 mV tones) to ``doc/im3_grid.csv`` and ``doc/im3_grid.png``. It then runs three chain transients at tt at the model's codes by the im3 bench's method (1 us record after 1 us, 0.25 ns step, one 3 MHz reference) and holds the model to each within 3 dB. Its results are written to build/im3-grid/results.txt, and the target fails when a check misses.
+
+The grid reads 60.7 to 65.0 dB, worst at 6 and 8 MHz with the product at 4 MHz, where the tones are least rejected. The last run took 369 s of wall time and 577 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Tones (MHz)
+     - Model (dB)
+     - Chain transient (dB)
+     - Model less chain (dB)
+   * - 10 and 17
+     - 64.2
+     - 65.1
+     - -0.9, met
+   * - 14 and 25
+     - 64.3
+     - 66.7
+     - -2.4, met
+   * - 20 and 37
+     - 63.9
+     - 67.4
+     - -3.5, missed
+
+The model is pessimistic for the higher pairs, and the check at 20 and 37 MHz misses its 3 dB. Its intercepts are fitted at 10 and 17 MHz and carried by the op-amps' input error voltages, which rise with frequency as the loop gain falls, while the chain's products fall with frequency faster than that. A better fit needs a second two-tone run of BQ1 at a higher pair, which was not tried.
+
+Planted fault
+-------------
+
+``tests/faults/ib3_mirror_fingers.patch`` draws the bias mirror of the PGA's op-amp (MQ3 in bb_bias) with twice its fingers, so that op-amp runs at twice its current. Applied to a copy and rebuilt with ``make netlists``, the power bench at tt reads 12.97 mW against the limit of 12 (10.87 clean), so the power row fails. The model bench on the same copy at tt reads the PGA's op-amp at 145 MHz and 63.4 dB at 0 dB (100 MHz and 73.1 dB clean) and at 290 MHz and 63.7 dB at 24 dB (200 MHz and 73.6 dB), and its input noise at 4.67 nV/rtHz (5.13). The model still follows the chain (noise_err_db 0.05), and its IM3 at 0 dB moves from 64.2 to 65.5 dB. signoff's own faults check was not run on this entry, because it started the whole specification on the clean copy.
