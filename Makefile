@@ -85,7 +85,7 @@ signoff: all
 test: pytest signoff
 
 # Sweeps outside CI, each writing build/NAME/results.txt
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch im3-grid
 
 # CROSSING=NAME runs one crossing, SAMPLES=N fewer samples, to try a change, and JOBS=N more parallel runs
 crossings: netlists lvs ctrl
@@ -113,6 +113,10 @@ figures:
 # BQ1's area is its LVS bounding box (614 by 436 um); the rest scale their devices by BQ1's ratio
 area: netlists
 	$(PYTHON) -m pewbb.area --reference-um2 268010
+
+# Writes doc/im3_grid.csv and doc/im3_grid.png, which are committed
+im3-grid: netlists ctrl extracted
+	$(PYTHON) -m pewbb.sweeps im3-grid
 
 clean:
 	rm -rf build

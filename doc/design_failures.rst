@@ -278,3 +278,8 @@ Function bench from the static chain's nodesets
 -----------------------------------------------
 
 When the gain decoder became a register, the function bench first kept its habit of solving the operating point by direct iteration from the nodesets of the trim search, which now come from the chain without its register. At tt that operating point stopped with 'timestep too small' at the first time step (ngspice named the gain2 node), both with the nodesets as written and with the lines of the missing control nets removed, and the bench then ran again from zero. The function bench now takes its operating point from zero at once (``optran 0 0 0 50n 20u 0``) with reset_n held low, which defines every flip-flop, and reads the same gain errors as the run from zero (0.087 to 0.133 dB at tt).
+
+A 0 dB run from the 24 dB operating point
+-----------------------------------------
+
+The model bench first took its op-amps' gains at 0 dB from a chain AC run that started from the nodesets of 24 dB. Direct iteration failed there at tt, the transient fallback stopped with "timestep too small", and ``pewbb.testbench.simulate`` ran the deck again from zero, which took about 170 s of the bench's 495 s. A separate nodesets run at 0 dB cost 13 s at tt but failed its first transient step setting at ff_cold and took 146 s there. The PGA's op-amp at 0 dB is now measured in its own AC run (``pewbb.blocks.pga_deck``, the PGA loaded by BQ2), which solves its operating point from zero in a few seconds, and the bench takes 142 to 190 s of CPU at every corner.
