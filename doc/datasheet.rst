@@ -108,7 +108,17 @@ The curves below come from ``make plots`` (pewbb/plots.py), which runs ``signoff
 
    Output spectrum with two 160 mV tones at 10 and 17 MHz at 0 dB (im3 bench, tt). The product at 3 MHz is compared with the output of a 160 mV tone at 3 MHz.
 
-MODEL_TEXT
+Model and gain split
+--------------------
+
+A Python model of the chain (``model.rst``) takes its op-amps' gain, bandwidth and noise, the resistors, the capacitor arrays and each stage's intercept from block simulations at the corner under test, and predicts the input noise, the corner and the IM3. Its input noise at 1 MHz and 24 dB is held to the transistors' within 1.5 dB at every corner (the model_noise row above). Its corner and IM3 are printed beside the transistors' without a limit.
+
+The gain is split as G1 = 2 (+6 dB) in BQ1 and G2 = 0.5 in BQ2. The model's search for the best spurious-free dynamic range prefers a lower G1 (1.0 at tt, 0.63 to 1.26 over the corners at 24 dB, and below 0.5 at 0 dB), but it gains at most 0.6 dB at 24 dB, and at G1 = 1 the model's input noise at 24 dB is 29.8 nV/rtHz at tt and 35.1 at ss_hot, above the limit of 25. The transistors therefore keep G1 = 2, which holds the noise row at every corner. These figures come from the model bench, ``signoff sim signoff/pewbaseband.toml model --corner C`` at each corner, on the commit given in ``model.rst``.
+
+.. figure:: im3_grid.png
+   :width: 90%
+
+   The model's IM3 at 0 dB at tt over pairs of 160 mV tones whose product 2·f1 - f2 falls at 1 to 4 MHz (``make im3-grid``). The red points are chain transients at tt. The model agrees within 3 dB at 10 and 17 MHz and at 14 and 25 MHz, and reads 3.5 dB low at 20 and 37 MHz.
 
 Area
 ----

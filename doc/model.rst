@@ -151,7 +151,7 @@ The transistors use G1 = 2 (+6 dB) and G2 = 0.5. The search does not agree, and 
      - 65.1, 61.6
      - 71.5, 68.4
 
-At 24 dB the SFDR is flat: every G1 from 0.6 to 2.5 lies within 0.6 dB of the best. A lower G1 lowers BQ1's swing and its IM3, but the PGA's and BQ2's noise then weigh more at the input, and the model's input noise at 24 dB rises from 17.3 nV/rtHz at G1 = 2 to 29.8 at G1 = 1 (tt) and from 20.4 to 35.1 (ss_hot), above the specification's 25 nV/rtHz. G1 = 2 is the lowest split that keeps the noise row at every corner with margin and the stretch row of 18 nV/rtHz at tt, and it costs at most 0.6 dB of SFDR at 24 dB. At 0 dB the SFDR is set by IM3 and favours attenuating first (G1 below 1), which would raise the noise at 24 dB further. The search keeps each op-amp's intercept as fitted at G1 = 2 and assumes that the PGA's op-amp at 24 dB has the intercept fitted at 0 dB.
+At 24 dB the SFDR is flat: every G1 from 0.6 to 2.5 lies within 0.6 dB of the best. A lower G1 lowers BQ1's swing and its IM3, but the PGA's and BQ2's noise then weigh more at the input, and the model's input noise at 24 dB rises from 17.3 nV/rtHz at G1 = 2 to 29.8 at G1 = 1 (tt) and from 20.4 to 35.1 (ss_hot), above the specification's 25 nV/rtHz. G1 = 2 keeps the noise row at every corner with margin and the stretch row of 18 nV/rtHz at tt, and it costs at most 0.6 dB of SFDR at 24 dB. At 0 dB the SFDR is set by IM3 and favours attenuating first (G1 below 1), which would raise the noise at 24 dB further. The search keeps each op-amp's intercept as fitted at G1 = 2 and assumes that the PGA's op-amp at 24 dB has the intercept fitted at 0 dB.
 
 IM3 grid
 --------

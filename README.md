@@ -51,7 +51,7 @@ The trim search set codes 14 and 18 at tt, 3 and 10 at ss_hot, 5 and 9 at ss_col
 
 ## Open items
 
-Every row that misses, and every part of the specification that is not built yet, stands in signoff/pending with its figure and its reason. Two rows miss, both in BQ1's op-amps on the extraction: the differential margin of the first op-amp at ss_cold, where its loop crosses 0 dB again near 280 MHz, and the common-mode margin of both at ff_cold and ss_hot, which the drawn wiring lowers by 10 to 15 deg against the schematic. A larger Cc in the first op-amp meets the differential margin but costs the im3 row, which is kept. The differential margins recorded before this step came from a fault of the stab bench (its input source carried an AC part) and are void. The bq1_f0 row of the drawn block is judged by signoff only when its loads are drawn too, so it stands as a 'tool:' row, with its figure met. The Python model, the model's planted fault and the datasheet are not built yet.
+Every row that misses stands in signoff/pending with its figure and its reason. Two rows miss, both in BQ1's op-amps on the extraction: the differential margin of the first op-amp at ss_cold, where its loop crosses 0 dB again near 280 MHz, and the common-mode margin of both at ff_cold and ss_hot, which the drawn wiring lowers by 10 to 15 deg against the schematic. A larger Cc in the first op-amp meets the differential margin but costs the im3 row, which is kept, and the eight compensation trials are recorded in doc/design_failures.rst. The bq1_f0 row of the drawn block is judged by signoff only when its loads are drawn too, so it stands as a 'tool:' row, with its figure met. One check of the project's own misses: the model's IM3 at 20 and 37 MHz reads 3.5 dB below the chain's transient, against the 3 dB that `make im3-grid` allows.
 
 The crossings (`make crossings`) and a 30-sample mismatch run (`make mismatch`), both on commit 2102b11, are recorded in doc/design_review.rst: the output offset at 24 dB is 23.5 mV sigma and 46.6 mV worst, and IM3 at tt 62.4 dB worst. The switch on-resistance at ss_cold and the reviews' findings with the runs that cover them are in doc/design_review.rst, and the failures met while the circuits were brought up are in doc/design_failures.rst.
 
@@ -73,7 +73,7 @@ To run one bench at one corner while you work:
 
 ## Sweeps outside CI
 
-Two make targets run longer sweeps. Each writes a configuration under build/ that includes its configuration in signoff/ and adds corners or sample rows, runs `signoff sim` with two jobs, and writes every figure and every failure to a plain results file, which it also prints. A run that fails or a row that is missed makes the target fail after the file is written.
+Three make targets run longer sweeps. Each writes a configuration under build/ that includes its configuration in signoff/ and adds corners or sample rows, runs `signoff sim` with two jobs, and writes every figure and every failure to a plain results file, which it also prints. A run that fails or a row that is missed makes the target fail after the file is written.
 
     make crossings
     make mismatch
@@ -88,3 +88,13 @@ Two make targets run longer sweeps. Each writes a configuration under build/ tha
 | x_ff_rc_slow | ff | 1.2 | 27 | wcs |
 
 `make mismatch` runs the offset and im3 benches over 30 fixed-seed mismatch samples at tt and writes the mean, sigma and worst value of each figure to build/mismatch/results.txt. The offset bench solves the chain's operating point at 24 dB with the input at its common mode, and prints the differential output (offset_mv) and the output common mode from vdd/2 (out_cm_mv), both in mV. `make mismatch SAMPLES=2` is a short trial.
+
+`make im3-grid` runs the model at tt over 405 pairs of 160 mV tones above the band whose product 2·f1 - f2 falls at 1 to 4 MHz, writes doc/im3_grid.csv and doc/im3_grid.png, and checks three pairs against chain transients at tt within 3 dB (doc/model.rst).
+
+## Datasheet
+
+doc/datasheet.rst is the user guide: function, pins, operating range, every figure with its source and corner, the trim codes, the gain split, the area and what was not run. Its tables and plots come from committed generators:
+
+    make plots                     # doc/chain_response.png, input_noise.png, im3_spectrum.png, from signoff sim at tt (needs matplotlib)
+    make figures RUN='...'         # doc/figures_*.rst, from the values.csv that the last signoff run left
+    make area                      # each block's area, estimated from its devices and scaled by BQ1's drawn area
