@@ -318,7 +318,7 @@ def stage_circuit(stage, trim1, trim2, gain, source, common, text=None):
     inputs = used[1][3:5]
 
     # Hold every digital pin that the instances use
-    levels = dict(zip(testbench.pin_names()[3:], testbench.bits(trim1, 5) + testbench.bits(trim2, 5)))
+    levels = dict(zip(testbench.trim_names(), testbench.bits(trim1, 5) + testbench.bits(trim2, 5)))
     levels.update(zip(testbench.CONTROL_PINS, testbench.decoded(gain)))
     nets = {net for words in used for net in words[1:-1]}
     pins = [net for net in levels if net in nets]

@@ -130,3 +130,11 @@ def test_resistor_chain_is_traced():
     assert [strip[0] for strip in blocks.chain_between(lines, "inp", "s1a")] == ["XR0", "XR1"]
     with pytest.raises(blocks.BlockError):
         blocks.chain_between(lines, "inp", "b1p")
+
+
+def test_stage_circuit_holds_trim_bits_in_order():
+    print("checking the trim pins of a stage run")
+    text = blocks.stage_circuit("bq1", 15, 16, 0, "vsig sig 0 dc 0", 0.6)
+    levels = {line.split()[0][1:]: line.split()[-1] for line in text.splitlines() if line.startswith("vtrim")}
+    assert levels["trim1_4"] == "{0*vdd}" and levels["trim1_0"] == "{1*vdd}"
+    assert not any(line.startswith(("vload", "vreset_n")) for line in text.splitlines())
