@@ -123,7 +123,7 @@ The gain is split as G1 = 2 (+6 dB) in BQ1 and G2 = 0.5 in BQ2. The model's sear
 Area
 ----
 
-BQ1 is drawn, and its area is its LVS bounding box, 614 by 436 um (268,010 um2). The other blocks are not drawn, so their areas are estimates. ``make area`` (pewbb/area.py) sums each schematic's device areas (cap_cmim and rppd bodies, and each MOS's width times its length plus 0.6 um of diffusion) and scales the sum by BQ1's ratio of drawn area to device area, which is 4.13. BQ1's layout spends most of that ratio on its routing channels, so the estimates are likely high for the smaller blocks.
+BQ1 is drawn, and its area is its LVS bounding box, 614 by 436 um (268,010 um2). The other analog blocks are not drawn, so their areas are estimates. The register's area is the die of its run through the OpenROAD flow (120 by 120 um, sized for the platform's power straps), of which its cells fill 728 um2. ``make area`` (pewbb/area.py) sums each schematic's device areas (cap_cmim and rppd bodies, and each MOS's width times its length plus 0.6 um of diffusion) and scales the sum by BQ1's ratio of drawn area to device area, which is 4.13. BQ1's layout spends most of that ratio on its routing channels, so the estimates are likely high for the smaller blocks.
 
 .. list-table::
    :header-rows: 1
@@ -149,12 +149,12 @@ BQ1 is drawn, and its area is its LVS bounding box, 614 by 436 um (268,010 um2).
      - 13,000
      - estimate
    * - bb_ctrl
-     - CTRL_AREA
-     - CTRL_AREA
-     - OpenROAD core area
+     - 728 (standard cells)
+     - 14,400
+     - die of the OpenROAD flow
    * - Chain
      -
-     - about 570,000
+     - about 585,000
      - sum
 
 The op-amps (bb_ota, bb_ota1) and the capacitor arrays (bb_capdac) are counted in the blocks that contain them.

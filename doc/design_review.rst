@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand through the requirements and the plan, and reported only faults that they could show. A second review of the plan added finding 9, the review of the second step added findings 10 to 18, findings 19 to 21 were found while the start-up row was mended, and findings 22 to 26 come from a review of the gain register that replaced the combinational decoder. The table keeps each finding, the fix in the design, and the test or run that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand through the requirements and the plan, and reported only faults that they could show. A second review of the plan added finding 9, the review of the second step added findings 10 to 18, findings 19 to 21 were found while the start-up row was mended, findings 22 to 26 come from a review of the gain register that replaced the combinational decoder, and findings 27 and 28 from the model's integration. The table keeps each finding, the fix in the design, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,16 @@ A second review worked cases through the measured first cut and the plan to draw
      - Moderate
      - ctrl_sim runs its testbench on the RTL and on the synthesised Verilog netlist with the kit's cell models, and the worse count is judged. The SPICE writer connects each pin by name in the kit's .subckt order, which a test checks with a cell whose pins Yosys lists in another order. The SPICE netlist itself is exercised only by the function, power and start-up runs, which read the gain and not the cc code.
      - ctrl_bench and ctrl_reset rows (ctrl_sim bench); tests/test_stdcell_spice.py.
+   * - 27
+     - Gain split. The plan's G1 = +6 dB was to be confirmed or moved by the model's search. The search finds the best spurious-free dynamic range at 24 dB near G1 = 1 (0.63 to 1.26 over the corners), but only 0.2 to 0.6 dB above G1 = 2, and at G1 = 1 the model's input noise at 24 dB is 29.8 nV/rtHz at tt and 35.1 at ss_hot.
+     - Moderate
+     - The transistors keep G1 = 2, which holds the noise row at every corner, and the datasheet gives the reason.
+     - model bench at every corner (best_g1_24db, sfdr_24db, sfdr_g1_design_24db); doc/model.rst.
+   * - 28
+     - Model stage runs after the register joined the chain. The model's stage runs took the trim pins as the chain's digital pins after the third, and with load and reset_n added they held BQ1 at code 30 for 15 (bits reversed), which moved the model's IM3 at tt from 64.2 to 69.6 dB while noise_err_db stayed at 0.05.
+     - Moderate
+     - The stage runs hold the trim pins by name.
+     - tests/test_model.py (test_stage_circuit_holds_trim_bits_in_order); model bench.
 
 Switch on-resistance at ss_cold
 -------------------------------
