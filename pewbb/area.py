@@ -2,13 +2,13 @@
 
 import argparse
 import pathlib
-import re
 import sys
+
+from . import units
 
 # Gate length plus the shared source or drain strip beside each finger
 DIFFUSION_UM = 0.6
 CELLS = ("bb_ota", "bb_ota1", "bb_capdac", "bb_bias", "bb_pga", "bb_bq2", "bb_bq1")
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 class AreaError(Exception):
@@ -16,10 +16,10 @@ class AreaError(Exception):
 
 
 def number(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", word.lower())
-    if not match:
-        raise AreaError(f"{word!r} is not a SPICE number")
-    return float(match[1]) * SCALES.get(match[2], 1)
+    try:
+        return units.spice_number(word)
+    except ValueError as error:
+        raise AreaError(str(error)) from None
 
 
 def subcircuits(text):

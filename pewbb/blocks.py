@@ -6,7 +6,7 @@ import re
 
 import numpy
 
-from . import raw, testbench
+from . import raw, testbench, units
 
 # Nets of each biquad's resistors and capacitors, side a; the third resistor comes from the crossed output
 BIQUAD_RESISTORS = {"r1": ("inp", "s1a"), "rq": ("b1p", "s1a"), "r3": ("outn", "s1a"), "r2": ("b1p", "s2a")}
@@ -22,14 +22,11 @@ class BlockError(Exception):
     pass
 
 
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 def number(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", word.lower())
-    if not match:
-        raise BlockError(f"{word!r} is not a SPICE number")
-    return float(match[1]) * SCALES.get(match[2], 1)
+    try:
+        return units.spice_number(word)
+    except ValueError as error:
+        raise BlockError(str(error)) from None
 
 
 def subcircuit(text, cell):

@@ -4,6 +4,8 @@ import math
 import os
 import re
 
+from . import units
+
 LOWEST = 0
 HIGHEST = 31
 START = 13
@@ -19,14 +21,11 @@ class TrimError(Exception):
     pass
 
 
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 def _spice_number(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", word.lower())
-    if not match:
-        raise TrimError(f"{word!r} is not a SPICE number")
-    return float(match[1]) * SCALES.get(match[2], 1)
+    try:
+        return units.spice_number(word)
+    except ValueError as error:
+        raise TrimError(str(error)) from None
 
 
 def fixed_units(text):
