@@ -75,9 +75,15 @@ The trim codes are static. Each biquad's capacitors are 30 fixed units plus a 5-
 Performance
 -----------
 
-FIGURES_TEXT
+Every figure in the tables below comes from ``signoff run`` on each configuration in signoff/, run by ``.ci/run`` in a fresh clone of commit 6705494, and the tables are written from signoff's values by ``make figures``. Each value is the worst over every gain, trim end, op-amp and mismatch sample that its row covers, and each corner is taken after the trim search at that corner. A row that names fewer corners (supply power, the function at tt alone, the mismatch row and the register's rows) is judged where it names. The source column says which netlist was simulated: BQ1 is its merged extraction in every chain bench, and the PGA, BQ2, bb_bias and the register are their schematics, or their synthesised netlist, with estimated wire loads. The model's row compares the model with the chain's ``.noise`` at the model's own trim codes. Stretch rows gate nothing.
+
+The corners are typical (tt, 1.2 V, 27 C), slow and hot (ss_hot: ss MOS, 1.08 V, 85 C, rppd and cap_cmim at wcs), slow and cold (ss_cold: as ss_hot at 0 C) and fast and cold (ff_cold: ff MOS, 1.32 V, 0 C, rppd and cap_cmim at bcs).
 
 .. include:: figures_pewbaseband.rst
+
+Two rows are missed, both in BQ1's op-amps on the extraction. The differential phase margin of BQ1's first op-amp is 45.9 deg at ss_cold at trim code 31, where its loop crosses 0 dB a second time near 280 MHz, and the common-mode margin of BQ1's first op-amp falls to 40.9 deg at tt, 40.3 at ss_hot and 38.3 at ff_cold, with BQ1's second op-amp at 44.4 deg at ff_cold. The PGA and BQ2 keep 62 deg differential and 51.8 deg common mode or more at every corner. A larger Miller capacitor in the first op-amp meets both margins but costs the IM3 row at ss_hot, so the IM3 row was kept. The trials are in ``design_failures.rst``, and both rows stand in signoff/pending. The stretch rows are missed at ss_hot (noise 21.0 nV/rtHz against 18) and at ss_hot and ss_cold (IM3 52.8 and 54.0 dB against 60).
+
+The register's rows are figures of its own runs: ctrl_sim runs the self-checking testbench on the RTL and on the synthesised netlist (fails and unknown outputs after reset), and ctrl_flow runs the stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners with a 5% derate, with setup slack at slow and hold slack at fast.
 
 The drawn BQ1 has its own configuration. Its row is BQ1's own f0 after its trim search, simulated on its extraction with the PGA, BQ2 and bias from their schematics.
 
@@ -86,7 +92,43 @@ The drawn BQ1 has its own configuration. Its row is BQ1's own f0 after its trim 
 Trim codes
 ----------
 
-TRIM_TEXT
+The ac bench's trim search (pewbb/trim.py, in 5 to 7 AC runs) found these codes in the CI run on commit 6705494. Each biquad is trimmed to its own f0 at 0 dB, and BQ2's code then centres the chain's corners at 0 and 24 dB on 5 MHz, so BQ2's own f0 sits below 5 MHz. The model picks its own codes from its resistor and capacitor values, one to three codes away, because it reads neither the wire loads nor BQ1's extracted capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trim1 (BQ1)
+     - trim2 (BQ2)
+     - BQ1 f0 (MHz)
+     - BQ2 f0 (MHz)
+     - Model's codes
+   * - tt
+     - 14
+     - 18
+     - 4.99
+     - 4.55
+     - 15, 16
+   * - ss_hot
+     - 3
+     - 10
+     - 4.94
+     - 4.34
+     - 4, 9
+   * - ss_cold
+     - 5
+     - 9
+     - 5.04
+     - 4.60
+     - 7, 8
+   * - ff_cold
+     - 27
+     - 29
+     - 5.01
+     - 4.66
+     - 29, 25
+
+BQ1 keeps three codes at each end of its range over the four corners, and BQ2 keeps two at ff_cold. Parts beyond these corners (the crossings in ``design_review.rst``) may need the ends of the range.
 
 Curves
 ------

@@ -57,7 +57,7 @@ The bench then runs the chain's .noise at 1 MHz and 24 dB at the model's codes a
 Figures
 -------
 
-The table gives the model bench at each corner, with its CPU time as user and system time of the whole ``signoff sim`` command (``signoff sim signoff/pewbaseband.toml model --corner C`` on commit 3611d74, ff_cold on the commit before it, whose bench differs only in how its code is split into functions, BQ1 from its merged extraction, the other blocks from their schematics), beside the transistor figures of the last CI run (ac, noise and im3 benches, at the trim search's codes). The model's codes differ from the trim search's by one to three codes, because the model reads neither wire loads nor BQ1's extracted capacitance.
+The table gives the model bench at each corner, with its CPU time as user and system time of the whole ``signoff sim`` command (``signoff sim signoff/pewbaseband.toml model --corner C`` on commit 3611d74, ff_cold on the commit before it, whose bench differs only in how its code is split into functions, BQ1 from its merged extraction, the other blocks from their schematics), beside the transistor figures of the CI run (ac, noise and im3 benches, at the trim search's codes). The CI run on commit 6705494 (``.ci/run``, after the register joined the chain) read the same model figures at every corner. The model's codes differ from the trim search's by one to three codes, because the model reads neither wire loads nor BQ1's extracted capacitance.
 
 .. list-table::
    :header-rows: 1

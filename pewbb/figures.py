@@ -6,9 +6,11 @@ import pathlib
 import sys
 import tomllib
 
+from .worst import worst
+
 SOURCES = {
     "model": "model, block figures from the schematic and extracted blocks",
-    "ctrl_sim": "RTL in Icarus",
+    "ctrl_sim": "RTL and synthesised netlist in Icarus",
     "ctrl_flow": "routed logic in OpenROAD",
 }
 
@@ -39,7 +41,7 @@ def read_config(path):
 
 
 def read_values(path):
-    """Rows of signoff's values.csv as {(row, corner): (value, netlist)}."""
+    """Rows of signoff's values.csv as {(row, corner): ([values], netlist)}, samples under their corner."""
     path = pathlib.Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -54,7 +56,9 @@ def read_values(path):
             value = float(record["value"])
         except (TypeError, ValueError):
             raise FiguresError(f"{path} line {number}: value {record['value']!r} is not a number") from None
-        values[(record["row"], record["where"])] = (value, record["netlist"])
+        corner = record["where"].split(" sample ")[0]
+        found, _ = values.setdefault((record["row"], corner), ([], record["netlist"]))
+        found.append(value)
     if not values:
         raise FiguresError(f"{path} holds no figures")
     return values
@@ -73,12 +77,23 @@ def limit(spec):
     return f"{text} {unit}".strip()
 
 
+def shown(spec, found):
+    """The worst value against the row's limit, or the range where the row bounds both sides."""
+    labelled = {index: value for index, value in enumerate(found)}
+    if "min" in spec and "max" in spec:
+        low, high = worst(labelled, "min")[1], worst(labelled, "max")[1]
+        return f"{low:.4g} to {high:.4g}" if low != high else f"{low:.4g}"
+    return f"{worst(labelled, 'min' if 'min' in spec else 'max')[1]:.4g}"
+
+
 def source(spec, netlist, config):
     bench = spec["figure"].split(".", 1)[0]
     if bench in SOURCES:
         return SOURCES[bench]
     drawn = {cell["name"] for cell in config["cell"] if cell.get("extracted")}
-    cells = next((entry.get("cell", []) for entry in config["bench"] if entry["name"] == bench), [])
+    entry = next((entry for entry in config["bench"] if entry["name"] == bench), {})
+    # A deck is given every cell, so it holds the drawn ones too
+    cells = entry.get("cell", drawn if "deck" in entry else [])
     cells = [cells] if isinstance(cells, str) else cells
     extracted = sorted(drawn & set(cells))
     if extracted and netlist != "extracted":
@@ -98,10 +113,10 @@ def table(config, values):
         netlists = set()
         for corner in corners:
             if (name, corner) in values:
-                value, netlist = values[(name, corner)]
-                cells.append(f"{value:g}")
+                found, netlist = values[(name, corner)]
+                cells.append(shown(spec, found))
                 netlists.add(netlist)
-            elif corner in spec.get("corners", corners):
+            elif corner in spec.get("corners", corners[:1] if "samples" in spec else corners):
                 cells.append("not run")
                 missing.append(f"{name} at {corner}")
             else:

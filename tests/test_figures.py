@@ -45,7 +45,8 @@ def config(tmp_path):
 
 def test_table_places_each_corner(config, tmp_path):
     values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\nnoise,ss_hot,21.5,nV/rtHz,schematic\nnoise,tt,17.75,nV/rtHz,schematic\nctrl_bench,tt,0,,schematic\n")
+    values.write_text("row,where,value,unit,netlist\nnoise,ss_hot,21.5,nV/rtHz,schematic\nnoise,tt,16.5,nV/rtHz,schematic\n"
+                      "noise,tt,17.75,nV/rtHz,schematic\nnoise,tt,17.25,nV/rtHz,schematic\nctrl_bench,tt,0,,schematic\n")
     text, missing = figures.table(config, figures.read_values(values))
     rows = text.split("   * - ")
     noise = rows[2].split("\n     - ")
@@ -53,8 +54,19 @@ def test_table_places_each_corner(config, tmp_path):
     assert noise[4].startswith("extracted bb_bq1")
     control = rows[3].split("\n     - ")
     assert control[:4] == ["ctrl_bench", "at most 0", "0", ""]
-    assert control[4].strip() == "RTL in Icarus"
+    assert control[4].strip() == "RTL and synthesised netlist in Icarus"
     assert missing == []
+
+
+def test_worst_and_range(config, tmp_path):
+    print("picking the worst of a corner's values in both orders")
+    for order in ((4.9, 5.2, 5.0), (5.2, 4.9, 5.0)):
+        assert figures.shown({"min": 4.6, "max": 5.4}, list(order)) == "4.9 to 5.2"
+        assert figures.shown({"min": 35}, list(order)) == "4.9"
+        assert figures.shown({"max": 25}, list(order)) == "5.2"
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nnoise,tt sample 1,18,nV/rtHz,schematic\nnoise,tt sample 2,19,nV/rtHz,schematic\n")
+    assert figures.read_values(values)[("noise", "tt")][0] == [18, 19]
 
 
 def test_missing_corner_is_listed(config, tmp_path):

@@ -32,7 +32,7 @@ The capacitor areas are the drawn cap_cmim of each schematic, the block's cells 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pewbaseband.toml`, run by `.ci/run` in a fresh clone of commit 2102b11. BQ1 is simulated from its merged extraction and every other block from its schematic, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner.
+Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit 6705494 (exit 0, both SIGNOFF OPEN, 16 min 45 s on 8 cores and 115 minutes of CPU time). BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -46,8 +46,14 @@ Every figure below comes from `signoff run signoff/pewbaseband.toml`, run by `.c
 | Gain error at 1 MHz while the code steps (dB) | 0.5 or less | 0.133 | 0.204 | 0.134 | 0.077 |
 | Output common-mode error 10 us after the ramp (mV) | 20 or less | 4.5 | 4.0 | 1.8 | 6.0 |
 | IM3 over five mismatch samples at tt (dB) | 50 or more | 63.9 to 64.7 | | | |
+| Model's input noise against the chain's (dB) | 1.5 or less | 0.05 | 0.07 | 0.11 | 0.04 |
+| Register testbench fails, RTL and netlist | 0 | 0 | | | |
+| Register outputs unknown after reset | 0 | 0 | | | |
+| Register setup and hold slack, slow and fast (ns) | 0 or more | 18.50 and 0.19 | | | |
+| Register routing violations | 0 | 0 | | | |
+| BQ1's own f0 after its trim (MHz) | 4.9 to 5.1 | 5.02 | 5.03 | 5.00 | 4.97 |
 
-The trim search set codes 14 and 18 at tt, 3 and 10 at ss_hot, 5 and 9 at ss_cold, and 27 and 29 at ff_cold (trim1 and trim2), in 5 to 7 AC runs. BQ1 keeps three codes at each end; BQ2 keeps two at ff_cold. The noise stretch row (18 nV/rtHz) is met at tt, ss_cold and ff_cold and missed at ss_hot, and the IM3 stretch row (60 dB) is missed at ss_hot and ss_cold. BQ1's own f0 after its trim search (the bq1 bench of `signoff run signoff/bb_bq1.toml`, extracted BQ1 with schematic loads) reads 5.02 MHz at tt, 5.03 at ss_hot, 5.00 at ss_cold and 4.97 at ff_cold, within 4.9 to 5.1. The whole CI run took 37 minutes on 8 cores, beside two sweeps that shared the machine, and 156 minutes of CPU time; its longest jobs are the stab bench (15 to 17 minutes a corner), the im3 bench (10 to 15) and the ac bench at ff_cold (20).
+The trim search set codes 14 and 18 at tt, 3 and 10 at ss_hot, 5 and 9 at ss_cold, and 27 and 29 at ff_cold (trim1 and trim2). The noise stretch row (18 nV/rtHz) is missed at ss_hot, and the IM3 stretch row (60 dB) at ss_hot and ss_cold. The model's IM3 at 0 dB reads 64.2, 51.0, 54.2 and 73.3 dB against the transistors' 64.4, 52.8, 54.0 and 72.8, and its corners at 0 and 24 dB lie within 0.1 MHz of the ac bench's. All three planted faults of the models configuration (the bias mirror of ib5, the PGA op-amp's bias mirror, and a compensation code entered in the wrong bit order) and the layout fault of bb_bq1 are caught. The whole run's longest jobs are the stab bench and the im3 bench, which runs five mismatch samples at tt. On a 2-core machine the same CPU time makes about an hour.
 
 ## Open items
 
