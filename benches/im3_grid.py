@@ -17,8 +17,8 @@ AMPLITUDE = 0.16
 FIRST = numpy.arange(6.0, 22.01, 0.5) * 1e6
 PRODUCTS = numpy.arange(1.0, 4.01, 0.25) * 1e6
 HIGHEST = 40e6
-# Checked pairs share a 3 MHz product, so one reference run serves all three
-CHECKS = ((10e6, 17e6), (14e6, 25e6), (20e6, 37e6))
+# Checked pairs share a 3 MHz product, so one reference run serves them all
+CHECKS = ((6e6, 9e6), (10e6, 17e6), (14e6, 25e6), (20e6, 37e6))
 PRODUCT = 3e6
 STEP = 0.25e-9
 START, STOP = 1e-6, 2e-6
@@ -84,7 +84,7 @@ def main():
     parts, trim1, trim2 = found["parts"], found["trim1"], found["trim2"]
     chain = parts.chain(0, trim1, trim2)
 
-    # Run the three pairs and the reference on the chain at the model's codes
+    # Run the checked pairs and the reference on the chain at the model's codes
     starts = (testbench.nodesets(folder, gain=0, trim1=trim1, trim2=trim2),)
     pins = testbench.static_pins(0, trim1, trim2)
     runs = {f"grid_{first / 1e6:.0f}_{second / 1e6:.0f}": testbench.two_tone(first, second, AMPLITUDE) for first, second in CHECKS}

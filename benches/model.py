@@ -13,6 +13,8 @@ HIGHEST_GAIN = 4
 TARGET = 5e6
 NOISE_AT = 1e6
 TONES = (10e6, 17e6)
+# A second pair with its product at 3 MHz too, which separates the op-amps' input and output distortion
+FIT_TONES = (TONES, (16e6, 29e6))
 AMPLITUDE = 0.16
 # Stage runs: 1 us of record after 0.5 us of settling, on the im3 bench's grid
 STEP = 0.25e-9
@@ -82,6 +84,7 @@ class Parts:
         self.amplifiers = {}
         self.noise = {}
         self.intercepts = ((), (), ())
+        self.output_intercepts = ((), (), ())
         self.arrays = {cell: {role: blocks.arrays(text, cell, *nets) for role, nets in blocks.BIQUAD_CAPACITORS.items()}
                        for cell in ("bb_bq1", "bb_bq2")}
 
@@ -104,7 +107,7 @@ class Parts:
 
     def chain(self, gain, trim1, trim2):
         return model.Chain(self.biquad("bb_bq1", trim1, "bq1", testbench.SOURCE_OHMS), self.pga(gain),
-                           self.biquad("bb_bq2", trim2, "bq2"), self.kelvin, self.intercepts)
+                           self.biquad("bb_bq2", trim2, "bq2"), self.kelvin, self.intercepts, self.output_intercepts)
 
     def codes(self):
         """BQ1's code nearest its own f0 of 5 MHz, then BQ2's code that centres the model's 0 and 24 dB corners on 5 MHz."""
@@ -120,19 +123,24 @@ class Parts:
 
 
 def stage_runs(folder, parts, trim1, trim2, levels):
-    """Each stage's IM3 product from its own two-tone run at 0 dB, and its op-amps' intercepts fitted to it."""
+    """Each stage's IM3 products from its own two-tone runs at 0 dB, and its op-amps' intercepts fitted to them."""
     commons = {"bq1": levels["inp"], "pga": levels["xdut.bq1p"], "bq2": levels["xdut.pgap"]}
     chain = parts.chain(0, trim1, trim2)
-    intercepts = []
+    inputs, outputs = [], []
     for stage, unit in zip(("bq1", "pga", "bq2"), chain.stages):
         clock = start_clock()
-        name = f"two_tone_{stage}"
-        body = blocks.stage_deck(stage, trim1, trim2, 0, TONES, AMPLITUDE, commons[stage], name, STOP, STEP)
-        value = blocks.product(ngspice.run(body, folder, name, minutes=10), stage, TONES, START, STOP)
-        intercepts.append(model.fit_intercepts(unit, TONES, AMPLITUDE, value))
-        print(f"{stage} two-tone run: IM3 product {value * 1e6:.3f} uV at its output, op-amp intercept "
-              f"{intercepts[-1][0]:.4g} V ({elapsed(clock)})", flush=True)
-    parts.intercepts = tuple(intercepts)
+        values = []
+        for index, tones in enumerate(FIT_TONES):
+            name = f"two_tone_{stage}" + (f"_{index + 1}" if index else "")
+            body = blocks.stage_deck(stage, trim1, trim2, 0, tones, AMPLITUDE, commons[stage], name, STOP, STEP)
+            values.append(blocks.product(ngspice.run(body, folder, name, minutes=10), stage, tones, START, STOP))
+        fit = model.fit_intercepts(unit, FIT_TONES, AMPLITUDE, values)
+        inputs.append(fit[0])
+        outputs.append(fit[1])
+        products = ", ".join(f"{value * 1e6:.3f} uV at {tones[0] / 1e6:g} and {tones[1] / 1e6:g} MHz" for value, tones in zip(values, FIT_TONES))
+        print(f"{stage} two-tone runs: IM3 products {products} at its output, op-amp intercepts "
+              f"{fit[0][0]:.4g} V at the input and {fit[1][0]:.4g} V at the output ({elapsed(clock)})", flush=True)
+    parts.intercepts, parts.output_intercepts = tuple(inputs), tuple(outputs)
 
 
 def measure(folder, clock):

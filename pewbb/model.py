@@ -159,8 +159,10 @@ class Biquad:
         """Each op-amp's output and its input error (differential) over the stage input, and from its input to the stage output."""
         nodes = self.solve(frequency)
         return [
-            {"output": nodes[:, 1, 0], "error": nodes[:, 1, 0] * self.first.inverse(frequency), "to_output": nodes[:, 3, 1]},
-            {"output": nodes[:, 3, 0], "error": nodes[:, 3, 0] * self.second.inverse(frequency), "to_output": nodes[:, 3, 2]},
+            {"output": nodes[:, 1, 0], "error": nodes[:, 1, 0] * self.first.inverse(frequency), "to_output": nodes[:, 3, 1],
+             "inverse": self.first.inverse(frequency)},
+            {"output": nodes[:, 3, 0], "error": nodes[:, 3, 0] * self.second.inverse(frequency), "to_output": nodes[:, 3, 2],
+             "inverse": self.second.inverse(frequency)},
         ]
 
 
@@ -214,7 +216,8 @@ class Amplifier:
 
     def amplifiers(self, frequency):
         nodes = self.solve(frequency)
-        return [{"output": nodes[:, 1, 0], "error": nodes[:, 1, 0] * self.amplifier.inverse(frequency), "to_output": nodes[:, 1, 1]}]
+        inverse = self.amplifier.inverse(frequency)
+        return [{"output": nodes[:, 1, 0], "error": nodes[:, 1, 0] * inverse, "to_output": nodes[:, 1, 1], "inverse": inverse}]
 
 
 @dataclass(frozen=True)
@@ -222,13 +225,15 @@ class Chain:
     """BQ1, the PGA at one gain and BQ2, each driven by the one before it.
 
     intercepts holds each op-amp's third-order intercept (V, differential at its own input),
-    stage by stage, as fitted by fit_intercepts."""
+    stage by stage, as fitted by fit_intercepts, and output_intercepts the intercept of the
+    distortion that it makes at its output, where one is fitted."""
 
     first: Biquad
     middle: Amplifier
     last: Biquad
     kelvin: float = 300.0
     intercepts: tuple = ()
+    output_intercepts: tuple = ()
 
     @property
     def stages(self):
@@ -274,10 +279,12 @@ class Chain:
         """IM3 at 2 f1 - f2 referred to the chain's input (V) from each stage, for tones of amplitude at the input.
 
         Each op-amp makes e1^2 e2 / V^2 at its own input from the error voltages of the two
-        tones there, as its intercept V was fitted; the stage carries that to its output, and
-        the stages ahead carry the tones in after their own rejection."""
+        tones there, as its intercept V was fitted, and o1^2 o2 / Vo^2 at its output from its
+        output tones, which its loop refers to its input through 1/A; the stage carries both to
+        its output, and the stages ahead carry the tones in after their own rejection."""
         if len(self.intercepts) != 3:
             raise ModelError("the chain has no fitted intercepts")
+        outputs = self.output_intercepts or tuple((math.inf,) * len(stage) for stage in self.intercepts)
         product = 2 * first - second
         if product <= 0:
             raise ModelError(f"2 f1 - f2 is {product:g} Hz for tones at {first:g} and {second:g} Hz")
@@ -285,11 +292,11 @@ class Chain:
         ahead = self.ahead(frequency)
         chain = self.response(frequency)[2]
         result = []
-        for stage, before, intercepts in zip(self.stages, ahead, self.intercepts):
+        for stage, before, intercepts, output_intercepts in zip(self.stages, ahead, self.intercepts, outputs):
             output = 0.0
-            for amplifier, intercept in zip(stage.amplifiers(frequency), intercepts):
-                errors = numpy.abs(amplifier["error"][:2] * before[:2]) * amplitude
-                output += errors[0] ** 2 * errors[1] / intercept ** 2 * abs(amplifier["to_output"][2])
+            for amplifier, intercept, output_intercept in zip(stage.amplifiers(frequency), intercepts, output_intercepts):
+                input_term, output_term = distortion_terms(amplifier, before[:2] * amplitude)
+                output += input_term / intercept ** 2 + output_term / output_intercept ** 2
             output *= abs(chain / (before[2] * stage.response(frequency)[2]))
             result.append(output / abs(chain))
         return result
@@ -313,22 +320,64 @@ class Chain:
         return own, referred
 
 
-def fit_intercepts(stage, frequency_pair, amplitude, measured):
-    """The op-amps' shared intercept (V) that gives a stage's measured IM3 product (V at its output) alone.
+def distortion_terms(amplifier, tones):
+    """An op-amp's IM3 product at the stage output per 1/V^2 of its input and of its output intercept.
 
-    The op-amps of one stage are given one intercept, so the fit weights them by their own
-    error voltages."""
-    first, second = frequency_pair
-    frequency = numpy.array([first, second, 2 * first - second])
-    measured = _positive(measured, "measured IM3 product")
-    total = 0.0
-    for amplifier in stage.amplifiers(frequency):
-        errors = numpy.abs(amplifier["error"][:2]) * amplitude
-        total += errors[0] ** 2 * errors[1] * abs(amplifier["to_output"][2])
-    if not total > 0:
-        raise ModelError("the stage's op-amps carry no error voltage, so no intercept can be fitted")
-    value = math.sqrt(total / measured)
-    return tuple(value for _ in stage.amplifiers(frequency[:1]))
+    tones are the two tones' amplitudes at the stage input; the output term is referred to the
+    op-amp's input through 1/A at the product's frequency."""
+    errors = numpy.abs(amplifier["error"][:2] * tones)
+    outputs = numpy.abs(amplifier["output"][:2] * tones)
+    carried = abs(amplifier["to_output"][2])
+    return errors[0] ** 2 * errors[1] * carried, outputs[0] ** 2 * outputs[1] * abs(amplifier["inverse"][2]) * carried
+
+
+def fit_intercepts(stage, frequency_pairs, amplitude, measured):
+    """The op-amps' shared input and output intercepts (V) that give a stage's measured IM3 products (V at its output).
+
+    The op-amps of one stage share each intercept, so the fit weights them by their own error
+    and output voltages. One tone pair fits the input intercept alone. Two pairs fit both,
+    and where the two products need a negative share of either mechanism, the other one is
+    fitted to both pairs by least squares in dB. Returns (input intercepts, output intercepts)."""
+    if isinstance(frequency_pairs[0], (int, float)):
+        frequency_pairs, measured = (frequency_pairs,), (measured,)
+    if len(frequency_pairs) != len(measured) or len(measured) not in (1, 2):
+        raise ModelError("give one or two tone pairs, each with its measured product")
+    rows = []
+    for (first, second), value in zip(frequency_pairs, measured):
+        frequency = numpy.array([first, second, 2 * first - second])
+        terms = numpy.zeros(2)
+        for amplifier in stage.amplifiers(frequency):
+            terms += distortion_terms(amplifier, numpy.array([amplitude, amplitude]))
+        rows.append((terms, _positive(value, "measured IM3 product")))
+    count = len(stage.amplifiers(numpy.array([1e6])))
+    if not all(terms[0] > 0 and terms[1] > 0 for terms, _ in rows):
+        raise ModelError("the stage's op-amps carry no error or output voltage, so no intercept can be fitted")
+
+    # Fit the input intercept alone from one pair
+    if len(rows) == 1:
+        terms, value = rows[0]
+        return (math.sqrt(terms[0] / value),) * count, (math.inf,) * count
+
+    # Solve both mechanisms from two pairs, or the better single one
+    matrix = numpy.array([terms for terms, _ in rows])
+    values = numpy.array([value for _, value in rows])
+    try:
+        weights = numpy.linalg.solve(matrix, values)
+    except numpy.linalg.LinAlgError:
+        weights = numpy.array([-1.0, -1.0])
+    if numpy.all(weights > 0):
+        return (1 / math.sqrt(weights[0]),) * count, (1 / math.sqrt(weights[1]),) * count
+    singles = []
+    for column in (0, 1):
+        ratios = numpy.log(values / matrix[:, column])
+        weight = math.exp(float(numpy.mean(ratios)))
+        spread = float(numpy.sum((ratios - numpy.log(weight)) ** 2))
+        singles.append((spread, column, weight))
+    _, column, weight = min(singles)
+    intercept = 1 / math.sqrt(weight)
+    if column == 0:
+        return (intercept,) * count, (math.inf,) * count
+    return (math.inf,) * count, (intercept,) * count
 
 
 def sfdr_db(chain, first, second, amplitude, bandwidth=5e6, at=1e6):

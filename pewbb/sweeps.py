@@ -185,7 +185,7 @@ minutes = 60
 
 
 def im3_grid():
-    """The model's IM3 grid at tt, written to doc/, and its three chain checks."""
+    """The model's IM3 grid at tt, written to doc/, and its chain checks."""
     config = generated("pewbaseband", "pewbaseband-im3-grid", "im3-grid", GRID_BENCH)
     lines, code = simulate(config, ["im3_grid"], BUILD / "im3-grid" / "signoff", ["--corner", "tt"], jobs=1)
     results = [f"# make im3-grid: the model's IM3 grid at tt against chain transients, tolerance {GRID_TOLERANCE_DB} dB",

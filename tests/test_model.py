@@ -89,12 +89,34 @@ def test_op_amp_fit_recovers_its_figures():
 def test_intercept_fit_gives_back_its_product():
     print("a stage fitted to a known IM3 product, then run in the chain")
     chain = butterworth(model.OpAmp(1e4, 200e6), model.OpAmp(1e4, 200e6))
-    intercepts = tuple(model.fit_intercepts(stage, (10e6, 17e6), 0.16, 1e-4) for stage in chain.stages)
+    intercepts = tuple(model.fit_intercepts(stage, (10e6, 17e6), 0.16, 1e-4)[0] for stage in chain.stages)
     fitted = model.Chain(*chain.stages, KELVIN, intercepts)
     first = fitted.products(10e6, 17e6, 0.16)[0]
     assert first * abs(chain.first.response(3e6)[0]) == pytest.approx(1e-4, rel=1e-9)
     # Halving the tones lowers a third-order product by 18 dB
     assert fitted.im3_dbc(10e6, 17e6, 0.08) - fitted.im3_dbc(10e6, 17e6, 0.16) == pytest.approx(20 * math.log10(4), abs=1e-9)
+
+
+def test_two_pair_fit_recovers_both_intercepts():
+    print("products of known input and output intercepts, fitted back from two tone pairs")
+    chain = butterworth(model.OpAmp(1e4, 200e6), model.OpAmp(1e4, 200e6))
+    pairs = ((10e6, 17e6), (16e6, 29e6))
+    for inputs, outputs in (((2.0, 2.0), (30.0, 30.0)), ((30.0, 30.0), (2.0, 2.0))):
+        known = model.Chain(*chain.stages, KELVIN, (inputs, (5.0,), (5.0, 5.0)), (outputs, (math.inf,), (math.inf, math.inf)))
+        measured = [known.products(*pair, 0.16)[0] * abs(chain.first.response(2 * pair[0] - pair[1])[0]) for pair in pairs]
+        fitted_inputs, fitted_outputs = model.fit_intercepts(chain.first, pairs, 0.16, measured)
+        assert fitted_inputs == pytest.approx(inputs, rel=1e-6)
+        assert fitted_outputs == pytest.approx(outputs, rel=1e-6)
+
+
+def test_two_pair_fit_falls_back_to_one_mechanism():
+    print("two products that no positive mix of the mechanisms gives")
+    chain = butterworth(model.OpAmp(1e4, 200e6), model.OpAmp(1e4, 200e6))
+    pairs = ((10e6, 17e6), (16e6, 29e6))
+    inputs, outputs = model.fit_intercepts(chain.first, pairs, 0.16, [1e-4, 1e-2])
+    assert math.isinf(inputs[0]) != math.isinf(outputs[0])
+    with pytest.raises(model.ModelError):
+        model.fit_intercepts(chain.first, pairs, 0.16, [1e-4])
 
 
 def test_op_amp_noise_file_reads(tmp_path):
