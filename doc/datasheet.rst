@@ -75,7 +75,7 @@ The trim codes are static. Each biquad's capacitors are 30 fixed units plus a 5-
 Performance
 -----------
 
-Every figure in the tables below comes from ``signoff run`` on each configuration in signoff/, run by ``.ci/run`` in a fresh clone of commit 6705494, and the tables are written from signoff's values by ``make figures``. Each value is the worst over every gain, trim end, op-amp and mismatch sample that its row covers, and each corner is taken after the trim search at that corner. A row that names fewer corners (supply power, the function at tt alone, the mismatch row and the register's rows) is judged where it names. The source column says which netlist was simulated: BQ1 is its merged extraction in every chain bench, and the PGA, BQ2, bb_bias and the register are their schematics, or their synthesised netlist, with estimated wire loads. The model's row compares the model with the chain's ``.noise`` at the model's own trim codes. Stretch rows gate nothing.
+Every figure in the tables below comes from ``signoff run`` on each configuration in signoff/, run by ``.ci/run`` in a fresh clone of commit c5e918f, and the tables are written from signoff's values by ``make figures``. Each value is the worst over every gain, trim end, op-amp and mismatch sample that its row covers, and each corner is taken after the trim search at that corner. A row that names fewer corners (supply power, the function at tt alone, the mismatch row and the register's rows) is judged where it names. The source column says which netlist was simulated: BQ1 is its merged extraction in every chain bench, and the PGA, BQ2, bb_bias and the register are their schematics, or their synthesised netlist, with estimated wire loads. The model's row compares the model with the chain's ``.noise`` at the model's own trim codes. Stretch rows gate nothing.
 
 The corners are typical (tt, 1.2 V, 27 C), slow and hot (ss_hot: ss MOS, 1.08 V, 85 C, rppd and cap_cmim at wcs), slow and cold (ss_cold: as ss_hot at 0 C) and fast and cold (ff_cold: ff MOS, 1.32 V, 0 C, rppd and cap_cmim at bcs).
 
@@ -92,7 +92,7 @@ The drawn BQ1 has its own configuration. Its row is BQ1's own f0 after its trim 
 Trim codes
 ----------
 
-The ac bench's trim search (pewbb/trim.py, in 5 to 7 AC runs) found these codes in the CI run on commit 6705494. Each biquad is trimmed to its own f0 at 0 dB, and BQ2's code then centres the chain's corners at 0 and 24 dB on 5 MHz, so BQ2's own f0 sits below 5 MHz. The model picks its own codes from its resistor and capacitor values, one to three codes away, because it reads neither the wire loads nor BQ1's extracted capacitance.
+The ac bench's trim search (pewbb/trim.py, in 5 to 7 AC runs) found these codes in the CI run on commit c5e918f. Each biquad is trimmed to its own f0 at 0 dB, and BQ2's code then centres the chain's corners at 0 and 24 dB on 5 MHz, so BQ2's own f0 sits below 5 MHz. The model picks its own codes from its resistor and capacitor values, one to three codes away, because it reads neither the wire loads nor BQ1's extracted capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -150,17 +150,22 @@ The curves below come from ``make plots`` (pewbb/plots.py), which runs ``signoff
 
    Output spectrum with two 160 mV tones at 10 and 17 MHz at 0 dB (im3 bench, tt). The product at 3 MHz is compared with the output of a 160 mV tone at 3 MHz.
 
+.. figure:: bb_bq1_layout.png
+   :width: 90%
+
+   BQ1 as drawn by ``layout/bb_bq1.py`` (``make layout-png``), 614 by 436 um: the capacitor matrix at the top, the switch rows and the global channel below it, then the resistor strips and the two op-amps. ``layout.rst`` describes its matching.
+
 Model and gain split
 --------------------
 
 A Python model of the chain (``model.rst``) takes its op-amps' gain, bandwidth and noise, the resistors, the capacitor arrays and each stage's intercept from block simulations at the corner under test, and predicts the input noise, the corner and the IM3. Its input noise at 1 MHz and 24 dB is held to the transistors' within 1.5 dB at every corner (the model_noise row above). Its corner and IM3 are printed beside the transistors' without a limit.
 
-The gain is split as G1 = 2 (+6 dB) in BQ1 and G2 = 0.5 in BQ2. The model's search for the best spurious-free dynamic range prefers a lower G1 (1.0 at tt, 0.63 to 1.26 over the corners at 24 dB, and below 0.5 at 0 dB), but it gains at most 0.6 dB at 24 dB, and at G1 = 1 the model's input noise at 24 dB is 29.8 nV/rtHz at tt and 35.1 at ss_hot, above the limit of 25. The transistors therefore keep G1 = 2, which holds the noise row at every corner. These figures come from the model bench, ``signoff sim signoff/pewbaseband.toml model --corner C`` at each corner, on the commit given in ``model.rst``.
+The gain is split as G1 = 2 (+6 dB) in BQ1 and G2 = 0.5 in BQ2. The model's search for the best spurious-free dynamic range prefers a lower G1 (0.63 to 1.00 over the corners at 24 dB, and 0.31 to 0.50 at 0 dB), but it gains at most 0.6 dB at 24 dB, and at G1 = 1 the model's input noise at 24 dB is 29.8 nV/rtHz at tt and 35.1 at ss_hot, above the limit of 25. The transistors therefore keep G1 = 2, which holds the noise row at every corner. These figures come from the model bench in the CI run named above.
 
 .. figure:: im3_grid.png
    :width: 90%
 
-   The model's IM3 at 0 dB at tt over pairs of 160 mV tones whose product 2·f1 - f2 falls at 1 to 4 MHz (``make im3-grid``). The red points are chain transients at tt. The model agrees within 3 dB at 10 and 17 MHz and at 14 and 25 MHz, and reads 3.5 dB low at 20 and 37 MHz.
+   The model's IM3 at 0 dB at tt over pairs of 160 mV tones whose product 2·f1 - f2 falls at 1 to 4 MHz (``make im3-grid``). The red points are chain transients at tt. The model reads 1.8 dB or less below them at 10 and 17, 14 and 25, and 20 and 37 MHz, and 3.7 dB below at 6 and 9 MHz, where BQ1 rejects the tones least. The grid's low corner is therefore pessimistic.
 
 Area
 ----
@@ -212,5 +217,5 @@ The following were not run, or were run only in part:
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. Every noise figure is from ``.noise`` with the gain code held, which is exact here because the chain is not clocked while it amplifies.
 - Loop stability is read at the five gains and at trim codes 0 and 31, not at the codes in between.
 - The crossings of the specified ranges that the four corners leave out (``make crossings``) and the 30-sample mismatch run (``make mismatch``) were run on commit 2102b11, before the register replaced the decoder, and were not run again. Their results are in ``design_review.rst``. The CI run holds five mismatch samples of IM3 at tt.
-- IM3 with interferers other than 10 and 17 MHz comes from the model. Three points of its grid were checked against transistor transients at tt.
+- IM3 with interferers other than 10 and 17 MHz comes from the model. Four points of its grid were checked against transistor transients at tt, and the model reads 3.7 dB pessimistic at 6 and 9 MHz.
 - A DC-offset correction loop and a second corner range are later work, and were not built.

@@ -22,7 +22,7 @@ The PGA at each gain is an inverting stage whose input and feedback resistors ar
 
 Noise is referred to the chain's input stage by stage. Each op-amp's differential input noise enters at its own input through its transfer to the stage's output. Each resistor of a differential pair makes 2·4kTR, entered as a noise current at the node that it feeds. The 50 Ohm source resistance is in series with R1 and makes no noise, as in the chain's testbench.
 
-Each stage's IM3 follows the cascade of intercepts in Section II (equations 2 to 5) of "Design Methodology of Baseband Analog Chain to Maximize a Spurious Free Dynamic Range for ATSC Terrestrial and Cable Digital TV Tuner". A later stage sees the tones after the rejection of the stages ahead of it, and its product is referred back through their passband gain, which raises its intercept at the chain's input. The products of the three stages are summed in amplitude, which is the worst case and what the sum of 1/IIP3² terms in equation 2 gives. Within a stage, each op-amp makes a product e1²·e2/V² at its own input, where e1 and e2 are its input error voltages at the two tones (its output over A(jf)) and V is its intercept. The stage's one two-tone run fits V, shared by the op-amps of that stage, and the error voltages carry it to other tone pairs and other gain splits.
+Each stage's IM3 follows the cascade of intercepts in Section II (equations 2 to 5) of "Design Methodology of Baseband Analog Chain to Maximize a Spurious Free Dynamic Range for ATSC Terrestrial and Cable Digital TV Tuner". A later stage sees the tones after the rejection of the stages ahead of it, and its product is referred back through their passband gain, which raises its intercept at the chain's input. The products of the three stages are summed in amplitude, which is the worst case and what the sum of 1/IIP3² terms in equation 2 gives. Within a stage, each op-amp makes a product e1²·e2/V² at its own input, where e1 and e2 are its input error voltages at the two tones (its output over A(jf)) and V is its input intercept, and a product o1²·o2/Vo² at its output, where o1 and o2 are its output voltages and Vo is its output intercept, which its loop refers to its input through 1/A at the product's frequency. The input term rises with frequency as the loop gain falls and the output term falls with the output swing, so the two separate once the tone pair moves. Each stage's two two-tone runs (10 and 17 MHz, and 16 and 29 MHz, both with the product at 3 MHz) fit V and Vo, each shared by the op-amps of that stage, and the voltages carry them to other tone pairs and other gain splits. Where the two products need a negative share of either term, the stage keeps the other term alone, fitted to both runs.
 
 The spurious-free dynamic range is (2/3)·10·log10(IIP3²/(vn²·B)), with the cascaded IIP3 for the 10 and 17 MHz pair, the input noise density vn at 1 MHz and B = 5 MHz. The gain search sweeps BQ1's gain G1 from 0.25 to 8 by R1 alone and sets BQ2's gain to 1/G1 by its R1, which keeps f0, Q and the chain's gain.
 
@@ -48,7 +48,7 @@ Every figure is simulated at the bench's corner through the header and netlist t
    * - Input noise of each op-amp
      - One .noise run at 1 MHz of the five op-amps alone, open loop, each biased from bb_bias at its own current, common modes and Cc code.
    * - Intercepts
-     - A 1.5 us two-tone transient of each stage at 0 dB (BQ1 loaded by the PGA, the PGA loaded by BQ2, BQ2 by the ADC load), with 160 mV tones at 10 and 17 MHz at its input, read over the last 1 us.
+     - A 1.5 us two-tone transient of each stage at 0 dB (BQ1 loaded by the PGA, the PGA loaded by BQ2, BQ2 by the ADC load), with 160 mV tones at 10 and 17 MHz at its input, read over the last 1 us, and a second one with tones at 16 and 29 MHz.
    * - Trim codes
      - The model's own choice: BQ1's code puts BQ1's f0 nearest 5 MHz, and BQ2's code centres the model's corners at 0 and 24 dB on 5 MHz.
 
@@ -57,7 +57,7 @@ The bench then runs the chain's .noise at 1 MHz and 24 dB at the model's codes a
 Figures
 -------
 
-The table gives the model bench at each corner, with its CPU time as user and system time of the whole ``signoff sim`` command (``signoff sim signoff/pewbaseband.toml model --corner C`` on commit 3611d74, ff_cold on the commit before it, whose bench differs only in how its code is split into functions, BQ1 from its merged extraction, the other blocks from their schematics), beside the transistor figures of the CI run (ac, noise and im3 benches, at the trim search's codes). The CI run on commit 6705494 (``.ci/run``, after the register joined the chain) read the same model figures at every corner. The model's codes differ from the trim search's by one to three codes, because the model reads neither wire loads nor BQ1's extracted capacitance.
+The table gives the model bench at each corner from the CI run on commit c5e918f (``signoff run signoff/pewbaseband.toml`` in ``.ci/run``, BQ1 from its merged extraction, the other blocks from their schematics), with the bench's own CPU time, beside the transistor figures of the same run (ac, noise and im3 benches, at the trim search's codes). The model's codes differ from the trim search's by one to three codes, because the model reads neither wire loads nor BQ1's extracted capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -99,27 +99,27 @@ The table gives the model bench at each corner, with its CPU time as user and sy
      - 4.81 to 5.29
      - 4.92 to 5.13
    * - Model IM3 at 0 dB (dB)
-     - 64.2
+     - 63.2
      - 51.0
      - 54.2
-     - 73.3
+     - 72.6
    * - Transistors, im3 bench (dB)
      - 64.4
      - 52.8
      - 54.0
      - 72.8
    * - Bench CPU time (s)
-     - 219
-     - 189
-     - 211
-     - 151
+     - 293
+     - 275
+     - 307
+     - 259
 
 The PGA's gain agrees with the simulation within 0.01 dB at 0 and 24 dB, and its step error from the tap string is -0.10 dB at 24 dB at tt. At tt BQ1's first op-amp reads A0 66.6 dB and 188 MHz in place, its second op-amp 65.8 dB and 62 MHz, and BQ2's 69.6 dB, 98 MHz and 73.6 dB, 125 MHz. BQ1's first op-amp gives 11.0 of the 17.7 nV/rtHz at tt, and BQ1's four resistors give 12.2 together.
 
 Gain split
 ----------
 
-The transistors use G1 = 2 (+6 dB) and G2 = 0.5. The search does not agree, and the split is kept for the noise row.
+The transistors use G1 = 2 (+6 dB) and G2 = 0.5. The search does not agree, and the split is kept for the noise row. The figures are from the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -131,34 +131,34 @@ The transistors use G1 = 2 (+6 dB) and G2 = 0.5. The search does not agree, and 
      - ss_cold
      - ff_cold
    * - Best G1 at 24 dB
-     - 1.00
      - 0.79
      - 0.63
-     - 1.26
+     - 0.63
+     - 1.00
    * - Its SFDR, and at G1 = 2 (dB)
-     - 62.9, 62.5
-     - 57.6, 57.2
+     - 61.6, 61.1
+     - 56.5, 56.0
      - 61.0, 60.4
-     - 66.6, 66.4
+     - 65.2, 64.9
    * - Best G1 at 0 dB
      - 0.40
      - 0.40
      - 0.31
      - 0.50
    * - Its SFDR, and at G1 = 2 (dB)
-     - 68.0, 64.8
-     - 62.5, 59.5
-     - 65.1, 61.6
-     - 71.5, 68.4
+     - 67.7, 64.5
+     - 62.6, 59.5
+     - 65.2, 61.6
+     - 71.3, 68.2
 
-At 24 dB the SFDR is flat: every G1 from 0.6 to 2.5 lies within 0.6 dB of the best. A lower G1 lowers BQ1's swing and its IM3, but the PGA's and BQ2's noise then weigh more at the input, and the model's input noise at 24 dB rises from 17.3 nV/rtHz at G1 = 2 to 29.8 at G1 = 1 (tt) and from 20.4 to 35.1 (ss_hot), above the specification's 25 nV/rtHz. G1 = 2 keeps the noise row at every corner with margin and the stretch row of 18 nV/rtHz at tt, and it costs at most 0.6 dB of SFDR at 24 dB. At 0 dB the SFDR is set by IM3 and favours attenuating first (G1 below 1), which would raise the noise at 24 dB further. The search keeps each op-amp's intercept as fitted at G1 = 2 and assumes that the PGA's op-amp at 24 dB has the intercept fitted at 0 dB.
+At 24 dB the SFDR is flat, and G1 = 2 lies within 0.6 dB of the best at every corner. A lower G1 lowers BQ1's swing and its IM3, but the PGA's and BQ2's noise then weigh more at the input, and the model's input noise at 24 dB rises from 17.3 nV/rtHz at G1 = 2 to 29.8 at G1 = 1 (tt) and from 20.4 to 35.1 (ss_hot), above the specification's 25 nV/rtHz. G1 = 2 keeps the noise row at every corner with margin and the stretch row of 18 nV/rtHz at tt, and it costs at most 0.6 dB of SFDR at 24 dB. At 0 dB the SFDR is set by IM3 and favours attenuating first (G1 below 1), which would raise the noise at 24 dB further. The search keeps each op-amp's intercepts as fitted at G1 = 2 and assumes that the PGA's op-amp at 24 dB has the intercepts fitted at 0 dB.
 
 IM3 grid
 --------
 
 ``make im3-grid`` runs the model at tt and writes its IM3 at 0 dB for 405 tone pairs (the lower tone from 6 to 22 MHz, the upper one at most 40 MHz, the product 2·f1 - f2 at 1 to 4 MHz, 160 mV tones) to ``doc/im3_grid.csv`` and ``doc/im3_grid.png``. It then runs three chain transients at tt at the model's codes by the im3 bench's method (1 us record after 1 us, 0.25 ns step, one 3 MHz reference) and holds the model to each within 3 dB. Its results are written to build/im3-grid/results.txt, and the target fails when a check misses.
 
-The grid reads 60.7 to 65.0 dB, worst at 6 and 8 MHz with the product at 4 MHz, where the tones are least rejected. The last run took 369 s of wall time and 577 s of CPU.
+The grid reads 53.5 to 67.4 dB, worst at 6 and 8 MHz with the product at 4 MHz, where BQ1 rejects the tones least. The last run took 9 min 29 s of wall time and 15 min 27 s of CPU, with the chain transients three at a time.
 
 .. list-table::
    :header-rows: 1
@@ -168,22 +168,26 @@ The grid reads 60.7 to 65.0 dB, worst at 6 and 8 MHz with the product at 4 MHz, 
      - Model (dB)
      - Chain transient (dB)
      - Model less chain (dB)
+   * - 6 and 9
+     - 56.8
+     - 60.5
+     - -3.7, missed
    * - 10 and 17
-     - 64.2
+     - 63.2
      - 65.1
-     - -0.9, met
+     - -1.8, met
    * - 14 and 25
-     - 64.3
+     - 65.9
      - 66.7
-     - -2.4, met
+     - -0.8, met
    * - 20 and 37
-     - 63.9
+     - 67.0
      - 67.4
-     - -3.5, missed
+     - -0.4, met
 
-The model is pessimistic for the higher pairs, and the check at 20 and 37 MHz misses its 3 dB. Its intercepts are fitted at 10 and 17 MHz and carried by the op-amps' input error voltages, which rise with frequency as the loop gain falls, while the chain's products fall with frequency faster than that. A better fit needs a second two-tone run of BQ1 at a higher pair, which was not tried.
+The model is pessimistic at every check, most at 6 and 9 MHz, where it misses its 3 dB. There the tones pass BQ1 with the least rejection, so the PGA's and BQ2's products weigh most, and the stages' products are summed in amplitude, which is the worst case. The grid's low corner is therefore a bound rather than a prediction. With one intercept per op-amp, fitted at 10 and 17 MHz alone, the model read 0.9, 2.4 and 3.5 dB below the chain at the three higher pairs (the last missed), and the grid's worst point was 60.7 dB (doc/design_failures.rst).
 
 Planted fault
 -------------
 
-``tests/faults/ib3_mirror_fingers.patch`` draws the bias mirror of the PGA's op-amp (MQ3 in bb_bias) with twice its fingers, so that op-amp runs at twice its current. Applied to a copy and rebuilt with ``make netlists``, the power bench at tt reads 12.97 mW against the limit of 12 (10.87 clean), so the power row fails. The model bench on the same copy at tt reads the PGA's op-amp at 145 MHz and 63.4 dB at 0 dB (100 MHz and 73.1 dB clean) and at 290 MHz and 63.7 dB at 24 dB (200 MHz and 73.6 dB), and its input noise at 4.67 nV/rtHz (5.13). The model still follows the chain (noise_err_db 0.05), and its IM3 at 0 dB moves from 64.2 to 65.5 dB. signoff's own faults check was not run on this entry, because it started the whole specification on the clean copy.
+``tests/faults/ib3_mirror_fingers.patch`` draws the bias mirror of the PGA's op-amp (MQ3 in bb_bias) with twice its fingers, so that op-amp runs at twice its current. Applied to a copy and rebuilt with ``make netlists``, the power bench at tt reads 12.97 mW against the limit of 12 (10.87 clean), so the power row fails. The model bench on the same copy at tt reads the PGA's op-amp at 145 MHz and 63.4 dB at 0 dB (100 MHz and 73.1 dB clean) and at 290 MHz and 63.7 dB at 24 dB (200 MHz and 73.6 dB), and its input noise at 4.67 nV/rtHz (5.13). The model still follows the chain (noise_err_db 0.05), and its IM3 at 0 dB moves from 64.2 to 65.5 dB. These fault figures were taken with the model's first intercept form (one intercept per op-amp) and were not run again. signoff's own faults check catches the entry in CI.
