@@ -16,10 +16,7 @@ class AreaError(Exception):
 
 
 def number(word):
-    try:
-        return units.spice_number(word)
-    except ValueError as error:
-        raise AreaError(str(error)) from None
+    return units.spice_number(word, AreaError)
 
 
 def subcircuits(text):

@@ -23,17 +23,16 @@ class BlockError(Exception):
 
 
 def number(word):
-    try:
-        return units.spice_number(word)
-    except ValueError as error:
-        raise BlockError(str(error)) from None
+    return units.spice_number(word, BlockError)
 
 
 def subcircuit(text, cell):
-    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", text)
-    if not match:
-        raise BlockError(f"the netlist has no .subckt {cell}")
-    return [line.split() for line in match[0].replace("\n+", " ").split("\n") if line.strip() and not line.startswith("*")]
+    """A subcircuit's lines as words, comments left out."""
+    try:
+        body = testbench.subcircuit(text, cell)
+    except ValueError as error:
+        raise BlockError(str(error)) from None
+    return [line.split() for line in body.split("\n") if line.strip() and not line.startswith("*")]
 
 
 def _device(words):

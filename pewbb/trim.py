@@ -22,10 +22,7 @@ class TrimError(Exception):
 
 
 def _spice_number(word):
-    try:
-        return units.spice_number(word)
-    except ValueError as error:
-        raise TrimError(str(error)) from None
+    return units.spice_number(word, TrimError)
 
 
 def fixed_units(text):

@@ -21,3 +21,13 @@ def test_garbled_numbers_fail():
     for word in ("", "u5", "1.2.3", "five", "e5"):
         with pytest.raises(ValueError):
             units.spice_number(word)
+
+
+def test_caller_error():
+    print("raising the caller's own error")
+
+    class OwnError(Exception):
+        pass
+
+    with pytest.raises(OwnError, match="not a SPICE number"):
+        units.spice_number("five", OwnError)
