@@ -6,6 +6,8 @@ from pewbb import corner, ngspice, raw, testbench, trim
 
 # BQ1 drives the PGA at 24 dB, which BQ2 loads as in the chain
 GAIN = 4
+# signoff holds the drawn BQ1 alone, so its bias and loads come from their schematic netlists
+LOADS = ("bb_bias", "bb_pga", "bb_bq2")
 TARGET = 5e6
 
 
@@ -13,11 +15,12 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     print(f"bq1 at {ngspice.corner()['corner']}: BQ1 loaded by the PGA at 24 dB, trim search at {TARGET / 1e6:.2f} MHz", flush=True)
     top, pins = testbench.without_decoder(folder)
+    loads = testbench.schematic_subcircuits(LOADS, folder)
     control = testbench.decoded(GAIN)
 
     def circuit(code, includes=()):
         levels = control + testbench.bits(code, 5) + testbench.bits(testbench.TT_CODE, 5)
-        return testbench.chain(testbench.driven(pins, levels), top=top.stem, ports=pins, includes=(top, *includes))
+        return testbench.chain(testbench.driven(pins, levels), top=top.stem, ports=pins, includes=(loads, top, *includes))
 
     starts = (testbench.nodesets(folder, circuit=circuit(testbench.TT_CODE), label="bq1"),)
     runs = []

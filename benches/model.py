@@ -16,9 +16,10 @@ TONES = (10e6, 17e6)
 # A second pair with its product at 3 MHz too, which separates the op-amps' input and output distortion
 FIT_TONES = (TONES, (16e6, 29e6))
 AMPLITUDE = 0.16
-# Stage runs: 1 us of record after 0.5 us of settling, on the im3 bench's grid
+# Stage runs: 1 us of record after 1 us of settling, on the im3 bench's grid. BQ2's start-up
+# ringing still reaches the 3 MHz bin at a few uV after 0.5 us.
 STEP = 0.25e-9
-START, STOP = 0.5e-6, 1.5e-6
+START, STOP = 1e-6, 2e-6
 SPLITS = numpy.geomspace(0.25, 8, 16)
 
 
@@ -123,21 +124,28 @@ class Parts:
 
 
 def stage_runs(folder, parts, trim1, trim2, levels):
-    """Each stage's IM3 products from its own two-tone runs at 0 dB, and its op-amps' intercepts fitted to them."""
+    """Each stage's IM3 products from its own two-tone runs at 0 dB, and its op-amps' intercepts fitted to them.
+
+    Each stage takes the tones at the amplitudes that the stages ahead of it pass in the chain,
+    as the model gives them. Full 160 mV tones would drive the PGA's input pair far past its
+    cubic range at 29 MHz, where its product rises faster than the fit can carry."""
     commons = {"bq1": levels["inp"], "pga": levels["xdut.bq1p"], "bq2": levels["xdut.pgap"]}
     chain = parts.chain(0, trim1, trim2)
     inputs, outputs = [], []
-    for stage, unit in zip(("bq1", "pga", "bq2"), chain.stages):
+    for position, (stage, unit) in enumerate(zip(("bq1", "pga", "bq2"), chain.stages)):
         clock = start_clock()
-        values = []
+        values, amplitudes = [], []
         for index, tones in enumerate(FIT_TONES):
             name = f"two_tone_{stage}" + (f"_{index + 1}" if index else "")
-            body = blocks.stage_deck(stage, trim1, trim2, 0, tones, AMPLITUDE, commons[stage], name, STOP, STEP)
+            amplitudes.append(numpy.abs(chain.ahead(numpy.array(tones))[position]) * AMPLITUDE)
+            body = blocks.stage_deck(stage, trim1, trim2, 0, tones, amplitudes[-1], commons[stage], name, STOP, STEP)
             values.append(blocks.product(ngspice.run(body, folder, name, minutes=10), stage, tones, START, STOP))
-        fit = model.fit_intercepts(unit, FIT_TONES, AMPLITUDE, values)
+        fit = model.fit_intercepts(unit, FIT_TONES, amplitudes, values)
         inputs.append(fit[0])
         outputs.append(fit[1])
-        products = ", ".join(f"{value * 1e6:.3f} uV at {tones[0] / 1e6:g} and {tones[1] / 1e6:g} MHz" for value, tones in zip(values, FIT_TONES))
+        products = ", ".join(f"{value * 1e6:.3f} uV at {tones[0] / 1e6:g} and {tones[1] / 1e6:g} MHz "
+                             f"({pair[0] * 1e3:.1f} and {pair[1] * 1e3:.1f} mV tones)"
+                             for value, tones, pair in zip(values, FIT_TONES, amplitudes))
         print(f"{stage} two-tone runs: IM3 products {products} at its output, op-amp intercepts "
               f"{fit[0][0]:.4g} V at the input and {fit[1][0]:.4g} V at the output ({elapsed(clock)})", flush=True)
     parts.intercepts, parts.output_intercepts = tuple(inputs), tuple(outputs)

@@ -165,7 +165,7 @@ The gain is split as G1 = 2 (+6 dB) in BQ1 and G2 = 0.5 in BQ2. The model's sear
 .. figure:: im3_grid.png
    :width: 90%
 
-   The model's IM3 at 0 dB at tt over pairs of 160 mV tones whose product 2·f1 - f2 falls at 1 to 4 MHz (``make im3-grid``). The red points are chain transients at tt. The model reads 1.8 dB or less below them at 10 and 17, 14 and 25, and 20 and 37 MHz, and 3.7 dB below at 6 and 9 MHz, where BQ1 rejects the tones least. The grid's low corner is therefore pessimistic.
+   The model's IM3 at 0 dB at tt over pairs of 160 mV tones whose product 2·f1 - f2 falls at 1 to 4 MHz (``make im3-grid``). The red points are chain transients at tt at the model's trim codes, and the model reads within 0.6 dB of them at 6 and 9, 10 and 17, 14 and 25, and 20 and 37 MHz. The grid is worst (58.5 dB) at 6 and 8 MHz, where BQ1 rejects the tones least.
 
 Area
 ----
@@ -217,5 +217,5 @@ The following were not run, or were run only in part:
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. Every noise figure is from ``.noise`` with the gain code held, which is exact here because the chain is not clocked while it amplifies.
 - Loop stability is read at the five gains and at trim codes 0 and 31, not at the codes in between.
 - The crossings of the specified ranges that the four corners leave out (``make crossings``) and the 30-sample mismatch run (``make mismatch``) were run on commit 2102b11, before the register replaced the decoder, and were not run again. Their results are in ``design_review.rst``. The CI run holds five mismatch samples of IM3 at tt.
-- IM3 with interferers other than 10 and 17 MHz comes from the model. Four points of its grid were checked against transistor transients at tt, and the model reads 3.7 dB pessimistic at 6 and 9 MHz.
+- IM3 with interferers other than 10 and 17 MHz comes from the model at tt. Four points of its grid were checked against transistor transients at tt, within 0.6 dB. The grid was not run at the other corners.
 - A DC-offset correction loop and a second corner range are later work, and were not built.

@@ -289,6 +289,26 @@ The model's IM3 away from its fitted tone pair
 
 The model first gave each op-amp one intercept at its input, fitted to each stage's two-tone run at 10 and 17 MHz, and carried it to other tone pairs by the op-amp's input error voltages. ``make im3-grid`` then read the model 0.9, 2.4 and 3.5 dB below the chain's transients at 10 and 17, 14 and 25, and 20 and 37 MHz (tt), so the check at 20 and 37 MHz missed its 3 dB. The error voltage of an op-amp rises with frequency as its loop gain falls, while its output swing falls, so an op-amp whose distortion comes partly from its output stage makes products that fall with frequency faster than the input term alone. Each op-amp now carries a second intercept at its output, whose product its loop refers to its input through 1/A, and each stage runs a second tone pair (16 and 29 MHz, product at 3 MHz) so that both intercepts are fitted. The same grid then read 1.8, 0.8 and 0.4 dB below the chain at the three pairs. A fourth check added at 6 and 9 MHz, where BQ1 rejects the tones least and the later stages' products weigh most, reads the model 3.7 dB below the chain (56.8 against 60.5 dB) and misses its 3 dB. The grid's worst point (6 and 8 MHz) fell from 60.7 to 53.5 dB, an extrapolation that only the 6 and 9 MHz check bounds, and it is pessimistic there by about 4 dB. Each model bench run takes about 1.5 minutes of CPU more for the second tone pair.
 
+The third attempt located the error before changing the model. The 6 and 9 MHz check and its 3 MHz reference were run again on the chain at tt with BQ1's and the PGA's outputs saved, and each stage's own product at 3 MHz was separated by taking away the product of the stages ahead through the stage's gain, which the reference run gives. Referred to the chain's input, the stages made the products below, against the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage at 6 and 9 MHz
+     - In the chain (uV)
+     - Model (uV)
+   * - BQ1
+     - 126.6 at -82 deg
+     - 111.1 at -79 deg
+   * - PGA
+     - 21.1 at -103 deg
+     - 77.6 at -113 deg
+   * - BQ2
+     - 5.4 at -85 deg
+     - 35.1 at -101 deg
+
+The products are nearly in phase in the chain (their sum is 151.8 uV against 153.1 uV in amplitude), so summing the stages as phasors would have moved the model by 0.6 dB only. BQ1 stood within 1.2 dB, and the PGA and BQ2 read 11 and 16 dB high, both from their fits. Each stage had been run with 160 mV tones at its own input. The PGA's op-amp then carries about 90 mV across its inputs at 16 and 29 MHz, past its pair's cubic range, and its product rose 17.8 dB from the first pair to the second where the input term allows 12.8. In the chain the PGA sees BQ1's output, 78 and 32 mV at 10 and 17 MHz. BQ2's product 0.5 us after the tones started was mostly its own ringing at 5 MHz, which grows linearly with the tones, and with 1 us of settling it fell from 4.65 to 0.13 uV at the same amplitudes. Each stage's two-tone runs now take the tones at the amplitudes that the stages ahead pass in the chain, from the model's own stage responses at that corner, and are read over 1 us after 1 us of settling. Doubling those amplitudes raised the PGA's products by 19.3 and 18.5 dB, close to the 18 dB of a cubic. BQ2's product at 16 and 29 MHz (9 nV) rose only 13.2 dB, so it lies near the transient's floor, and its fit falls back to the input term. ``make im3-grid`` then read the model 0.53, -0.05, 0.02 and -0.16 dB from the chain at 6 and 9, 10 and 17, 14 and 25, and 20 and 37 MHz, and the grid's worst point (6 and 8 MHz) rose from 53.5 to 58.5 dB. The longer settling adds about 35 s of CPU to the model bench at tt (make im3-grid took 919 s of CPU against 884 s before).
+
 Model stage runs after the register's pins
 ------------------------------------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand through the requirements and the plan, and reported only faults that they could show. A second review of the plan added finding 9, the review of the second step added findings 10 to 18, findings 19 to 21 were found while the start-up row was mended, findings 22 to 26 come from a review of the gain register that replaced the combinational decoder, and findings 27 and 28 from the model's integration. The table keeps each finding, the fix in the design, and the test or run that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand through the requirements and the plan, and reported only faults that they could show. A second review of the plan added finding 9, the review of the second step added findings 10 to 18, findings 19 to 21 were found while the start-up row was mended, findings 22 to 26 come from a review of the gain register that replaced the combinational decoder, findings 27 and 28 from the model's integration, and findings 29 to 32 from a measurement of the landed design with BQ1 drawn. Findings 29 to 31 are not fixed yet, and the table says so. The same review's findings 33 to 38 concern the offset loop and the second range, which are not built, and are not in the table yet. The table keeps each finding, the fix in the design, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,26 @@ A second review worked cases through the measured first cut and the plan to draw
      - Moderate
      - The stage runs hold the trim pins by name.
      - tests/test_model.py (test_stage_circuit_holds_trim_bits_in_order); model bench.
+   * - 29
+     - The passband shape. With BQ1 drawn, the chain at 0 dB rises above its 1 MHz level below the corner, because both biquads' Qs sit high once each is trimmed to its own 5.00 MHz. The trim search then sets BQ2 several codes below its own f0 to hold the corner row, which hides the high Qs.
+     - Serious
+     - Not fixed yet. The Qs are to be set right on the extraction, each biquad trimmed to its own f0, and BQ2 moved at most two codes from it.
+     - Not covered yet; listed in signoff/pending (butterworth_shape).
+   * - 30
+     - The common-mode margin of BQ1's op-amps on the extraction. At ff_cold BQ1's second op-amp has about 20 dB of CM loop gain at 1 MHz and crosses 0 dB near 8 MHz with about -132 deg, which fits a second pole near 14 MHz that follows the op-amp's bias. Every recorded trial moved Cc, the bias or the input pair.
+     - Serious
+     - Not fixed yet. The pole is to be located first, extraction against schematic one node at a time, and then moved in the CM path, its bias nodes or its drawing.
+     - pm_cm row (stab bench), listed in signoff/pending.
+   * - 31
+     - The differential margin of BQ1's first op-amp at ss_cold and trim code 31. The lossy integrator's feedback factor rises toward 1 as C1 shorts the summing node, so the loop crosses 0 dB again near the op-amp's own unity-gain frequency (about 260 MHz) with 45.9 deg.
+     - Serious
+     - Not fixed yet. A resistor in series with the whole integrating capacitor limits that feedback above the band and cancels the excess phase.
+     - pm_diff row (stab bench), listed in signoff/pending.
+   * - 32
+     - The bq1_f0 row of the drawn BQ1 was never judged. A configuration of kind analog judges a row only when every cell listed in its bench is drawn, and the bq1 bench listed bb_bias, the PGA and BQ2 beside BQ1, so the row read "has no layout yet" and stood in signoff/pending as a 'tool:' row. The tool was used wrongly, not wrong.
+     - Moderate
+     - The bq1 bench lists bb_bq1 alone and reads its bias and loads from their schematic netlists under build/sch (``pewbb.testbench.schematic_subcircuits``), so signoff simulates the extracted BQ1 and judges the row.
+     - bq1_f0 row at every corner (bb_bq1 configuration); tests/test_testbench.py.
 
 Switch on-resistance at ss_cold
 -------------------------------

@@ -22,7 +22,7 @@ The PGA at each gain is an inverting stage whose input and feedback resistors ar
 
 Noise is referred to the chain's input stage by stage. Each op-amp's differential input noise enters at its own input through its transfer to the stage's output. Each resistor of a differential pair makes 2·4kTR, entered as a noise current at the node that it feeds. The 50 Ohm source resistance is in series with R1 and makes no noise, as in the chain's testbench.
 
-Each stage's IM3 follows the cascade of intercepts in Section II (equations 2 to 5) of "Design Methodology of Baseband Analog Chain to Maximize a Spurious Free Dynamic Range for ATSC Terrestrial and Cable Digital TV Tuner". A later stage sees the tones after the rejection of the stages ahead of it, and its product is referred back through their passband gain, which raises its intercept at the chain's input. The products of the three stages are summed in amplitude, which is the worst case and what the sum of 1/IIP3² terms in equation 2 gives. Within a stage, each op-amp makes a product e1²·e2/V² at its own input, where e1 and e2 are its input error voltages at the two tones (its output over A(jf)) and V is its input intercept, and a product o1²·o2/Vo² at its output, where o1 and o2 are its output voltages and Vo is its output intercept, which its loop refers to its input through 1/A at the product's frequency. The input term rises with frequency as the loop gain falls and the output term falls with the output swing, so the two separate once the tone pair moves. Each stage's two two-tone runs (10 and 17 MHz, and 16 and 29 MHz, both with the product at 3 MHz) fit V and Vo, each shared by the op-amps of that stage, and the voltages carry them to other tone pairs and other gain splits. Where the two products need a negative share of either term, the stage keeps the other term alone, fitted to both runs.
+Each stage's IM3 follows the cascade of intercepts in Section II (equations 2 to 5) of "Design Methodology of Baseband Analog Chain to Maximize a Spurious Free Dynamic Range for ATSC Terrestrial and Cable Digital TV Tuner". A later stage sees the tones after the rejection of the stages ahead of it, and its product is referred back through their passband gain, which raises its intercept at the chain's input. The products of the three stages are summed in amplitude, which is the worst case and what the sum of 1/IIP3² terms in equation 2 gives. Within a stage, each op-amp makes a product e1²·e2/V² at its own input, where e1 and e2 are its input error voltages at the two tones (its output over A(jf)) and V is its input intercept, and a product o1²·o2/Vo² at its output, where o1 and o2 are its output voltages and Vo is its output intercept, which its loop refers to its input through 1/A at the product's frequency. The input term rises with frequency as the loop gain falls and the output term falls with the output swing, so the two separate once the tone pair moves. Each stage's two two-tone runs (10 and 17 MHz, and 16 and 29 MHz, both with the product at 3 MHz) fit V and Vo, each shared by the op-amps of that stage, and the voltages carry them to other tone pairs and other gain splits. Each stage takes the tones at the amplitudes that the stages ahead pass in the chain, as the model's own responses give them, so that the fit is made where the stage works in the chain. Full 160 mV tones at the PGA's own input drive its input pair past its cubic range at 29 MHz. Where the two products need a negative share of either term, the stage keeps the other term alone, fitted to both runs.
 
 The spurious-free dynamic range is (2/3)·10·log10(IIP3²/(vn²·B)), with the cascaded IIP3 for the 10 and 17 MHz pair, the input noise density vn at 1 MHz and B = 5 MHz. The gain search sweeps BQ1's gain G1 from 0.25 to 8 by R1 alone and sets BQ2's gain to 1/G1 by its R1, which keeps f0, Q and the chain's gain.
 
@@ -48,7 +48,7 @@ Every figure is simulated at the bench's corner through the header and netlist t
    * - Input noise of each op-amp
      - One .noise run at 1 MHz of the five op-amps alone, open loop, each biased from bb_bias at its own current, common modes and Cc code.
    * - Intercepts
-     - A 1.5 us two-tone transient of each stage at 0 dB (BQ1 loaded by the PGA, the PGA loaded by BQ2, BQ2 by the ADC load), with 160 mV tones at 10 and 17 MHz at its input, read over the last 1 us, and a second one with tones at 16 and 29 MHz.
+     - A 2 us two-tone transient of each stage at 0 dB (BQ1 loaded by the PGA, the PGA loaded by BQ2, BQ2 by the ADC load), with tones at 10 and 17 MHz at its input, read over the last 1 us, and a second one with tones at 16 and 29 MHz. Each tone has the amplitude that a 160 mV tone at the chain's input reaches at that stage through the stages ahead, in the model at this corner. The first microsecond lets BQ2's own ringing at 5 MHz die away.
    * - Trim codes
      - The model's own choice: BQ1's code puts BQ1's f0 nearest 5 MHz, and BQ2's code centres the model's corners at 0 and 24 dB on 5 MHz.
 
@@ -158,7 +158,7 @@ IM3 grid
 
 ``make im3-grid`` runs the model at tt and writes its IM3 at 0 dB for 405 tone pairs (the lower tone from 6 to 22 MHz, the upper one at most 40 MHz, the product 2·f1 - f2 at 1 to 4 MHz, 160 mV tones) to ``doc/im3_grid.csv`` and ``doc/im3_grid.png``. It then runs three chain transients at tt at the model's codes by the im3 bench's method (1 us record after 1 us, 0.25 ns step, one 3 MHz reference) and holds the model to each within 3 dB. Its results are written to build/im3-grid/results.txt, and the target fails when a check misses.
 
-The grid reads 53.5 to 67.4 dB, worst at 6 and 8 MHz with the product at 4 MHz, where BQ1 rejects the tones least. The last run took 9 min 29 s of wall time and 15 min 27 s of CPU, with the chain transients three at a time.
+The grid reads 58.5 to 68.1 dB, worst at 6 and 8 MHz with the product at 4 MHz, where BQ1 rejects the tones least. The last run, on the fit described above, took 9 min 52 s of wall time and 15 min 19 s of CPU, with the chain transients three at a time.
 
 .. list-table::
    :header-rows: 1
@@ -169,23 +169,23 @@ The grid reads 53.5 to 67.4 dB, worst at 6 and 8 MHz with the product at 4 MHz, 
      - Chain transient (dB)
      - Model less chain (dB)
    * - 6 and 9
-     - 56.8
+     - 61.0
      - 60.5
-     - -3.7, missed
+     - 0.5, met
    * - 10 and 17
-     - 63.2
+     - 65.0
      - 65.1
-     - -1.8, met
+     - -0.1, met
    * - 14 and 25
-     - 65.9
      - 66.7
-     - -0.8, met
+     - 66.7
+     - 0.0, met
    * - 20 and 37
-     - 67.0
+     - 67.3
      - 67.4
-     - -0.4, met
+     - -0.2, met
 
-The model is pessimistic at every check, most at 6 and 9 MHz, where it misses its 3 dB. There the tones pass BQ1 with the least rejection, so the PGA's and BQ2's products weigh most, and the stages' products are summed in amplitude, which is the worst case. The grid's low corner is therefore a bound rather than a prediction. With one intercept per op-amp, fitted at 10 and 17 MHz alone, the model read 0.9, 2.4 and 3.5 dB below the chain at the three higher pairs (the last missed), and the grid's worst point was 60.7 dB (doc/design_failures.rst).
+Two fits came before this one, and doc/design_failures.rst keeps each with its figures. With one intercept per op-amp, fitted at 10 and 17 MHz alone, the model read 0.9, 2.4 and 3.5 dB below the chain at the three higher pairs. With an output intercept added, fitted from a second pair of 160 mV tones at each stage's own input, it read within 1.8 dB there but 3.7 dB below at 6 and 9 MHz. The stages' products in the chain at 6 and 9 MHz then showed that the PGA's and BQ2's fits, made with tones that those stages never see in the chain, set that error.
 
 Planted fault
 -------------

@@ -335,11 +335,11 @@ def stage_circuit(stage, trim1, trim2, gain, source, common, text=None):
     return "\n".join(lines) + "\n"
 
 
-def stage_deck(stage, trim1, trim2, gain, tones, amplitude, common, name, stop, step, text=None):
-    """A two-tone transient of one stage of the chain."""
+def stage_deck(stage, trim1, trim2, gain, tones, amplitudes, common, name, stop, step, text=None):
+    """A two-tone transient of one stage of the chain, each tone at its own amplitude."""
     outputs = STAGE_OUTPUTS[stage]
     saved = f"v({outputs[0]}) v({outputs[1]})"
-    return stage_circuit(stage, trim1, trim2, gain, testbench.two_tone(*tones, amplitude), common, text) + f"""
+    return stage_circuit(stage, trim1, trim2, gain, testbench.two_tone(*tones, *amplitudes), common, text) + f"""
 .control
 set num_threads=1
 optran {testbench.FROM_ZERO[0]}

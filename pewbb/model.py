@@ -331,23 +331,32 @@ def distortion_terms(amplifier, tones):
     return errors[0] ** 2 * errors[1] * carried, outputs[0] ** 2 * outputs[1] * abs(amplifier["inverse"][2]) * carried
 
 
-def fit_intercepts(stage, frequency_pairs, amplitude, measured):
+def fit_intercepts(stage, frequency_pairs, amplitudes, measured):
     """The op-amps' shared input and output intercepts (V) that give a stage's measured IM3 products (V at its output).
 
-    The op-amps of one stage share each intercept, so the fit weights them by their own error
-    and output voltages. One tone pair fits the input intercept alone. Two pairs fit both,
-    and where the two products need a negative share of either mechanism, the other one is
-    fitted to both pairs by least squares in dB. Returns (input intercepts, output intercepts)."""
+    amplitudes are the two tones' amplitudes at the stage's input for each pair, or one number
+    for every tone. The op-amps of one stage share each intercept, so the fit weights them by
+    their own error and output voltages. One tone pair fits the input intercept alone. Two
+    pairs fit both, and where the two products need a negative share of either mechanism, the
+    other one is fitted to both pairs by least squares in dB. Returns (input intercepts, output
+    intercepts)."""
     if isinstance(frequency_pairs[0], (int, float)):
         frequency_pairs, measured = (frequency_pairs,), (measured,)
+        if not isinstance(amplitudes, (int, float)):
+            amplitudes = (amplitudes,)
     if len(frequency_pairs) != len(measured) or len(measured) not in (1, 2):
         raise ModelError("give one or two tone pairs, each with its measured product")
+    if isinstance(amplitudes, (int, float)):
+        amplitudes = [(amplitudes, amplitudes)] * len(frequency_pairs)
+    tones = numpy.array(amplitudes, dtype=float)
+    if tones.shape != (len(frequency_pairs), 2):
+        raise ModelError(f"give two tone amplitudes for each of the {len(frequency_pairs)} tone pairs")
     rows = []
-    for (first, second), value in zip(frequency_pairs, measured):
+    for (first, second), pair, value in zip(frequency_pairs, tones, measured):
         frequency = numpy.array([first, second, 2 * first - second])
         terms = numpy.zeros(2)
         for amplifier in stage.amplifiers(frequency):
-            terms += distortion_terms(amplifier, numpy.array([amplitude, amplitude]))
+            terms += distortion_terms(amplifier, pair)
         rows.append((terms, _positive(value, "measured IM3 product")))
     count = len(stage.amplifiers(numpy.array([1e6])))
     if not all(terms[0] > 0 and terms[1] > 0 for terms, _ in rows):

@@ -6,6 +6,7 @@ import re
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHAIN = ROOT / "chain" / "bb_chain.spice"
+SCHEMATICS = ROOT / "build" / "sch"
 DECODER = ROOT / "rtl" / "bb_ctrl.sv"
 
 # LNA output resistance per side, digital driver resistance, ADC load per side
@@ -107,6 +108,36 @@ def subcircuit(text, name):
     if not match:
         raise ValueError(f"the netlist has no .subckt {name}")
     return match[0].replace("\n+", " ")
+
+
+def schematic_subcircuits(cells, folder, schematics=SCHEMATICS):
+    """The blocks' xschem netlists as one file of subcircuits, each subcircuit defined once.
+
+    xschem comments out its top cell's .subckt and .ends lines, and writes a child cell into
+    every netlist that uses it, so a child met twice must read the same both times."""
+    definitions = {}
+    for cell in cells:
+        path = pathlib.Path(schematics) / f"{cell}.spice"
+        if not path.is_file():
+            raise ValueError(f"{path} is missing; run make netlists")
+        lines = []
+        for line in path.read_text().replace("\n+", " ").splitlines():
+            words = line.split()
+            if words and words[0].lower() in ("**.subckt", "**.ends"):
+                line = line[2:]
+            elif not words or words[0].startswith("*") or words[0].lower() == ".end":
+                continue
+            lines.append(line)
+        text = "\n".join(lines)
+        if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
+            raise ValueError(f"{path} holds no top cell {cell}")
+        for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s.*?^\.ends\b[^\n]*", text):
+            name, body = match[1].lower(), re.sub(r"(?im)^\.ends\b.*$", ".ends", match[0])
+            if definitions.setdefault(name, body) != body:
+                raise ValueError(f"{path} defines {name} unlike a netlist before it")
+    target = pathlib.Path(folder) / "schematic_cells.spice"
+    target.write_text("* " + " ".join(cells) + " from their schematic netlists\n" + "\n\n".join(definitions.values()) + "\n")
+    return target
 
 
 def direct_text(name=DIRECT, text=None):
@@ -304,8 +335,9 @@ write {name}.raw {saved}
 """
 
 
-def two_tone(first, second, amplitude):
-    return f"vsig sig mid dc 0 sin(0 {amplitude:g} {first:g})\nvsig2 mid 0 dc 0 sin(0 {amplitude:g} {second:g})"
+def two_tone(first, second, amplitude, second_amplitude=None):
+    second_amplitude = amplitude if second_amplitude is None else second_amplitude
+    return f"vsig sig mid dc 0 sin(0 {amplitude:g} {first:g})\nvsig2 mid 0 dc 0 sin(0 {second_amplitude:g} {second:g})"
 
 
 def one_tone(frequency, amplitude):

@@ -109,6 +109,31 @@ def test_two_pair_fit_recovers_both_intercepts():
         assert fitted_outputs == pytest.approx(outputs, rel=1e-6)
 
 
+def test_fit_takes_each_tone_at_its_own_amplitude():
+    print("a stage's product from unequal tones, fitted back with the tones in both orders")
+    chain = butterworth(model.OpAmp(1e4, 200e6), model.OpAmp(1e4, 200e6))
+    pairs = ((10e6, 17e6), (16e6, 29e6))
+    inputs, outputs = 0.2, 5.0
+    for amplitudes in (((0.08, 0.03), (0.035, 0.012)), ((0.03, 0.08), (0.012, 0.035))):
+        measured = []
+        for pair, tones in zip(pairs, amplitudes):
+            frequency = numpy.array([pair[0], pair[1], 2 * pair[0] - pair[1]])
+            terms = sum(numpy.array(model.distortion_terms(amplifier, numpy.array(tones))) for amplifier in chain.first.amplifiers(frequency))
+            measured.append(terms[0] / inputs ** 2 + terms[1] / outputs ** 2)
+        fitted_inputs, fitted_outputs = model.fit_intercepts(chain.first, pairs, amplitudes, measured)
+        assert fitted_inputs == pytest.approx((inputs, inputs), rel=1e-6)
+        assert fitted_outputs == pytest.approx((outputs, outputs), rel=1e-6)
+        # Taken as equal tones, the same products give other intercepts
+        assert model.fit_intercepts(chain.first, pairs, 0.16, measured)[0][0] != pytest.approx(inputs, rel=0.1)
+    # The lower tone's amplitude counts twice in 2 f1 - f2
+    frequency = numpy.array([10e6, 17e6, 3e6])
+    amplifier = chain.first.amplifiers(frequency)[0]
+    high, low = (numpy.array(model.distortion_terms(amplifier, numpy.array(tones))) for tones in ((0.08, 0.03), (0.03, 0.08)))
+    assert high == pytest.approx(low * 8 / 3, rel=1e-9)
+    with pytest.raises(model.ModelError, match="two tone amplitudes"):
+        model.fit_intercepts(chain.first, pairs, ((0.08, 0.03),), measured)
+
+
 def test_two_pair_fit_falls_back_to_one_mechanism():
     print("two products that no positive mix of the mechanisms gives")
     chain = butterworth(model.OpAmp(1e4, 200e6), model.OpAmp(1e4, 200e6))

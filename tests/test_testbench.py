@@ -133,3 +133,44 @@ def test_register_pins_refuse_bad_strobes():
         testbench.register_pins([100e-9, 120e-9], 1e-6)
     with pytest.raises(ValueError, match="after the run"):
         testbench.register_pins([990e-9], 1e-6)
+
+
+def xschem_netlist(top, ports, child):
+    return f"""** sch_path: /cells/{top}.sch
+**.subckt {top} {ports}
+*.ipin a
+x1 a b {child[0]}
+**.ends
+
+* expanding   symbol:  {child[0]}.sym # of pins=2
+.subckt {child[0]} a b
+{child[1]}
+.ends
+
+.end
+"""
+
+
+def test_schematic_subcircuits(tmp_path):
+    print("xschem netlists of two blocks that share a child, read as one file of subcircuits")
+    (tmp_path / "bb_one.spice").write_text(xschem_netlist("bb_one", "a b", ("bb_leaf", "r1 a b 1k")))
+    (tmp_path / "bb_two.spice").write_text(xschem_netlist("bb_two", "a", ("bb_leaf", "r1 a b 1k")))
+    (tmp_path / "out").mkdir()
+    text = testbench.schematic_subcircuits(("bb_one", "bb_two"), tmp_path / "out", tmp_path).read_text()
+    assert text.count(".subckt bb_leaf a b") == 1
+    assert ".subckt bb_one a b\nx1 a b bb_leaf\n.ends" in text
+    assert ".subckt bb_two a\n" in text
+    assert "*" not in text.split("\n", 1)[1] and "\n.end\n" not in text
+
+
+def test_schematic_subcircuits_refuse_other_netlists(tmp_path):
+    print("netlists whose child differs, whose top cell is missing, or that don't exist")
+    (tmp_path / "bb_one.spice").write_text(xschem_netlist("bb_one", "a b", ("bb_leaf", "r1 a b 1k")))
+    (tmp_path / "bb_two.spice").write_text(xschem_netlist("bb_two", "a", ("bb_leaf", "r1 a b 2k")))
+    (tmp_path / "bb_three.spice").write_text(xschem_netlist("bb_other", "a", ("bb_leaf", "r1 a b 1k")))
+    with pytest.raises(ValueError, match="defines bb_leaf"):
+        testbench.schematic_subcircuits(("bb_one", "bb_two"), tmp_path, tmp_path)
+    with pytest.raises(ValueError, match="no top cell bb_three"):
+        testbench.schematic_subcircuits(("bb_three",), tmp_path, tmp_path)
+    with pytest.raises(ValueError, match="missing"):
+        testbench.schematic_subcircuits(("bb_four",), tmp_path, tmp_path)

@@ -57,7 +57,7 @@ The trim search set codes 14 and 18 at tt, 3 and 10 at ss_hot, 5 and 9 at ss_col
 
 ## Open items
 
-Every row that misses stands in signoff/pending with its figure and its reason. Two rows miss, both in BQ1's op-amps on the extraction: the differential margin of the first op-amp at ss_cold, where its loop crosses 0 dB again near 280 MHz, and the common-mode margin of both at ff_cold and ss_hot, which the drawn wiring lowers by 10 to 15 deg against the schematic. A larger Cc in the first op-amp meets the differential margin but costs the im3 row, which is kept, and the eight compensation trials are recorded in doc/design_failures.rst. The bq1_f0 row of the drawn block is judged by signoff only when its loads are drawn too, so it stands as a 'tool:' row, with its figure met. One check of the project's own misses: the model's IM3 at 6 and 9 MHz reads 3.7 dB below the chain's transient, against the 3 dB that `make im3-grid` allows (the pairs at 10 and 17, 14 and 25, and 20 and 37 MHz are within 1.8 dB).
+Every row that misses stands in signoff/pending with its figure and its reason. Two rows miss, both in BQ1's op-amps on the extraction: the differential margin of the first op-amp at ss_cold, where its loop crosses 0 dB again near 280 MHz, and the common-mode margin of both at ff_cold and ss_hot, which the drawn wiring lowers by 10 to 15 deg against the schematic. A larger Cc in the first op-amp meets the differential margin but costs the im3 row, which is kept, and the eight compensation trials are recorded in doc/design_failures.rst. The bq1_f0 row of the drawn block is judged on its extraction, because the bq1 bench holds BQ1 alone and reads its bias and loads from their schematic netlists. `make im3-grid` holds the model to the chain's transients within 3 dB at four tone pairs, and its last run read 0.5 dB or less apart at each.
 
 The crossings (`make crossings`) and a 30-sample mismatch run (`make mismatch`), both on commit 2102b11, are recorded in doc/design_review.rst: the output offset at 24 dB is 23.5 mV sigma and 46.6 mV worst, and IM3 at tt 62.4 dB worst. The switch on-resistance at ss_cold and the reviews' findings with the runs that cover them are in doc/design_review.rst, and the failures met while the circuits were brought up are in doc/design_failures.rst.
 
