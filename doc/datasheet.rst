@@ -75,13 +75,13 @@ The trim codes are static. Each biquad's capacitors are 30 fixed units plus a 5-
 Performance
 -----------
 
-Every figure in the tables below comes from ``signoff run`` on each configuration in signoff/, run by ``.ci/run`` in a fresh clone of commit c5e918f, and the tables are written from signoff's values by ``make figures``. Each value is the worst over every gain, trim end, op-amp and mismatch sample that its row covers, and each corner is taken after the trim search at that corner. A row that names fewer corners (supply power, the function at tt alone, the mismatch row and the register's rows) is judged where it names. The source column says which netlist was simulated: BQ1 is its merged extraction in every chain bench, and the PGA, BQ2, bb_bias and the register are their schematics, or their synthesised netlist, with estimated wire loads. The model's row compares the model with the chain's ``.noise`` at the model's own trim codes. Stretch rows gate nothing.
+Every figure in the tables below comes from ``signoff run`` on each configuration in signoff/, run by ``.ci/run`` in a fresh clone of commit 7961d88, and the tables are written from signoff's values by ``make figures``. Each value is the worst over every gain, trim end, op-amp and mismatch sample that its row covers, and each corner is taken after the trim search at that corner. A row that names fewer corners (supply power, the function at tt alone, the mismatch row and the register's rows) is judged where it names. The source column says which netlist was simulated: BQ1 is its merged extraction in every chain bench, and the PGA, BQ2, bb_bias and the register are their schematics, or their synthesised netlist, with estimated wire loads. The model's row compares the model with the chain's ``.noise`` at the model's own trim codes. Stretch rows gate nothing.
 
 The corners are typical (tt, 1.2 V, 27 C), slow and hot (ss_hot: ss MOS, 1.08 V, 85 C, rppd and cap_cmim at wcs), slow and cold (ss_cold: as ss_hot at 0 C) and fast and cold (ff_cold: ff MOS, 1.32 V, 0 C, rppd and cap_cmim at bcs).
 
 .. include:: figures_pewbaseband.rst
 
-Two rows are missed, both in BQ1's op-amps on the extraction. The differential phase margin of BQ1's first op-amp is 45.9 deg at ss_cold at trim code 31, where its loop crosses 0 dB a second time near 280 MHz, and the common-mode margin of BQ1's first op-amp falls to 40.9 deg at tt, 40.3 at ss_hot and 38.3 at ff_cold, with BQ1's second op-amp at 44.4 deg at ff_cold. The PGA and BQ2 keep 62 deg differential and 51.8 deg common mode or more at every corner. A larger Miller capacitor in the first op-amp meets both margins but costs the IM3 row at ss_hot, so the IM3 row was kept. The trials are in ``design_failures.rst``, and both rows stand in signoff/pending. The stretch rows are missed at ss_hot (noise 21.0 nV/rtHz against 18) and at ss_hot and ss_cold (IM3 52.8 and 54.0 dB against 60).
+Two rows are missed, both in BQ1's op-amps on the extraction. The differential phase margin of BQ1's first op-amp is 45.9 deg at ss_cold at trim code 31, where its loop crosses 0 dB a second time near 280 MHz, and the common-mode margin of BQ1's first op-amp falls to 40.9 deg at tt, 40.3 at ss_hot and 38.3 at ff_cold, with BQ1's second op-amp at 44.4 deg at ff_cold. The PGA and BQ2 keep 62 deg differential and 51.8 deg common mode or more at every corner. A larger Miller capacitor in the first op-amp meets both margins but costs the IM3 row at ss_hot, so the IM3 row was kept. The poles that set both margins are not located yet. The passband is not maximally flat: below the corner it rises above its 1 MHz level by up to 0.79 dB at tt, 1.57 dB at ss_hot, 0.87 dB at ss_cold and 0.40 dB at ff_cold at 0 dB, and by 0.42 dB or less at 24 dB (the ac bench's runs, read point by point), because both biquads' Qs sit high on the extraction and the trim search lowers BQ2 to hold the corner row. No row holds the shape yet, and it stands in signoff/pending. The trials are in ``design_failures.rst``, and both rows stand in signoff/pending. The stretch rows are missed at ss_hot (noise 21.0 nV/rtHz against 18) and at ss_hot and ss_cold (IM3 52.8 and 54.0 dB against 60).
 
 The register's rows are figures of its own runs: ctrl_sim runs the self-checking testbench on the RTL and on the synthesised netlist (fails and unknown outputs after reset), and ctrl_flow runs the stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners with a 5% derate, with setup slack at slow and hold slack at fast.
 
@@ -92,7 +92,7 @@ The drawn BQ1 has its own configuration. Its row is BQ1's own f0 after its trim 
 Trim codes
 ----------
 
-The ac bench's trim search (pewbb/trim.py, in 5 to 7 AC runs) found these codes in the CI run on commit c5e918f. Each biquad is trimmed to its own f0 at 0 dB, and BQ2's code then centres the chain's corners at 0 and 24 dB on 5 MHz, so BQ2's own f0 sits below 5 MHz. The model picks its own codes from its resistor and capacitor values, one to three codes away, because it reads neither the wire loads nor BQ1's extracted capacitance.
+The ac bench's trim search (pewbb/trim.py, in 5 to 7 AC runs) found these codes in the CI run on commit 7961d88. Each biquad is trimmed to its own f0 at 0 dB, and BQ2's code then centres the chain's corners at 0 and 24 dB on 5 MHz, so BQ2's own f0 sits below 5 MHz. The model picks its own codes from its resistor and capacitor values, one to three codes away, because it reads neither the wire loads nor BQ1's extracted capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ Model and gain split
 
 A Python model of the chain (``model.rst``) takes its op-amps' gain, bandwidth and noise, the resistors, the capacitor arrays and each stage's intercept from block simulations at the corner under test, and predicts the input noise, the corner and the IM3. Its input noise at 1 MHz and 24 dB is held to the transistors' within 1.5 dB at every corner (the model_noise row above). Its corner and IM3 are printed beside the transistors' without a limit.
 
-The gain is split as G1 = 2 (+6 dB) in BQ1 and G2 = 0.5 in BQ2. The model's search for the best spurious-free dynamic range prefers a lower G1 (0.63 to 1.00 over the corners at 24 dB, and 0.31 to 0.50 at 0 dB), but it gains at most 0.6 dB at 24 dB, and at G1 = 1 the model's input noise at 24 dB is 29.8 nV/rtHz at tt and 35.1 at ss_hot, above the limit of 25. The transistors therefore keep G1 = 2, which holds the noise row at every corner. These figures come from the model bench in the CI run named above.
+The gain is split as G1 = 2 (+6 dB) in BQ1 and G2 = 0.5 in BQ2. The model's search for the best spurious-free dynamic range prefers a lower G1 (0.63 to 0.79 over the corners at 24 dB, and 0.25 to 0.31 at 0 dB), but it gains at most 0.6 dB at 24 dB, and at G1 = 1 the model's input noise at 24 dB is 29.8 nV/rtHz at tt and 35.1 at ss_hot, above the limit of 25. The transistors therefore keep G1 = 2, which holds the noise row at every corner. These figures come from the model bench in the CI run named above.
 
 .. figure:: im3_grid.png
    :width: 90%

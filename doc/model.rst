@@ -57,7 +57,7 @@ The bench then runs the chain's .noise at 1 MHz and 24 dB at the model's codes a
 Figures
 -------
 
-The table gives the model bench at each corner from the CI run on commit c5e918f (``signoff run signoff/pewbaseband.toml`` in ``.ci/run``, BQ1 from its merged extraction, the other blocks from their schematics), with the bench's own CPU time, beside the transistor figures of the same run (ac, noise and im3 benches, at the trim search's codes). The model's codes differ from the trim search's by one to three codes, because the model reads neither wire loads nor BQ1's extracted capacitance.
+The table gives the model bench at each corner from the CI run on commit 7961d88 (``signoff run signoff/pewbaseband.toml`` in ``.ci/run``, BQ1 from its merged extraction, the other blocks from their schematics), with the bench's own CPU time, beside the transistor figures of the same run (ac, noise and im3 benches, at the trim search's codes). The model's codes differ from the trim search's by one to three codes, because the model reads neither wire loads nor BQ1's extracted capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -99,22 +99,22 @@ The table gives the model bench at each corner from the CI run on commit c5e918f
      - 4.81 to 5.29
      - 4.92 to 5.13
    * - Model IM3 at 0 dB (dB)
-     - 63.2
-     - 51.0
-     - 54.2
-     - 72.6
+     - 65.0
+     - 53.4
+     - 55.2
+     - 73.5
    * - Transistors, im3 bench (dB)
      - 64.4
      - 52.8
      - 54.0
      - 72.8
    * - Bench CPU time (s)
-     - 293
-     - 275
-     - 307
-     - 259
+     - 363
+     - 344
+     - 386
+     - 322
 
-The PGA's gain agrees with the simulation within 0.01 dB at 0 and 24 dB, and its step error from the tap string is -0.10 dB at 24 dB at tt. At tt BQ1's first op-amp reads A0 66.6 dB and 188 MHz in place, its second op-amp 65.8 dB and 62 MHz, and BQ2's 69.6 dB, 98 MHz and 73.6 dB, 125 MHz. BQ1's first op-amp gives 11.0 of the 17.7 nV/rtHz at tt, and BQ1's four resistors give 12.2 together.
+The PGA's gain agrees with the simulation within 0.01 dB at 0 and 24 dB, and its step error from the tap string is -0.10 dB at 24 dB at tt. At tt BQ1's first op-amp reads A0 66.6 dB and 188 MHz in place, its second op-amp 65.8 dB and 62 MHz, and BQ2's 69.6 dB, 98 MHz and 73.6 dB, 125 MHz. BQ1's first op-amp gives 11.0 of the 17.7 nV/rtHz at tt, and BQ1's four resistors give 12.2 together. The model's IM3 at 0 dB reads 0.6 to 1.2 dB above the im3 bench's, which runs at the trim search's codes. At tt the chain reads 65.1 dB at the model's own codes (``make im3-grid``, below), 0.1 dB from the model, so the 0.6 dB there comes from the codes. The other corners were not run at the model's codes.
 
 Gain split
 ----------
@@ -134,29 +134,29 @@ The transistors use G1 = 2 (+6 dB) and G2 = 0.5. The search does not agree, and 
      - 0.79
      - 0.63
      - 0.63
-     - 1.00
+     - 0.79
    * - Its SFDR, and at G1 = 2 (dB)
-     - 61.6, 61.1
-     - 56.5, 56.0
-     - 61.0, 60.4
-     - 65.2, 64.9
+     - 64.9, 64.4
+     - 60.6, 60.1
+     - 62.8, 62.2
+     - 67.8, 67.2
    * - Best G1 at 0 dB
-     - 0.40
-     - 0.40
      - 0.31
-     - 0.50
+     - 0.31
+     - 0.25
+     - 0.31
    * - Its SFDR, and at G1 = 2 (dB)
-     - 67.7, 64.5
-     - 62.6, 59.5
-     - 65.2, 61.6
-     - 71.3, 68.2
+     - 68.7, 65.1
+     - 63.9, 60.3
+     - 65.8, 61.9
+     - 72.4, 68.5
 
 At 24 dB the SFDR is flat, and G1 = 2 lies within 0.6 dB of the best at every corner. A lower G1 lowers BQ1's swing and its IM3, but the PGA's and BQ2's noise then weigh more at the input, and the model's input noise at 24 dB rises from 17.3 nV/rtHz at G1 = 2 to 29.8 at G1 = 1 (tt) and from 20.4 to 35.1 (ss_hot), above the specification's 25 nV/rtHz. G1 = 2 keeps the noise row at every corner with margin and the stretch row of 18 nV/rtHz at tt, and it costs at most 0.6 dB of SFDR at 24 dB. At 0 dB the SFDR is set by IM3 and favours attenuating first (G1 below 1), which would raise the noise at 24 dB further. The search keeps each op-amp's intercepts as fitted at G1 = 2 and assumes that the PGA's op-amp at 24 dB has the intercepts fitted at 0 dB.
 
 IM3 grid
 --------
 
-``make im3-grid`` runs the model at tt and writes its IM3 at 0 dB for 405 tone pairs (the lower tone from 6 to 22 MHz, the upper one at most 40 MHz, the product 2·f1 - f2 at 1 to 4 MHz, 160 mV tones) to ``doc/im3_grid.csv`` and ``doc/im3_grid.png``. It then runs three chain transients at tt at the model's codes by the im3 bench's method (1 us record after 1 us, 0.25 ns step, one 3 MHz reference) and holds the model to each within 3 dB. Its results are written to build/im3-grid/results.txt, and the target fails when a check misses.
+``make im3-grid`` runs the model at tt and writes its IM3 at 0 dB for 405 tone pairs (the lower tone from 6 to 22 MHz, the upper one at most 40 MHz, the product 2·f1 - f2 at 1 to 4 MHz, 160 mV tones) to ``doc/im3_grid.csv`` and ``doc/im3_grid.png``. It then runs four chain transients at tt at the model's codes by the im3 bench's method (1 us record after 1 us, 0.25 ns step, one 3 MHz reference) and holds the model to each within 3 dB. Its results are written to build/im3-grid/results.txt, and the target fails when a check misses.
 
 The grid reads 58.5 to 68.1 dB, worst at 6 and 8 MHz with the product at 4 MHz, where BQ1 rejects the tones least. The last run, on the fit described above, took 9 min 52 s of wall time and 15 min 19 s of CPU, with the chain transients three at a time.
 
@@ -190,4 +190,4 @@ Two fits came before this one, and doc/design_failures.rst keeps each with its f
 Planted fault
 -------------
 
-``tests/faults/ib3_mirror_fingers.patch`` draws the bias mirror of the PGA's op-amp (MQ3 in bb_bias) with twice its fingers, so that op-amp runs at twice its current. Applied to a copy and rebuilt with ``make netlists``, the power bench at tt reads 12.97 mW against the limit of 12 (10.87 clean), so the power row fails. The model bench on the same copy at tt reads the PGA's op-amp at 145 MHz and 63.4 dB at 0 dB (100 MHz and 73.1 dB clean) and at 290 MHz and 63.7 dB at 24 dB (200 MHz and 73.6 dB), and its input noise at 4.67 nV/rtHz (5.13). The model still follows the chain (noise_err_db 0.05), and its IM3 at 0 dB moves from 64.2 to 65.5 dB. These fault figures were taken with the model's first intercept form (one intercept per op-amp) and were not run again. signoff's own faults check catches the entry in CI.
+``tests/faults/ib3_mirror_fingers.patch`` draws the bias mirror of the PGA's op-amp (MQ3 in bb_bias) with twice its fingers, so that op-amp runs at twice its current. Applied to a copy and rebuilt with ``make netlists``, the power bench at tt reads 12.97 mW against the limit of 12 (10.87 clean), so the power row fails. The model bench on the same copy at tt reads the PGA's op-amp at 145 MHz and 63.4 dB at 0 dB (100 MHz and 73.1 dB clean) and at 290 MHz and 63.7 dB at 24 dB (200 MHz and 73.6 dB), and its input noise at 4.67 nV/rtHz (5.13). The model still follows the chain (noise_err_db 0.05), and its IM3 at 0 dB moves from 65.0 to 65.6 dB. The fault's figures come from ``signoff sim signoff/pewbaseband.toml model --corner tt`` on a patched copy of commit 7961d88, and the clean ones from the CI run on that commit. signoff's own faults check catches the entry in CI.

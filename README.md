@@ -32,7 +32,7 @@ The capacitor areas are the drawn cap_cmim of each schematic, the block's cells 
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit c5e918f (exit 0, both SIGNOFF OPEN, 17 min 0 s on 8 cores and 120 minutes of CPU time). BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
+Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit 7961d88 (exit 0, bb_bq1 SIGNOFF PASS and pewbaseband SIGNOFF OPEN, 19 min 20 s on 8 cores and 134 minutes of CPU time). BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -53,11 +53,11 @@ Every figure below comes from `signoff run` on both configurations, run by `.ci/
 | Register routing violations | 0 | 0 | | | |
 | BQ1's own f0 after its trim (MHz) | 4.9 to 5.1 | 5.02 | 5.03 | 5.00 | 4.97 |
 
-The trim search set codes 14 and 18 at tt, 3 and 10 at ss_hot, 5 and 9 at ss_cold, and 27 and 29 at ff_cold (trim1 and trim2). The noise stretch row (18 nV/rtHz) is missed at ss_hot, and the IM3 stretch row (60 dB) at ss_hot and ss_cold. The model's IM3 at 0 dB reads 63.2, 51.0, 54.2 and 72.6 dB against the transistors' 64.4, 52.8, 54.0 and 72.8, and its corners at 0 and 24 dB lie within 0.1 MHz of the ac bench's. All three planted faults of the models configuration (the bias mirror of ib5, the PGA op-amp's bias mirror, and a compensation code entered in the wrong bit order) and the layout fault of bb_bq1 are caught. The whole run's longest jobs are the stab bench and the im3 bench, which runs five mismatch samples at tt. On a 2-core machine the same CPU time makes about an hour.
+The trim search set codes 14 and 18 at tt, 3 and 10 at ss_hot, 5 and 9 at ss_cold, and 27 and 29 at ff_cold (trim1 and trim2). The noise stretch row (18 nV/rtHz) is missed at ss_hot, and the IM3 stretch row (60 dB) at ss_hot and ss_cold. The model's IM3 at 0 dB reads 65.0, 53.4, 55.2 and 73.5 dB against the transistors' 64.4, 52.8, 54.0 and 72.8 (the model at its own trim codes), and its corners at 0 and 24 dB lie within 0.1 MHz of the ac bench's. All three planted faults of the models configuration (the bias mirror of ib5, the PGA op-amp's bias mirror, and a compensation code entered in the wrong bit order) and the layout fault of bb_bq1 are caught. The whole run's longest jobs are the stab bench and the im3 bench, which runs five mismatch samples at tt. On a 2-core machine the same CPU time makes about 70 minutes.
 
 ## Open items
 
-Every row that misses stands in signoff/pending with its figure and its reason. Two rows miss, both in BQ1's op-amps on the extraction: the differential margin of the first op-amp at ss_cold, where its loop crosses 0 dB again near 280 MHz, and the common-mode margin of both at ff_cold and ss_hot, which the drawn wiring lowers by 10 to 15 deg against the schematic. A larger Cc in the first op-amp meets the differential margin but costs the im3 row, which is kept, and the eight compensation trials are recorded in doc/design_failures.rst. The bq1_f0 row of the drawn block is judged on its extraction, because the bq1 bench holds BQ1 alone and reads its bias and loads from their schematic netlists. `make im3-grid` holds the model to the chain's transients within 3 dB at four tone pairs, and its last run read 0.5 dB or less apart at each.
+Every row that misses stands in signoff/pending with its figure and its reason. Two rows miss, both in BQ1's op-amps on the extraction: the differential margin of the first op-amp at ss_cold, where its loop crosses 0 dB again near 280 MHz, and the common-mode margin of both at ff_cold and ss_hot, which the drawn wiring lowers by 10 to 15 deg against the schematic. A larger Cc in the first op-amp meets the differential margin but costs the im3 row, which is kept, and the eight compensation trials are recorded in doc/design_failures.rst. Those trials moved Cc, the bias and the input pair, and the poles that set both margins are not located yet, so neither row is shown out of reach. The chain's passband also rises above its 1 MHz level before the corner (0.79 dB at tt and 1.57 dB at ss_hot at 0 dB), because both biquads' Qs sit high on the extraction and the trim search lowers BQ2 to hold the corner row. The DC-offset loop and the second corner range are not built. All of these stand in signoff/pending. The bq1_f0 row of the drawn block is judged on its extraction, because the bq1 bench holds BQ1 alone and reads its bias and loads from their schematic netlists. `make im3-grid` holds the model to the chain's transients within 3 dB at four tone pairs, and its last run read 0.6 dB or less apart at each.
 
 The crossings (`make crossings`) and a 30-sample mismatch run (`make mismatch`), both on commit 2102b11, are recorded in doc/design_review.rst: the output offset at 24 dB is 23.5 mV sigma and 46.6 mV worst, and IM3 at tt 62.4 dB worst. The switch on-resistance at ss_cold and the reviews' findings with the runs that cover them are in doc/design_review.rst, and the failures met while the circuits were brought up are in doc/design_failures.rst.
 
