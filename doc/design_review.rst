@@ -173,7 +173,7 @@ A second review worked cases through the measured first cut and the plan to draw
      - Not fixed yet. The Qs are to be set right on the extraction, each biquad trimmed to its own f0, and BQ2 moved at most two codes from it.
      - Not covered yet; listed in signoff/pending (butterworth_shape).
    * - 30
-     - The common-mode margin of BQ1's op-amps on the extraction. At ff_cold BQ1's second op-amp has about 20 dB of CM loop gain at 1 MHz and crosses 0 dB near 8 MHz with about -132 deg, which fits a second pole near 14 MHz that follows the op-amp's bias. Every recorded trial moved Cc, the bias or the input pair.
+     - The common-mode margin of BQ1's op-amps on the extraction. At ff_cold, 0 dB and trim code 31, BQ1's second op-amp has 20.2 dB of CM loop gain at 1 MHz and crosses 0 dB at 8.2 MHz with 48.9 deg, and its first op-amp crosses at 24.9 MHz with 38.3 deg (stab bench in the CI run on 7961d88). The extra lag fits a second pole near 14 MHz in the second op-amp. Every recorded trial moved Cc, the bias or the input pair.
      - Serious
      - Not fixed yet. The pole is to be located first, extraction against schematic one node at a time, and then moved in the CM path, its bias nodes or its drawing.
      - pm_cm row (stab bench), listed in signoff/pending.
