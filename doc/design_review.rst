@@ -168,7 +168,7 @@ A second review worked cases through the measured first cut and the plan to draw
      - The stage runs hold the trim pins by name.
      - tests/test_model.py (test_stage_circuit_holds_trim_bits_in_order); model bench.
    * - 29
-     - The passband shape. With BQ1 drawn, the chain at 0 dB rises above its 1 MHz level below the corner, because both biquads' Qs sit high once each is trimmed to its own 5.00 MHz. The trim search then sets BQ2 several codes below its own f0 to hold the corner row, which hides the high Qs.
+     - The passband shape. With BQ1 drawn, the chain at 0 dB rises above its 1 MHz level below the corner (0.79 dB at tt and 1.57 dB at ss_hot, from the ac bench's runs in the CI run on 7961d88), because both biquads' Qs sit high once each is trimmed to its own 5.00 MHz. The trim search then sets BQ2 several codes below its own f0 to hold the corner row, which hides the high Qs.
      - Serious
      - Not fixed yet. The Qs are to be set right on the extraction, each biquad trimmed to its own f0, and BQ2 moved at most two codes from it.
      - Not covered yet; listed in signoff/pending (butterworth_shape).
@@ -178,7 +178,7 @@ A second review worked cases through the measured first cut and the plan to draw
      - Not fixed yet. The pole is to be located first, extraction against schematic one node at a time, and then moved in the CM path, its bias nodes or its drawing.
      - pm_cm row (stab bench), listed in signoff/pending.
    * - 31
-     - The differential margin of BQ1's first op-amp at ss_cold and trim code 31. The lossy integrator's feedback factor rises toward 1 as C1 shorts the summing node, so the loop crosses 0 dB again near the op-amp's own unity-gain frequency (about 260 MHz) with 45.9 deg.
+     - The differential margin of BQ1's first op-amp at ss_cold and trim code 31. The lossy integrator's feedback factor rises toward 1 as C1 shorts the summing node, so the loop crosses 0 dB again near the op-amp's own unity-gain frequency, at 261 MHz with 45.9 deg (stab bench in the CI run on 7961d88).
      - Serious
      - Not fixed yet. A resistor in series with the whole integrating capacitor limits that feedback above the band and cancels the excess phase.
      - pm_diff row (stab bench), listed in signoff/pending.
