@@ -4,7 +4,7 @@ import argparse
 import pathlib
 import sys
 
-from . import units
+from . import testbench, units
 
 # Gate length plus the shared source or drain strip beside each finger
 DIFFUSION_UM = 0.6
@@ -22,13 +22,8 @@ def number(word):
 def subcircuits(text):
     """Each .subckt's instance lines, continuation lines joined."""
     blocks, current = {}, None
-    for line in text.replace("\n+", " ").splitlines():
-        # Take xschem's top cell, whose .subckt and .ends lines are commented out
+    for line in testbench.xschem_lines(text):
         words = line.split()
-        if words and words[0].lower() in ("**.subckt", "**.ends"):
-            words[0] = words[0][2:]
-        if not words or words[0].startswith("*"):
-            continue
         if words[0].lower() == ".subckt":
             current = blocks.setdefault(words[1], [])
         elif words[0].lower() == ".ends":

@@ -110,25 +110,32 @@ def subcircuit(text, name):
     return match[0].replace("\n+", " ")
 
 
+def xschem_lines(text):
+    """An xschem netlist's lines with its top cell's .subckt and .ends restored, continuations joined, comments and .end dropped.
+
+    xschem comments out its top cell's .subckt and .ends lines."""
+    lines = []
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("**.subckt", "**.ends"):
+            line = line[2:]
+        elif not words or words[0].startswith("*") or words[0].lower() == ".end":
+            continue
+        lines.append(line)
+    return lines
+
+
 def schematic_subcircuits(cells, folder, schematics=SCHEMATICS):
     """The blocks' xschem netlists as one file of subcircuits, each subcircuit defined once.
 
-    xschem comments out its top cell's .subckt and .ends lines, and writes a child cell into
-    every netlist that uses it, so a child met twice must read the same both times."""
+    xschem writes a child cell into every netlist that uses it, so a child met twice must read
+    the same both times."""
     definitions = {}
     for cell in cells:
         path = pathlib.Path(schematics) / f"{cell}.spice"
         if not path.is_file():
             raise ValueError(f"{path} is missing; run make netlists")
-        lines = []
-        for line in path.read_text().replace("\n+", " ").splitlines():
-            words = line.split()
-            if words and words[0].lower() in ("**.subckt", "**.ends"):
-                line = line[2:]
-            elif not words or words[0].startswith("*") or words[0].lower() == ".end":
-                continue
-            lines.append(line)
-        text = "\n".join(lines)
+        text = "\n".join(xschem_lines(path.read_text()))
         if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
             raise ValueError(f"{path} holds no top cell {cell}")
         for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s.*?^\.ends\b[^\n]*", text):
