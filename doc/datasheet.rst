@@ -81,7 +81,7 @@ The corners are typical (tt, 1.2 V, 27 C), slow and hot (ss_hot: ss MOS, 1.08 V,
 
 .. include:: figures_pewbaseband.rst
 
-Two rows are missed, both in BQ1's op-amps on the extraction. The differential phase margin of BQ1's first op-amp is 45.9 deg at ss_cold at trim code 31, where its loop crosses 0 dB a second time near 280 MHz, and the common-mode margin of BQ1's first op-amp falls to 40.9 deg at tt, 40.3 at ss_hot and 38.3 at ff_cold, with BQ1's second op-amp at 44.4 deg at ff_cold. The PGA and BQ2 keep 62 deg differential and 51.8 deg common mode or more at every corner. A larger Miller capacitor in the first op-amp meets both margins but costs the IM3 row at ss_hot, so the IM3 row was kept. The poles that set both margins are not located yet. The passband is not maximally flat: below the corner it rises above its 1 MHz level by up to 0.79 dB at tt, 1.57 dB at ss_hot, 0.87 dB at ss_cold and 0.40 dB at ff_cold at 0 dB, and by 0.42 dB or less at 24 dB (the ac bench's runs, read point by point), because both biquads' Qs sit high on the extraction and the trim search lowers BQ2 to hold the corner row. No row holds the shape yet, and it stands in signoff/pending. The trials are in ``design_failures.rst``, and both rows stand in signoff/pending. The stretch rows are missed at ss_hot (noise 21.0 nV/rtHz against 18) and at ss_hot and ss_cold (IM3 52.8 and 54.0 dB against 60).
+Two rows are missed, both in BQ1's op-amps on the extraction. The differential phase margin of BQ1's first op-amp is 45.9 deg at ss_cold at trim code 31, where its loop crosses 0 dB a second time near 280 MHz, and the common-mode margin of BQ1's first op-amp falls to 40.9 deg at tt, 40.3 at ss_hot and 38.3 at ff_cold, with BQ1's second op-amp at 44.4 deg at ff_cold. The PGA and BQ2 keep 62 deg differential and 51.8 deg common mode or more at every corner. A larger Miller capacitor in the first op-amp meets both margins but costs the IM3 row at ss_hot, so the IM3 row was kept. The poles that set both margins are not located yet. The passband is not maximally flat: below the corner it rises above its 1 MHz level by up to 0.79 dB at tt, 1.57 dB at ss_hot, 0.87 dB at ss_cold and 0.40 dB at ff_cold at 0 dB, and by 0.42 dB or less at 24 dB (the ac bench's runs, read point by point), because both biquads' Qs sit high on the extraction and the trim search lowers BQ2 to hold the corner row. The corner row is therefore met by detuning BQ2 and is not a clean pass. No row holds the shape yet, and it stands in signoff/pending. The trials are in ``design_failures.rst``, and both rows stand in signoff/pending. The stretch rows are missed at ss_hot (noise 21.0 nV/rtHz against 18) and at ss_hot and ss_cold (IM3 52.8 and 54.0 dB against 60).
 
 The register's rows are figures of its own runs: ctrl_sim runs the self-checking testbench on the RTL and on the synthesised netlist (fails and unknown outputs after reset), and ctrl_flow runs the stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners with a 5% derate, with setup slack at slow and hold slack at fast.
 

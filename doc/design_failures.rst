@@ -289,7 +289,7 @@ The model's IM3 away from its fitted tone pair
 
 The model first gave each op-amp one intercept at its input, fitted to each stage's two-tone run at 10 and 17 MHz, and carried it to other tone pairs by the op-amp's input error voltages. ``make im3-grid`` then read the model 0.9, 2.4 and 3.5 dB below the chain's transients at 10 and 17, 14 and 25, and 20 and 37 MHz (tt), so the check at 20 and 37 MHz missed its 3 dB. The error voltage of an op-amp rises with frequency as its loop gain falls, while its output swing falls, so an op-amp whose distortion comes partly from its output stage makes products that fall with frequency faster than the input term alone. Each op-amp now carries a second intercept at its output, whose product its loop refers to its input through 1/A, and each stage runs a second tone pair (16 and 29 MHz, product at 3 MHz) so that both intercepts are fitted. The same grid then read 1.8, 0.8 and 0.4 dB below the chain at the three pairs. A fourth check added at 6 and 9 MHz, where BQ1 rejects the tones least and the later stages' products weigh most, reads the model 3.7 dB below the chain (56.8 against 60.5 dB) and misses its 3 dB. The grid's worst point (6 and 8 MHz) fell from 60.7 to 53.5 dB, an extrapolation that only the 6 and 9 MHz check bounds, and it is pessimistic there by about 4 dB. Each model bench run takes about 1.5 minutes of CPU more for the second tone pair.
 
-The third attempt located the error before changing the model. The 6 and 9 MHz check and its 3 MHz reference were run again on the chain at tt with BQ1's and the PGA's outputs saved, and each stage's own product at 3 MHz was separated by taking away the product of the stages ahead through the stage's gain, which the reference run gives. Referred to the chain's input, the stages made the products below, against the model's.
+The third attempt located the error before changing the model. The 6 and 9 MHz check and its 3 MHz reference were run again on the chain at tt (BQ1 extracted, the rest schematic, decks copied from ``make im3-grid`` and not kept) with BQ1's and the PGA's outputs saved, and each stage's own product at 3 MHz was separated by taking away the product of the stages ahead through the stage's gain, which the reference run gives. Referred to the chain's input, the stages made the products below, against the model's.
 
 .. list-table::
    :header-rows: 1

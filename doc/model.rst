@@ -158,7 +158,7 @@ IM3 grid
 
 ``make im3-grid`` runs the model at tt and writes its IM3 at 0 dB for 405 tone pairs (the lower tone from 6 to 22 MHz, the upper one at most 40 MHz, the product 2·f1 - f2 at 1 to 4 MHz, 160 mV tones) to ``doc/im3_grid.csv`` and ``doc/im3_grid.png``. It then runs four chain transients at tt at the model's codes by the im3 bench's method (1 us record after 1 us, 0.25 ns step, one 3 MHz reference) and holds the model to each within 3 dB. Its results are written to build/im3-grid/results.txt, and the target fails when a check misses.
 
-The grid reads 58.5 to 68.1 dB, worst at 6 and 8 MHz with the product at 4 MHz, where BQ1 rejects the tones least. The last run, on the fit described above, took 9 min 52 s of wall time and 15 min 19 s of CPU, with the chain transients three at a time.
+The grid reads 58.5 to 68.1 dB, worst at 6 and 8 MHz with the product at 4 MHz, where BQ1 rejects the tones least. The model's column and the chain transients come from the last run, ``make im3-grid`` on the code of commit 7961d88 (the model from block runs of the extracted BQ1 and the schematic PGA and BQ2, the transients with BQ1 extracted and the rest schematic). It took 9 min 52 s of wall time and 15 min 19 s of CPU, with the chain transients three at a time.
 
 .. list-table::
    :header-rows: 1

@@ -53,7 +53,7 @@ Every figure below comes from `signoff run` on both configurations, run by `.ci/
 | Register routing violations | 0 | 0 | | | |
 | BQ1's own f0 after its trim (MHz) | 4.9 to 5.1 | 5.02 | 5.03 | 5.00 | 4.97 |
 
-The trim search set codes 14 and 18 at tt, 3 and 10 at ss_hot, 5 and 9 at ss_cold, and 27 and 29 at ff_cold (trim1 and trim2). The noise stretch row (18 nV/rtHz) is missed at ss_hot, and the IM3 stretch row (60 dB) at ss_hot and ss_cold. The model's IM3 at 0 dB reads 65.0, 53.4, 55.2 and 73.5 dB against the transistors' 64.4, 52.8, 54.0 and 72.8 (the model at its own trim codes), and its corners at 0 and 24 dB lie within 0.1 MHz of the ac bench's. All three planted faults of the models configuration (the bias mirror of ib5, the PGA op-amp's bias mirror, and a compensation code entered in the wrong bit order) and the layout fault of bb_bq1 are caught. The whole run's longest jobs are the stab bench and the im3 bench, which runs five mismatch samples at tt. On a 2-core machine the same CPU time makes about 70 minutes.
+The corner row is met only because the trim search sets BQ2 below its own f0, while the passband peaks by up to 1.57 dB at 0 dB (Open items), so it is not taken as a clean pass until the Qs are set right. The trim search set codes 14 and 18 at tt, 3 and 10 at ss_hot, 5 and 9 at ss_cold, and 27 and 29 at ff_cold (trim1 and trim2). The noise stretch row (18 nV/rtHz) is missed at ss_hot, and the IM3 stretch row (60 dB) at ss_hot and ss_cold. The model's IM3 at 0 dB reads 65.0, 53.4, 55.2 and 73.5 dB against the transistors' 64.4, 52.8, 54.0 and 72.8 (the model at its own trim codes), and its corners at 0 and 24 dB lie within 0.1 MHz of the ac bench's. All three planted faults of the models configuration (the bias mirror of ib5, the PGA op-amp's bias mirror, and a compensation code entered in the wrong bit order) and the layout fault of bb_bq1 are caught. The whole run's longest jobs are the stab bench and the im3 bench, which runs five mismatch samples at tt. On a 2-core machine the same CPU time makes about 70 minutes.
 
 ## Open items
 
