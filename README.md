@@ -32,7 +32,7 @@ The capacitor areas are the drawn cap_cmim of each schematic, the block's cells 
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit 7961d88 (exit 0, bb_bq1 SIGNOFF PASS and pewbaseband SIGNOFF OPEN, 19 min 20 s on 8 cores and 134 minutes of CPU time). BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
+Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit 7961d88 (exit 0, bb_bq1 SIGNOFF PASS and pewbaseband SIGNOFF OPEN, 19 min 20 s on 8 cores and 134 minutes of CPU time). The same run on commit b1108a2 repeated every figure in 16 min 54 s and 119 minutes of CPU time. BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
