@@ -67,11 +67,18 @@ build/ctrl/bb_ctrl.json: rtl/bb_ctrl.sv rtl/bb_ctrl_synth.ys
 build/ctrl/bb_ctrl.spice: build/ctrl/bb_ctrl.json pewbb/stdcell_spice.py
 	$(PYTHON) -m pewbb.stdcell_spice $< -o $@
 
+# The benches run side by side, one core each, each in its own folder under build/bench; each log
+# is printed once all have finished, and a bench that fails fails the target
 bench: all
-	@for bench in $(MAIN_BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  signoff sim signoff/pewbaseband.toml $$bench --corner tt || exit 1; \
-	done
+	@mkdir -p build/bench
+	@pids=""; for bench in $(MAIN_BENCHES); do \
+	  echo "== $$bench at tt, started"; \
+	  signoff sim signoff/pewbaseband.toml $$bench --corner tt --out build/bench/$$bench > build/bench/$$bench.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(MAIN_BENCHES); do echo "== $$bench at tt"; cat build/bench/$$bench.log; done; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -17,8 +17,10 @@ def main():
         path = testbench.simulate(testbench.ac_body(gain, codes["trim1"], codes["trim2"], name, includes=start), folder, name)
         result = testbench.responses(raw.read(path))
         frequency, response = result["frequency"], result["chain"]
-        print(f"gain {nominal} dB: passband {20 * math.log10(abs(response[0])):.2f} dB", flush=True)
+        peak = corner.passband_peak(frequency, response)
+        print(f"gain {nominal} dB: passband {20 * math.log10(abs(response[0])):.2f} dB, peak {peak:.2f} dB above 1 MHz", flush=True)
         ngspice.printed("f3db_mhz", corner.f3db(frequency, response) / 1e6)
+        ngspice.printed("passband_peak_db", peak)
         ngspice.printed("atten20_db", corner.attenuation(frequency, response))
 
 

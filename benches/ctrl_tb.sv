@@ -20,7 +20,7 @@ module ctrl_tb;
     bb_ctrl dut (.gain(gain), .load(load), .reset_n(reset_n), .sel(sel), .cc(cc), .lead(lead));
 
     // The PGA's settings by gain step (0 to 24 dB), from its tap string and compensation
-    localparam logic [14:0] COMPENSATION = {3'b011, 3'b010, 3'b100, 3'b110, 3'b111};
+    localparam logic [14:0] COMPENSATION = {3'b010, 3'b010, 3'b100, 3'b110, 3'b111};
     localparam logic [1:0] LEAD = 2'b11;
     localparam int TOP_STEP = 4;
 

@@ -12,7 +12,8 @@ from pewbb import ngspice, raw, testbench
 PLACES = (("xbq1", "bb_bq1"), ("xpga", "bb_pga"), ("xbq2", "bb_bq2"))
 OUTPUTS = (4, 5)
 TRIM_ENDS = (0, 31)
-START, STOP, POINTS = 1e6, 5e9, 10
+# 40 points a decade resolve each crossing to about 1% in frequency and a degree in phase
+START, STOP, POINTS = 1e6, 2e9, 40
 MODES = ("diff", "cm")
 AMPLIFIERS = ("bb_ota", "bb_ota1")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -188,19 +189,30 @@ def loop_gain(voltage, current, place, instance, mode):
     return voltage.vector("frequency").real, (tv * ti - 1) / (tv + ti + 2)
 
 
-def margin(frequency, gain):
-    """Phase margin at the highest unity crossing, and that crossing's frequency."""
+def crossings(frequency, gain):
+    """Every 0 dB crossing of a loop gain, falling or rising, as (phase margin, frequency, direction).
+
+    The phase and the log frequency are interpolated between the two points around each crossing,
+    and the margin is taken in (-180, 180]."""
     level = 20 * numpy.log10(numpy.abs(gain))
-    crossings = [index for index in range(1, len(level)) if level[index - 1] > 0 >= level[index]]
-    if not crossings:
-        raise StabilityError("the loop gain never falls through 0 dB")
-    index = crossings[-1]
-    fraction = level[index - 1] / (level[index - 1] - level[index])
-    logf = math.log(frequency[index - 1]) + fraction * (math.log(frequency[index]) - math.log(frequency[index - 1]))
-    # Interpolate the phase between the two points, then take the margin in (-180, 180]
-    step = numpy.angle(gain[index] / gain[index - 1])
-    angle = math.degrees(numpy.angle(gain[index - 1]) + fraction * step)
-    return (angle + 360) % 360 - 180, math.exp(logf)
+    found = []
+    for index in range(1, len(level)):
+        if (level[index - 1] > 0) == (level[index] > 0):
+            continue
+        fraction = level[index - 1] / (level[index - 1] - level[index])
+        logf = math.log(frequency[index - 1]) + fraction * (math.log(frequency[index]) - math.log(frequency[index - 1]))
+        step = numpy.angle(gain[index] / gain[index - 1])
+        angle = math.degrees(numpy.angle(gain[index - 1]) + fraction * step)
+        found.append(((angle + 360) % 360 - 180, math.exp(logf), "falling" if level[index] <= 0 else "rising"))
+    if not found:
+        raise StabilityError("the loop gain never crosses 0 dB")
+    return found
+
+
+def margin(frequency, gain):
+    """Phase margin at the worst of the loop's 0 dB crossings, and that crossing's frequency."""
+    worst = min(crossings(frequency, gain))
+    return worst[0], worst[1]
 
 
 def chain_body(gain, trim, path, starts, probes, name):
@@ -232,11 +244,13 @@ def main():
                 voltage, current = plots[2 * index], plots[2 * index + 1]
                 for mode in MODES:
                     frequency, gain_curve = loop_gain(voltage, current, place, instance, mode)
+                    every = crossings(frequency, gain_curve)
                     phase_margin, crossing = margin(frequency, gain_curve)
                     worst[mode] = min(worst[mode], phase_margin)
                     low = 20 * math.log10(abs(gain_curve[0]))
+                    listed = ", ".join(f"{pm:.1f} deg at {f / 1e6:.1f} MHz {way}" for pm, f, way in every)
                     print(f"{nominal:2d} dB, trim {trim:2d}, {place}.{instance} {mode}: {phase_margin:6.1f} deg at {crossing / 1e6:7.1f} MHz, "
-                          f"loop gain {low:5.1f} dB at {frequency[0] / 1e6:g} MHz", flush=True)
+                          f"loop gain {low:5.1f} dB at {frequency[0] / 1e6:g} MHz; crossings: {listed}", flush=True)
                     ngspice.printed(f"pm_{mode}_deg", phase_margin)
                     ngspice.printed(f"ugf_{mode}_mhz", crossing / 1e6)
     print(f"worst margins: {worst['diff']:.1f} deg differential, {worst['cm']:.1f} deg common mode", flush=True)

@@ -62,29 +62,29 @@ C {lab_pin.sym} 1360 30 0 0 {name=l32 lab=r1b}
 C {sg13g2_pr/rppd.sym} 1700 0 0 0 {name=R1b1 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -30 0 0 {name=l33 lab=r1b}
 C {lab_pin.sym} 1700 30 0 0 {name=l34 lab=s1b}
-C {sg13g2_pr/rppd.sym} 2040 0 0 0 {name=RQa0 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2040 0 0 0 {name=RQa0 w=2u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 -30 0 0 {name=l35 lab=b1p}
 C {lab_pin.sym} 2040 30 0 0 {name=l36 lab=rqa1}
-T {RQ 2.67 kOhm in four strips, low against Q enhancement} 1980 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2380 0 0 0 {name=RQa1 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RQ 2.32 kOhm in four strips (4.2 um each), low against the Q enhancement that the extraction shows: Q 0.606 at tt with 2.67 kOhm against 0.541} 1980 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2380 0 0 0 {name=RQa1 w=2u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2380 -30 0 0 {name=l37 lab=rqa1}
 C {lab_pin.sym} 2380 30 0 0 {name=l38 lab=rqa2}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RQa2 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RQa2 w=2u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 230 0 0 {name=l39 lab=rqa2}
 C {lab_pin.sym} 0 290 0 0 {name=l40 lab=rqa3}
-C {sg13g2_pr/rppd.sym} 340 260 0 0 {name=RQa3 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 260 0 0 {name=RQa3 w=2u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 230 0 0 {name=l41 lab=rqa3}
 C {lab_pin.sym} 340 290 0 0 {name=l42 lab=s1a}
-C {sg13g2_pr/rppd.sym} 680 260 0 0 {name=RQb0 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 260 0 0 {name=RQb0 w=2u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 230 0 0 {name=l43 lab=b1n}
 C {lab_pin.sym} 680 290 0 0 {name=l44 lab=rqb1}
-C {sg13g2_pr/rppd.sym} 1020 260 0 0 {name=RQb1 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 260 0 0 {name=RQb1 w=2u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 230 0 0 {name=l45 lab=rqb1}
 C {lab_pin.sym} 1020 290 0 0 {name=l46 lab=rqb2}
-C {sg13g2_pr/rppd.sym} 1360 260 0 0 {name=RQb2 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1360 260 0 0 {name=RQb2 w=2u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 230 0 0 {name=l47 lab=rqb2}
 C {lab_pin.sym} 1360 290 0 0 {name=l48 lab=rqb3}
-C {sg13g2_pr/rppd.sym} 1700 260 0 0 {name=RQb3 w=2u l=4.87u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 260 0 0 {name=RQb3 w=2u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 230 0 0 {name=l49 lab=rqb3}
 C {lab_pin.sym} 1700 290 0 0 {name=l50 lab=s1b}
 C {sg13g2_pr/rppd.sym} 2040 260 0 0 {name=R3a0 w=2u l=5.795u model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -175,17 +175,17 @@ C {lab_pin.sym} 680 1490.0 0 0 {name=l126 lab=r1b_3}
 C {sg13g2_pr/rppd.sym} 1020 1460.0 0 0 {name=R1b3 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 1430.0 0 0 {name=l127 lab=r1b_3}
 C {lab_pin.sym} 1020 1490.0 0 0 {name=l128 lab=s1b}
-C {sg13g2_pr/rppd.sym} 0 1890.0 0 0 {name=RQa0 w=1u l=7.023u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1890.0 0 0 {name=RQa0 w=1u l=6.804u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1860.0 0 0 {name=l129 lab=b1p}
 C {lab_pin.sym} 0 1920.0 0 0 {name=l130 lab=rqa_1}
-T {RQ 3.79 kOhm in two strips, low against Q enhancement} -60 1935.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 340 1890.0 0 0 {name=RQa1 w=1u l=7.023u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RQ 3.66 kOhm in two strips, low against Q enhancement (Q 1.381 at tt with 3.79 kOhm against 1.307)} -60 1935.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 1890.0 0 0 {name=RQa1 w=1u l=6.804u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 1860.0 0 0 {name=l131 lab=rqa_1}
 C {lab_pin.sym} 340 1920.0 0 0 {name=l132 lab=s1a}
-C {sg13g2_pr/rppd.sym} 0 2320.0 0 0 {name=RQb0 w=1u l=7.023u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2320.0 0 0 {name=RQb0 w=1u l=6.804u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2290.0 0 0 {name=l133 lab=b1n}
 C {lab_pin.sym} 0 2350.0 0 0 {name=l134 lab=rqb_1}
-C {sg13g2_pr/rppd.sym} 340 2320.0 0 0 {name=RQb1 w=1u l=7.023u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 2320.0 0 0 {name=RQb1 w=1u l=6.804u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 2290.0 0 0 {name=l135 lab=rqb_1}
 C {lab_pin.sym} 340 2350.0 0 0 {name=l136 lab=s1b}
 C {sg13g2_pr/rppd.sym} 0 2750.0 0 0 {name=R3a0 w=1u l=8.408u model=rppd body=vss spiceprefix=X b=0 m=1}

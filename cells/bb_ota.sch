@@ -134,24 +134,24 @@ C {lab_pin.sym} 1380 490 0 0 {name=l81 lab=sinkn}
 C {lab_pin.sym} 1340 520 0 0 {name=l82 lab=ib}
 C {lab_pin.sym} 1380 550 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1380 520 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 520 0 0 {name=MBFp l=1u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 520 0 0 {name=MBFp l=0.5u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 490 0 0 {name=l85 lab=sinkp}
 C {lab_pin.sym} 1680 520 0 0 {name=l86 lab=cmfb}
 C {lab_pin.sym} 1720 550 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1720 520 0 0 {name=l88 lab=vss}
-T {CMFB sink 2.5 ib, range 0 to 5 ib} 1640 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 520 0 0 {name=MBFn l=1u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB sink 2.5 ib, range 0 to 5 ib; L 0.5u quarters the gate on cmfb} 1640 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 520 0 0 {name=MBFn l=0.5u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 490 0 0 {name=l89 lab=sinkn}
 C {lab_pin.sym} 2020 520 0 0 {name=l90 lab=cmfb}
 C {lab_pin.sym} 2060 550 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 2060 520 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 520 0 0 {name=MSp l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 520 0 0 {name=MSp l=0.2u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 490 0 0 {name=l93 lab=outp}
 C {lab_pin.sym} 2360 520 0 0 {name=l94 lab=o1p}
 C {lab_pin.sym} 2400 550 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 2400 520 0 0 {name=l96 lab=vss}
-T {output stage, about 25 ib} 2320 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MSn l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output stage, about 25 ib; 80 um holds o1 low enough that the PMOS cascode stays saturated at ss_cold} 2320 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MSn l=0.2u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l97 lab=outn}
 C {lab_pin.sym} -20 780 0 0 {name=l98 lab=o1n}
 C {lab_pin.sym} 20 810 0 0 {name=l99 lab=vss}
@@ -236,11 +236,11 @@ T {CM sense, about 21k} 960 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1360 1300 0 0 {name=RSn w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 1270 0 0 {name=l155 lab=senn}
 C {lab_pin.sym} 1360 1330 0 0 {name=l156 lab=mid}
-C {sg13g2_pr/cap_cmim.sym} 1700 1300 0 0 {name=CSp model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 1300 0 0 {name=CSp model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 1270 0 0 {name=l157 lab=senp}
 C {lab_pin.sym} 1700 1330 0 0 {name=l158 lab=mid}
-T {bypass 0.22 pF swamps the wiring on mid, whose pole with the sense resistors would cost CM margin} 1640 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2040 1300 0 0 {name=CSn model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+T {bypass 0.6 pF swamps the drawn wiring on mid (about 0.1 pF), whose pole with the sense resistors costs CM margin} 1640 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2040 1300 0 0 {name=CSn model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 2040 1270 0 0 {name=l159 lab=senn}
 C {lab_pin.sym} 2040 1330 0 0 {name=l160 lab=mid}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1300 0 0 {name=MC1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -266,23 +266,24 @@ C {lab_pin.sym} 700 1590 0 0 {name=l173 lab=cd2}
 C {lab_pin.sym} 660 1560 0 0 {name=l174 lab=cd2}
 C {lab_pin.sym} 700 1530 0 0 {name=l175 lab=vdd}
 C {lab_pin.sym} 700 1560 0 0 {name=l176 lab=vdd}
-T {small devices keep the CM path poles high} 620 1605 0 0 0.2 0.2 {}
+T {small devices keep the CM path poles high; the latch detectors copy these, so they keep their size} 620 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1560 0 0 {name=MCM l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 1590 0 0 {name=l177 lab=cmfb}
 C {lab_pin.sym} 1000 1560 0 0 {name=l178 lab=cd2}
 C {lab_pin.sym} 1040 1530 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 1040 1560 0 0 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1560 0 0 {name=MND l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1560 0 0 {name=MND l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 1530 0 0 {name=l181 lab=cmfb}
 C {lab_pin.sym} 1340 1560 0 0 {name=l182 lab=cmfb}
 C {lab_pin.sym} 1380 1590 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 1380 1560 0 0 {name=l184 lab=vss}
+T {cmfb diode, the same L and 2 um fingers as MBF so that their 1 to 2.5 ratio holds with a quarter of the old gate} 1300 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1560 0 0 {name=MKP l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 1590 0 0 {name=l185 lab=lat}
 C {lab_pin.sym} 1680 1560 0 0 {name=l186 lab=cd2}
 C {lab_pin.sym} 1720 1530 0 0 {name=l187 lab=vdd}
 C {lab_pin.sym} 1720 1560 0 0 {name=l188 lab=vdd}
-T {latch detector: copies the reference side of the pair} 1640 1605 0 0 0.2 0.2 {}
+T {latch detector: copies the reference side of the pair, the same size as MCL2 so that its threshold holds} 1640 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1560 0 0 {name=MKN l=2u w=56u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 1530 0 0 {name=l189 lab=lat}
 C {lab_pin.sym} 2020 1560 0 0 {name=l190 lab=ib}

@@ -313,3 +313,88 @@ Model stage runs after the register's pins
 ------------------------------------------
 
 The model's stage runs held the trim pins by position, taking them as the chain's digital pins after the third. When load and reset_n joined the chain after gain0, BQ1's code 15 was written to its pins in reverse (code 30), and the model bench at tt read IM3 at 69.6 dB against 64.2 while its noise figure, taken at 24 dB from the chain itself, did not move. The stage runs now hold each trim pin by its name (``pewbb.testbench.trim_names``), and a test checks the order.
+
+The margins on the drawn op-amps: the poles located
+---------------------------------------------------
+
+The common-mode margin of BQ1's op-amps on the extraction (38.3 deg at ff_cold against 45) and the differential margin of its first op-amp at ss_cold (45.9 deg against 55) stood after eight compensation trials that moved only Cc, the bias and the input pair. Both were located before anything was resized. The runs were scratch decks, not kept: the stab decks of the CI run on 7961d88 at 0 dB and trim code 31 were run again with BQ1's two op-amps probed at 40 points a decade from 1 MHz to 2 GHz, with BQ1 as its merged extraction, as its schematic netlist (build/sch), or as the extraction with its device lines or wiring capacitors edited.
+
+The common-mode loop. The extraction and the schematic have the same CM loop gain within 0.5 dB from 1 to 50 MHz, and the extraction adds only phase: 14 deg at 20 MHz in the first op-amp at ff_cold (38.4 against 54.1 deg margin) and 10 deg at 8 MHz in the second (48.9 against 59.0). Removing the extracted capacitance of one net at a time found no single node. The largest gains in the first op-amp at ff_cold came from cd2 (+6.2 deg), cmfb (+5.1), mid (+4.9), cd1 (+3.0), tail (+3.1) and iba (+2.6); every other net moved it by less than 1.5 deg. A run with a common-mode injection alone, saving each node of the CM path against the output, placed the extra lag at 20 MHz in the error amplifier: 4.5 deg between the outputs and mid, 3.5 more by cd2, 2 more by cmfb and 4 to 9 deg in the output stage, against the schematic. These small nodes of the CMFB path (the sense midpoint, the error pair's diode loads and the cmfb diode) carry 0.1 to 0.4 pF of device capacitance, and the drawing adds about 0.1 pF of channel track and spine to each (x1_cd2 100 fF, x1_cmfb 105 fF, x1_mid 125 fF, with 22 fF from cd2 to cmfb and from cd1 to cd2, which move in opposite senses). Their poles near 150 to 250 MHz then cost the loop 15 to 25 deg at its 10 to 25 MHz crossover. The "second pole near 14 MHz" of the second op-amp is the sum of these lags; its loop gain shows no second roll-off up to 100 MHz.
+
+The differential margin at ss_cold. A resistor in series with each integrating capacitor made it worse (below), and a twice larger fold current moved it by 0.7 deg only, so neither the feedback factor nor the fold node's pole sets it. The operating point of the first op-amp at ss_cold does: its PMOS cascode MPC sits at the edge of saturation (Vds 0.177 V against Vdsat 0.168 V, schematic), because o1 is held at the output transistor's Vgs (0.55 V at 1.08 V and 0 C) and the cascode gate vcasp sits at its floor (0.09 V). The cascode's output conductance then rises tenfold (gm/gds 10 against 34 at ff_cold), the first stage's pole and zero move, and the loop's magnitude flattens from 40 to 250 MHz (10 dB a decade) until it crosses near 260 MHz with 45 deg.
+
+Each trial below edited the merged extraction's device lines in both of BQ1's op-amps (the other blocks from their schematics, as built), and read both op-amps' margins at 0 dB and trim code 31 at tt, ss_hot, ss_cold and ff_cold. The start-up and latch findings came from ``signoff sim signoff/pewbaseband.toml startup --corner ss_cold`` and ``stab --corner ff_cold`` on the edited schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - CM margin, first op-amp (tt / ss_hot / ss_cold / ff_cold, deg)
+     - CM margin, second op-amp
+     - Diff. margin, first op-amp
+     - Outcome
+   * - As built
+     - 41.0 / 40.5 / 51.2 / 38.4
+     - 49.3 / 49.9 / 51.1 / 48.9
+     - 77.3 / 87.8 / 45.5 / 73.1
+     -
+   * - CM loop gain 4.4 dB lower (fixed sink 2 ib, MBF 12/1 um)
+     - 44.9 / 48.5 / 49.7 / 44.7
+     - 47.3 / 51.0 / 49.7 / 48.5
+     - unchanged
+     - Failed: the crossover moved down and the lag of the CMFB path stayed, so the second op-amp lost margin
+   * - Slow path's zero lower (MC2a 6 um, MC2b 2 um, MDT at half)
+     - 42.0 / 44.6 / 51.6 / 39.0
+     - 50.2 / 48.1 / 52.0 / 49.9
+     - unchanged
+     - Failed: 1 to 4 deg
+   * - Sense bypass CS 20 by 20 um (0.6 pF)
+     - 45.6 / 43.7 / 55.5 / 44.0
+     - 49.8 / 50.2 / 51.5 / 49.5
+     - 75.6 / 86.0 / 44.9 / 71.4
+     - Kept
+   * - CMFB devices at a quarter of their gate (diode loads and mirror 4/0.25 um, MND 4/0.5, MBF 10/0.5)
+     - 50.8 / 49.8 / 58.7 / 49.0
+     - 53.6 / 53.9 / 55.5 / 54.6
+     - unchanged
+     - Partly kept: with the latch detectors at 4/0.25 um, BQ2's op-amps latched high at start-up at ss_cold (440 and 536 mV of CM error); with the detectors at 8/0.5 um beside 4/0.25 um loads, the low-side detector of BQ2's first op-amp joined its CM loop at ff_cold (lat at 0.28 V, 12 deg). The error pair's loads, its mirror and the detectors stay at 8/0.5 um; MND and MBF keep L 0.5 um with their 1 to 2.5 ratio
+   * - Resistor of 100, 200 or 300 Ohm in series with C1 and C2 (this row and the four below include the two rows above)
+     - 55.3 / 52.7 / 62.6 / 54.8 (100 Ohm)
+     - 54.1 / 54.2 / 55.8 / 55.3
+     - ss_cold 40.8, 40.0, 40.7; ff_cold 64.5, 59.9, 56.6
+     - Failed: the resistor removes the lead of the feedback zero before it lowers the loop gain, so the differential margin fell
+   * - Fold current twice as large in the cascode branch (MPT 208.8/2 um, fixed sink 4 ib)
+     - 55.7 / 52.9 / 62.6 / 54.8
+     - 54.2 / 52.7 / 53.5 / 26.6
+     - ss_cold 46.2
+     - Failed: 0.7 deg, so the fold pole is not the limit; BQ1's second op-amp lost its CM loop at ff_cold
+   * - Fold sources at L 1 um (MPT 87/1 um)
+     - 56.3 / 55.2 / 64.8 / 55.1
+     - 61.1 / 62.6 / 63.4 / 59.3
+     - ss_cold 48.6
+     - Not kept: 3 deg of differential margin for half the fold sources' gate area, whose 1/f noise was not run
+   * - Output transistor MS 80/0.2 um (o1 about 40 mV lower)
+     - 55.6 / 51.8 / 56.9 / 55.2
+     - 54.7 / 54.5 / 55.7 / 56.1
+     - 79.4 / 85.0 / 84.9 / 76.1
+     - Kept: the cascode saturates at ss_cold
+   * - PMOS cascode bias MCP 3/1 um (vcasp higher)
+     - 60.2 / 58.2 / 63.3 / 59.5 (with MS 80)
+     - 60.7 / 60.7 / 62.2 / 60.7
+     - 78.0 / 84.5 / 88.5 / 74.3
+     - Failed: the fold node rose until the fold sources left saturation, and BQ2 latched high at ss_cold with its cascodes off (stab read a loop that never crossed 0 dB)
+   * - Built: CS 20 by 20 um, MND 4/0.5 um, MBF 10/0.5 um, MS 80/0.2 um
+     - 53.7 / 49.9 / 55.4 / 52.9
+     - 53.9 / 53.8 / 54.8 / 55.1
+     - 79.3 / 85.0 / 84.9 / 76.0
+     - The figures of this row are the trial's edited extraction; the drawn block's own figures are in the README
+
+The Butterworth shape and the corner at 24 dB
+---------------------------------------------
+
+With BQ1 drawn, the chain's passband rose above its 1 MHz level by 0.79 dB at tt and 1.57 dB at ss_hot at 0 dB (ac bench, CI run on 7961d88), and the trim search moved BQ2 five and six codes below its own f0 to hold the corner row. A fit of each biquad's response in those runs (a second-order low-pass from 0.2 to 6 MHz, scratch script) gave Q 0.609 and 1.387 at tt and 0.662 and 1.481 at ss_hot, against 0.541 and 1.307. After the op-amp changes above the same fit read 0.606 and 1.381 at tt and 0.657 and 1.471 at ss_hot. BQ1's RQ was lowered from 2.67 to 2.32 kOhm (strips of 4.87 to 4.2 um) and BQ2's from 3.79 to 3.66 kOhm (7.023 to 6.804 um), each by the excess of 1/Q measured at tt, and BQ2 may now move two codes at most from its own f0 (pewbb/trim.py, OFFSETS). ``signoff sim signoff/pewbaseband.toml ac --corner C`` then read Q 0.533 and 1.325 at tt with both biquads at their own codes (13 and 13) and no peak, 0.580 and 1.404 at ss_hot with a peak of 0.36 dB at 0 dB, and 0.542 and 1.334 at ss_cold. The flat response showed the PGA's closed-loop pole at 24 dB, which the peaking had hidden: at ss_cold the corner fell from 5.10 MHz at 18 dB to 4.596 MHz at 24 dB, 4 kHz under the row, with BQ2 already two codes from its own. The PGA had four units of Miller capacitance at 24 dB (cc code 3) against three at 18 dB. With code 2 at 24 dB as well (rtl/bb_ctrl.sv), the PGA's margins at 24 dB at ff_cold read 117 deg differential and 74 deg common mode (stab decks at trim codes 0 and 31), and the corner reads 4.75 to 5.27 MHz at ss_cold and 4.86 to 5.21 MHz at tt.
+
+IM3 at ss_hot against the common-mode margin
+--------------------------------------------
+
+With the changes above, ``signoff sim signoff/pewbaseband.toml im3 --corner ss_hot`` read 54.9 dB, short of the plan's aim of 55 dB (the row is 50). Raising BQ1's first op-amp's bias from 32 to 36 uA (ib1, bb_bias) gave 55.5 dB (54.9 dB worst of five mismatch samples), but ``stab --corner ss_hot`` then read 43.9 deg common-mode margin in the same op-amp at trim code 31, against 49.4 at 32 uA, under the row of 45. A larger bias lowers the pair's sources and leaves the 25 ib tail source less headroom at ss_hot, where its output conductance feeds the output common mode back through the input pair (see "BQ1's first op-amp: its tail headroom and its pair" above). The bias stays at 32 uA, and the aim of 55 dB at ss_hot is missed by about 0.1 dB.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand through the requirements and the plan, and reported only faults that they could show. A second review of the plan added finding 9, the review of the second step added findings 10 to 18, findings 19 to 21 were found while the start-up row was mended, findings 22 to 26 come from a review of the gain register that replaced the combinational decoder, findings 27 and 28 from the model's integration, and findings 29 to 32 from a measurement of the landed design with BQ1 drawn. Findings 29 to 31 are not fixed yet, and the table says so. The same review's findings 33 to 38 concern the offset loop and the second range, which are not built, and are not in the table yet. The table keeps each finding, the fix in the design, and the test or run that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand through the requirements and the plan, and reported only faults that they could show. A second review of the plan added finding 9, the review of the second step added findings 10 to 18, findings 19 to 21 were found while the start-up row was mended, findings 22 to 26 come from a review of the gain register that replaced the combinational decoder, findings 27 and 28 from the model's integration, and findings 29 to 32 from a measurement of the landed design with BQ1 drawn. The same review's findings 33 to 38 concern the offset loop and the second range; neither is built, so their rows name the runs that those parts will add and say that they are not built yet. The table keeps each finding, the fix in the design, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 2
      - Corner at 24 dB. The PGA's feedback factor is 1/17 there, so a fixed 200 MHz GBW puts its closed-loop pole near 12 MHz and moves the chain's corner to 4.79 MHz. A bench at 0 dB alone would not see it.
      - Serious
-     - The decoder lowers the PGA op-amp's Miller capacitance as the gain rises (cc codes 7, 6, 4, 2 and 3 from 0 to 24 dB, so Cc falls from 8 units at 0 dB to 3 at 18 dB, and is 4 at 24 dB). The ac bench trims once at 0 dB and then prints the corner and the 20 MHz attenuation at all five gains.
+     - The decoder lowers the PGA op-amp's Miller capacitance as the gain rises (cc codes 7, 6, 4, 2 and 2 from 0 to 24 dB, so Cc falls from 8 units at 0 dB to 3 at 18 and 24 dB; 24 dB had code 3 until the Qs were set right, when its closed-loop pole put the chain's corner at 24 dB 4 kHz under the row at ss_cold). The ac bench trims once at 0 dB and then prints the corner and the 20 MHz attenuation at all five gains.
      - corner and atten20 rows, five values at each corner (ac bench).
    * - 3
      - PGA phase margin at 0 dB. The 26 kOhm tap string leaves 6.5 kOhm on the summing node, and about 0.2 pF there puts a feedback pole near the crossover.
@@ -170,23 +170,53 @@ A second review worked cases through the measured first cut and the plan to draw
    * - 29
      - The passband shape. With BQ1 drawn, the chain at 0 dB rises above its 1 MHz level below the corner (0.79 dB at tt and 1.57 dB at ss_hot, from the ac bench's runs in the CI run on 7961d88), because both biquads' Qs sit high once each is trimmed to its own 5.00 MHz. The trim search then sets BQ2 several codes below its own f0 to hold the corner row, which hides the high Qs.
      - Serious
-     - Not fixed yet. The Qs are to be set right on the extraction, each biquad trimmed to its own f0, and BQ2 moved at most two codes from it.
-     - Not covered yet; listed in signoff/pending (butterworth_shape).
+     - Fixed. A fit of each biquad's response in the ac runs located the excess (BQ1's Q 0.606 and BQ2's 1.381 at tt, against 0.541 and 1.307), and each RQ was lowered by its excess of 1/Q at tt (BQ1 2.67 to 2.32 kOhm, BQ2 3.79 to 3.66 kOhm). Each biquad is trimmed to its own f0 and BQ2 moves two codes at most (pewbb/trim.py, OFFSETS). The flat response then showed the PGA's closed-loop pole at 24 dB, so the PGA's Cc code at 24 dB fell from 3 to 2 (doc/design_failures.rst, the Butterworth shape).
+     - passband_peak row (the project's own, 0.5 dB at every gain and corner; the ac bench prints passband_peak_db at every gain); corner row.
    * - 30
      - The common-mode margin of BQ1's op-amps on the extraction. At ff_cold, 0 dB and trim code 31, BQ1's second op-amp has 20.2 dB of CM loop gain at 1 MHz and crosses 0 dB at 8.2 MHz with 48.9 deg, and its first op-amp crosses at 24.9 MHz with 38.3 deg (stab bench in the CI run on 7961d88). The extra lag fits a second pole near 14 MHz in the second op-amp. Every recorded trial moved Cc, the bias or the input pair.
      - Serious
-     - Not fixed yet. The pole is to be located first, extraction against schematic one node at a time, and then moved in the CM path, its bias nodes or its drawing.
-     - pm_cm row (stab bench), listed in signoff/pending.
+     - Fixed. Located by runs of the CI's stab decks with each net's extracted capacitance removed in turn and with a CM injection alone: no single node, but the small nodes of the CMFB path (mid, cd1, cd2, cmfb), each with about 0.1 pF of drawn wiring beside a similar device capacitance, lag the loop by 15 to 25 deg at its crossover. The sense bypass grew to 0.6 pF, and MND and MBF went to L 0.5 um with a quarter of their gate; the error pair's loads and the latch detectors, which copy them, keep their size, because smaller detectors latched BQ2 at ss_cold start-up and joined the CM loop at ff_cold. Ten trials, failures included, are in doc/design_failures.rst (the margins on the drawn op-amps).
+     - pm_cm row (stab bench, 40 points a decade, every crossing printed and the worst judged).
    * - 31
      - The differential margin of BQ1's first op-amp at ss_cold and trim code 31. The lossy integrator's feedback factor rises toward 1 as C1 shorts the summing node, so the loop crosses 0 dB again near the op-amp's own unity-gain frequency, at 261 MHz with 45.9 deg (stab bench in the CI run on 7961d88).
      - Serious
-     - Not fixed yet. A resistor in series with the whole integrating capacitor limits that feedback above the band and cancels the excess phase.
-     - pm_diff row (stab bench), listed in signoff/pending.
+     - Fixed in the op-amp, not by the series resistor, which lowered the margin (40 to 41 deg at 100 to 300 Ohm) because it removes the feedback zero's lead before it limits the loop gain. The located cause is the PMOS cascode of the first stage at the edge of saturation at ss_cold (Vds 0.177 V against Vdsat 0.168 V), held there by o1 at the output transistor's Vgs; the output transistor MS went from 40/0.2 to 80/0.2 um, which lowers o1 by about 40 mV. A twice larger fold current moved the margin by 0.7 deg only.
+     - pm_diff row (stab bench).
    * - 32
      - The bq1_f0 row of the drawn BQ1 was never judged. A configuration of kind analog judges a row only when every cell listed in its bench is drawn, and the bq1 bench listed bb_bias, the PGA and BQ2 beside BQ1, so the row read "has no layout yet" and stood in signoff/pending as a 'tool:' row. The tool was used wrongly, not wrong.
      - Moderate
      - The bq1 bench lists bb_bq1 alone and reads its bias and loads from their schematic netlists under build/sch (``pewbb.testbench.schematic_subcircuits``), so signoff simulates the extracted BQ1 and judges the row.
      - bq1_f0 row at every corner (bb_bq1 configuration); tests/test_testbench.py.
+   * - 33
+     - A 10 MHz second range. The tones move to 20 and 34 MHz with the same swing on BQ1's band-pass node, so the first op-amp's error doubles and IM3 falls by about 18 dB (about 35 dB at ss_hot), and the corner's spread over the gains doubles to about 20% against a 16% window. Twice the GBW costs about 2.5 mW (13.4 mW at tt), and half the Cc halves every CM margin.
+     - Serious
+     - The second range is 2.5 MHz, made by doubling every filter resistor with a switch at its summing-node end. Not built yet.
+     - The range's own rows, which the second range adds; not built yet (signoff/pending: range_2m5).
+   * - 34
+     - stab and the offset loop. stab finds op-amps by their instances and builds each place from its own block, so the integrator's op-amp would never be probed (its hardest case is dcoc_en low, a unity-gain follower), and Rc on the PGA's summing node would sit outside the PGA's surroundings.
+     - Serious
+     - The integrator's op-amp takes the specified form with a PMOS pair, stab probes it with dcoc_en high and low, and Rc sits in bb_bq1. Not built yet.
+     - pm_diff and pm_cm rows in both states of dcoc_en, which the offset loop adds; not built yet (signoff/pending: dcoc).
+   * - 35
+     - Offset-loop noise. Rc is not shunted by the integrator's capacitors and raises the noise gain of the stage it feeds, so the loop adds about 1.8 nV/rtHz against a 1 nV target.
+     - Moderate
+     - Rc = 40 kOhm into BQ1 (about 1.4 nV/rtHz) with a 25 nV/rtHz integrator op-amp (about 1 nV/rtHz), against a 2 nV/rtHz target. Not built yet.
+     - noise row with the loop closed, and the offset bench's noise with the loop open and closed, which the offset loop adds; not built yet.
+   * - 36
+     - Residual offset. A pair sized for 0.7 mV leaves about 0.8 mV over the whole op-amp, 1.8 mV at the worst of 30 samples, and the loop's finite gain adds V0/(1 + L0 A0), 0.3 to 0.6 mV.
+     - Moderate
+     - 0.5 mV sigma over all of the integrator op-amp's devices and a DC gain of 66 dB or more at every corner. Not built yet.
+     - residual offset row over the mismatch samples, which the offset loop adds; not built yet.
+   * - 37
+     - Correction range. Per-side and differential figures were mixed and BQ1's offset was taken from the chain's output sigma; an output stage built for 0.3 V a side does not reach it at 1.08 V.
+     - Moderate
+     - The range is written per side at 1.08 V from the measured worst sample plus 4 sigma: 16 mV at the input, 0.20 V a side with Rc = 40 kOhm. Not built yet.
+     - residual offset row at ss_hot and ss_cold with 16 mV at the input, which the offset loop adds; not built yet.
+   * - 38
+     - A gain step with the loop closed. Injected at the PGA's summing node, the stored correction scales with Rf/Rc while BQ1's offset reaches the output through Rf/R_in, so a step from 0 to 24 dB with 10 mV at the input leaves 182 mV on the output, decaying over 14 to 18 us.
+     - Serious
+     - The correction enters at BQ1's input, where it scales with the gain as the offsets do; the PGA's own offset is left (about 1 mV at a step from 18 to 24 dB). Not built yet.
+     - gain-step row with 10 mV at the input and the worst sample, which the offset loop adds; not built yet.
 
 Switch on-resistance at ss_cold
 -------------------------------

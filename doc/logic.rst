@@ -71,7 +71,7 @@ Decode
    * - 4 to 7
      - 24
      - 10000
-     - 011
+     - 010
      - 11
 
 To change the gain, set gain[2:0] and then raise load. Hold reset_n low while the supply ramps, and release it before the first strobe.

@@ -87,3 +87,15 @@ def phase_cross(frequency, response, degrees=-90):
         raise ValueError(f"phase never crosses {degrees:g} degrees "
                          f"(runs {phase[0]:.1f} to {phase[-1]:.1f})")
     return crossing
+
+
+def passband_peak(frequency, response, low=1e6, high=5e6):
+    """Largest level between low and high above the level at low, in dB; 0 for a response that only falls.
+
+    A maximally flat response reads 0; a chain whose Qs sit high rises above its level at low
+    before its corner."""
+    frequency, _, level = _response(frequency, response)
+    reference = _level(frequency, level, low)
+    _level(frequency, level, high)
+    inside = (frequency > low) & (frequency <= high)
+    return max(0.0, float(numpy.max(level[inside])) - reference)

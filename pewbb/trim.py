@@ -9,7 +9,9 @@ from . import units
 LOWEST = 0
 HIGHEST = 31
 START = 13
-OFFSETS = 6
+# BQ2 moves at most two codes from its own f0 to aim the chain's corner: the Qs are set on the
+# extraction, so a larger move would only hide a wrong Q
+OFFSETS = 2
 HIGHEST_GAIN = 4
 
 # Each bb_capdac is a fixed 30 units plus code units, and both of a biquad's capacitors follow

@@ -20,7 +20,7 @@ module bb_ctrl (
             3'd1:    begin next_sel = 5'b00010; next_cc = 3'b110; next_lead = 2'b11; end
             3'd2:    begin next_sel = 5'b00100; next_cc = 3'b100; next_lead = 2'b11; end
             3'd3:    begin next_sel = 5'b01000; next_cc = 3'b010; next_lead = 2'b11; end
-            default: begin next_sel = 5'b10000; next_cc = 3'b011; next_lead = 2'b11; end
+            default: begin next_sel = 5'b10000; next_cc = 3'b010; next_lead = 2'b11; end
         endcase
     end
 

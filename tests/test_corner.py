@@ -124,3 +124,16 @@ def test_flat_and_bad_responses():
     response[10] = numpy.nan
     with pytest.raises(ValueError):
         corner.f3db(FREQUENCY, response)
+
+
+def test_passband_peak():
+    print("passband peak of a Butterworth and of a biquad with Q = 1")
+    flat = corner.passband_peak(FREQUENCY, butterworth4())
+    peaked = corner.passband_peak(FREQUENCY, lowpass2(1.0))
+    # A second-order section with Q = 1 peaks at f0 sqrt(1 - 1/(2 Q^2)) by 20 log10(Q / sqrt(1 - 1/(4 Q^2))) = 1.25 dB
+    exact = 20 * math.log10(1.0 / math.sqrt(1 - 1 / 4)) - 20 * math.log10(abs(lowpass2(1.0, numpy.array([1e6]))[0]))
+    print(f"Butterworth {flat:.4f} dB, Q = 1 {peaked:.4f} dB, exact {exact:.4f} dB")
+    assert flat == 0.0
+    assert peaked == pytest.approx(exact, abs=0.02)
+    with pytest.raises(ValueError):
+        corner.passband_peak(FREQUENCY, butterworth4(), low=2e8, high=3e8)

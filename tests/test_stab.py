@@ -129,3 +129,25 @@ def test_loop_gain_known_answer(tmp_path, monkeypatch):
     print(f"loop gain {abs(gain[0]):.3f} at {frequency[0]:g} Hz, angle {numpy.degrees(numpy.angle(gain[0])):.2f} deg")
     assert abs(gain[0]) == pytest.approx(100 * 0.5 * 20 / 21, rel=1e-3)
     assert abs(numpy.angle(gain[0])) < 1e-3
+
+
+def test_every_crossing_judged_at_the_worst():
+    print("reading a loop that crosses 0 dB three times")
+    frequency = numpy.logspace(6, 9, 121)
+    # |T| falls through 0 dB at 9 MHz (-109.5 deg), rises again at 20 MHz (-130) and falls at 79 MHz (-140)
+    level = numpy.interp(numpy.log10(frequency), [6, 7, 7.6, 8.2, 9], [20, -1, 1, -1, -20])
+    phase = numpy.interp(numpy.log10(frequency), [6, 7, 7.6, 8.2, 9], [-100, -110, -150, -130, -170])
+    gain = 10 ** (level / 20) * numpy.exp(1j * numpy.radians(phase))
+    found = stab.crossings(frequency, gain)
+    print(found)
+    assert [way for _, _, way in found] == ["falling", "rising", "falling"]
+    assert [round(pm) for pm, _, _ in found] == [70, 50, 40]
+    pm, crossing = stab.margin(frequency, gain)
+    assert round(pm) == 40 and 7.5e7 < crossing < 8.5e7
+
+
+def test_no_crossing_fails():
+    print("refusing a loop that never reaches 0 dB")
+    frequency = numpy.logspace(6, 9, 41)
+    with pytest.raises(stab.StabilityError, match="never crosses"):
+        stab.crossings(frequency, numpy.full(41, 10.0 + 0j))

@@ -195,7 +195,7 @@ def test_chain(skew1, skew2, factor):
 
     # Compare with a full sweep of BQ2's code, BQ1 held at its own
     code1, code2 = nearest(curve(skew1), 5e6), nearest(curve(skew2), 5e6)
-    codes = [code for code in range(code2 - 6, code2 + 7) if 0 <= code <= 31]
+    codes = [code for code in range(code2 - trim.OFFSETS, code2 + trim.OFFSETS + 1) if 0 <= code <= 31]
     corner = lambda code: chain_measure(skew1, skew2, factor)(code1, code)["chain"]
     best = min(codes, key=lambda code: abs(corner(code) - 5e6))
     assert (result["own1"], result["own2"]) == (code1, code2)
@@ -225,7 +225,7 @@ def test_chain_aim_moves_bq2_alone():
     assert result["trim1"] == code and result["trim2"] < code
     assert all(codes[0] == code for codes in measure.codes[seen[0][3]:])
     corner = lambda code2: chain_measure(1.0, 1.0, 1.0)(code, code2)["chain"]
-    assert abs(result["f3db"] - result["aim"]) <= min(abs(corner(other) - result["aim"]) for other in range(code - 6, code + 7))
+    assert abs(result["f3db"] - result["aim"]) <= min(abs(corner(other) - result["aim"]) for other in range(code - trim.OFFSETS, code + trim.OFFSETS + 1))
 
 
 def test_chain_runs_serve_both_biquads():

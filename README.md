@@ -57,15 +57,15 @@ The corner row is met only because the trim search sets BQ2 below its own f0, wh
 
 ## Open items
 
-Every row that misses stands in signoff/pending with its figure and its reason. Two rows miss, both in BQ1's op-amps on the extraction: the differential margin of the first op-amp at ss_cold, where its loop crosses 0 dB again near 280 MHz, and the common-mode margin of both at ff_cold and ss_hot, which the drawn wiring lowers by 10 to 15 deg against the schematic. A larger Cc in the first op-amp meets the differential margin but costs the im3 row, which is kept, and the eight compensation trials are recorded in doc/design_failures.rst. Those trials moved Cc, the bias and the input pair, and the poles that set both margins are not located yet, so neither row is shown out of reach. The chain's passband also rises above its 1 MHz level before the corner (0.79 dB at tt and 1.57 dB at ss_hot at 0 dB), because both biquads' Qs sit high on the extraction and the trim search lowers BQ2 to hold the corner row. The DC-offset loop and the second corner range are not built. All of these stand in signoff/pending. The bq1_f0 row of the drawn block is judged on its extraction, because the bq1 bench holds BQ1 alone and reads its bias and loads from their schematic netlists. `make im3-grid` holds the model to the chain's transients within 3 dB at four tone pairs, and its last run read 0.6 dB or less apart at each.
-
-The crossings (`make crossings`) and a 30-sample mismatch run (`make mismatch`), both on commit 2102b11, are recorded in doc/design_review.rst: the output offset at 24 dB is 23.5 mV sigma and 46.6 mV worst, and IM3 at tt 62.4 dB worst. The switch on-resistance at ss_cold and the reviews' findings with the runs that cover them are in doc/design_review.rst, and the failures met while the circuits were brought up are in doc/design_failures.rst.
+Every row that misses stands in signoff/pending with its figure and its reason. No row of the specification misses now; the pending list holds the two parts that the specification names as later work, the DC-offset loop and the second corner range, which are not built. Both margins of BQ1's op-amps were located on the extraction and closed in the op-amp (doc/design_failures.rst, the margins on the drawn op-amps): the common-mode loop lost 15 to 25 deg in the small nodes of its CMFB path, whose drawn wiring doubled their capacitance, and the differential loop at ss_cold lost its margin because the first stage's PMOS cascode sat at the edge of saturation. The passband is maximally flat again (the passband_peak row, the project's own), with each biquad at its own f0 and BQ2 moved two codes at most. Three aims of the plan beyond the rows are missed, and the figures above give them: the common-mode margin stays under 50 deg in two places (spec 45), IM3 at ss_hot under 55 dB (spec 50), and the noise at tt above 18 nV/rtHz (the stretch row). `make im3-grid` holds the model to the chain's transients within 3 dB at four tone pairs; its last run, before the op-amp changes of this step, read 0.6 dB or less apart at each, and it was not run again.
 
 ## Commands
 
-Build everything (the schematic netlists from cells/*.sch with xschem, BQ1's LVS netlist, bb_ctrl synthesised with Yosys to the kit's standard cells and written as SPICE, BQ1's GDS from layout/bb_bq1.py, and its merged extraction) and run the chain's main benches at the typical corner:
+Build everything (the schematic netlists from cells/*.sch with xschem, BQ1's LVS netlist, bb_ctrl synthesised with Yosys to the kit's standard cells and written as SPICE, BQ1's GDS from layout/bb_bq1.py, and its merged extraction) and run the chain's main benches (ac, noise, im3, function and power) at the typical corner, side by side, one core each:
 
     make bench
+
+Each bench writes its folder and log under build/bench/, and the logs are printed when the last bench ends. The im3 bench, which also runs five mismatch samples, is the longest, at about 5 minutes.
 
 Pass the tests, which run the measurement code's tests with pytest and then `signoff run` on every configuration in signoff/:
 
