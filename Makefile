@@ -117,9 +117,9 @@ figures:
 	$(PYTHON) -m pewbb.figures signoff/pewbaseband.toml build/signoff/pewbaseband/spec/values.csv --run "$(RUN)" -o doc/figures_pewbaseband.rst
 	$(PYTHON) -m pewbb.figures signoff/bb_bq1.toml build/signoff/bb_bq1/spec/values.csv --run "$(RUN)" -o doc/figures_bb_bq1.rst
 
-# BQ1's area is its LVS bounding box (614 by 436 um); the rest scale their devices by BQ1's ratio
+# BQ1's area is its LVS bounding box (603 by 444 um); the rest scale their devices by BQ1's ratio
 area: netlists
-	$(PYTHON) -m pewbb.area --reference-um2 268010
+	$(PYTHON) -m pewbb.area --reference-um2 267672
 
 # Writes doc/im3_grid.csv and doc/im3_grid.png, which are committed
 im3-grid: netlists ctrl extracted

@@ -75,60 +75,60 @@ The trim codes are static. Each biquad's capacitors are 30 fixed units plus a 5-
 Performance
 -----------
 
-Every figure in the tables below comes from ``signoff run`` on each configuration in signoff/, run by ``.ci/run`` in a fresh clone of commit 7961d88, and the tables are written from signoff's values by ``make figures``. Each value is the worst over every gain, trim end, op-amp and mismatch sample that its row covers, and each corner is taken after the trim search at that corner. A row that names fewer corners (supply power, the function at tt alone, the mismatch row and the register's rows) is judged where it names. The source column says which netlist was simulated: BQ1 is its merged extraction in every chain bench, and the PGA, BQ2, bb_bias and the register are their schematics, or their synthesised netlist, with estimated wire loads. The model's row compares the model with the chain's ``.noise`` at the model's own trim codes. Stretch rows gate nothing.
+Every figure in the tables below comes from ``signoff run`` on each configuration in signoff/, run by ``.ci/run`` in a fresh clone of commit a34d81a, and the tables are written from signoff's values by ``make figures``. Each value is the worst over every gain, trim end, op-amp and mismatch sample that its row covers, and each corner is taken after the trim search at that corner. A row that names fewer corners (supply power, the function at tt alone, the mismatch row and the register's rows) is judged where it names. The source column says which netlist was simulated: BQ1 is its merged extraction in every chain bench, and the PGA, BQ2, bb_bias and the register are their schematics, or their synthesised netlist, with estimated wire loads. The model's row compares the model with the chain's ``.noise`` at the model's own trim codes. Stretch rows gate nothing.
 
 The corners are typical (tt, 1.2 V, 27 C), slow and hot (ss_hot: ss MOS, 1.08 V, 85 C, rppd and cap_cmim at wcs), slow and cold (ss_cold: as ss_hot at 0 C) and fast and cold (ff_cold: ff MOS, 1.32 V, 0 C, rppd and cap_cmim at bcs).
 
 .. include:: figures_pewbaseband.rst
 
-Two rows are missed, both in BQ1's op-amps on the extraction. The differential phase margin of BQ1's first op-amp is 45.9 deg at ss_cold at trim code 31, where its loop crosses 0 dB a second time near 280 MHz, and the common-mode margin of BQ1's first op-amp falls to 40.9 deg at tt, 40.3 at ss_hot and 38.3 at ff_cold, with BQ1's second op-amp at 44.4 deg at ff_cold. The PGA and BQ2 keep 62 deg differential and 51.8 deg common mode or more at every corner. A larger Miller capacitor in the first op-amp meets both margins but costs the IM3 row at ss_hot, so the IM3 row was kept. The poles that set both margins are not located yet. The passband is not maximally flat: below the corner it rises above its 1 MHz level by up to 0.79 dB at tt, 1.57 dB at ss_hot, 0.87 dB at ss_cold and 0.40 dB at ff_cold at 0 dB, and by 0.42 dB or less at 24 dB (the ac bench's runs, read point by point), because both biquads' Qs sit high on the extraction and the trim search lowers BQ2 to hold the corner row. The corner row is therefore met by detuning BQ2 and is not a clean pass. No row holds the shape yet, and it stands in signoff/pending. The trials are in ``design_failures.rst``, and both rows stand in signoff/pending. The stretch rows are missed at ss_hot (noise 21.0 nV/rtHz against 18) and at ss_hot and ss_cold (IM3 52.8 and 54.0 dB against 60).
+Every row is met at every corner, and both configurations read SIGNOFF PASS. The passband_peak row is the project's own: it holds the largest gain from 1 to 5 MHz above the 1 MHz gain to 0.5 dB at every gain, so that the corner row cannot be met by detuning a biquad while the passband peaks. Its worst value is 0.36 dB at ss_hot and 0 dB, where a fit of the ac runs reads BQ1's Q at 0.580 and BQ2's at 1.404 (0.541 and 1.307 designed); at tt the fit reads 0.533 and 1.325 and the passband does not rise above its 1 MHz level. The lowest margins are in BQ1's op-amps on the extraction: 49.4 deg common mode in the first op-amp at ss_hot and 49.3 deg in the second at ff_cold, both at 45 or more; the differential margins are 67 deg or more everywhere. The stretch rows are missed at ss_hot (IM3 54.9 dB against 60) and for the noise at every corner but ff_cold (19.1 nV/rtHz at tt against 18). How the two margins were located and closed, and what each trial did, is in ``design_failures.rst``.
 
 The register's rows are figures of its own runs: ctrl_sim runs the self-checking testbench on the RTL and on the synthesised netlist (fails and unknown outputs after reset), and ctrl_flow runs the stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners with a 5% derate, with setup slack at slow and hold slack at fast.
 
-The drawn BQ1 has its own configuration. Its row is BQ1's own f0 after its trim search, simulated on its extraction with the PGA, BQ2 and bias from their schematics.
+The drawn BQ1 has its own configuration. Its row is BQ1's own f0 after its trim search, simulated on its extraction with the PGA, BQ2 and bias from their schematic netlists, which the bq1 bench reads as part of its own testbench.
 
 .. include:: figures_bb_bq1.rst
 
 Trim codes
 ----------
 
-The ac bench's trim search (pewbb/trim.py, in 5 to 7 AC runs) found these codes in the CI run on commit 7961d88. Each biquad is trimmed to its own f0 at 0 dB, and BQ2's code then centres the chain's corners at 0 and 24 dB on 5 MHz, so BQ2's own f0 sits below 5 MHz. The model picks its own codes from its resistor and capacitor values, one to three codes away, because it reads neither the wire loads nor BQ1's extracted capacitance.
+The ac bench's trim search (pewbb/trim.py, in 3 to 5 AC runs at 0 dB and one at 24 dB) found these codes in the CI run on commit a34d81a. Each biquad is trimmed to its own f0 at 0 dB, and BQ2's code then moves two codes at most from its own to centre the chain's corners at 0 and 24 dB on 5 MHz. The model picks its own codes from its resistor and capacitor values. BQ1's are one to two codes from the transistors', but BQ2's sit 0 to 8 codes away (5 against 13 at tt, 17 against 23 at ff_cold); the cause was not looked into in this run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - trim1 (BQ1)
-     - trim2 (BQ2)
+     - trim2 (BQ2), its move
      - BQ1 f0 (MHz)
      - BQ2 f0 (MHz)
      - Model's codes
    * - tt
-     - 14
-     - 18
-     - 4.99
-     - 4.55
-     - 15, 16
+     - 13
+     - 13, 0
+     - 5.00
+     - 5.03
+     - 15, 5
    * - ss_hot
-     - 3
-     - 10
-     - 4.94
-     - 4.34
-     - 4, 9
+     - 2
+     - 6, +2
+     - 5.00
+     - 4.76
+     - 3, 6
    * - ss_cold
      - 5
-     - 9
-     - 5.04
-     - 4.60
-     - 7, 8
+     - 5, -1
+     - 4.98
+     - 5.07
+     - 6, 3
    * - ff_cold
-     - 27
-     - 29
-     - 5.01
-     - 4.66
-     - 29, 25
+     - 26
+     - 23, -2
+     - 5.04
+     - 5.15
+     - 28, 17
 
-BQ1 keeps three codes at each end of its range over the four corners, and BQ2 keeps two at ff_cold. Parts beyond these corners (the crossings in ``design_review.rst``) may need the ends of the range.
+BQ1 keeps two codes at the low end of its range at ss_hot and five at the top at ff_cold, and BQ2 keeps six at the low end and eight at the top. Parts beyond these corners (the crossings in ``design_review.rst``) may need the ends of the range.
 
 Curves
 ------
@@ -153,24 +153,24 @@ The curves below come from ``make plots`` (pewbb/plots.py), which runs ``signoff
 .. figure:: bb_bq1_layout.png
    :width: 90%
 
-   BQ1 as drawn by ``layout/bb_bq1.py`` (``make layout-png``), 614 by 436 um: the capacitor matrix at the top, the switch rows and the global channel below it, then the resistor strips and the two op-amps. ``layout.rst`` describes its matching.
+   BQ1 as drawn by ``layout/bb_bq1.py`` (``make layout-png``), 603 by 444 um: the capacitor matrix at the top, the switch rows and the global channel below it, then the resistor strips and the two op-amps. ``layout.rst`` describes its matching.
 
 Model and gain split
 --------------------
 
 A Python model of the chain (``model.rst``) takes its op-amps' gain, bandwidth and noise, the resistors, the capacitor arrays and each stage's intercept from block simulations at the corner under test, and predicts the input noise, the corner and the IM3. Its input noise at 1 MHz and 24 dB is held to the transistors' within 1.5 dB at every corner (the model_noise row above). Its corner and IM3 are printed beside the transistors' without a limit.
 
-The gain is split as G1 = 2 (+6 dB) in BQ1 and G2 = 0.5 in BQ2. The model's search for the best spurious-free dynamic range prefers a lower G1 (0.63 to 0.79 over the corners at 24 dB, and 0.25 to 0.31 at 0 dB), but it gains at most 0.6 dB at 24 dB, and at G1 = 1 the model's input noise at 24 dB is 29.8 nV/rtHz at tt and 35.1 at ss_hot, above the limit of 25. The transistors therefore keep G1 = 2, which holds the noise row at every corner. These figures come from the model bench in the CI run named above.
+The gain is split as G1 = 2 (+6 dB) in BQ1 and G2 = 0.5 in BQ2. The model's search for the best spurious-free dynamic range finds G1 between 0.79 and 1.26 over the corners at 24 dB, and between 0.25 and 0.40 at 0 dB, but at 24 dB it gains at most 0.5 dB over the design's G1 (the model bench in the CI run named above). At G1 = 1 the model's input noise at 24 dB was 29.8 nV/rtHz at tt and 35.1 at ss_hot, above the limit of 25, in the earlier run of ``model.rst``, which was not repeated on this design. The transistors therefore keep G1 = 2, which holds the noise row at every corner.
 
 .. figure:: im3_grid.png
    :width: 90%
 
-   The model's IM3 at 0 dB at tt over pairs of 160 mV tones whose product 2·f1 - f2 falls at 1 to 4 MHz (``make im3-grid``). The red points are chain transients at tt at the model's trim codes, and the model reads within 0.6 dB of them at 6 and 9, 10 and 17, 14 and 25, and 20 and 37 MHz. The grid is worst (58.5 dB) at 6 and 8 MHz, where BQ1 rejects the tones least.
+   The model's IM3 at 0 dB at tt over pairs of 160 mV tones whose product 2·f1 - f2 falls at 1 to 4 MHz (``make im3-grid``). The red points are chain transients at tt at the model's trim codes, and the model reads within 0.6 dB of them at 6 and 9, 10 and 17, 14 and 25, and 20 and 37 MHz. The grid is worst (58.5 dB) at 6 and 8 MHz, where BQ1 rejects the tones least. The grid and its checks were run with the circuits of commit 7961d88, before the op-amp and Q changes of commit a34d81a, and were not run again.
 
 Area
 ----
 
-BQ1 is drawn, and its area is its LVS bounding box, 614 by 436 um (268,010 um2). The other analog blocks are not drawn, so their areas are estimates. The register's area is the die of its run through the OpenROAD flow (120 by 120 um, sized for the platform's power straps), of which its cells fill 728 um2. ``make area`` (pewbb/area.py) sums each schematic's device areas (cap_cmim and rppd bodies, and each MOS's width times its length plus 0.6 um of diffusion) and scales the sum by BQ1's ratio of drawn area to device area, which is 4.13. BQ1's layout spends most of that ratio on its routing channels, so the estimates are likely high for the smaller blocks.
+BQ1 is drawn, and its area is its LVS bounding box, 603 by 444 um (267,672 um2). The other analog blocks are not drawn, so their areas are estimates. The register's area is the die of its run through the OpenROAD flow (120 by 120 um, sized for the platform's power straps), of which its cells fill 728 um2. ``make area`` (pewbb/area.py) sums each schematic's device areas (cap_cmim and rppd bodies, and each MOS's width times its length plus 0.6 um of diffusion) and scales the sum by BQ1's ratio of drawn area to device area, which is 4.06. BQ1's layout spends most of that ratio on its routing channels, so the estimates are likely high for the smaller blocks.
 
 .. list-table::
    :header-rows: 1
@@ -180,16 +180,16 @@ BQ1 is drawn, and its area is its LVS bounding box, 614 by 436 um (268,010 um2).
      - Area (um2)
      - Source
    * - bb_bq1
-     - 64,951
-     - 268,010
+     - 65,992
+     - 267,672
      - LVS bounding box
    * - bb_pga
-     - 14,836
-     - 61,000
+     - 15,361
+     - 62,000
      - estimate
    * - bb_bq2
-     - 55,374
-     - 228,000
+     - 56,425
+     - 229,000
      - estimate
    * - bb_bias
      - 3,143
@@ -201,7 +201,7 @@ BQ1 is drawn, and its area is its LVS bounding box, 614 by 436 um (268,010 um2).
      - die of the OpenROAD flow
    * - Chain
      -
-     - about 585,000
+     - about 586,000
      - sum
 
 The op-amps (bb_ota, bb_ota1) and the capacitor arrays (bb_capdac) are counted in the blocks that contain them.
@@ -216,6 +216,7 @@ The following were not run, or were run only in part:
 - Supply power is judged at tt alone, as the specification asks. The other corners' supply current was not measured.
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. Every noise figure is from ``.noise`` with the gain code held, which is exact here because the chain is not clocked while it amplifies.
 - Loop stability is read at the five gains and at trim codes 0 and 31, not at the codes in between.
-- The crossings of the specified ranges that the four corners leave out (``make crossings``) and the 30-sample mismatch run (``make mismatch``) were run on commit 2102b11, before the register replaced the decoder, and were not run again. Their results are in ``design_review.rst``. The CI run holds five mismatch samples of IM3 at tt.
+- The crossings of the specified ranges that the four corners leave out (``make crossings``) and the 30-sample mismatch run (``make mismatch``) were run once each on commit a34d81a, outside CI. Their results are in ``design_review.rst``. The CI run holds five mismatch samples of IM3 at tt.
+- The model's IM3 grid (``make im3-grid``) was run on the circuits of commit 7961d88 and not on this design.
 - IM3 with interferers other than 10 and 17 MHz comes from the model at tt. Four points of its grid were checked against transistor transients at tt, within 0.6 dB. The grid was not run at the other corners.
 - A DC-offset correction loop and a second corner range are later work, and were not built.

@@ -264,48 +264,53 @@ Each trim bit's resistance scales with its capacitance, so every bit has the sam
 Crossings
 ---------
 
-``make crossings`` ran once on commit 2102b11, with every block from its schematic (``--schematic``) and BQ1's bench with its extraction; build/crossings/results.txt holds every figure. The table gives the worst value of each figure, failures included. An earlier run on e6086e2, before the slow CMFB path and the mended stab bench, missed the start-up row at every crossing (39.8 to 101.6 mV).
+``make crossings`` ran once on commit a34d81a (1072 s on 2 jobs), with every block from its schematic (``--schematic``) and BQ1's bench with its extraction; build/crossings/results.txt holds every figure. The table gives the worst value of each figure. Every row is met at every crossing. The run on commit 2102b11, before the register, the op-amp changes and the Q correction, had missed the differential margin at ss, 1.08 V and 0 C (54.3 deg in BQ1's first op-amp at trim code 31); it is superseded.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Corner (MHz)
+     - Passband peak (dB)
      - pm_diff (deg)
      - pm_cm (deg)
      - Start-up CM error (mV)
      - Switch Ron (Ohm)
      - bq1 f0 (MHz)
    * - ss, 1.08 V, 0 C, typical passives
-     - 4.81 to 5.22
-     - 54.3 (missed)
-     - 53.3
-     - 1.7
+     - 4.79 to 5.23
+     - 0
+     - 74.2
+     - 56.7
+     - 1.6
      - 1730
-     - 5.04
+     - 4.99
    * - ff, 1.08 V, 85 C
-     - 4.86 to 5.24
-     - 65.5
-     - 51.4
-     - 7.2
-     - 570
-     - 5.04
-   * - ss, 1.2 V, res and cap bcs
-     - 4.88 to 5.18
-     - 64.2
-     - 51.7
-     - 3.2
-     - 917
-     - 5.00
-   * - ff, 1.2 V, res and cap wcs
-     - 4.87 to 5.25
+     - 4.84 to 5.20
+     - 0
      - 67.7
-     - 53.2
-     - 5.9
+     - 58.4
+     - 7.0
+     - 570
+     - 4.96
+   * - ss, 1.2 V, res and cap bcs
+     - 4.85 to 5.15
+     - 0
+     - 67.6
+     - 57.4
+     - 3.0
+     - 917
+     - 5.03
+   * - ff, 1.2 V, res and cap wcs
+     - 4.75 to 5.17
+     - 0
+     - 72.0
+     - 59.9
+     - 5.7
      - 426
-     - 5.01
+     - 4.95
 
-The attenuation at 20 MHz is 46.0 dB or more at every crossing. The one miss, the differential margin at ss, 1.08 V and 0 C, is in BQ1's first op-amp at trim code 31 (54.3 deg where its loop crosses 0 dB near 350 MHz on the schematic), the same loop that misses at ss_cold on the extraction; it stands under the pm_diff row in signoff/pending. The margins of this table are from the schematic BQ1 and are higher than the extraction's (the locked corners' figures are in the README).
+The attenuation at 20 MHz is 44.6 dB or more at every crossing. The margins of this table are from the schematic BQ1; the locked corners' figures on the extraction are in the README.
 
 Mismatch
 --------

@@ -9,7 +9,7 @@ The first biquad, bb_bq1, is drawn by one KLayout script, ``layout/bb_bq1.py``, 
 Floorplan
 ---------
 
-The block is 614 um wide and 436 um tall. From the top down it contains:
+The block is 603 um wide and 444 um tall. From the top down it contains:
 
 - the capacitor matrix, 58 by 12 unit cap_cmim (8.34 um square) on a 10.14 um pitch, of which the inner 56 by 10 are the 560 units of the eight arrays and the outer ring is dummies,
 - two rows of bit switches, one row for the a-side arrays and one for the b-side arrays, each array placed under its own columns,
@@ -45,6 +45,8 @@ Every port is labelled on Metal3 at the left end of its track in the global chan
 Results
 -------
 
+DRC, LVS and the area are from ``signoff run signoff/bb_bq1.toml`` in the CI run on commit a34d81a; the extraction's time is ``make extracted``.
+
 .. list-table::
    :header-rows: 1
 
@@ -53,12 +55,12 @@ Results
      - Run time
    * - DRC (the kit's KLayout deck, one thread)
      - 0 errors
-     - 17 s
+     - 13 s
    * - LVS against ``build/lvs/bb_bq1.spice``
      - match
-     - 11 s
+     - 8 s
    * - Area from LVS (bb_bq1.area_um2)
-     - 268,010 um2
+     - 267,672 um2
      -
    * - Extraction (``build/extracted/bb_bq1.spice``)
      - 2,420 devices, 12.9 pF of wiring capacitance

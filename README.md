@@ -10,7 +10,7 @@ pewbaseband is the receive baseband for the echo channel of a wearable ultrasoun
  iref ─► bb_bias: one current per op-amp, common-mode references 0.62 vdd and 0.5 vdd
 ```
 
-Every op-amp is fully differential, with a folded-cascode first stage, a common-source second stage and Miller compensation through a series resistor and a capacitor that its block selects (cc2..cc0). Its common-mode feedback is sensed by two rppd resistors that each block ties to the outputs, and acts on the NMOS sinks of the first stage through a fast error pair. A slow second pair integrates the same error on 3 pF and shifts the fast pair's split, so the output common mode settles on vcm with no static error while the fast path sets the CM loop's crossover. Two small detectors pull the first stage out of a latch with both outputs near a rail; in operation they carry no signal. BQ1's first op-amp is its own cell, bb_ota1, with an 80/1 um input pair and 1.45 times the bias, and the other four are bb_ota. Each biquad's capacitors are 5-bit binary arrays (bb_capdac) of 30 fixed units and 31 switched units. A trim search sets both codes at each corner: each biquad is trimmed to its own f0 of 5.00 MHz, and BQ2's code then centres the chain's corners at 0 and 24 dB on 5 MHz.
+Every op-amp is fully differential, with a folded-cascode first stage, a common-source second stage and Miller compensation through a series resistor and a capacitor that its block selects (cc2..cc0). Its common-mode feedback is sensed by two rppd resistors that each block ties to the outputs, and acts on the NMOS sinks of the first stage through a fast error pair. A slow second pair integrates the same error on 3 pF and shifts the fast pair's split, so the output common mode settles on vcm with no static error while the fast path sets the CM loop's crossover. Two small detectors pull the first stage out of a latch with both outputs near a rail; in operation they carry no signal. BQ1's first op-amp is its own cell, bb_ota1, with an 80/1 um input pair and 32 uA of bias (ib1), and the other four are bb_ota. Each biquad's capacitors are 5-bit binary arrays (bb_capdac) of 30 fixed units and 31 switched units. A trim search sets both codes at each corner: each biquad is trimmed to its own f0 of 5.00 MHz, and BQ2's code then centres the chain's corners at 0 and 24 dB on 5 MHz.
 
 BQ1 is drawn (layout/bb_bq1.py, doc/layout.rst) and every chain bench simulates its merged extraction. The other blocks are simulated from their schematics with estimated wire loads.
 
@@ -18,46 +18,47 @@ BQ1 is drawn (layout/bb_bq1.py, doc/layout.rst) and every chain bench simulates 
 
 | Block | File | Ports | cap_cmim (um2) |
 |---|---|---|---|
-| bb_ota | cells/bb_ota.sch | vdd vss inp inn outp outn senp senn vcm ib cc2 cc1 cc0 | 8,713 |
-| bb_ota1 | cells/bb_ota1.sch | as bb_ota | 8,713 |
+| bb_ota | cells/bb_ota.sch | vdd vss inp inn outp outn senp senn vcm ib cc2 cc1 cc0 | 9,225 |
+| bb_ota1 | cells/bb_ota1.sch | as bb_ota | 9,225 |
 | bb_capdac | cells/bb_capdac.sch | a b t4 t3 t2 t1 t0 vdd vss | 4,243 |
-| bb_bq1 | cells/bb_bq1.sch, layout/bb_bq1.py | vdd vss inp inn outp outn vcma vcmb iba ibb trim4 ... trim0 | 51,369 |
-| bb_pga | cells/bb_pga.sch | vdd vss inp inn outp outn vcm ib sel4 ... sel0 cc2 cc1 cc0 lead1 lead0 | 9,109 |
-| bb_bq2 | cells/bb_bq2.sch | as bb_bq1 | 42,883 |
+| bb_bq1 | cells/bb_bq1.sch, layout/bb_bq1.py | vdd vss inp inn outp outn vcma vcmb iba ibb trim4 ... trim0 | 52,393 |
+| bb_pga | cells/bb_pga.sch | vdd vss inp inn outp outn vcm ib sel4 ... sel0 cc2 cc1 cc0 lead1 lead0 | 9,621 |
+| bb_bq2 | cells/bb_bq2.sch | as bb_bq1 | 43,907 |
 | bb_bias | cells/bb_bias.sch | vdd vss iref ib1 ... ib5 vcm1 vcm2 | 2,592 |
 | bb_ctrl | rtl/bb_ctrl.sv | gain[2:0], load, reset_n in, sel[4:0], cc[2:0], lead[1:0] out | |
 | bb_chain | chain/bb_chain.spice | vdd vss inp inn outp outn iref gain2 gain1 gain0 load reset_n trim1_4 ... trim1_0 trim2_4 ... trim2_0 | |
 
-The capacitor areas are the drawn cap_cmim of each schematic, the block's cells included, and the chain holds about 106,000 um2 of them (the first cut held about 127,000); 2,025 um2 of each op-amp's is the slow CMFB path's 3 pF. BQ1's whole area from LVS is 268,010 um2 (614 by 436 um). The bench sources 10 uA into iref. The digital pins take CMOS levels from 0 to vdd, and the gain register bb_ctrl runs from the same supply. It loads the decoded gain code on the rising edge of load, and reset_n (active low, asynchronous) sets 0 dB. Gain codes 4 to 7 all give 24 dB. The register, its timing, its testbench and its run through the OpenROAD flow are described in doc/logic.rst.
+The capacitor areas are the drawn cap_cmim of each schematic, the block's cells included, and the chain holds about 108,500 um2 of them (the first cut held about 127,000); 2,025 um2 of each op-amp's is the slow CMFB path's 3 pF. BQ1's whole area from LVS is 267,672 um2 (603 by 444 um). The bench sources 10 uA into iref. The digital pins take CMOS levels from 0 to vdd, and the gain register bb_ctrl runs from the same supply. It loads the decoded gain code on the rising edge of load, and reset_n (active low, asynchronous) sets 0 dB. Gain codes 4 to 7 all give 24 dB. The register, its timing, its testbench and its run through the OpenROAD flow are described in doc/logic.rst.
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit 7961d88 (exit 0, bb_bq1 SIGNOFF PASS and pewbaseband SIGNOFF OPEN, 19 min 20 s on 8 cores and 134 minutes of CPU time). The same run on commit b1108a2 repeated every figure in 16 min 54 s and 119 minutes of CPU time. BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
+Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit a34d81a (exit 0, bb_bq1 SIGNOFF PASS and pewbaseband SIGNOFF PASS, 18 min 46 s on 8 cores and 134 minutes of CPU time, user and system). BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| -3 dB corner, five gains (MHz) | 4.6 to 5.4 | 4.89 to 5.22 | 4.79 to 5.30 | 4.81 to 5.29 | 4.92 to 5.13 |
-| Attenuation at 20 MHz, five gains (dB) | 35 or more | 46.2 | 47.8 | 48.3 | 45.8 |
-| Input noise at 1 MHz, 24 dB (nV/rtHz) | 25 or less | 17.8 | 21.0 | 17.5 | 15.9 |
-| IM3 below the 3 MHz tone, 0 dB (dB) | 50 or more | 64.4 | 52.8 | 54.0 | 72.8 |
-| Differential phase margin, every op-amp (deg) | 55 or more | 64.7 | 69.0 | 45.9 (missed) | 62.3 |
-| Common-mode phase margin, every op-amp (deg) | 45 or more | 40.9 (missed) | 40.3 (missed) | 49.5 | 38.3 (missed) |
-| Supply power at 24 dB (mW) | 12 or less | 10.87 |  |  |  |
-| Gain error at 1 MHz while the code steps (dB) | 0.5 or less | 0.133 | 0.204 | 0.134 | 0.077 |
-| Output common-mode error 10 us after the ramp (mV) | 20 or less | 4.5 | 4.0 | 1.8 | 6.0 |
-| IM3 over five mismatch samples at tt (dB) | 50 or more | 63.9 to 64.7 | | | |
-| Model's input noise against the chain's (dB) | 1.5 or less | 0.05 | 0.07 | 0.11 | 0.04 |
+| -3 dB corner, five gains (MHz) | 4.6 to 5.4 | 4.86 to 5.21 | 4.88 to 5.38 | 4.75 to 5.27 | 4.83 to 5.06 |
+| Passband peak above the 1 MHz gain, 1 to 5 MHz, five gains (dB) | 0.5 or less (the project's own row) | 0.00 | 0.36 | 0.00 | 0.00 |
+| Attenuation at 20 MHz, five gains (dB) | 35 or more | 44.8 | 46.3 | 46.3 | 44.3 |
+| Input noise at 1 MHz, 24 dB (nV/rtHz) | 25 or less | 19.1 | 22.5 | 18.8 | 17.2 |
+| IM3 below the 3 MHz tone, 0 dB (dB) | 50 or more | 66.8 | 54.9 | 60.7 | 74.8 |
+| Differential phase margin, every op-amp (deg) | 55 or more | 69.3 | 72.5 | 76.5 | 67.0 |
+| Common-mode phase margin, every op-amp (deg) | 45 or more | 50.2 | 49.4 | 52.4 | 49.3 |
+| Supply power at 24 dB (mW) | 12 or less | 10.88 |  |  |  |
+| Gain error at 1 MHz while the code steps (dB) | 0.5 or less | 0.094 | 0.046 | 0.104 | 0.153 |
+| Output common-mode error 10 us after the ramp (mV) | 20 or less | 4.3 | 3.8 | 1.6 | 5.8 |
+| IM3 over five mismatch samples at tt (dB) | 50 or more | 66.2 to 66.8 | | | |
+| Model's input noise against the chain's (dB) | 1.5 or less | 0.05 | 0.06 | 0.10 | 0.04 |
 | Register testbench fails, RTL and netlist | 0 | 0 | | | |
 | Register outputs unknown after reset | 0 | 0 | | | |
-| Register setup and hold slack, slow and fast (ns) | 0 or more | 18.50 and 0.19 | | | |
+| Register setup and hold slack, slow and fast (ns) | 0 or more | 18.47 and 0.20 | | | |
 | Register routing violations | 0 | 0 | | | |
-| BQ1's own f0 after its trim (MHz) | 4.9 to 5.1 | 5.02 | 5.03 | 5.00 | 4.97 |
+| BQ1's own f0 after its trim (MHz) | 4.9 to 5.1 | 4.96 | 4.95 | 4.94 | 5.00 |
 
-The corner row is met only because the trim search sets BQ2 below its own f0, while the passband peaks by up to 1.57 dB at 0 dB (Open items), so it is not taken as a clean pass until the Qs are set right. The trim search set codes 14 and 18 at tt, 3 and 10 at ss_hot, 5 and 9 at ss_cold, and 27 and 29 at ff_cold (trim1 and trim2). The noise stretch row (18 nV/rtHz) is missed at ss_hot, and the IM3 stretch row (60 dB) at ss_hot and ss_cold. The model's IM3 at 0 dB reads 65.0, 53.4, 55.2 and 73.5 dB against the transistors' 64.4, 52.8, 54.0 and 72.8 (the model at its own trim codes), and its corners at 0 and 24 dB lie within 0.1 MHz of the ac bench's. All three planted faults of the models configuration (the bias mirror of ib5, the PGA op-amp's bias mirror, and a compensation code entered in the wrong bit order) and the layout fault of bb_bq1 are caught. The whole run's longest jobs are the stab bench and the im3 bench, which runs five mismatch samples at tt. On a 2-core machine the same CPU time makes about 70 minutes.
+Each biquad is trimmed to its own f0 and BQ2 then moves two codes at most to centre the corners of 0 and 24 dB: the trim search set codes 13 and 13 at tt (BQ2 not moved), 2 and 6 at ss_hot (+2), 5 and 5 at ss_cold (-1), and 26 and 23 at ff_cold (-2), for trim1 and trim2. A fit of each biquad's response in the same ac runs reads Q 0.533 and 1.325 at tt, 0.580 and 1.404 at ss_hot, 0.542 and 1.337 at ss_cold, and 0.510 and 1.286 at ff_cold, against 0.541 and 1.307 (a scratch fit, not part of the benches). Every op-amp loop crossed 0 dB once. The lowest common-mode margins are BQ1's second op-amp (50.2 deg at tt, 52.4 at ss_cold, 49.3 at ff_cold) and its first (49.4 deg at ss_hot); the lowest differential margins are BQ2's first op-amp at tt (69.3 deg), BQ1's second at ss_hot and ss_cold (72.5 and 76.5 deg) and the PGA at ff_cold (67.0 deg). The noise stretch row (18 nV/rtHz) is missed at every corner but ff_cold, and the IM3 stretch row (60 dB) at ss_hot. The model's IM3 at 0 dB reads 67.7, 55.7, 61.3 and 75.5 dB against the transistors' 66.8, 54.9, 60.7 and 74.8 (the model at its own trim codes). All three planted faults of the models configuration (the bias mirror of ib5, the PGA op-amp's bias mirror, and a compensation code entered in the wrong bit order) and the layout fault of bb_bq1 are caught. The whole run's longest jobs are the stab bench and the im3 bench, which runs five mismatch samples at tt. On a 2-core machine the same CPU time makes about 70 minutes.
 
 ## Open items
 
-Every row that misses stands in signoff/pending with its figure and its reason. No row of the specification misses now; the pending list holds the two parts that the specification names as later work, the DC-offset loop and the second corner range, which are not built. Both margins of BQ1's op-amps were located on the extraction and closed in the op-amp (doc/design_failures.rst, the margins on the drawn op-amps): the common-mode loop lost 15 to 25 deg in the small nodes of its CMFB path, whose drawn wiring doubled their capacitance, and the differential loop at ss_cold lost its margin because the first stage's PMOS cascode sat at the edge of saturation. The passband is maximally flat again (the passband_peak row, the project's own), with each biquad at its own f0 and BQ2 moved two codes at most. Three aims of the plan beyond the rows are missed, and the figures above give them: the common-mode margin stays under 50 deg in two places (spec 45), IM3 at ss_hot under 55 dB (spec 50), and the noise at tt above 18 nV/rtHz (the stretch row). `make im3-grid` holds the model to the chain's transients within 3 dB at four tone pairs; its last run, before the op-amp changes of this step, read 0.6 dB or less apart at each, and it was not run again.
+Every row that misses stands in signoff/pending with its figure and its reason. No row of the specification misses now; the pending list holds the two parts that the specification names as later work, the DC-offset loop and the second corner range, which are not built. Both margins of BQ1's op-amps were located on the extraction and closed in the op-amp (doc/design_failures.rst, the margins on the drawn op-amps): the common-mode loop lost 15 to 25 deg in the small nodes of its CMFB path, whose drawn wiring doubled their capacitance, and the differential loop at ss_cold lost its margin because the first stage's PMOS cascode sat at the edge of saturation. The passband's shape is held by the project's own passband_peak row (0.36 dB at ss_hot at 0 dB, none at the other corners), with each biquad at its own f0 and BQ2 moved two codes at most. Three aims of the plan beyond the rows are missed, and the figures above give them: the common-mode margin stays under 50 deg in two places (spec 45), IM3 at ss_hot under 55 dB (spec 50), and the noise at tt above 18 nV/rtHz (the stretch row). `make im3-grid` holds the model to the chain's transients within 3 dB at four tone pairs; its last run, on the circuits of commit 7961d88 before the op-amp and Q changes, read 0.6 dB or less apart at each, and it was not run again.
 
 ## Commands
 
@@ -65,7 +66,7 @@ Build everything (the schematic netlists from cells/*.sch with xschem, BQ1's LVS
 
     make bench
 
-Each bench writes its folder and log under build/bench/, and the logs are printed when the last bench ends. The im3 bench, which also runs five mismatch samples, is the longest, at about 5 minutes.
+Each bench writes its folder and log under build/bench/, and the logs are printed when the last bench ends. On commit a34d81a, with the build up to date, it took 6 min 41 s on 8 cores (two of them busy with `make crossings`); the im3 bench, which also runs five mismatch samples, is the longest.
 
 Pass the tests, which run the measurement code's tests with pytest and then `signoff run` on every configuration in signoff/:
 
