@@ -389,6 +389,8 @@ Each trial below edited the merged extraction's device lines in both of BQ1's op
      - 79.3 / 85.0 / 84.9 / 76.0
      - The figures of this row are the trial's edited extraction; the drawn block's own figures are in the README
 
+Two more failures came from the drawn and simulated chain, not from the edited extraction. With MND at 4/0.5 um in one finger beside MBF's 2 um fingers, ``signoff sim signoff/pewbaseband.toml stab --corner ff_cold`` read 43.7 deg common-mode margin in BQ2's first op-amp (schematic) with 29.3 dB of CM loop gain at 1 MHz, against 22.5 dB before: the narrow-width effect moved the MND to MBF ratio, the error pair's reference side carried more of its current, and the low-side latch detector's node rose to 0.22 V, so MAL joined the CM loop. MND now has two 2 um fingers like MBF, and the CI run on a34d81a reads 49.3 deg worst at ff_cold (BQ1's second op-amp), with one 0 dB crossing in every loop at every corner at 40 points a decade.
+
 The Butterworth shape and the corner at 24 dB
 ---------------------------------------------
 

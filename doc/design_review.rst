@@ -315,7 +315,7 @@ The attenuation at 20 MHz is 44.6 dB or more at every crossing. The margins of t
 Mismatch
 --------
 
-``make mismatch JOBS=3`` ran once on commit 2102b11: 30 fixed-seed mismatch samples at tt, BQ1 from its merged extraction and the other blocks from their schematics, with the chain at 24 dB and its input at its common mode for the offset, and at 0 dB for IM3. build/mismatch/results.txt holds every figure.
+``make mismatch JOBS=4`` ran once on commit a34d81a (2361 s): 30 fixed-seed mismatch samples at tt, BQ1 from its merged extraction and the other blocks from their schematics, with the chain at 24 dB and its input at its common mode for the offset, and at 0 dB for IM3. build/mismatch/results.txt holds every figure.
 
 .. list-table::
    :header-rows: 1
@@ -325,16 +325,16 @@ Mismatch
      - Sigma
      - Worst
    * - Differential output offset at 24 dB (mV)
-     - -0.83
-     - 23.5
-     - -46.6
+     - 6.1
+     - 34.5
+     - 68.6
    * - Output common mode from vdd/2 at 24 dB (mV)
-     - 3.9
+     - 3.8
      - 5.6
-     - 15.3
+     - 15.2
    * - IM3 at 0 dB (dB)
-     - 64.3
-     - 0.59
-     - 62.4
+     - 66.8
+     - 0.32
+     - 66.2
 
-The offset at 24 dB, about 24 mV sigma and 47 mV worst over these samples, is what a later offset-correction loop must absorb; it is input offset of BQ1's first op-amp and the PGA's, multiplied by the chain's gain. The output common mode stays within 16 mV of vdd/2 with the slow CMFB path. IM3 moves by 2 dB at most from its value without mismatch (64.4 dB). The earlier partial run on a previous op-amp is superseded and no longer quoted.
+The offset at 24 dB, 34.5 mV sigma and 68.6 mV worst, is what the offset-correction loop must absorb; referred to the input (a gain of 16) it is 2.2 mV sigma and 4.3 mV worst, so the worst sample plus 4 sigma is 13 mV against the planned correction range of 16 mV. On commit 2102b11 the same run read 23.5 mV sigma and 46.6 mV worst. The op-amps' CMFB sinks MBF now have a quarter of their gate area, and their mismatch between the two sides enters as a differential current, which is the likely cause of the rise; no run separated it. The output common mode stays within 16 mV of vdd/2, and IM3 moves by 0.7 dB at most from its value without mismatch (66.8 dB).

@@ -60,6 +60,8 @@ Each biquad is trimmed to its own f0 and BQ2 then moves two codes at most to cen
 
 Every row that misses stands in signoff/pending with its figure and its reason. No row of the specification misses now; the pending list holds the two parts that the specification names as later work, the DC-offset loop and the second corner range, which are not built. Both margins of BQ1's op-amps were located on the extraction and closed in the op-amp (doc/design_failures.rst, the margins on the drawn op-amps): the common-mode loop lost 15 to 25 deg in the small nodes of its CMFB path, whose drawn wiring doubled their capacitance, and the differential loop at ss_cold lost its margin because the first stage's PMOS cascode sat at the edge of saturation. The passband's shape is held by the project's own passband_peak row (0.36 dB at ss_hot at 0 dB, none at the other corners), with each biquad at its own f0 and BQ2 moved two codes at most. Three aims of the plan beyond the rows are missed, and the figures above give them: the common-mode margin stays under 50 deg in two places (spec 45), IM3 at ss_hot under 55 dB (spec 50), and the noise at tt above 18 nV/rtHz (the stretch row). `make im3-grid` holds the model to the chain's transients within 3 dB at four tone pairs; its last run, on the circuits of commit 7961d88 before the op-amp and Q changes, read 0.6 dB or less apart at each, and it was not run again.
 
+The crossings (`make crossings`) and a 30-sample mismatch run (`make mismatch`), both on commit a34d81a, are recorded in doc/design_review.rst: every row is met at each of the four crossings, the output offset at 24 dB is 34.5 mV sigma and 68.6 mV worst (23.5 and 46.6 on commit 2102b11), and IM3 at tt is 66.2 dB worst. The switch on-resistance at ss_cold and the reviews' findings with the runs that cover them are in doc/design_review.rst, and the failures met while the circuits were brought up are in doc/design_failures.rst.
+
 ## Commands
 
 Build everything (the schematic netlists from cells/*.sch with xschem, BQ1's LVS netlist, bb_ctrl synthesised with Yosys to the kit's standard cells and written as SPICE, BQ1's GDS from layout/bb_bq1.py, and its merged extraction) and run the chain's main benches (ac, noise, im3, function and power) at the typical corner, side by side, one core each:
