@@ -65,7 +65,7 @@ C {lab_pin.sym} 1700 30 0 0 {name=l34 lab=s1b}
 C {sg13g2_pr/rppd.sym} 2040 0 0 0 {name=RQa0 w=2u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 -30 0 0 {name=l35 lab=b1p}
 C {lab_pin.sym} 2040 30 0 0 {name=l36 lab=rqa1}
-T {RQ 2.32 kOhm in four strips (4.2 um each), low against the Q enhancement that the extraction shows: Q 0.606 at tt with 2.67 kOhm against 0.541} 1980 45 0 0 0.2 0.2 {}
+T {RQ 2.31 kOhm in four strips (4.2 um each), low against the Q enhancement that the extraction shows: Q 0.606 at tt with 2.66 kOhm (4.87 um strips) against 0.541} 1980 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2380 0 0 0 {name=RQa1 w=2u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2380 -30 0 0 {name=l37 lab=rqa1}
 C {lab_pin.sym} 2380 30 0 0 {name=l38 lab=rqa2}

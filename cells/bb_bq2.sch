@@ -178,7 +178,7 @@ C {lab_pin.sym} 1020 1490.0 0 0 {name=l128 lab=s1b}
 C {sg13g2_pr/rppd.sym} 0 1890.0 0 0 {name=RQa0 w=1u l=6.804u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1860.0 0 0 {name=l129 lab=b1p}
 C {lab_pin.sym} 0 1920.0 0 0 {name=l130 lab=rqa_1}
-T {RQ 3.66 kOhm in two strips, low against Q enhancement (Q 1.381 at tt with 3.79 kOhm against 1.307)} -60 1935.0 0 0 0.2 0.2 {}
+T {RQ 3.64 kOhm in two strips of 6.804 um, low against Q enhancement (Q 1.381 at tt with 7.023 um strips against 1.307)} -60 1935.0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 340 1890.0 0 0 {name=RQa1 w=1u l=6.804u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 1860.0 0 0 {name=l131 lab=rqa_1}
 C {lab_pin.sym} 340 1920.0 0 0 {name=l132 lab=s1a}

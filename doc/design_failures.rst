@@ -394,7 +394,7 @@ Two more failures came from the drawn and simulated chain, not from the edited e
 The Butterworth shape and the corner at 24 dB
 ---------------------------------------------
 
-With BQ1 drawn, the chain's passband rose above its 1 MHz level by 0.79 dB at tt and 1.57 dB at ss_hot at 0 dB (ac bench, CI run on 7961d88), and the trim search moved BQ2 five and six codes below its own f0 to hold the corner row. A fit of each biquad's response in those runs (a second-order low-pass from 0.2 to 6 MHz, scratch script) gave Q 0.609 and 1.387 at tt and 0.662 and 1.481 at ss_hot, against 0.541 and 1.307. After the op-amp changes above the same fit read 0.606 and 1.381 at tt and 0.657 and 1.471 at ss_hot. BQ1's RQ was lowered from 2.67 to 2.32 kOhm (strips of 4.87 to 4.2 um) and BQ2's from 3.79 to 3.66 kOhm (7.023 to 6.804 um), each by the excess of 1/Q measured at tt, and BQ2 may now move two codes at most from its own f0 (pewbb/trim.py, OFFSETS). ``signoff sim signoff/pewbaseband.toml ac --corner C`` then read Q 0.533 and 1.325 at tt with both biquads at their own codes (13 and 13) and no peak, 0.580 and 1.404 at ss_hot with a peak of 0.36 dB at 0 dB, and 0.542 and 1.334 at ss_cold. The flat response showed the PGA's closed-loop pole at 24 dB, which the peaking had hidden: at ss_cold the corner fell from 5.10 MHz at 18 dB to 4.596 MHz at 24 dB, 4 kHz under the row, with BQ2 already two codes from its own. The PGA had four units of Miller capacitance at 24 dB (cc code 3) against three at 18 dB. With code 2 at 24 dB as well (rtl/bb_ctrl.sv), the PGA's margins at 24 dB at ff_cold read 117 deg differential and 74 deg common mode (stab decks at trim codes 0 and 31), and the corner reads 4.75 to 5.27 MHz at ss_cold and 4.86 to 5.21 MHz at tt.
+With BQ1 drawn, the chain's passband rose above its 1 MHz level by 0.79 dB at tt and 1.57 dB at ss_hot at 0 dB (ac bench, CI run on 7961d88), and the trim search moved BQ2 five and six codes below its own f0 to hold the corner row. A fit of each biquad's response in those runs (a second-order low-pass from 0.2 to 6 MHz, scratch script) gave Q 0.609 and 1.387 at tt and 0.662 and 1.481 at ss_hot, against 0.541 and 1.307. After the op-amp changes above the same fit read 0.606 and 1.381 at tt and 0.657 and 1.471 at ss_hot. BQ1's RQ was lowered from 2.66 to 2.31 kOhm (strips of 4.87 to 4.2 um) and BQ2's from about 3.75 to 3.64 kOhm (7.023 to 6.804 um), each by the excess of 1/Q measured at tt, and BQ2 may now move two codes at most from its own f0 (pewbb/trim.py, OFFSETS). ``signoff sim signoff/pewbaseband.toml ac --corner C`` then read Q 0.533 and 1.325 at tt with both biquads at their own codes (13 and 13) and no peak, 0.580 and 1.404 at ss_hot with a peak of 0.36 dB at 0 dB, and 0.542 and 1.334 at ss_cold. The flat response showed the PGA's closed-loop pole at 24 dB, which the peaking had hidden: at ss_cold the corner fell from 5.10 MHz at 18 dB to 4.596 MHz at 24 dB, 4 kHz under the row, with BQ2 already two codes from its own. The PGA had four units of Miller capacitance at 24 dB (cc code 3) against three at 18 dB. With code 2 at 24 dB as well (rtl/bb_ctrl.sv), the PGA's margins at 24 dB at ff_cold read 117 deg differential and 74 deg common mode (stab decks at trim codes 0 and 31), and the corner reads 4.75 to 5.27 MHz at ss_cold and 4.86 to 5.21 MHz at tt.
 
 IM3 at ss_hot against the common-mode margin
 --------------------------------------------
