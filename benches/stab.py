@@ -245,7 +245,8 @@ def main():
                 for mode in MODES:
                     frequency, gain_curve = loop_gain(voltage, current, place, instance, mode)
                     every = crossings(frequency, gain_curve)
-                    phase_margin, crossing = margin(frequency, gain_curve)
+                    # The worst crossing, as margin() takes it, from the same list
+                    phase_margin, crossing, _ = min(every)
                     worst[mode] = min(worst[mode], phase_margin)
                     low = 20 * math.log10(abs(gain_curve[0]))
                     listed = ", ".join(f"{pm:.1f} deg at {f / 1e6:.1f} MHz {way}" for pm, f, way in every)

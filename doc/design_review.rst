@@ -170,7 +170,7 @@ A second review worked cases through the measured first cut and the plan to draw
    * - 29
      - The passband shape. With BQ1 drawn, the chain at 0 dB rises above its 1 MHz level below the corner (0.79 dB at tt and 1.57 dB at ss_hot, from the ac bench's runs in the CI run on 7961d88), because both biquads' Qs sit high once each is trimmed to its own 5.00 MHz. The trim search then sets BQ2 several codes below its own f0 to hold the corner row, which hides the high Qs.
      - Serious
-     - Fixed. A fit of each biquad's response in the ac runs located the excess (BQ1's Q 0.606 and BQ2's 1.381 at tt, against 0.541 and 1.307), and each RQ was lowered by its excess of 1/Q at tt (BQ1 2.66 to 2.31 kOhm, BQ2 about 3.75 to 3.64 kOhm). Each biquad is trimmed to its own f0 and BQ2 moves two codes at most (pewbb/trim.py, OFFSETS). The flat response then showed the PGA's closed-loop pole at 24 dB, so the PGA's Cc code at 24 dB fell from 3 to 2 (doc/design_failures.rst, the Butterworth shape).
+     - Fixed. A fit of each biquad's response in the ac bench's runs (extracted BQ1, schematic BQ2; a scratch fit) located the excess (BQ1's Q 0.606 and BQ2's 1.381 at tt, against 0.541 and 1.307), and each RQ was lowered by its excess of 1/Q at tt (BQ1 2.66 to 2.31 kOhm, BQ2 about 3.75 to 3.64 kOhm). Each biquad is trimmed to its own f0 and BQ2 moves two codes at most (pewbb/trim.py, OFFSETS). The flat response then showed the PGA's closed-loop pole at 24 dB, so the PGA's Cc code at 24 dB fell from 3 to 2 (doc/design_failures.rst, the Butterworth shape).
      - passband_peak row (the project's own, 0.5 dB at every gain and corner; the ac bench prints passband_peak_db at every gain); corner row.
    * - 30
      - The common-mode margin of BQ1's op-amps on the extraction. At ff_cold, 0 dB and trim code 31, BQ1's second op-amp has 20.2 dB of CM loop gain at 1 MHz and crosses 0 dB at 8.2 MHz with 48.9 deg, and its first op-amp crosses at 24.9 MHz with 38.3 deg (stab bench in the CI run on 7961d88). The extra lag fits a second pole near 14 MHz in the second op-amp. Every recorded trial moved Cc, the bias or the input pair.
@@ -180,7 +180,7 @@ A second review worked cases through the measured first cut and the plan to draw
    * - 31
      - The differential margin of BQ1's first op-amp at ss_cold and trim code 31. The lossy integrator's feedback factor rises toward 1 as C1 shorts the summing node, so the loop crosses 0 dB again near the op-amp's own unity-gain frequency, at 261 MHz with 45.9 deg (stab bench in the CI run on 7961d88).
      - Serious
-     - Fixed in the op-amp, not by the series resistor, which lowered the margin (40 to 41 deg at 100 to 300 Ohm) because it removes the feedback zero's lead before it limits the loop gain. The located cause is the PMOS cascode of the first stage at the edge of saturation at ss_cold (Vds 0.177 V against Vdsat 0.168 V), held there by o1 at the output transistor's Vgs; the output transistor MS went from 40/0.2 to 80/0.2 um, which lowers o1 by about 40 mV. A twice larger fold current moved the margin by 0.7 deg only.
+     - Fixed in the op-amp, not by the series resistor, which lowered the margin (40 to 41 deg at 100 to 300 Ohm, scratch stab decks on the edited extraction, doc/design_failures.rst) because it removes the feedback zero's lead before it limits the loop gain. The located cause is the PMOS cascode of the first stage at the edge of saturation at ss_cold (Vds 0.177 V against Vdsat 0.168 V, schematic operating point), held there by o1 at the output transistor's Vgs; the output transistor MS went from 40/0.2 to 80/0.2 um, which lowers o1 by about 40 mV. A twice larger fold current moved the margin by 0.7 deg only.
      - pm_diff row (stab bench).
    * - 32
      - The bq1_f0 row of the drawn BQ1 was never judged. A configuration of kind analog judges a row only when every cell listed in its bench is drawn, and the bq1 bench listed bb_bias, the PGA and BQ2 beside BQ1, so the row read "has no layout yet" and stood in signoff/pending as a 'tool:' row. The tool was used wrongly, not wrong.
