@@ -32,7 +32,7 @@ The capacitor areas are the drawn cap_cmim of each schematic, the block's cells 
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit a34d81a (exit 0, bb_bq1 SIGNOFF PASS and pewbaseband SIGNOFF PASS, 18 min 46 s on 8 cores and 134 minutes of CPU time, user and system). BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
+Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit a34d81a (exit 0, bb_bq1 SIGNOFF PASS and pewbaseband SIGNOFF PASS, 18 min 46 s on 8 cores and 134 minutes of CPU time, user and system). The same run on commit 47f331c, whose only code change since is the stab bench taking each loop's margin from the list of crossings it already holds, repeated every figure (exit 0, both SIGNOFF PASS, 21 min 56 s and 157 minutes of CPU time). BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
