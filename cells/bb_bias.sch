@@ -32,12 +32,12 @@ C {lab_pin.sym} 660 0 0 0 {name=l10 lab=pb}
 C {lab_pin.sym} 700 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 700 0 0 0 {name=l12 lab=vdd}
 T {2 uA a finger, L 2u for output resistance} 620 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=MQ1 l=2u w=48u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=MQ1 l=2u w=54u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 30 0 0 {name=l13 lab=ib1}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 lab=pb}
 C {lab_pin.sym} 1040 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1040 0 0 0 {name=l16 lab=vdd}
-T {ib1, 32 uA: the first op-amp sets the noise and the IM3; 36 uA left its tail without headroom at ss_hot (CM margin 43.9 deg)} 960 45 0 0 0.2 0.2 {}
+T {ib1, 36 uA: the first op-amp sets the noise and the IM3 at ss_hot; its pair widens with it to keep the tail's headroom} 960 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=MQ2 l=2u w=21u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 30 0 0 {name=l17 lab=ib2}
 C {lab_pin.sym} 1340 0 0 0 {name=l18 lab=pb}

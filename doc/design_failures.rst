@@ -399,4 +399,42 @@ With BQ1 drawn, the chain's passband rose above its 1 MHz level by 0.79 dB at tt
 IM3 at ss_hot against the common-mode margin
 --------------------------------------------
 
-With the changes above, ``signoff sim signoff/pewbaseband.toml im3 --corner ss_hot`` read 54.9 dB, short of the plan's aim of 55 dB (the row is 50). Raising BQ1's first op-amp's bias from 32 to 36 uA (ib1, bb_bias) gave 55.5 dB (54.9 dB worst of five mismatch samples), but ``stab --corner ss_hot`` then read 43.9 deg common-mode margin in the same op-amp at trim code 31, against 49.4 at 32 uA, under the row of 45. A larger bias lowers the pair's sources and leaves the 25 ib tail source less headroom at ss_hot, where its output conductance feeds the output common mode back through the input pair (see "BQ1's first op-amp: its tail headroom and its pair" above). The bias stays at 32 uA, and the aim of 55 dB at ss_hot is missed by about 0.1 dB.
+With the changes above, ``signoff sim signoff/pewbaseband.toml im3 --corner ss_hot`` read 54.9 dB, short of the plan's aim of 55 dB (the row is 50). The product comes from BQ1's first op-amp, whose summing node carries 17.5 and 20.9 mV of the 10 and 17 MHz tones at ss_hot, and its pair sits in moderate inversion. Each trial below edited the merged extraction's device lines of that op-amp (and its schematic, so that the netlists agree), and read ``im3 --corner ss_hot`` and ``stab --corner ss_hot``; the common-mode margin is the op-amp's worst, at trim code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - BQ1's first op-amp
+     - IM3 at ss_hot (dB)
+     - CM margin at ss_hot (deg)
+     - Outcome
+   * - 80/1 um pair, ib1 32 uA (before)
+     - 54.9
+     - 49.4
+     -
+   * - ib1 36 uA
+     - 55.5
+     - 43.9
+     - Failed: the pair's Vgs rises with its current and leaves the 25 ib tail source less headroom, where its output conductance feeds the output common mode back through the pair (see "BQ1's first op-amp: its tail headroom and its pair" above)
+   * - 120/1 and 160/1 um pair, ib1 32 uA
+     - 54.5 and 53.6
+     - 51.6 and 51.5
+     - Failed: the summing node's tones fell to 15.3 and 14.2 mV at 10 MHz, but the pair moved deeper into moderate inversion, where its cubic term grows faster than its error falls
+   * - CM loop gain lower in this op-amp alone (fixed sink 2 ib, MBF 6/0.5 um, ratio 1.5), ib1 36 uA
+     - no value
+     - no value
+     - Failed: at ss_hot the fixed sink exceeded the fold excess, the outputs latched, and no loop crossed 0 dB (the trim search found no f0); at ff_cold it read 49.8 deg
+   * - 90/1 um pair, ib1 36 uA
+     - 55.2
+     - 46.8
+     - Kept: the pair widens with the bias, so its current density, its Vgs and the tail's headroom hold, and its error falls with the larger gm
+   * - The same drawn in twelve fingers (below, 45.1 deg), with the first op-amp's outputs on a reference of 0.645 or 0.66 vdd (a divider of its own) in place of vcm1
+     - 54.4 and 53.7
+     - 46.8 and 47.6
+     - Failed: the summing node's CM rises by about a third of the step and gives the tail 1 to 2 deg, but the output stage loses linearity faster
+   * - The same drawn in twelve fingers, with the tail source at 400/1 um (W/L 400 as 800/2, half its drain capacitance)
+     - not run
+     - 0.0 (loop gain 49 dB at 1 MHz)
+     - Failed: at L 1 um the tail no longer copies 25 ib from the 2 um diode, the fold balance is lost and the CM loop gain rises 27 dB
+
+The kept trial ran nine 10 um fingers in the edited extraction. Drawn in twelve 7.5 um fingers (three a segment of its ABBAABBA pattern), the pair read 45.1 deg at ss_hot, and drawn in eight 11.25 um fingers (two a segment, as the 80/1 um pair was drawn) 47.3 deg, so the pair is built with eight fingers. The larger source perimeter of twelve fingers adds capacitance to the tail node, which carries the input common mode that follows the outputs through C1 above about 4 MHz. The extraction also shows 102 fF between the tail net and iba, where the tail's drain strap runs beside its gate strap, so the tail's swing reaches every mirror of the op-amp; it was not separated by a run. The common-mode margin at ss_hot stays above the row of 45 deg but further under the plan's aim of 50 deg.

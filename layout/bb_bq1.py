@@ -20,7 +20,7 @@ OTA = {
 OTA_CAP = {"CC0": (20, 20), "CC1": (20, 20), "CC2": (20, 40), "CC3": (40, 40), "CS": (20, 20), "CI": (45, 45)}
 OTA_RES = {"RZ": (2, 1.5), "RS": (0.5, 40)}
 # The first op-amp (bb_ota1) differs in its input pair only
-OTA1 = dict(OTA, MI=(80, 1, 8))
+OTA1 = dict(OTA, MI=(90, 1, 8))
 OTA1_RES = dict(OTA_RES)
 
 # Capacitor array: unit, bit switches and hold devices per bit (16, 8, 4, 2, 1 units)

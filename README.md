@@ -10,7 +10,7 @@ pewbaseband is the receive baseband for the echo channel of a wearable ultrasoun
  iref ─► bb_bias: one current per op-amp, common-mode references 0.62 vdd and 0.5 vdd
 ```
 
-Every op-amp is fully differential, with a folded-cascode first stage, a common-source second stage and Miller compensation through a series resistor and a capacitor that its block selects (cc2..cc0). Its common-mode feedback is sensed by two rppd resistors that each block ties to the outputs, and acts on the NMOS sinks of the first stage through a fast error pair. A slow second pair integrates the same error on 3 pF and shifts the fast pair's split, so the output common mode settles on vcm with no static error while the fast path sets the CM loop's crossover. Two small detectors pull the first stage out of a latch with both outputs near a rail; in operation they carry no signal. BQ1's first op-amp is its own cell, bb_ota1, with an 80/1 um input pair and 32 uA of bias (ib1), and the other four are bb_ota. Each biquad's capacitors are 5-bit binary arrays (bb_capdac) of 30 fixed units and 31 switched units. A trim search sets both codes at each corner: each biquad is trimmed to its own f0 of 5.00 MHz, and BQ2's code then centres the chain's corners at 0 and 24 dB on 5 MHz.
+Every op-amp is fully differential, with a folded-cascode first stage, a common-source second stage and Miller compensation through a series resistor and a capacitor that its block selects (cc2..cc0). Its common-mode feedback is sensed by two rppd resistors that each block ties to the outputs, and acts on the NMOS sinks of the first stage through a fast error pair. A slow second pair integrates the same error on 3 pF and shifts the fast pair's split, so the output common mode settles on vcm with no static error while the fast path sets the CM loop's crossover. Two small detectors pull the first stage out of a latch with both outputs near a rail; in operation they carry no signal. BQ1's first op-amp is its own cell, bb_ota1, with a 90/1 um input pair and 36 uA of bias (ib1), and the other four are bb_ota. Each biquad's capacitors are 5-bit binary arrays (bb_capdac) of 30 fixed units and 31 switched units. A trim search sets both codes at each corner: each biquad is trimmed to its own f0 of 5.00 MHz, and BQ2's code then centres the chain's corners at 0 and 24 dB on 5 MHz.
 
 BQ1 is drawn (layout/bb_bq1.py, doc/layout.rst) and every chain bench simulates its merged extraction. The other blocks are simulated from their schematics with estimated wire loads.
 
