@@ -175,7 +175,7 @@ A second review worked cases through the measured first cut and the plan to draw
    * - 30
      - The common-mode margin of BQ1's op-amps on the extraction. At ff_cold, 0 dB and trim code 31, BQ1's second op-amp has 20.2 dB of CM loop gain at 1 MHz and crosses 0 dB at 8.2 MHz with 48.9 deg, and its first op-amp crosses at 24.9 MHz with 38.3 deg (stab bench in the CI run on 7961d88). The extra lag fits a second pole near 14 MHz in the second op-amp. Every recorded trial moved Cc, the bias or the input pair.
      - Serious
-     - Fixed. Located by runs of the CI's stab decks with each net's extracted capacitance removed in turn and with a CM injection alone: no single node, but the small nodes of the CMFB path (mid, cd1, cd2, cmfb), each with about 0.1 pF of drawn wiring beside a similar device capacitance, lag the loop by 15 to 25 deg at its crossover. The sense bypass grew to 0.6 pF, and MND and MBF went to L 0.5 um with a quarter of their gate; the error pair's loads and the latch detectors, which copy them, keep their size, because smaller detectors latched BQ2 at ss_cold start-up and joined the CM loop at ff_cold. Ten trials, failures included, are in doc/design_failures.rst (the margins on the drawn op-amps).
+     - Fixed. Located by runs of the CI's stab decks with each net's extracted capacitance removed in turn and with a CM injection alone: no single node, but the small nodes of the CMFB path (mid, cd1, cd2, cmfb), each with about 0.1 pF of drawn wiring beside a similar device capacitance, lag the loop by 15 to 25 deg at its crossover. The sense bypass grew to 0.6 pF, and MND and MBF went to L 0.5 um with a quarter of their gate; the error pair's loads and the latch detectors, which copy them, keep their size, because smaller detectors latched BQ2 at ss_cold start-up and joined the CM loop at ff_cold. Ten trials, failures included, are in doc/design_failures.rst (the margins on the drawn op-amps). For IM3 at ss_hot the first op-amp then took 36 uA with a 90/1 um pair, which leaves it 47.3 deg at ss_hot (the CI run on 677764e; doc/design_failures.rst, IM3 at ss_hot against the common-mode margin).
      - pm_cm row (stab bench, 40 points a decade, every crossing printed and the worst judged).
    * - 31
      - The differential margin of BQ1's first op-amp at ss_cold and trim code 31. The lossy integrator's feedback factor rises toward 1 as C1 shorts the summing node, so the loop crosses 0 dB again near the op-amp's own unity-gain frequency, at 261 MHz with 45.9 deg (stab bench in the CI run on 7961d88).
@@ -264,7 +264,7 @@ Each trim bit's resistance scales with its capacitance, so every bit has the sam
 Crossings
 ---------
 
-``make crossings`` ran once on commit a34d81a (1072 s on 2 jobs), with every block from its schematic (``--schematic``) and BQ1's bench with its extraction; build/crossings/results.txt holds every figure. The table gives the worst value of each figure. Every row is met at every crossing. The run on commit 2102b11, before the register, the op-amp changes and the Q correction, had missed the differential margin at ss, 1.08 V and 0 C (54.3 deg in BQ1's first op-amp at trim code 31); it is superseded.
+``make crossings`` ran once on commit 677764e (1616 s on 2 jobs, beside other runs), with every block from its schematic (``--schematic``) and BQ1's bench with its extraction; build/crossings/results.txt holds every figure. The table gives the worst value of each figure. Every row is met at every crossing. The run on commit a34d81a, before BQ1's first op-amp took 36 uA, was met at every crossing too, and the run on commit 2102b11 had missed the differential margin at ss, 1.08 V and 0 C (54.3 deg); both are superseded.
 
 .. list-table::
    :header-rows: 1
@@ -278,44 +278,44 @@ Crossings
      - Switch Ron (Ohm)
      - bq1 f0 (MHz)
    * - ss, 1.08 V, 0 C, typical passives
-     - 4.79 to 5.23
+     - 4.75 to 5.24
      - 0
      - 74.2
      - 56.7
-     - 1.6
+     - 1.4
      - 1730
-     - 4.99
+     - 5.03
    * - ff, 1.08 V, 85 C
-     - 4.84 to 5.20
+     - 4.84 to 5.22
      - 0
      - 67.7
      - 58.4
      - 7.0
      - 570
-     - 4.96
+     - 5.01
    * - ss, 1.2 V, res and cap bcs
-     - 4.85 to 5.15
+     - 4.84 to 5.15
      - 0
      - 67.6
      - 57.4
      - 3.0
      - 917
-     - 5.03
+     - 4.99
    * - ff, 1.2 V, res and cap wcs
-     - 4.75 to 5.17
+     - 4.75 to 5.16
      - 0
      - 72.0
      - 59.9
      - 5.7
      - 426
-     - 4.95
+     - 4.99
 
-The attenuation at 20 MHz is 44.6 dB or more at every crossing. The margins of this table are from the schematic BQ1; the locked corners' figures on the extraction are in the README.
+The attenuation at 20 MHz is 44.5 dB or more at every crossing. The margins of this table are from the schematic BQ1; the locked corners' figures on the extraction are in the README.
 
 Mismatch
 --------
 
-``make mismatch JOBS=4`` ran once on commit a34d81a (2361 s): 30 fixed-seed mismatch samples at tt, BQ1 from its merged extraction and the other blocks from their schematics, with the chain at 24 dB and its input at its common mode for the offset, and at 0 dB for IM3. build/mismatch/results.txt holds every figure.
+``make mismatch JOBS=3`` ran once on commit 677764e (63 min beside other runs, 158 min of CPU): 30 fixed-seed mismatch samples at tt, BQ1 from its merged extraction and the other blocks from their schematics, with the chain at 24 dB and its input at its common mode for the offset, and at 0 dB for IM3. build/mismatch/results.txt holds every figure.
 
 .. list-table::
    :header-rows: 1
@@ -325,16 +325,16 @@ Mismatch
      - Sigma
      - Worst
    * - Differential output offset at 24 dB (mV)
-     - 6.1
-     - 34.5
-     - 68.6
+     - 5.7
+     - 32.6
+     - 63.9
    * - Output common mode from vdd/2 at 24 dB (mV)
      - 3.8
      - 5.6
      - 15.2
    * - IM3 at 0 dB (dB)
-     - 66.8
-     - 0.32
-     - 66.2
+     - 67.65
+     - 0.40
+     - 66.92
 
-The offset at 24 dB, 34.5 mV sigma and 68.6 mV worst, is what the offset-correction loop must absorb; referred to the input (a gain of 16) it is 2.2 mV sigma and 4.3 mV worst, so the worst sample plus 4 sigma is 13 mV against the planned correction range of 16 mV. On commit 2102b11 the same run read 23.5 mV sigma and 46.6 mV worst. The op-amps' CMFB sinks MBF now have a quarter of their gate area, and their mismatch between the two sides enters as a differential current, which is the likely cause of the rise; no run separated it. The output common mode stays within 16 mV of vdd/2, and IM3 moves by 0.7 dB at most from its value without mismatch (66.8 dB).
+The offset at 24 dB, 32.6 mV sigma and 63.9 mV worst, is what the offset-correction loop must absorb; referred to the input (a gain of 16) it is 2.0 mV sigma and 4.0 mV worst, so the worst sample plus 4 sigma is 12 mV against the planned correction range of 16 mV. On commit a34d81a the same run read 34.5 mV sigma and 68.6 mV worst, and on commit 2102b11 23.5 and 46.6. The op-amps' CMFB sinks MBF have had a quarter of their gate area since a34d81a, and their mismatch between the two sides enters as a differential current, which is the likely cause of the rise over 2102b11; no run separated it. The output common mode stays within 16 mV of vdd/2, and IM3 moves by 1.0 dB at most from its value without mismatch (67.9 dB).

@@ -45,7 +45,7 @@ Every port is labelled on Metal3 at the left end of its track in the global chan
 Results
 -------
 
-DRC, LVS and the area are from ``signoff run signoff/bb_bq1.toml`` in the CI run on commit a34d81a; the extraction's time is ``make extracted``.
+DRC, LVS and the area are from ``signoff run signoff/bb_bq1.toml`` in the CI run on commit 677764e; the extraction's time is ``make extracted``.
 
 .. list-table::
    :header-rows: 1

@@ -57,7 +57,7 @@ The bench then runs the chain's .noise at 1 MHz and 24 dB at the model's codes a
 Figures
 -------
 
-The table gives the model bench at each corner from the CI run on commit a34d81a (``signoff run signoff/pewbaseband.toml`` in ``.ci/run``, BQ1 from its merged extraction, the other blocks from their schematics), with the bench's own CPU time, beside the transistor figures of the same run (ac, noise and im3 benches, at the trim search's codes). The model's codes for BQ1 differ from the trim search's by one or two codes, because the model reads neither wire loads nor BQ1's extracted capacitance. Its codes for BQ2 differ by 0 to 8 (5 against 13 at tt), which was not looked into in that run.
+The table gives the model bench at each corner from the CI run on commit 677764e (``signoff run signoff/pewbaseband.toml`` in ``.ci/run``, BQ1 from its merged extraction, the other blocks from their schematics), with the bench's own CPU time, beside the transistor figures of the same run (ac, noise and im3 benches, at the trim search's codes). The model's codes for BQ1 differ from the trim search's by one or two codes, because the model reads neither wire loads nor BQ1's extracted capacitance. Its codes for BQ2 differ by 1 to 7 (6 against 13 at tt, 0 against 5 at ss_cold), which was not looked into in that run.
 
 .. list-table::
    :header-rows: 1
@@ -69,57 +69,57 @@ The table gives the model bench at each corner from the CI run on commit a34d81a
      - ss_cold
      - ff_cold
    * - Model trim codes
-     - 15, 5
-     - 3, 6
-     - 6, 3
-     - 28, 17
+     - 15, 6
+     - 4, 5
+     - 7, 0
+     - 29, 18
    * - Model input noise (nV/rtHz)
-     - 18.99
-     - 22.29
-     - 18.56
-     - 17.12
+     - 18.48
+     - 21.66
+     - 18.08
+     - 16.68
    * - Chain .noise at the model's codes (nV/rtHz)
-     - 19.09
-     - 22.46
-     - 18.78
-     - 17.19
+     - 18.58
+     - 21.83
+     - 18.30
+     - 16.76
    * - noise_err_db (limit 1.5)
      - 0.05
-     - 0.06
-     - 0.10
+     - 0.07
+     - 0.11
      - 0.04
    * - Model f3db at 0 dB, 24 dB (MHz)
-     - 5.32, 4.68
-     - 5.19, 4.77
-     - 5.27, 4.76
-     - 4.95, 4.62
+     - 5.29, 4.70
+     - 5.22, 4.75
+     - 5.36, 4.63
+     - 4.86, 4.54
    * - Transistors, ac bench over five gains (MHz)
-     - 4.86 to 5.21
-     - 4.88 to 5.38
+     - 4.81 to 5.16
+     - 4.87 to 5.38
      - 4.75 to 5.27
-     - 4.83 to 5.06
+     - 4.77 to 5.00
    * - Model IM3 at 0 dB (dB)
-     - 67.7
-     - 55.7
-     - 61.3
-     - 75.5
+     - 68.5
+     - 56.6
+     - 62.5
+     - 76.8
    * - Transistors, im3 bench (dB)
-     - 66.8
-     - 54.9
-     - 60.7
-     - 74.8
+     - 67.9
+     - 55.1
+     - 61.2
+     - 76.1
    * - Bench CPU time (s)
-     - 348
-     - 345
-     - 367
-     - 308
+     - 387
+     - 386
+     - 407
+     - 342
 
 The figures of this paragraph are from the CI run on commit 7961d88, before the op-amp and Q changes of a34d81a, and were not measured again. The PGA's gain agrees with the simulation within 0.01 dB at 0 and 24 dB, and its step error from the tap string is -0.10 dB at 24 dB at tt. At tt BQ1's first op-amp reads A0 66.6 dB and 188 MHz in place, its second op-amp 65.8 dB and 62 MHz, and BQ2's 69.6 dB, 98 MHz and 73.6 dB, 125 MHz. BQ1's first op-amp gives 11.0 of the 17.7 nV/rtHz at tt, and BQ1's four resistors give 12.2 together. The model's IM3 at 0 dB reads 0.6 to 1.2 dB above the im3 bench's, which runs at the trim search's codes. At tt the chain reads 65.1 dB at the model's own codes (``make im3-grid``, below), 0.1 dB from the model, so the 0.6 dB there comes from the codes. The other corners were not run at the model's codes.
 
 Gain split
 ----------
 
-The transistors use G1 = 2 (+6 dB) and G2 = 0.5. The search does not agree, and the split is kept for the noise row. The figures are from the CI run on commit a34d81a.
+The transistors use G1 = 2 (+6 dB) and G2 = 0.5. The search does not agree, and the split is kept for the noise row. The figures are from the CI run on commit 677764e.
 
 .. list-table::
    :header-rows: 1
@@ -136,22 +136,22 @@ The transistors use G1 = 2 (+6 dB) and G2 = 0.5. The search does not agree, and 
      - 1.00
      - 1.26
    * - Its SFDR, and at G1 = 2 (dB)
-     - 65.9, 65.7
-     - 60.9, 60.4
-     - 63.7, 63.3
-     - 68.7, 68.4
+     - 66.1, 65.9
+     - 61.4, 60.9
+     - 64.0, 63.7
+     - 69.0, 68.7
    * - Best G1 at 0 dB
      - 0.40
-     - 0.25
      - 0.31
      - 0.40
+     - 0.40
    * - Its SFDR, and at G1 = 2 (dB)
-     - 69.1, 65.7
-     - 64.5, 60.9
-     - 67.2, 63.7
-     - 72.5, 68.9
+     - 69.4, 66.0
+     - 64.8, 61.2
+     - 67.5, 64.1
+     - 72.9, 69.3
 
-At 24 dB the SFDR is flat, and G1 = 2 lies within 0.5 dB of the best at every corner. The noise figures at G1 = 1 that follow are from the run on commit 7961d88. A lower G1 lowers BQ1's swing and its IM3, but the PGA's and BQ2's noise then weigh more at the input, and the model's input noise at 24 dB rises from 17.3 nV/rtHz at G1 = 2 to 29.8 at G1 = 1 (tt) and from 20.4 to 35.1 (ss_hot), above the specification's 25 nV/rtHz. G1 = 2 keeps the noise row at every corner with margin (19.1 nV/rtHz at tt and 22.5 at ss_hot in the chain on a34d81a), and it costs at most 0.5 dB of SFDR at 24 dB. At 0 dB the SFDR is set by IM3 and favours attenuating first (G1 below 1), which would raise the noise at 24 dB further. The search keeps each op-amp's intercepts as fitted at G1 = 2 and assumes that the PGA's op-amp at 24 dB has the intercepts fitted at 0 dB.
+At 24 dB the SFDR is flat, and G1 = 2 lies within 0.5 dB of the best at every corner. The noise figures at G1 = 1 that follow are from the run on commit 7961d88. A lower G1 lowers BQ1's swing and its IM3, but the PGA's and BQ2's noise then weigh more at the input, and the model's input noise at 24 dB rises from 17.3 nV/rtHz at G1 = 2 to 29.8 at G1 = 1 (tt) and from 20.4 to 35.1 (ss_hot), above the specification's 25 nV/rtHz. G1 = 2 keeps the noise row at every corner with margin (18.6 nV/rtHz at tt and 21.8 at ss_hot in the chain on 677764e), and it costs at most 0.5 dB of SFDR at 24 dB. At 0 dB the SFDR is set by IM3 and favours attenuating first (G1 below 1), which would raise the noise at 24 dB further. The search keeps each op-amp's intercepts as fitted at G1 = 2 and assumes that the PGA's op-amp at 24 dB has the intercepts fitted at 0 dB.
 
 IM3 grid
 --------

@@ -32,35 +32,35 @@ The capacitor areas are the drawn cap_cmim of each schematic, the block's cells 
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit a34d81a (exit 0, bb_bq1 SIGNOFF PASS and pewbaseband SIGNOFF PASS, 18 min 46 s on 8 cores and 134 minutes of CPU time, user and system). The same run on commit 47f331c, whose only code change since is the stab bench taking each loop's margin from the list of crossings it already holds, repeated every figure (exit 0, both SIGNOFF PASS, 21 min 56 s and 157 minutes of CPU time). BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
+Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit 677764e (exit 0, bb_bq1 SIGNOFF PASS and pewbaseband SIGNOFF PASS, 143 minutes of CPU time, user and system). It took 30 min 37 s on 8 cores while `make crossings` and `make mismatch` ran beside it on five more cores; alone, the same CPU time took 19 to 22 minutes on commits a34d81a and 47f331c. BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| -3 dB corner, five gains (MHz) | 4.6 to 5.4 | 4.86 to 5.21 | 4.88 to 5.38 | 4.75 to 5.27 | 4.83 to 5.06 |
-| Passband peak above the 1 MHz gain, 1 to 5 MHz, five gains (dB) | 0.5 or less (the project's own row) | 0.00 | 0.36 | 0.00 | 0.00 |
-| Attenuation at 20 MHz, five gains (dB) | 35 or more | 44.8 | 46.3 | 46.3 | 44.3 |
-| Input noise at 1 MHz, 24 dB (nV/rtHz) | 25 or less | 19.1 | 22.5 | 18.8 | 17.2 |
-| IM3 below the 3 MHz tone, 0 dB (dB) | 50 or more | 66.8 | 54.9 | 60.7 | 74.8 |
-| Differential phase margin, every op-amp (deg) | 55 or more | 69.3 | 72.5 | 76.5 | 67.0 |
-| Common-mode phase margin, every op-amp (deg) | 45 or more | 50.2 | 49.4 | 52.4 | 49.3 |
-| Supply power at 24 dB (mW) | 12 or less | 10.88 |  |  |  |
-| Gain error at 1 MHz while the code steps (dB) | 0.5 or less | 0.094 | 0.046 | 0.104 | 0.153 |
-| Output common-mode error 10 us after the ramp (mV) | 20 or less | 4.3 | 3.8 | 1.6 | 5.8 |
-| IM3 over five mismatch samples at tt (dB) | 50 or more | 66.2 to 66.8 | | | |
-| Model's input noise against the chain's (dB) | 1.5 or less | 0.05 | 0.06 | 0.10 | 0.04 |
+| -3 dB corner, five gains (MHz) | 4.6 to 5.4 | 4.81 to 5.16 | 4.87 to 5.38 | 4.75 to 5.27 | 4.77 to 5.00 |
+| Passband peak above the 1 MHz gain, 1 to 5 MHz, five gains (dB) | 0.5 or less (the project's own row) | 0.00 | 0.33 | 0.00 | 0.00 |
+| Attenuation at 20 MHz, five gains (dB) | 35 or more | 45.0 | 46.2 | 46.2 | 44.5 |
+| Input noise at 1 MHz, 24 dB (nV/rtHz) | 25 or less | 18.6 | 21.8 | 18.3 | 16.8 |
+| IM3 below the 3 MHz tone, 0 dB (dB) | 50 or more | 67.9 | 55.1 | 61.2 | 76.1 |
+| Differential phase margin, every op-amp (deg) | 55 or more | 69.3 | 72.5 | 73.7 | 67.0 |
+| Common-mode phase margin, every op-amp (deg) | 45 or more | 50.2 | 47.3 | 52.4 | 49.2 |
+| Supply power at 24 dB (mW) | 12 or less | 11.23 |  |  |  |
+| Gain error at 1 MHz while the code steps (dB) | 0.5 or less | 0.111 | 0.053 | 0.110 | 0.172 |
+| Output common-mode error 10 us after the ramp (mV) | 20 or less | 4.3 | 3.7 | 1.5 | 5.8 |
+| IM3 over five mismatch samples at tt (dB) | 50 or more | 66.9 to 67.8 | | | |
+| Model's input noise against the chain's (dB) | 1.5 or less | 0.05 | 0.07 | 0.11 | 0.04 |
 | Register testbench fails, RTL and netlist | 0 | 0 | | | |
 | Register outputs unknown after reset | 0 | 0 | | | |
 | Register setup and hold slack, slow and fast (ns) | 0 or more | 18.47 and 0.20 | | | |
 | Register routing violations | 0 | 0 | | | |
-| BQ1's own f0 after its trim (MHz) | 4.9 to 5.1 | 4.96 | 4.95 | 4.94 | 5.00 |
+| BQ1's own f0 after its trim (MHz) | 4.9 to 5.1 | 5.00 | 5.01 | 4.98 | 5.03 |
 
-Each biquad is trimmed to its own f0 and BQ2 then moves two codes at most to centre the corners of 0 and 24 dB: the trim search set codes 13 and 13 at tt (BQ2 not moved), 2 and 6 at ss_hot (+2), 5 and 5 at ss_cold (-1), and 26 and 23 at ff_cold (-2), for trim1 and trim2. A fit of each biquad's response in the same ac runs reads Q 0.533 and 1.325 at tt, 0.580 and 1.404 at ss_hot, 0.542 and 1.337 at ss_cold, and 0.510 and 1.286 at ff_cold, against 0.541 and 1.307 (a scratch fit, not part of the benches). Every op-amp loop crossed 0 dB once. The lowest common-mode margins are BQ1's second op-amp (50.2 deg at tt, 52.4 at ss_cold, 49.3 at ff_cold) and its first (49.4 deg at ss_hot); the lowest differential margins are BQ2's first op-amp at tt (69.3 deg), BQ1's second at ss_hot and ss_cold (72.5 and 76.5 deg) and the PGA at ff_cold (67.0 deg). The noise stretch row (18 nV/rtHz) is missed at every corner but ff_cold, and the IM3 stretch row (60 dB) at ss_hot. The model's IM3 at 0 dB reads 67.7, 55.7, 61.3 and 75.5 dB against the transistors' 66.8, 54.9, 60.7 and 74.8 (the model at its own trim codes). All three planted faults of the models configuration (the bias mirror of ib5, the PGA op-amp's bias mirror, and a compensation code entered in the wrong bit order) and the layout fault of bb_bq1 are caught. The whole run's longest jobs are the stab bench and the im3 bench, which runs five mismatch samples at tt. On a 2-core machine the same CPU time makes about 70 minutes.
+Each biquad is trimmed to its own f0 and BQ2 then moves two codes at most to centre the corners of 0 and 24 dB: the trim search set codes 14 and 13 at tt (BQ2 not moved), 2 and 6 at ss_hot (+2), 5 and 5 at ss_cold (-1), and 27 and 23 at ff_cold (-2), for trim1 and trim2. A fit of each biquad's response in the ac runs of commit a34d81a, before BQ1's first op-amp took 36 uA, read Q 0.533 and 1.325 at tt, 0.580 and 1.404 at ss_hot, 0.542 and 1.337 at ss_cold, and 0.510 and 1.286 at ff_cold, against 0.541 and 1.307 (a scratch fit, not part of the benches, not repeated on 677764e). Every op-amp loop crossed 0 dB once. The lowest common-mode margins are BQ1's second op-amp (50.2 deg at tt, 52.4 at ss_cold, 49.2 at ff_cold) and its first (47.3 deg at ss_hot); the lowest differential margins are BQ2's first op-amp at tt (69.3 deg), BQ1's second at ss_hot (72.5 deg), BQ1's first at ss_cold (73.7 deg) and the PGA at ff_cold (67.0 deg). The noise stretch row (18 nV/rtHz) is missed at tt, ss_hot and ss_cold, and the IM3 stretch row (60 dB) at ss_hot. The model's IM3 at 0 dB reads 68.5, 56.6, 62.5 and 76.8 dB against the transistors' 67.9, 55.1, 61.2 and 76.1 (the model at its own trim codes). All three planted faults of the models configuration (the bias mirror of ib5, the PGA op-amp's bias mirror, and a compensation code entered in the wrong bit order) and the layout fault of bb_bq1 are caught. The whole run's longest jobs are the stab bench and the im3 bench, which runs five mismatch samples at tt. On a 2-core machine the same CPU time makes about 75 minutes.
 
 ## Open items
 
-Every row that misses stands in signoff/pending with its figure and its reason. No row of the specification misses now; the pending list holds the two parts that the specification names as later work, the DC-offset loop and the second corner range, which are not built. Both margins of BQ1's op-amps were located on the extraction and closed in the op-amp (doc/design_failures.rst, the margins on the drawn op-amps): the common-mode loop lost 15 to 25 deg in the small nodes of its CMFB path, whose drawn wiring doubled their capacitance, and the differential loop at ss_cold lost its margin because the first stage's PMOS cascode sat at the edge of saturation. The passband's shape is held by the project's own passband_peak row (0.36 dB at ss_hot at 0 dB, none at the other corners), with each biquad at its own f0 and BQ2 moved two codes at most. Three aims of the plan beyond the rows are missed, and the figures above give them: the common-mode margin stays under 50 deg in two places (spec 45), IM3 at ss_hot under 55 dB (spec 50), and the noise at tt above 18 nV/rtHz (the stretch row). `make im3-grid` holds the model to the chain's transients within 3 dB at four tone pairs; its last run, on the circuits of commit 7961d88 before the op-amp and Q changes, read 0.6 dB or less apart at each, and it was not run again.
+Every row that misses stands in signoff/pending with its figure and its reason. No row of the specification misses now; the pending list holds the two parts that the specification names as later work, the DC-offset loop and the second corner range, which are not built. Both margins of BQ1's op-amps were located on the extraction and closed in the op-amp (doc/design_failures.rst, the margins on the drawn op-amps): the common-mode loop lost 15 to 25 deg in the small nodes of its CMFB path, whose drawn wiring doubled their capacitance, and the differential loop at ss_cold lost its margin because the first stage's PMOS cascode sat at the edge of saturation. The passband's shape is held by the project's own passband_peak row (0.33 dB at ss_hot at 0 dB, none at the other corners), with each biquad at its own f0 and BQ2 moved two codes at most. BQ1's first op-amp runs at 36 uA with a 90/1 um pair, which brings IM3 at ss_hot to 55.1 dB and keeps the tail's headroom (doc/design_failures.rst, IM3 at ss_hot against the common-mode margin). Two aims of the plan beyond the rows are missed, and the figures above give them: the common-mode margin stays under 50 deg at ss_hot (47.3 deg, BQ1's first op-amp) and at ff_cold (49.2 deg, BQ1's second), against the row's 45, and the noise at tt stays above 18 nV/rtHz (18.6, the stretch row). `make im3-grid` holds the model to the chain's transients within 3 dB at four tone pairs; its last run, on the circuits of commit 7961d88 before the op-amp and Q changes, read 0.6 dB or less apart at each, and it was not run again.
 
-The crossings (`make crossings`) and a 30-sample mismatch run (`make mismatch`), both on commit a34d81a, are recorded in doc/design_review.rst: every row is met at each of the four crossings, the output offset at 24 dB is 34.5 mV sigma and 68.6 mV worst (23.5 and 46.6 on commit 2102b11), and IM3 at tt is 66.2 dB worst. The switch on-resistance at ss_cold and the reviews' findings with the runs that cover them are in doc/design_review.rst, and the failures met while the circuits were brought up are in doc/design_failures.rst.
+The crossings (`make crossings`) and a 30-sample mismatch run (`make mismatch`), both on commit 677764e, are recorded in doc/design_review.rst: every row is met at each of the four crossings, the output offset at 24 dB is 32.6 mV sigma and 63.9 mV worst (34.5 and 68.6 on commit a34d81a), and IM3 at tt is 66.9 dB worst. The switch on-resistance at ss_cold and the reviews' findings with the runs that cover them are in doc/design_review.rst, and the failures met while the circuits were brought up are in doc/design_failures.rst.
 
 ## Commands
 
