@@ -209,9 +209,9 @@ def crossings(frequency, gain):
     return found
 
 
-def margin(frequency, gain):
-    """Phase margin at the worst of the loop's 0 dB crossings, and that crossing's frequency."""
-    worst = min(crossings(frequency, gain))
+def margin(found):
+    """Phase margin at the worst of a loop's 0 dB crossings, as crossings() lists them, and that crossing's frequency."""
+    worst = min(found)
     return worst[0], worst[1]
 
 
@@ -245,8 +245,7 @@ def main():
                 for mode in MODES:
                     frequency, gain_curve = loop_gain(voltage, current, place, instance, mode)
                     every = crossings(frequency, gain_curve)
-                    # The worst crossing, as margin() takes it, from the same list
-                    phase_margin, crossing, _ = min(every)
+                    phase_margin, crossing = margin(every)
                     worst[mode] = min(worst[mode], phase_margin)
                     low = 20 * math.log10(abs(gain_curve[0]))
                     listed = ", ".join(f"{pm:.1f} deg at {f / 1e6:.1f} MHz {way}" for pm, f, way in every)

@@ -142,7 +142,7 @@ def test_every_crossing_judged_at_the_worst():
     print(found)
     assert [way for _, _, way in found] == ["falling", "rising", "falling"]
     assert [round(pm) for pm, _, _ in found] == [70, 50, 40]
-    pm, crossing = stab.margin(frequency, gain)
+    pm, crossing = stab.margin(found)
     assert round(pm) == 40 and 7.5e7 < crossing < 8.5e7
 
 
