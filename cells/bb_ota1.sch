@@ -84,7 +84,7 @@ C {lab_pin.sym} 1040 230 0 0 {name=l45 lab=foldp}
 C {lab_pin.sym} 1000 260 0 0 {name=l46 lab=inp}
 C {lab_pin.sym} 1040 290 0 0 {name=l47 lab=tail}
 C {lab_pin.sym} 1040 260 0 0 {name=l48 lab=vss}
-T {input pair, W/L 90 at 36 uA of ib: widened with the bias so that its Vgs, and the tail's headroom at ss_hot (CM margin), stay; a wider pair at the same current loses IM3 in moderate inversion; eight fingers, since twelve put more source capacitance on the tail} 960 305 0 0 0.2 0.2 {}
+T {input pair, W/L 90 at 36 uA of ib: widened with the bias so that its Vgs holds and the tail keeps most of its headroom at ss_hot (CM margin); a wider pair at the same current loses IM3 in moderate inversion; eight fingers, since twelve put more source capacitance on the tail} 960 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 260 0 0 {name=MIn l=1u w=90u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 230 0 0 {name=l49 lab=foldn}
 C {lab_pin.sym} 1340 260 0 0 {name=l50 lab=inn}

@@ -423,7 +423,7 @@ With the changes above, ``signoff sim signoff/pewbaseband.toml im3 --corner ss_h
    * - CM loop gain lower in this op-amp alone (fixed sink 2 ib, MBF 6/0.5 um, ratio 1.5), ib1 36 uA
      - no value
      - no value
-     - Failed: at ss_hot the fixed sink exceeded the fold excess, the outputs latched, and no loop crossed 0 dB (the trim search found no f0); at ff_cold it read 49.8 deg
+     - Failed: at ss_hot no loop crossed 0 dB and the im3 bench's trim search found no f0, at 32 uA as at 36 uA; a fixed sink above the fold excess, which latches the outputs, is the likely cause, not confirmed by an operating-point run. At ff_cold it read 49.8 deg
    * - 90/1 um pair, ib1 36 uA
      - 55.2
      - 46.8
@@ -431,10 +431,10 @@ With the changes above, ``signoff sim signoff/pewbaseband.toml im3 --corner ss_h
    * - The same drawn in twelve fingers (below, 45.1 deg), with the first op-amp's outputs on a reference of 0.645 or 0.66 vdd (a divider of its own) in place of vcm1
      - 54.4 and 53.7
      - 46.8 and 47.6
-     - Failed: the summing node's CM rises by about a third of the step and gives the tail 1 to 2 deg, but the output stage loses linearity faster
+     - Failed: the summing node's CM rises by about a third of the step (from the resistor weights) and the margin gained 1.7 and 2.5 deg, but IM3 fell; where the added product arises was not traced
    * - The same drawn in twelve fingers, with the tail source at 400/1 um (W/L 400 as 800/2, half its drain capacitance)
      - not run
-     - 0.0 (loop gain 49 dB at 1 MHz)
-     - Failed: at L 1 um the tail no longer copies 25 ib from the 2 um diode, the fold balance is lost and the CM loop gain rises 27 dB
+     - 29.2 at trim code 0 (the run was stopped there)
+     - Failed: at ff_cold the same op-amp read 0.0 and -1.7 deg (trim codes 0 and 31) with 49 dB of CM loop gain at 1 MHz. A tail at L 1 um no longer copies 25 ib exactly from the 2 um diode, which is the likely cause; no operating point was read
 
-The kept trial ran nine 10 um fingers in the edited extraction. Drawn in twelve 7.5 um fingers (three a segment of its ABBAABBA pattern), the pair read 45.1 deg at ss_hot, and drawn in eight 11.25 um fingers (two a segment, as the 80/1 um pair was drawn) 47.3 deg, so the pair is built with eight fingers. The larger source perimeter of twelve fingers adds capacitance to the tail node, which carries the input common mode that follows the outputs through C1 above about 4 MHz. The extraction also shows 102 fF between the tail net and iba, where the tail's drain strap runs beside its gate strap, so the tail's swing reaches every mirror of the op-amp; it was not separated by a run. The common-mode margin at ss_hot stays above the row of 45 deg but further under the plan's aim of 50 deg.
+The kept trial ran nine 10 um fingers in the edited extraction. Drawn in twelve 7.5 um fingers (three a segment of its ABBAABBA pattern), the pair read 45.1 deg at ss_hot, and drawn in eight 11.25 um fingers (two a segment, as the 80/1 um pair was drawn) 47.3 deg, so the pair is built with eight fingers. The larger source perimeter of twelve fingers adds capacitance to the tail node, the likely cause (not separated by a run); that node carries the input common mode that follows the outputs through C1 above about 4 MHz. The extraction also shows 102 fF between the tail net and iba, where the tail's drain strap runs beside its gate strap, so the tail's swing reaches every mirror of the op-amp; it was not separated by a run. The common-mode margin at ss_hot stays above the row of 45 deg but further under the plan's aim of 50 deg.

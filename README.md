@@ -58,7 +58,7 @@ Each biquad is trimmed to its own f0 and BQ2 then moves two codes at most to cen
 
 ## Open items
 
-Every row that misses stands in signoff/pending with its figure and its reason. No row of the specification misses now; the pending list holds the two parts that the specification names as later work, the DC-offset loop and the second corner range, which are not built. Both margins of BQ1's op-amps were located on the extraction and closed in the op-amp (doc/design_failures.rst, the margins on the drawn op-amps): the common-mode loop lost 15 to 25 deg in the small nodes of its CMFB path, whose drawn wiring doubled their capacitance, and the differential loop at ss_cold lost its margin because the first stage's PMOS cascode sat at the edge of saturation. The passband's shape is held by the project's own passband_peak row (0.33 dB at ss_hot at 0 dB, none at the other corners), with each biquad at its own f0 and BQ2 moved two codes at most. BQ1's first op-amp runs at 36 uA with a 90/1 um pair, which brings IM3 at ss_hot to 55.1 dB and keeps the tail's headroom (doc/design_failures.rst, IM3 at ss_hot against the common-mode margin). Two aims of the plan beyond the rows are missed, and the figures above give them: the common-mode margin stays under 50 deg at ss_hot (47.3 deg, BQ1's first op-amp) and at ff_cold (49.2 deg, BQ1's second), against the row's 45, and the noise at tt stays above 18 nV/rtHz (18.6, the stretch row). `make im3-grid` holds the model to the chain's transients within 3 dB at four tone pairs; its last run, on the circuits of commit 7961d88 before the op-amp and Q changes, read 0.6 dB or less apart at each, and it was not run again.
+Every row that misses stands in signoff/pending with its figure and its reason. No row of the specification misses now; the pending list holds the two parts that the specification names as later work, the DC-offset loop and the second corner range, which are not built. Both margins of BQ1's op-amps were located on the extraction and closed in the op-amp (doc/design_failures.rst, the margins on the drawn op-amps): the common-mode loop lost 15 to 25 deg in the small nodes of its CMFB path, whose drawn wiring doubled their capacitance, and the differential loop at ss_cold lost its margin because the first stage's PMOS cascode sat at the edge of saturation. The passband's shape is held by the project's own passband_peak row (0.33 dB at ss_hot at 0 dB, none at the other corners), with each biquad at its own f0 and BQ2 moved two codes at most. BQ1's first op-amp runs at 36 uA with a 90/1 um pair, which brings IM3 at ss_hot to 55.1 dB and keeps most of the tail's headroom (doc/design_failures.rst, IM3 at ss_hot against the common-mode margin). Two aims of the plan beyond the rows are missed, and the figures above give them: the common-mode margin stays under 50 deg at ss_hot (47.3 deg, BQ1's first op-amp) and at ff_cold (49.2 deg, BQ1's second), against the row's 45, the noise at tt stays above 18 nV/rtHz (18.6, the stretch row), and at ss_hot and 0 dB the passband rises 0.33 dB above its 1 MHz level with BQ2 two codes below its own f0, against the plan's aim of 0.2 dB (the row is 0.5). `make im3-grid` holds the model to the chain's transients within 3 dB at four tone pairs; its last run, on the circuits of commit 7961d88 before the op-amp and Q changes, read 0.6 dB or less apart at each, and it was not run again.
 
 The crossings (`make crossings`) and a 30-sample mismatch run (`make mismatch`), both on commit 677764e, are recorded in doc/design_review.rst: every row is met at each of the four crossings, the output offset at 24 dB is 32.6 mV sigma and 63.9 mV worst (34.5 and 68.6 on commit a34d81a), and IM3 at tt is 66.9 dB worst. The switch on-resistance at ss_cold and the reviews' findings with the runs that cover them are in doc/design_review.rst, and the failures met while the circuits were brought up are in doc/design_failures.rst.
 
