@@ -32,7 +32,7 @@ The capacitor areas are the drawn cap_cmim of each schematic, the block's cells 
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit 677764e (exit 0, bb_bq1 SIGNOFF PASS and pewbaseband SIGNOFF PASS, 143 minutes of CPU time, user and system). It took 30 min 37 s on 8 cores while `make crossings` and `make mismatch` ran beside it on five more cores; alone, the same CPU time took 19 to 22 minutes on commits a34d81a and 47f331c. BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
+Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit 677764e (exit 0, bb_bq1 SIGNOFF PASS and pewbaseband SIGNOFF PASS, 143 minutes of CPU time, user and system). It took 30 min 37 s on 8 cores while `make crossings` and `make mismatch` ran beside it on five more cores. The same run alone on commit 092a142, whose only code change since is the stab bench choosing the worst crossing in one function, repeated every figure (exit 0, both SIGNOFF PASS, 19 min 10 s and 136 minutes of CPU time). BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
