@@ -19,6 +19,13 @@ def main():
         frequency, response = result["frequency"], result["chain"]
         peak = corner.passband_peak(frequency, response)
         print(f"gain {nominal} dB: passband {20 * math.log10(abs(response[0])):.2f} dB, peak {peak:.2f} dB above 1 MHz", flush=True)
+
+        # Fit each biquad's own response
+        for block in ("bq1", "bq2"):
+            f0, q = corner.second_order(frequency, result[block])
+            print(f"gain {nominal} dB: {block.upper()} fitted f0 {f0 / 1e6:.4f} MHz, Q {q:.4f}", flush=True)
+            ngspice.printed(f"q_{block}", q)
+
         ngspice.printed("f3db_mhz", corner.f3db(frequency, response) / 1e6)
         ngspice.printed("passband_peak_db", peak)
         ngspice.printed("atten20_db", corner.attenuation(frequency, response))

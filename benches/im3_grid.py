@@ -8,7 +8,7 @@ import pathlib
 import numpy
 
 from benches import model as bench
-from pewbb import blocks, model, ngspice, raw, spectrum, testbench
+from pewbb import blocks, model, ngspice, raw, spectrum, sweeps, testbench, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CSV = ROOT / "doc" / "im3_grid.csv"
@@ -47,11 +47,7 @@ def write_csv(rows, trim1, trim2):
 
 
 def write_png(rows, checks):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
+    pyplot = sweeps.agg_pyplot()
     figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=80)
     first = numpy.array([row[0] for row in rows]) / 1e6
     product = numpy.array([row[2] for row in rows]) / 1e6
@@ -79,6 +75,8 @@ def transient(folder, starts, pins, name, source):
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
+    sweeps.grid_needs(tools=("ngspice",), folder=CSV.parent)
+    print("im3 grid: ngspice, numpy, matplotlib and doc/ are ready", flush=True)
     clock = bench.start_clock()
     found = bench.measure(folder, clock)
     parts, trim1, trim2 = found["parts"], found["trim1"], found["trim2"]
@@ -105,17 +103,18 @@ def main():
         ngspice.printed(f"chain_im3_{tag}_dbc", measured)
         ngspice.printed(f"error_{tag}_db", predicted - measured)
 
-    # Write the grid
+    # Write the grid, then plot it
     rows = grid(chain)
     write_csv(rows, trim1, trim2)
-    write_png(rows, checks)
     values = [row[3] for row in rows]
     worst = min(rows, key=lambda row: row[3])
     print(f"grid of {len(rows)} pairs: IM3 {min(values):.1f} to {max(values):.1f} dB, worst at "
-          f"{worst[0] / 1e6:.1f} and {worst[1] / 1e6:.1f} MHz", flush=True)
+          f"{worst[0] / 1e6:.1f} and {worst[1] / 1e6:.1f} MHz, written to {CSV.relative_to(ROOT)}", flush=True)
     ngspice.printed("grid_worst_dbc", min(values))
+    write_png(rows, checks)
+    print(f"plot written to {PNG.relative_to(ROOT)}", flush=True)
     print(f"im3 grid done ({bench.elapsed(clock)})", flush=True)
 
 
 if __name__ == "__main__":
-    ngspice.bench("im3_grid", main, blocks.BlockError, model.ModelError, raw.RawError)
+    ngspice.bench("im3_grid", main, blocks.BlockError, model.ModelError, raw.RawError, sweeps.MissingError, trim.TrimError)

@@ -7,7 +7,7 @@ import time
 
 import numpy
 
-from pewbb import blocks, model, ngspice, raw, testbench
+from pewbb import blocks, model, ngspice, raw, testbench, trim
 
 HIGHEST_GAIN = 4
 TARGET = 5e6
@@ -111,16 +111,33 @@ class Parts:
                            self.biquad("bb_bq2", trim2, "bq2"), self.kelvin, self.intercepts, self.output_intercepts)
 
     def codes(self):
-        """BQ1's code nearest its own f0 of 5 MHz, then BQ2's code that centres the model's 0 and 24 dB corners on 5 MHz."""
-        def f0(biquad):
-            frequency = numpy.geomspace(2e6, 12e6, 2000)
-            phase = numpy.unwrap(numpy.angle(biquad.response(frequency)))
-            return float(numpy.interp(math.pi / 2, -phase, frequency))
+        """The codes that the chain's trim picks, found on the model."""
+        step = (self.capacitor[31] - self.capacitor[0]) / 31
+        return trim_codes(lambda code: f0(self.biquad("bb_bq1", code, "bq1", testbench.SOURCE_OHMS)),
+                          lambda code: f0(self.biquad("bb_bq2", code, "bq2")),
+                          lambda gain, trim1, trim2: self.chain(gain, trim1, trim2).f3db(),
+                          self.capacitor[0] / step)
 
-        trim1 = min(range(32), key=lambda code: abs(f0(self.biquad("bb_bq1", code, "bq1", testbench.SOURCE_OHMS)) - TARGET))
-        trim2 = min(range(32), key=lambda code: abs(
-            (self.chain(0, trim1, code).f3db() + self.chain(HIGHEST_GAIN, trim1, code).f3db()) / 2 - TARGET))
-        return trim1, trim2
+
+def f0(biquad):
+    """A biquad's f0, where its phase crosses -90 degrees."""
+    frequency = numpy.geomspace(2e6, 12e6, 2000)
+    phase = numpy.unwrap(numpy.angle(biquad.response(frequency)))
+    return float(numpy.interp(math.pi / 2, -phase, frequency))
+
+
+def trim_codes(bq1_f0, bq2_f0, corner, units=trim.FIXED_UNITS):
+    """trim.chain's result on curves of code: each biquad's f0, and corner(gain, trim1, trim2) the chain's -3 dB corner.
+
+    Each biquad takes the code nearest its own f0 of 5 MHz, then BQ2's code alone moves by at
+    most trim.OFFSETS to centre the corners of 0 and 24 dB on 5 MHz, as trim.find aims them."""
+    def measure(trim1, trim2):
+        return {"bq1": bq1_f0(trim1), "bq2": bq2_f0(trim2), "chain": corner(0, trim1, trim2)}
+
+    def centred(trim1, trim2, lowest_gain):
+        return trim.centred_aim(TARGET, lowest_gain, corner(HIGHEST_GAIN, trim1, trim2))
+
+    return trim.chain(measure, TARGET, aim=centred, units=units)
 
 
 def stage_runs(folder, parts, trim1, trim2, levels):
@@ -191,22 +208,36 @@ def measure(folder, clock):
         label = f"pga at {6 * label[1]} dB" if isinstance(label, tuple) else label
         print(f"{label}: A0 {20 * math.log10(amplifier.a0):.1f} dB, GBW {amplifier.gbw / 1e6:.1f} MHz, "
               f"second pole {amplifier.pole2 / 1e6:.0f} MHz", flush=True)
-    trim1, trim2 = parts.codes()
+    picked = parts.codes()
+    trim1, trim2 = picked["trim1"], picked["trim2"]
     ngspice.printed("trim1_code", trim1)
     ngspice.printed("trim2_code", trim2)
     print(f"op-amps in place ({elapsed(clock)})", flush=True)
 
     # Run each stage's two tones
     stage_runs(folder, parts, trim1, trim2, levels)
-    return {"parts": parts, "trim1": trim1, "trim2": trim2, "starts": starts, "levels": levels, "pga_gains": pga_gains}
+    return {"parts": parts, "trim1": trim1, "trim2": trim2, "picked": picked, "starts": starts, "levels": levels,
+            "pga_gains": pga_gains}
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     clock = start_clock()
     print(f"model at {ngspice.corner()['corner']}", flush=True)
+
+    # Run the chain's trim search ahead of the model's runs, because its 24 dB operating point
+    # is written to the same nodesets_gain4.spice that the model's runs start from
+    print("trim search at 0 dB", flush=True)
+    searched = trim.find(folder, starts=(testbench.nodesets(folder),))
+    ngspice.printed("search_trim1_code", searched["trim1"])
+    ngspice.printed("search_trim2_code", searched["trim2"])
+    print(f"trim search ({elapsed(clock)})", flush=True)
+
     found = measure(folder, clock)
     parts, trim1, trim2, starts, pga_gains = (found[key] for key in ("parts", "trim1", "trim2", "starts", "pga_gains"))
+    picked = found["picked"]
+    print(f"codes: the model picks {trim1} and {trim2} (BQ2 {picked['offset']:+d} from its own f0), "
+          f"the trim search {searched['trim1']} and {searched['trim2']} (BQ2 {searched['offset']:+d})", flush=True)
 
     # Run the chain's noise at those codes
     chain_density = chain_run(folder, starts, HIGHEST_GAIN, trim1, trim2, True)
@@ -251,4 +282,4 @@ def main():
 
 
 if __name__ == "__main__":
-    ngspice.bench("model", main, blocks.BlockError, model.ModelError, raw.RawError)
+    ngspice.bench("model", main, blocks.BlockError, model.ModelError, raw.RawError, trim.TrimError)

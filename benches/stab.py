@@ -10,6 +10,10 @@ import numpy
 from pewbb import ngspice, raw, testbench
 
 PLACES = (("xbq1", "bb_bq1"), ("xpga", "bb_pga"), ("xbq2", "bb_bq2"))
+# Probe BQ2 at 0 dB alone, because the PGA's gain does not reach its loops. BQ1's second op-amp
+# drives the PGA's tap string, whose input resistance follows the gain, so BQ1 is probed at every gain.
+EVERY_GAIN = tuple(range(len(testbench.GAINS_DB)))
+PROBED_GAINS = {"xbq1": EVERY_GAIN, "xpga": EVERY_GAIN, "xbq2": (0,)}
 OUTPUTS = (4, 5)
 TRIM_ENDS = (0, 31)
 # 40 points a decade resolve each crossing to about 1% in frequency and a degree in phase
@@ -215,6 +219,21 @@ def margin(found):
     return worst[0], worst[1]
 
 
+def probed_at(gain, probes):
+    """The probes that a run at one gain index injects on."""
+    return [(place, instance) for place, instance in probes if gain in PROBED_GAINS[place]]
+
+
+def coverage(probes):
+    """Which op-amps are probed at which gains, for the progress line."""
+    groups = []
+    for place, _ in PLACES:
+        count = sum(probed == place for probed, _ in probes)
+        gains = ", ".join(str(testbench.GAINS_DB[gain]) for gain in PROBED_GAINS[place])
+        groups.append(f"{place} ({count} op-amp{'s' * (count != 1)}) at {gains} dB")
+    return "; ".join(groups)
+
+
 def chain_body(gain, trim, path, starts, probes, name):
     """The probed chain at one gain and trim, with its runs.
 
@@ -229,18 +248,19 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     point = ngspice.corner()
     path, probes = probe_cells(folder)
-    print(f"stab at {point['corner']}: {len(probes)} op-amps, {len(testbench.GAINS_DB)} gains, trim codes {TRIM_ENDS}", flush=True)
+    print(f"stab at {point['corner']}: {coverage(probes)}; trim codes {TRIM_ENDS}", flush=True)
     worst = {"diff": 360.0, "cm": 360.0}
     for gain, nominal in enumerate(testbench.GAINS_DB):
         # A new tap moves the PGA's operating point too far for the last nodesets
         starts = testbench.nodesets(folder, gain=gain)
+        chosen = probed_at(gain, probes)
         for trim in TRIM_ENDS:
             name = f"stab_gain{gain}_trim{trim}"
-            body = chain_body(gain, trim, path, starts, probes, name)
+            body = chain_body(gain, trim, path, starts, chosen, name)
             plots = raw.read(testbench.simulate(body, folder, name, minutes=5, again=20)).plots
-            if len(plots) != 2 * len(probes):
-                raise StabilityError(f"{name}: {len(plots)} AC plots, not {2 * len(probes)}")
-            for index, (place, instance) in enumerate(probes):
+            if len(plots) != 2 * len(chosen):
+                raise StabilityError(f"{name}: {len(plots)} AC plots, not {2 * len(chosen)}")
+            for index, (place, instance) in enumerate(chosen):
                 voltage, current = plots[2 * index], plots[2 * index + 1]
                 for mode in MODES:
                     frequency, gain_curve = loop_gain(voltage, current, place, instance, mode)

@@ -215,7 +215,7 @@ The following were not run, or were run only in part:
 - The register went through the stock OpenROAD flow to a routed block with its timing at the slow and fast library corners, but its routed netlist was not extracted or simulated in the chain.
 - Supply power is judged at tt alone, as the specification asks. The other corners' supply current was not measured.
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. Every noise figure is from ``.noise`` with the gain code held, which is exact here because the chain is not clocked while it amplifies.
-- Loop stability is read at the five gains and at trim codes 0 and 31, not at the codes in between.
+- Loop stability is read at trim codes 0 and 31, not at the codes in between. The PGA's and BQ1's op-amps are read at the five gains, and BQ2's at 0 dB alone, because the PGA's gain does not reach BQ2's loops.
 - The crossings of the specified ranges that the four corners leave out (``make crossings``) and the 30-sample mismatch run (``make mismatch``) were run once each on commit 677764e, outside CI. Their results are in ``design_review.rst``. The CI run holds five mismatch samples of IM3 at tt.
 - The model's IM3 grid (``make im3-grid``) was run on the circuits of commit 7961d88 and not on this design.
 - IM3 with interferers other than 10 and 17 MHz comes from the model at tt. Four points of its grid were checked against transistor transients at tt, within 0.6 dB. The grid was not run at the other corners.

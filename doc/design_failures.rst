@@ -438,3 +438,107 @@ With the changes above, ``signoff sim signoff/pewbaseband.toml im3 --corner ss_h
      - Failed: at ff_cold the same op-amp read 0.0 and -1.7 deg (trim codes 0 and 31) with 49 dB of CM loop gain at 1 MHz. A tail at L 1 um no longer copies 25 ib exactly from the 2 um diode, which is the likely cause; no operating point was read
 
 The kept trial ran nine 10 um fingers in the edited extraction. Drawn in twelve 7.5 um fingers (three a segment of its ABBAABBA pattern), the pair read 45.1 deg at ss_hot, and drawn in eight 11.25 um fingers (two a segment, as the 80/1 um pair was drawn) 47.3 deg, so the pair is built with eight fingers. The larger source perimeter of twelve fingers adds capacitance to the tail node, the likely cause (not separated by a run); that node carries the input common mode that follows the outputs through C1 above about 4 MHz. The extraction also shows 102 fF between the tail net and iba, where the tail's drain strap runs beside its gate strap, so the tail's swing reaches every mirror of the op-amp; it was not separated by a run. The common-mode margin at ss_hot stays above the row of 45 deg but further under the plan's aim of 50 deg.
+
+The biquads' Q over the corners
+-------------------------------
+
+With both margins closed, each biquad's Q still moved with the corner: the ac bench's second-order fit (pewbb/corner.py, 0.2 to 6 MHz) reads BQ1 at 0.521, 0.565, 0.530 and 0.500 and BQ2 at 1.327, 1.403, 1.341 and 1.288 at tt, ss_hot, ss_cold and ff_cold, against 0.541 and 1.307. BQ1 spans 12.9% of its Q and BQ2 9.0%, where the project's own rows allow 10% (5% either side), so BQ1 misses at ff_cold and BQ2 at ss_hot.
+
+The cause was located first, with chain AC runs at 0 dB at each corner's trim codes from CI (14 and 13, 2 and 6, 5 and 5, 27 and 23), read by the same fit. They were scratch decks, not kept: BQ1 extracted as in CI, BQ1 from its schematic, and the schematic with one or both of a biquad's op-amps replaced by an ideal one (a differential gain of 10\ :sup:`5` about vcm, analysis only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - BQ1's Q
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Extracted
+     - 0.5208
+     - 0.5648
+     - 0.5298
+     - 0.5002
+   * - Schematic
+     - 0.5162
+     - 0.5583
+     - 0.5257
+     - 0.4964
+   * - First op-amp ideal
+     - 0.4732
+     - 0.4896
+     - 0.4757
+     - 0.4649
+   * - Second op-amp ideal
+     - 0.4715
+     - no operating point
+     - no operating point
+     - 0.4597
+   * - Both ideal
+     - 0.4249
+     - 0.4243
+     - 0.4243
+     - 0.4261
+
+With ideal op-amps BQ1's Q is the same at every corner and code within 0.4%, so the arrays' switches and the passives' corners move nothing, and the whole spread is the op-amps'. They raise Q by 21.5% at tt, 31.6% at ss_hot, 23.9% at ss_cold and 16.5% at ff_cold (schematic), each op-amp about half of it (the second op-amp 11.4, 15.4, 12.1 and 9.1%). In BQ2 the first op-amp carries most of the shift (1.191 with it real and the second ideal at tt, 1.279 the other way round, 1.151 with both ideal). The drawing adds about 1% to BQ1's Q.
+
+One quantity at a time was then moved from tt, with BQ1 extracted and the codes of tt (14 and 13), or 2 and 3 at wcs and 27 and 26 at bcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from tt
+     - BQ1's Q
+     - BQ2's Q
+   * - None
+     - 0.5208
+     - 1.3273
+   * - 85 C
+     - 0.5363 (+3.0%)
+     - 1.3630 (+2.7%)
+   * - 0 C
+     - 0.5139 (-1.3%)
+     - 1.3121 (-1.1%)
+   * - rppd and cap_cmim wcs
+     - 0.5321 (+2.2%)
+     - 1.3341 (+0.5%)
+   * - rppd and cap_cmim bcs
+     - 0.5144 (-1.2%)
+     - 1.3187 (-0.6%)
+   * - ss MOS
+     - 0.5247 (+0.7%)
+     - 1.3356 (+0.6%)
+   * - ff MOS
+     - 0.5160 (-0.9%)
+     - 1.3167 (-0.8%)
+   * - 1.08 V
+     - 0.5267 (+1.1%)
+     - 1.3400 (+1.0%)
+
+The shift follows the op-amps' unity-gain frequency in place, gm of the input pair over Cc, and the temperature moves it most: the pairs run at a fixed current from iref, so their gm falls with the mobility at 85 C, and cap_cmim at wcs raises Cc by the same 10% as the arrays, which the trim takes back only from the filter. The four trials below each acted on that cause, with the runs above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - BQ1's Q (tt / ss_hot / ss_cold / ff_cold)
+     - BQ2's Q
+     - Outcome
+   * - A constant-gm bias for the biquads' four op-amps: an NMOS beta multiplier (4/2 and 16/2 um, rppd 1 by 42 um) with a start-up, mirrored into ib1, ib2, ib4 and ib5 as iref's mirror was
+     - 0.5266 / 0.5660 / 0.5530 / 0.5035
+     - 1.3408 / 1.4066 / 1.3995 / 1.2950
+     - Failed: its current follows 1/(mu R\ :sup:`2`), so at wcs the resistor cancels the mobility (ib1 32.6 uA at ss_hot against 32.0 at tt) and at ss_cold the current falls 27% (23.3 uA); the spread did not narrow
+   * - Ideal sources in place of the biquads' mirrors, scaled as T/R, the law of a weak-inversion core (x1.075 at ss_hot, x0.83 at ss_cold, x1.017 at ff_cold; analysis only)
+     - 0.5208 / 0.5555 / 0.5360 / 0.5027
+     - 1.3273 / 1.3775 / 1.3568 / 1.2932
+     - Failed: BQ1 spans 10.5% and BQ2 6.5%, so BQ1 stays outside the window with any RQ. The shift falls only as the current to the power 0.3 to 0.55. Scaled as T alone (x1.193 at ss_hot) BQ1 read 0.5518, but the chain's corner at 0 dB fell to 4.14 MHz, so some stage lost its operating point (not traced)
+   * - BQ1's Miller capacitance halved, the first op-amp at cc code 1 and the second at code 3 (schematic, and stab on the edited extraction)
+     - code 3 in the second: 0.4955 / 0.5323 / not run / 0.4791; code 1 in the first: 0.4951 / 0.5251 / not run / 0.4809
+     - unchanged
+     - Failed: each halves that op-amp's share and narrows BQ1 to 11.1% and 9.2%, but with both the CM margins fell to 35.8 to 38.7 deg in both op-amps at every corner and the first op-amp's differential margin to 41.9 deg, against the rows of 45 and 55 deg
+   * - BQ2's RQ centred on its spread (strips 6.804 to 6.61 um)
+     - unchanged
+     - 1.2872 / 1.3594 / 1.3010 / 1.2503
+     - Reverted: BQ2 meets its row at every corner, but the chain's corner falls with the lower Q, the trim search moves BQ2 its full two codes at tt and ff_cold, and the ff_cold corner at 24 dB falls from 4.77 to 4.66 MHz against the locked row's 4.6
+
+Neither row is met. The trials show what is left: a bias whose gm holds over the temperature without the R\ :sup:`2` of a strong-inversion core (the T/R law narrows BQ1 by a fifth and BQ2 by a quarter), and a Q correction that follows the trim code, because once gm follows 1/R the remaining shift follows the passives' corner, which the code measures. A split of the trim between C1 and C2 that followed the code alone was weighed and not built, because today's shift follows the temperature and the MOS, which the code does not see: a split sized to take ss_hot's rise out would move BQ1's Q by about -6.5% at the crossing with ff MOS and wcs passives (estimated by hand from the code's law, not simulated).

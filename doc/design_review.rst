@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand through the requirements and the plan, and reported only faults that they could show. A second review of the plan added finding 9, the review of the second step added findings 10 to 18, findings 19 to 21 were found while the start-up row was mended, findings 22 to 26 come from a review of the gain register that replaced the combinational decoder, findings 27 and 28 from the model's integration, and findings 29 to 32 from a measurement of the landed design with BQ1 drawn. The same review's findings 33 to 38 concern the offset loop and the second range; neither is built, so their rows name the runs that those parts will add and say that they are not built yet. The table keeps each finding, the fix in the design, and the test or run that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand through the requirements and the plan, and reported only faults that they could show. A second review of the plan added finding 9, the review of the second step added findings 10 to 18, findings 19 to 21 were found while the start-up row was mended, findings 22 to 26 come from a review of the gain register that replaced the combinational decoder, findings 27 and 28 from the model's integration, and findings 29 to 32 from a measurement of the landed design with BQ1 drawn. The same review's findings 33 to 38 concern the offset loop and the second range. Findings 39 to 42 and 48 come from a measurement of the landed design and findings 43 to 47 from a review of the 2.5 MHz range. The offset loop and the second range are not built, so their rows name the runs that those parts will add and say that they are not built yet. The table keeps each finding, the fix in the design, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,56 @@ A second review worked cases through the measured first cut and the plan to draw
      - Serious
      - The correction enters at BQ1's input, where it scales with the gain as the offsets do; the PGA's own offset is left (about 1 mV at a step from 18 to 24 dB). Not built yet.
      - gain-step row with 10 mV at the input and the worst sample, which the offset loop adds; not built yet.
+   * - 39
+     - The Q over the corners. BQ1's Q reads 0.527, 0.573, 0.536 and 0.505 at tt, ss_hot, ss_cold and ff_cold and BQ2's 1.325, 1.404, 1.337 and 1.286, so the chain droops at tt and ff_cold (-0.98 and -1.51 dB at 4 MHz, against -0.53 and -0.67 for a Butterworth at the same corner) and peaks at ss_hot. The passband peak row sees only the peak. With ideal op-amps BQ1 reads f0 6.31 MHz and Q 0.425 at code 14, so the op-amps shift f0 by -21% and Q by +24%.
+     - Serious
+     - The ac bench fits each biquad's own response and the project's own rows hold each Q within 5% of its nominal. The shift was located in the op-amps' unity-gain frequency, which follows the temperature, the passives' corner and the supply, and not in the arrays' switches (doc/design_failures.rst, the biquads' Q over the corners). Four trials at that cause did not bring BQ1's spread (12.9%) inside the 10% window, so q_bq1 (ff_cold) and q_bq2 (ss_hot) stand in signoff/pending with their best figures.
+     - q_bq1 and q_bq2 rows at every corner and gain (ac bench); the location runs and trials in doc/design_failures.rst.
+   * - 40
+     - The model's trim. The model picked BQ2's code to centre the corners alone, and at tt it picked code 6 where the chain's trim search picks 13, so its noise row, its IM3 grid and its gain split described a detuned chain.
+     - Moderate
+     - The model's code picker runs the product's rule (pewbb/trim.py, each biquad at its own f0, then BQ2 two codes at most from its own to centre the corners of 0 and 24 dB) on the model's curves.
+     - The model bench runs the chain's trim search as well and prints both pairs of codes (search_trim1_code, search_trim2_code beside trim1_code, trim2_code); tests/test_model.py holds the rule.
+   * - 41
+     - ``make im3-grid`` without matplotlib ran its fifteen minutes, failed at the plot and printed no figures.
+     - Moderate
+     - The sweep and its bench check their tools and every import before any run, and doc/im3_grid.csv is written before the plot.
+     - A run of ``make im3-grid`` without matplotlib, which stops at once and names it; tests/test_sweeps.py.
+   * - 42
+     - stab's CPU. The biquads' margins are the same at all five gains at each trim end, and stab ran every op-amp at every gain, about 30 of CI's 136 CPU-minutes.
+     - Moderate
+     - stab probes the PGA and BQ1 at every gain and BQ2 at 0 dB alone, at both trim ends. BQ1 stays at every gain because its second op-amp drives the PGA's tap string, whose input resistance follows the gain (0.1 deg of its CM margin at tt).
+     - CI's CPU time in the README; tests/test_stab.py.
+   * - 43
+     - The Q in the 2.5 MHz range. With every resistor doubled, BQ1's Q falls to about 0.47 and BQ2's to 1.23 at tt, and the chain's corner to about 2.22 MHz, which BQ2's two codes can't bring into 2.3 to 2.7 MHz.
+     - Serious
+     - The two branches of each resistor are unequal, so that the 2.5 MHz values carry their own pre-distortion, set by simulation at tt. Not built yet.
+     - The range's corner and Q rows, which the 2.5 MHz range adds; not built yet.
+   * - 44
+     - Noise in the 2.5 MHz range. BQ1's resistors set about 14.6 of the 21.8 nV/rtHz at ss_hot, so doubling them all gives about 26.3 nV/rtHz there, against 25.
+     - Serious
+     - In BQ1, R1, R3 and Rc scale by the square root of 2, R2 by twice that and RQ as Q needs. Not built yet.
+     - The range's noise row with each block's share printed, which the 2.5 MHz range adds; not built yet.
+   * - 45
+     - Trim codes across the ranges. With R doubled exactly each array needs 8 to 21% more capacitance than its 5 MHz code, and at ff_cold BQ1 needs about 62 units of its 61.
+     - Serious
+     - The 2.5 MHz values aim at the 5 MHz codes, and the arrays' fixed part shrinks to about 27 units with larger units. Not built yet.
+     - Trim codes printed per range and corner, which the 2.5 MHz range adds; not built yet.
+   * - 46
+     - CI's CPU. The range's stab, IM3, ac, noise and bq1 runs would add 80 to 85 CPU-minutes, which with the offset loop puts CI past 2 cores' 120-minute cut-off.
+     - Serious
+     - stab as in finding 42, and in the 2.5 MHz range only the biquads' op-amps; the range's IM3 transients take twice the time step. Not built yet.
+     - CI's CPU time in the README.
+   * - 47
+     - Switch capacitance. At 3% of each branch, BQ1's first summing nodes carry about 600 um of transmission gate, 0.8 to 1.6 pF.
+     - Moderate
+     - The switches take 5 to 10% of each branch, the same fraction everywhere. Not built yet.
+     - stab and the Q rows in both ranges, which the 2.5 MHz range adds; not built yet.
+   * - 48
+     - The offset loop's correction range. The chain's own offset grew to 32.6 mV sigma and 63.9 mV worst at 24 dB, so 10 mV from the LNA plus 4 sigma is about 18 mV at the input, above the planned 16 mV.
+     - Moderate
+     - The correction range is checked at 0 and 24 dB against the measured worst sample. Not built yet.
+     - Residual offset row over the mismatch samples, which the offset loop adds; not built yet.
 
 Switch on-resistance at ss_cold
 -------------------------------

@@ -99,3 +99,29 @@ def passband_peak(frequency, response, low=1e6, high=5e6):
     _level(frequency, level, high)
     inside = (frequency > low) & (frequency <= high)
     return max(0.0, float(numpy.max(level[inside])) - reference)
+
+
+def second_order(frequency, response, low=0.2e6, high=6e6):
+    """f0 and Q of the second-order low-pass that fits a response best between low and high.
+
+    1/H = (1 - (f/f0)^2 + j f/(f0 Q))/K is linear in its three coefficients, so a least-squares
+    solve weighted by |H| fits H's relative error with no start guess. An inverting response is
+    fitted as it is, with a negative K."""
+    frequency, response, _ = _response(frequency, response)
+    inside = (frequency >= low) & (frequency <= high)
+    if numpy.count_nonzero(inside) < 6:
+        raise ValueError(f"fewer than 6 points between {low:g} and {high:g} Hz")
+    frequency, response = frequency[inside], response[inside]
+
+    # Solve Re(1/H) = a - c x^2 and Im(1/H) = b x together, in x = f/high to keep the columns alike
+    omega = frequency / high
+    inverse = 1 / response
+    weight = numpy.abs(response)
+    zeros = numpy.zeros_like(omega)
+    rows = numpy.concatenate([numpy.stack([weight, zeros, -weight * omega ** 2], axis=1),
+                              numpy.stack([zeros, weight * omega, zeros], axis=1)])
+    values = numpy.concatenate([weight * inverse.real, weight * inverse.imag])
+    (a, b, c), *_ = numpy.linalg.lstsq(rows, values, rcond=None)
+    if not a * c > 0 or not a * b > 0:
+        raise ValueError(f"the response does not fit a stable second-order low-pass (coefficients {a:.3g}, {b:.3g}, {c:.3g})")
+    return high * math.sqrt(a / c), math.sqrt(a * c) / abs(b)

@@ -2,9 +2,12 @@
 
 import argparse
 import csv
+import importlib
 import math
+import os
 import pathlib
 import re
+import shutil
 import statistics
 import subprocess
 import sys
@@ -184,8 +187,49 @@ minutes = 60
 """
 
 
+# Check the grid's packages and tools before its first run, because its plot is drawn only
+# after about fifteen minutes of runs
+GRID_TOOLS = ("signoff", "ngspice")
+GRID_PACKAGES = ("numpy",)
+GRID_FOLDER = ROOT / "doc"
+
+
+class MissingError(Exception):
+    pass
+
+
+def agg_pyplot():
+    """matplotlib's pyplot on the Agg backend, which draws without a display."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    return pyplot
+
+
+def grid_needs(tools=GRID_TOOLS, packages=GRID_PACKAGES, folder=GRID_FOLDER):
+    """Raise MissingError naming every tool, package and folder that the IM3 grid lacks."""
+    missing = [f"{tool} is not on the PATH" for tool in tools if shutil.which(tool) is None]
+    for package in packages:
+        try:
+            importlib.import_module(package)
+        except ImportError as error:
+            missing.append(f"the Python package {package} cannot be imported ({error})")
+    try:
+        agg_pyplot()
+    except ImportError as error:
+        missing.append(f"the Python package matplotlib, with its Agg backend, cannot be imported to draw "
+                       f"{folder.name}/im3_grid.png ({error})")
+    if not (folder.is_dir() and os.access(folder, os.W_OK)):
+        missing.append(f"{folder} is not a writable folder")
+    if missing:
+        raise MissingError("the IM3 grid cannot run, because " + ", and ".join(missing))
+
+
 def im3_grid():
     """The model's IM3 grid at tt, written to doc/, and its chain checks."""
+    grid_needs()
     config = generated("pewbaseband", "pewbaseband-im3-grid", "im3-grid", GRID_BENCH)
     lines, code = simulate(config, ["im3_grid"], BUILD / "im3-grid" / "signoff", ["--corner", "tt"], jobs=1)
     results = [f"# make im3-grid: the model's IM3 grid at tt against chain transients, tolerance {GRID_TOLERANCE_DB} dB",
@@ -219,7 +263,11 @@ def main(argv=None):
     if args.samples < 2:
         parser.error("--samples takes 2 or more")
     if args.sweep == "im3-grid":
-        results, failed = im3_grid()
+        try:
+            results, failed = im3_grid()
+        except MissingError as error:
+            print(f"make im3-grid: {error}, so no run was started", file=sys.stderr)
+            return 1
     elif args.sweep == "crossings":
         results, failed = crossings(args.crossing)
     else:

@@ -253,6 +253,11 @@ def chain(measure, target=5e6, start=(START, START), aim=None, units=FIXED_UNITS
     }
 
 
+def centred_aim(target, lowest_gain, highest_gain):
+    """The 0 dB corner to aim at so that the corners of 0 and 24 dB sit evenly about target."""
+    return 2 * target * lowest_gain / (lowest_gain + highest_gain)
+
+
 def find(folder, target=5e6, starts=()):
     """Trim codes of the chain at the corner that signoff set, from chain AC runs at 0 dB.
 
@@ -283,7 +288,7 @@ def find(folder, target=5e6, starts=()):
         path = testbench.simulate(testbench.ac_body(HIGHEST_GAIN, code1, code2, name, includes=top), folder, name)
         result = testbench.responses(raw.read(path))
         highest_gain = corner.f3db(result["frequency"], result["chain"])
-        goal = 2 * target * lowest_gain / (lowest_gain + highest_gain)
+        goal = centred_aim(target, lowest_gain, highest_gain)
         print(f"trim run at 24 dB: corner {highest_gain / 1e6:.4f} MHz against {lowest_gain / 1e6:.4f} MHz at 0 dB, "
               f"so the 0 dB corner aims at {goal / 1e6:.4f} MHz", flush=True)
         return goal

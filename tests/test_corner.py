@@ -137,3 +137,43 @@ def test_passband_peak():
     assert peaked == pytest.approx(exact, abs=0.02)
     with pytest.raises(ValueError):
         corner.passband_peak(FREQUENCY, butterworth4(), low=2e8, high=3e8)
+
+
+@pytest.mark.parametrize("q", [0.541, 1.307])
+@pytest.mark.parametrize("gain", [2, -0.5])
+def test_second_order_fit(q, gain):
+    f0, found = corner.second_order(FREQUENCY, gain * lowpass2(q, f0=4.7e6))
+    print(f"Q {q}, gain {gain}: f0 {f0 / 1e6:.4f} MHz, Q {found:.4f}")
+    assert f0 == pytest.approx(4.7e6, rel=1e-6)
+    assert found == pytest.approx(q, rel=1e-6)
+
+
+def test_second_order_fit_reads_a_doubled_q():
+    low = corner.second_order(FREQUENCY, lowpass2(0.541))[1]
+    high = corner.second_order(FREQUENCY, lowpass2(2 * 0.541))[1]
+    print(f"Q read as {low:.4f} and {high:.4f}")
+    assert high / low == pytest.approx(2, rel=1e-6)
+
+
+def test_second_order_fit_against_a_butterworth_stage():
+    # One stage of the fourth-order Butterworth, with a pole far above it as an op-amp leaves
+    q = 1 / (2 * math.cos(math.radians(22.5)))
+    response = lowpass2(q) / (1 + 1j * FREQUENCY / 400e6)
+    f0, found = corner.second_order(FREQUENCY, response)
+    print(f"f0 {f0 / 1e6:.4f} MHz, Q {found:.4f} against {q:.4f}")
+    assert found == pytest.approx(q, rel=0.02)
+    assert f0 == pytest.approx(F0, rel=0.02)
+
+
+def test_second_order_fit_refuses_bad_responses():
+    print("refusing short, garbled and non-low-pass responses")
+    with pytest.raises(ValueError):
+        corner.second_order(FREQUENCY[:3], lowpass2(0.541)[:3])
+    with pytest.raises(ValueError):
+        corner.second_order(FREQUENCY, numpy.where(FREQUENCY > 1e6, numpy.nan, lowpass2(0.541)))
+    with pytest.raises(ValueError):
+        corner.second_order(FREQUENCY, lowpass2(0.541)[:-1])
+    with pytest.raises(ValueError):
+        corner.second_order(FREQUENCY, highpass1(FREQUENCY, F0))
+    with pytest.raises(ValueError):
+        corner.second_order(FREQUENCY[FREQUENCY > 1e7], lowpass2(0.541)[FREQUENCY > 1e7])

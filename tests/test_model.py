@@ -6,7 +6,8 @@ import shutil
 import numpy
 import pytest
 
-from pewbb import blocks, model
+from benches import model as bench
+from pewbb import blocks, model, trim
 
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
 F0 = 5e6
@@ -185,3 +186,59 @@ def test_stage_circuit_holds_trim_bits_in_order():
     levels = {line.split()[0][1:]: line.split()[-1] for line in text.splitlines() if line.startswith("vtrim")}
     assert levels["trim1_4"] == "{0*vdd}" and levels["trim1_0"] == "{1*vdd}"
     assert not any(line.startswith(("vload", "vreset_n")) for line in text.splitlines())
+
+
+def curve(skew):
+    """An f0 falling as 1/(30 + code), skew times 5 MHz at code 13."""
+    return lambda code: skew * F0 * 43 / (30 + code)
+
+
+def corners(skew1, skew2, droop, lift=1.0):
+    """A chain corner at the biquads' mean f0 times lift, droop times that at 24 dB."""
+    def corner(gain, trim1, trim2):
+        return lift * math.sqrt(curve(skew1)(trim1) * curve(skew2)(trim2)) * (droop if gain else 1.0)
+    return corner
+
+
+def nearest(values, target=F0):
+    return min(range(32), key=lambda code: abs(values(code) - target))
+
+
+@pytest.mark.parametrize("droop, offset", [(0.7, -trim.OFFSETS), (1.4, trim.OFFSETS)])
+def test_picker_moves_bq2_at_most_offsets(droop, offset):
+    print(f"24 dB corner {droop} times the 0 dB one: BQ2 stops {offset:+d} codes from its own f0")
+    corner = corners(1.0, 1.0, droop)
+    picked = bench.trim_codes(curve(1.0), curve(1.0), corner)
+    own = nearest(curve(1.0))
+
+    # Centring the mean corner over all 32 codes would move BQ2 further
+    free = min(range(32), key=lambda code: abs((corner(0, own, code) + corner(bench.HIGHEST_GAIN, own, code)) / 2 - F0))
+    assert abs(free - own) > trim.OFFSETS
+    assert (picked["trim1"], picked["own2"]) == (own, own)
+    assert picked["trim2"] == own + offset and picked["offset"] == offset
+
+
+@pytest.mark.parametrize("skew1, skew2", [(1.12, 0.9), (0.9, 1.12)])
+def test_picker_trims_each_biquad_by_its_own_f0(skew1, skew2):
+    print(f"BQ1 skewed by {skew1} and BQ2 by {skew2}")
+    corner = corners(skew1, skew2, 0.97)
+    picked = bench.trim_codes(curve(skew1), curve(skew2), corner)
+    own1, own2 = nearest(curve(skew1)), nearest(curve(skew2))
+    assert own1 != own2
+    assert (picked["trim1"], picked["own1"], picked["own2"]) == (own1, own1, own2)
+
+    # BQ2's code is the one within reach whose 0 dB corner lies nearest the centring aim
+    lowest, highest = corner(0, own1, own2), corner(bench.HIGHEST_GAIN, own1, own2)
+    goal = 2 * F0 * lowest / (lowest + highest)
+    reach = range(own2 - trim.OFFSETS, own2 + trim.OFFSETS + 1)
+    assert picked["aim"] == pytest.approx(goal)
+    assert picked["trim2"] == min(reach, key=lambda code: abs(corner(0, own1, code) - goal))
+
+
+def test_picker_keeps_a_centred_bq2():
+    print("a 0 dB corner already on the centring aim keeps BQ2 at its own code")
+    droop = 0.9
+    corner = corners(1.0, 1.0, droop, lift=2 / (1 + droop))
+    picked = bench.trim_codes(curve(1.0), curve(1.0), corner)
+    assert picked["aim"] == pytest.approx(corner(0, 13, 13))
+    assert (picked["trim1"], picked["trim2"], picked["offset"]) == (13, 13, 0)

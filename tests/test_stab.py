@@ -91,6 +91,30 @@ def test_chain_input_is_quiet(tmp_path):
     assert " ac" not in sources[0].lower()
 
 
+# The chain's op-amps as probe_cells() lists them
+PROBES = [("xbq1", "x1"), ("xbq1", "x2"), ("xpga", "x1"), ("xbq2", "x1"), ("xbq2", "x2")]
+
+
+def test_bq2_probed_at_0_db_alone():
+    print("choosing the probes of each gain")
+    assert stab.probed_at(0, PROBES) == PROBES
+    for gain in range(1, len(stab.testbench.GAINS_DB)):
+        assert stab.probed_at(gain, PROBES) == PROBES[:3]
+    print(stab.coverage(PROBES))
+    assert stab.coverage(PROBES) == ("xbq1 (2 op-amps) at 0, 6, 12, 18, 24 dB; xpga (1 op-amp) at 0, 6, 12, 18, 24 dB; "
+                                     "xbq2 (2 op-amps) at 0 dB")
+
+
+def test_plot_count_follows_probes():
+    print("counting the AC analyses and writes of each gain's run")
+    for gain, expected in enumerate((10, 6, 6, 6, 6)):
+        lines = stab.control(stab.probed_at(gain, PROBES), "run").split("\n")
+        assert sum(line.startswith("ac dec") for line in lines) == expected
+        assert sum(line.startswith("write run.raw") for line in lines) == expected
+        injected = {line.split(".")[2] for line in lines if line.startswith("alter") and line.endswith("= 1")}
+        assert injected == ({"xbq1", "xpga"} if gain else {"xbq1", "xpga", "xbq2"})
+
+
 # An ideal differential loop: gain 100 from the feedback nodes, 1 kOhm out, a divider of 0.5 back
 # to the input, so the loop gain at low frequency is 100 * 0.5 * 20k / 21k = 47.62
 LOOP = """.subckt ideal_loop sp sn

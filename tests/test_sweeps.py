@@ -1,6 +1,7 @@
 """Sweep summary tests"""
 
 import math
+import sys
 import tomllib
 
 import pytest
@@ -57,3 +58,29 @@ def test_generated_tables_read_back():
     rows = tomllib.loads(sweeps.mismatch_tables(7))["spec"]
     assert [row["figure"] for row in rows] == ["offset.offset_mv", "offset.out_cm_mv"]
     assert all(row["samples"] == 7 and row["stretch"] for row in rows)
+
+
+def test_grid_needs_name_what_is_missing(monkeypatch, tmp_path):
+    print("checking the IM3 grid's packages and tools with matplotlib and a tool taken away")
+    monkeypatch.setitem(sys.modules, "matplotlib", None)
+    with pytest.raises(sweeps.MissingError) as caught:
+        sweeps.grid_needs(tools=("sh", "pewbb-absent-tool"), packages=("json",), folder=tmp_path)
+    message = str(caught.value)
+    assert "matplotlib" in message and "pewbb-absent-tool is not on the PATH" in message
+    assert "json" not in message and "sh is" not in message
+    with pytest.raises(sweeps.MissingError, match="not a writable folder"):
+        sweeps.grid_needs(tools=(), packages=(), folder=tmp_path / "absent")
+
+
+def test_im3_grid_stops_before_any_run(monkeypatch, tmp_path, capsys):
+    print("running make im3-grid's sweep without matplotlib")
+    monkeypatch.setitem(sys.modules, "matplotlib", None)
+    monkeypatch.setattr(sweeps, "BUILD", tmp_path)
+
+    def refused(*args, **kwargs):
+        raise AssertionError("the sweep started a run")
+
+    monkeypatch.setattr(sweeps, "simulate", refused)
+    assert sweeps.main(["im3-grid"]) == 1
+    assert "matplotlib" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())

@@ -98,7 +98,11 @@ Three make targets run longer sweeps. Each writes a configuration under build/ t
 
 `make mismatch` runs the offset and im3 benches over 30 fixed-seed mismatch samples at tt and writes the mean, sigma and worst value of each figure to build/mismatch/results.txt. The offset bench solves the chain's operating point at 24 dB with the input at its common mode, and prints the differential output (offset_mv) and the output common mode from vdd/2 (out_cm_mv), both in mV. `make mismatch SAMPLES=2` is a short trial.
 
-`make im3-grid` runs the model at tt over 405 pairs of 160 mV tones above the band whose product 2·f1 - f2 falls at 1 to 4 MHz, writes doc/im3_grid.csv and doc/im3_grid.png, and checks four pairs against chain transients at tt within 3 dB (doc/model.rst).
+`make im3-grid` runs the model at tt over 405 pairs of 160 mV tones above the band whose product 2·f1 - f2 falls at 1 to 4 MHz, writes doc/im3_grid.csv and then doc/im3_grid.png, and checks four pairs against chain transients at tt within 3 dB (doc/model.rst). It checks its tools and Python packages before any run and stops at once when one is missing.
+
+`make plots` and `make im3-grid` draw with matplotlib, which CI does not install. Install it from PyPI before you run them:
+
+    python3 -m pip install matplotlib
 
 ## Datasheet
 
