@@ -75,13 +75,13 @@ The trim codes are static. Each biquad's capacitors are 30 fixed units plus a 5-
 Performance
 -----------
 
-Every figure in the tables below comes from ``signoff run`` on each configuration in signoff/, run by ``.ci/run`` in a fresh clone of commit 677764e, and the tables are written from signoff's values by ``make figures``. Each value is the worst over every gain, trim end, op-amp and mismatch sample that its row covers, and each corner is taken after the trim search at that corner. A row that names fewer corners (supply power, the function at tt alone, the mismatch row and the register's rows) is judged where it names. The source column says which netlist was simulated: BQ1 is its merged extraction in every chain bench, and the PGA, BQ2, bb_bias and the register are their schematics, or their synthesised netlist, with estimated wire loads. The model's row compares the model with the chain's ``.noise`` at the model's own trim codes. Stretch rows gate nothing.
+Every figure in the tables below comes from ``signoff run`` on each configuration in signoff/, run by ``.ci/run`` in a fresh clone of commit 8611033, and the tables are written from signoff's values by ``make figures``. Each value is the worst over every gain, trim end, op-amp and mismatch sample that its row covers, and each corner is taken after the trim search at that corner. A row that names fewer corners (supply power, the function at tt alone, the mismatch row and the register's rows) is judged where it names. The source column says which netlist was simulated: BQ1 is its merged extraction in every chain bench, and the PGA, BQ2, bb_bias and the register are their schematics, or their synthesised netlist, with estimated wire loads. The model's row compares the model with the chain's ``.noise`` at the model's own trim codes. Stretch rows gate nothing.
 
 The corners are typical (tt, 1.2 V, 27 C), slow and hot (ss_hot: ss MOS, 1.08 V, 85 C, rppd and cap_cmim at wcs), slow and cold (ss_cold: as ss_hot at 0 C) and fast and cold (ff_cold: ff MOS, 1.32 V, 0 C, rppd and cap_cmim at bcs).
 
 .. include:: figures_pewbaseband.rst
 
-Every row is met at every corner, and both configurations read SIGNOFF PASS. The passband_peak row is the project's own: it holds the largest gain from 1 to 5 MHz above the 1 MHz gain to 0.5 dB at every gain, so that the corner row cannot be met by detuning a biquad while the passband peaks. Its worst value is 0.33 dB at ss_hot and 0 dB, and at the other corners the passband does not rise above its 1 MHz level. A fit of the ac runs of commit a34d81a, before BQ1's first op-amp took 36 uA, read BQ1's Q at 0.580 and BQ2's at 1.404 at ss_hot and 0.533 and 1.325 at tt (0.541 and 1.307 designed); the fit was not repeated. The lowest margins are in BQ1's op-amps on the extraction: 47.3 deg common mode in the first op-amp at ss_hot and 49.2 deg in the second at ff_cold, both at 45 or more; the differential margins are 67 deg or more everywhere. The stretch rows are missed at ss_hot (IM3 55.1 dB against 60) and for the noise at tt, ss_hot and ss_cold (18.6 nV/rtHz at tt against 18). How the two margins were located and closed, and what each trial did, is in ``design_failures.rst``.
+Every row of the specification is met at every corner. bb_bq1 reads SIGNOFF PASS and pewbaseband SIGNOFF OPEN, because two rows of the project's own miss and stand in signoff/pending: each biquad's Q, fitted by the ac bench to the biquad's own response from 0.2 to 6 MHz at every gain, must lie within 5% of its nominal. BQ1 reads 0.500 at ff_cold against 0.514 and BQ2 1.403 at ss_hot against 1.372, so at ff_cold the passband droops and at ss_hot it peaks. With ideal op-amps both Qs hold at every corner within 0.4%, so the spread comes from the op-amps' unity-gain frequency in place, which falls with the temperature, with cap_cmim at wcs and at the low supply. The passband_peak row is the project's own: it holds the largest gain from 1 to 5 MHz above the 1 MHz gain to 0.5 dB at every gain, so that the corner row cannot be met by detuning a biquad while the passband peaks. Its worst value is 0.33 dB at ss_hot and 0 dB, and at the other corners the passband does not rise above its 1 MHz level. The lowest margins are in BQ1's op-amps on the extraction: 47.3 deg common mode in the first op-amp at ss_hot and 49.2 deg in the second at ff_cold, both at 45 or more; the differential margins are 67 deg or more everywhere. The stretch rows are missed at ss_hot (IM3 55.1 dB against 60) and for the noise at tt, ss_hot and ss_cold (18.6 nV/rtHz at tt against 18). How the two margins were located and closed, how the Q spread was located, and what each trial did, is in ``design_failures.rst``.
 
 The register's rows are figures of its own runs: ctrl_sim runs the self-checking testbench on the RTL and on the synthesised netlist (fails and unknown outputs after reset), and ctrl_flow runs the stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners with a 5% derate, with setup slack at slow and hold slack at fast.
 
@@ -92,7 +92,7 @@ The drawn BQ1 has its own configuration. Its row is BQ1's own f0 after its trim 
 Trim codes
 ----------
 
-The ac bench's trim search (pewbb/trim.py, in 3 to 5 AC runs at 0 dB and one at 24 dB) found these codes in the CI run on commit 677764e. Each biquad is trimmed to its own f0 at 0 dB, and BQ2's code then moves two codes at most from its own to centre the chain's corners at 0 and 24 dB on 5 MHz. The model picks its own codes from its resistor and capacitor values. BQ1's are one to two codes from the transistors', but BQ2's sit 1 to 7 codes away (6 against 13 at tt, 0 against 5 at ss_cold); the cause was not looked into in this run.
+The ac bench's trim search (pewbb/trim.py, in 3 to 5 AC runs at 0 dB and one at 24 dB) found these codes in the CI run on commit 8611033. Each biquad is trimmed to its own f0 at 0 dB, and BQ2's code then moves two codes at most from its own to centre the chain's corners at 0 and 24 dB on 5 MHz. The model applies the same rule to its own resistor and capacitor values, and its bench prints its codes beside the trim search's.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +108,7 @@ The ac bench's trim search (pewbb/trim.py, in 3 to 5 AC runs at 0 dB and one at 
      - 13, 0
      - 4.97
      - 5.03
-     - 15, 6
+     - 15, 11
    * - ss_hot
      - 2
      - 6, +2
@@ -120,13 +120,13 @@ The ac bench's trim search (pewbb/trim.py, in 3 to 5 AC runs at 0 dB and one at 
      - 5, -1
      - 5.03
      - 5.07
-     - 7, 0
+     - 7, 4
    * - ff_cold
      - 27
      - 23, -2
      - 4.99
      - 5.15
-     - 29, 18
+     - 29, 23
 
 BQ1 keeps two codes at the low end of its range at ss_hot and four at the top at ff_cold, and BQ2 keeps six at the low end and eight at the top. Parts beyond these corners (the crossings in ``design_review.rst``) may need the ends of the range.
 
@@ -160,12 +160,12 @@ Model and gain split
 
 A Python model of the chain (``model.rst``) takes its op-amps' gain, bandwidth and noise, the resistors, the capacitor arrays and each stage's intercept from block simulations at the corner under test, and predicts the input noise, the corner and the IM3. Its input noise at 1 MHz and 24 dB is held to the transistors' within 1.5 dB at every corner (the model_noise row above). Its corner and IM3 are printed beside the transistors' without a limit.
 
-The gain is split as G1 = 2 (+6 dB) in BQ1 and G2 = 0.5 in BQ2. The model's search for the best spurious-free dynamic range finds G1 between 0.79 and 1.26 over the corners at 24 dB, and between 0.31 and 0.40 at 0 dB, but at 24 dB it gains at most 0.5 dB over the design's G1 (the model bench in the CI run named above). At G1 = 1 the model's input noise at 24 dB was 29.8 nV/rtHz at tt and 35.1 at ss_hot, above the limit of 25, in the earlier run of ``model.rst``, which was not repeated on this design. The transistors therefore keep G1 = 2, which holds the noise row at every corner.
+The gain is split as G1 = 2 (+6 dB) in BQ1 and G2 = 0.5 in BQ2. The model's search for the best spurious-free dynamic range finds G1 between 0.79 and 1.00 over the corners at 24 dB, and 0.31 at 0 dB, but at 24 dB it gains at most 0.5 dB over the design's G1 (the model bench in the CI run named above). At G1 = 1 the model's input noise at 24 dB is 31.5 nV/rtHz at tt and 36.9 at ss_hot in the same run, above the limit of 25. The transistors therefore keep G1 = 2, which holds the noise row at every corner.
 
 .. figure:: im3_grid.png
    :width: 90%
 
-   The model's IM3 at 0 dB at tt over pairs of 160 mV tones whose product 2·f1 - f2 falls at 1 to 4 MHz (``make im3-grid``). The red points are chain transients at tt at the model's trim codes, and the model reads within 0.6 dB of them at 6 and 9, 10 and 17, 14 and 25, and 20 and 37 MHz. The grid is worst (58.5 dB) at 6 and 8 MHz, where BQ1 rejects the tones least. The grid and its checks were run with the circuits of commit 7961d88, before the op-amp and Q changes of commit a34d81a, and were not run again.
+   The model's IM3 at 0 dB at tt over pairs of 160 mV tones whose product 2·f1 - f2 falls at 1 to 4 MHz (``make im3-grid``). The red points are chain transients at tt at the model's trim codes, and the model reads within 0.12 dB of them at 6 and 9, 10 and 17, 14 and 25, and 20 and 37 MHz. The grid is worst (62.5 dB) where BQ1 rejects the tones least. The grid and its checks were run on commit 81e95f5 with the model trimmed by the product's rule (codes 15 and 11).
 
 Area
 ----
@@ -216,7 +216,8 @@ The following were not run, or were run only in part:
 - Supply power is judged at tt alone, as the specification asks. The other corners' supply current was not measured.
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. Every noise figure is from ``.noise`` with the gain code held, which is exact here because the chain is not clocked while it amplifies.
 - Loop stability is read at trim codes 0 and 31, not at the codes in between. The PGA's and BQ1's op-amps are read at the five gains, and BQ2's at 0 dB alone, because the PGA's gain does not reach BQ2's loops.
-- The crossings of the specified ranges that the four corners leave out (``make crossings``) and the 30-sample mismatch run (``make mismatch``) were run once each on commit 677764e, outside CI. Their results are in ``design_review.rst``. The CI run holds five mismatch samples of IM3 at tt.
-- The model's IM3 grid (``make im3-grid``) was run on the circuits of commit 7961d88 and not on this design.
-- IM3 with interferers other than 10 and 17 MHz comes from the model at tt. Four points of its grid were checked against transistor transients at tt, within 0.6 dB. The grid was not run at the other corners.
+- The crossings of the specified ranges that the four corners leave out (``make crossings``) were run on commit 8611033 and the 30-sample mismatch run (``make mismatch``) on commit 677764e, whose circuits are the same, both outside CI. Their results are in ``design_review.rst``. At the crossings every locked row is met, and BQ1's Q misses its row of the project's own at ff, 1.2 V and wcs passives (0.5139 against 0.514, schematic BQ1). The CI run holds five mismatch samples of IM3 at tt.
+- The model's IM3 grid (``make im3-grid``) was run once on commit 81e95f5, outside CI.
+- IM3 with interferers other than 10 and 17 MHz comes from the model at tt. Four points of its grid were checked against transistor transients at tt, within 0.12 dB. The grid was not run at the other corners.
 - A DC-offset correction loop and a second corner range are later work, and were not built.
+- The cause of the Q spread was located at the four corners and with one quantity at a time moved from tt, not at the crossings.

@@ -480,7 +480,7 @@ The cause was located first, with chain AC runs at 0 dB at each corner's trim co
      - 0.4243
      - 0.4261
 
-With ideal op-amps BQ1's Q is the same at every corner and code within 0.4%, so the arrays' switches and the passives' corners move nothing, and the whole spread is the op-amps'. They raise Q by 21.5% at tt, 31.6% at ss_hot, 23.9% at ss_cold and 16.5% at ff_cold (schematic), each op-amp about half of it (the second op-amp 11.4, 15.4, 12.1 and 9.1%). In BQ2 the first op-amp carries most of the shift (1.191 with it real and the second ideal at tt, 1.279 the other way round, 1.151 with both ideal). The drawing adds about 1% to BQ1's Q.
+With ideal op-amps BQ1's Q is the same at every corner and code within 0.4%, so the arrays' switches and the passives' corners move nothing, and the whole spread is the op-amps'. They raise Q by 21.5% at tt, 31.6% at ss_hot, 23.9% at ss_cold and 16.5% at ff_cold (schematic), each op-amp about half of it (the second op-amp 11.4, 15.4, 12.1 and 9.1%). In BQ2 the first op-amp carries most of the shift (1.279 with it real and the second ideal at tt, 1.191 the other way round, 1.151 with both ideal). The drawing adds about 1% to BQ1's Q.
 
 One quantity at a time was then moved from tt, with BQ1 extracted and the codes of tt (14 and 13), or 2 and 3 at wcs and 27 and 26 at bcs.
 

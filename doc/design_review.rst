@@ -314,7 +314,7 @@ Each trim bit's resistance scales with its capacitance, so every bit has the sam
 Crossings
 ---------
 
-``make crossings`` ran once on commit 677764e (1616 s on 2 jobs, beside other runs), with every block from its schematic (``--schematic``) and BQ1's bench with its extraction; build/crossings/results.txt holds every figure. The table gives the worst value of each figure. Every row is met at every crossing. The run on commit a34d81a, before BQ1's first op-amp took 36 uA, was met at every crossing too, and the run on commit 2102b11 had missed the differential margin at ss, 1.08 V and 0 C (54.3 deg); both are superseded.
+``make crossings`` ran on commit 8611033 (744 s on 2 jobs, 24 min of CPU), with every block from its schematic (``--schematic``) and BQ1's bench with its extraction; build/crossings/results.txt holds every figure. The table gives the worst value of each figure. Every locked row is met at every crossing, and every figure of the locked rows repeats the run on commit 677764e, whose circuits are the same. The Q rows of the project's own are judged there too: BQ2's is met at every crossing, and BQ1's misses at ff, 1.2 V and wcs passives by 0.0002 (0.5139 against 0.514, schematic BQ1, whose Q reads about 1% under the extraction's). The target therefore exits with a failure after writing its results, as the q_bq1 row in signoff/pending leads one to expect. The run on commit a34d81a, before BQ1's first op-amp took 36 uA, was met at every crossing too, and the run on commit 2102b11 had missed the differential margin at ss, 1.08 V and 0 C (54.3 deg); both are superseded.
 
 .. list-table::
    :header-rows: 1
@@ -327,6 +327,8 @@ Crossings
      - Start-up CM error (mV)
      - Switch Ron (Ohm)
      - bq1 f0 (MHz)
+     - BQ1's Q
+     - BQ2's Q
    * - ss, 1.08 V, 0 C, typical passives
      - 4.75 to 5.24
      - 0
@@ -335,6 +337,8 @@ Crossings
      - 1.4
      - 1730
      - 5.03
+     - 0.516 to 0.517
+     - 1.328
    * - ff, 1.08 V, 85 C
      - 4.84 to 5.22
      - 0
@@ -343,6 +347,8 @@ Crossings
      - 7.0
      - 570
      - 5.01
+     - 0.532 to 0.534
+     - 1.362
    * - ss, 1.2 V, res and cap bcs
      - 4.84 to 5.15
      - 0
@@ -351,6 +357,8 @@ Crossings
      - 3.0
      - 917
      - 4.99
+     - 0.514 to 0.516
+     - 1.325
    * - ff, 1.2 V, res and cap wcs
      - 4.75 to 5.16
      - 0
@@ -359,6 +367,8 @@ Crossings
      - 5.7
      - 426
      - 4.99
+     - 0.514 to 0.515, missed
+     - 1.322
 
 The attenuation at 20 MHz is 44.5 dB or more at every crossing. The margins of this table are from the schematic BQ1; the locked corners' figures on the extraction are in the README.
 

@@ -50,14 +50,14 @@ Every figure is simulated at the bench's corner through the header and netlist t
    * - Intercepts
      - A 2 us two-tone transient of each stage at 0 dB (BQ1 loaded by the PGA, the PGA loaded by BQ2, BQ2 by the ADC load), with tones at 10 and 17 MHz at its input, read over the last 1 us, and a second one with tones at 16 and 29 MHz. Each tone has the amplitude that a 160 mV tone at the chain's input reaches at that stage through the stages ahead, in the model at this corner. The first microsecond lets BQ2's own ringing at 5 MHz die away.
    * - Trim codes
-     - The model's own choice: BQ1's code puts BQ1's f0 nearest 5 MHz, and BQ2's code centres the model's corners at 0 and 24 dB on 5 MHz.
+     - The product's rule (pewbb/trim.py) run on the model's curves: each biquad takes the code nearest its own f0 of 5 MHz, then BQ2's code alone moves two codes at most to centre the model's corners at 0 and 24 dB on 5 MHz.
 
-The bench then runs the chain's .noise at 1 MHz and 24 dB at the model's codes and prints noise_err_db, the absolute difference from the model, which the model_noise row holds to 1.5 dB. It also prints the model's f3db_mhz and im3_dbc at 0 dB and the search's results, which no row judges.
+The bench also runs the chain's own trim search and prints its codes (search_trim1_code, search_trim2_code) beside the model's (trim1_code, trim2_code), unjudged. It then runs the chain's .noise at 1 MHz and 24 dB at the model's codes and prints noise_err_db, the absolute difference from the model, which the model_noise row holds to 1.5 dB. It also prints the model's f3db_mhz and im3_dbc at 0 dB and the search's results, which no row judges.
 
 Figures
 -------
 
-The table gives the model bench at each corner from the CI run on commit 677764e (``signoff run signoff/pewbaseband.toml`` in ``.ci/run``, BQ1 from its merged extraction, the other blocks from their schematics), with the bench's own CPU time, beside the transistor figures of the same run (ac, noise and im3 benches, at the trim search's codes). The model's codes for BQ1 differ from the trim search's by one or two codes, because the model reads neither wire loads nor BQ1's extracted capacitance. Its codes for BQ2 differ by 1 to 7 (6 against 13 at tt, 0 against 5 at ss_cold), which was not looked into in that run.
+The table gives the model bench at each corner from the CI run on commit 8611033 (``signoff run signoff/pewbaseband.toml`` in ``.ci/run``, BQ1 from its merged extraction, the other blocks from their schematics), with the bench's own CPU time, beside the transistor figures of the same run (ac, noise and im3 benches, at the trim search's codes). The model's codes follow the trim search's rule. Its BQ1 sits one or two codes above the trim search's, because the model reads neither wire loads nor BQ1's extracted capacitance, and its BQ2 sits within two codes of the search's. Its corners read 0.1 MHz below the chain's at 0 and 24 dB, so its BQ2 moves further from its own f0 than the chain's does (two codes at tt, none in the chain).
 
 .. list-table::
    :header-rows: 1
@@ -69,10 +69,15 @@ The table gives the model bench at each corner from the CI run on commit 677764e
      - ss_cold
      - ff_cold
    * - Model trim codes
-     - 15, 6
+     - 15, 11
      - 4, 5
-     - 7, 0
-     - 29, 18
+     - 7, 4
+     - 29, 23
+   * - Trim search's codes, in the same bench
+     - 14, 13
+     - 2, 6
+     - 5, 5
+     - 27, 23
    * - Model input noise (nV/rtHz)
      - 18.48
      - 21.66
@@ -89,10 +94,10 @@ The table gives the model bench at each corner from the CI run on commit 677764e
      - 0.11
      - 0.04
    * - Model f3db at 0 dB, 24 dB (MHz)
-     - 5.29, 4.70
+     - 5.07, 4.69
      - 5.22, 4.75
-     - 5.36, 4.63
-     - 4.86, 4.54
+     - 5.12, 4.64
+     - 4.74, 4.51
    * - Transistors, ac bench over five gains (MHz)
      - 4.81 to 5.16
      - 4.87 to 5.38
@@ -108,18 +113,20 @@ The table gives the model bench at each corner from the CI run on commit 677764e
      - 55.1
      - 61.2
      - 76.1
-   * - Bench CPU time (s)
-     - 387
-     - 386
-     - 407
-     - 342
+   * - Bench CPU time (s), with the trim search
+     - 379
+     - 382
+     - 413
+     - 343
 
-The figures of this paragraph are from the CI run on commit 7961d88, before the op-amp and Q changes of a34d81a, and were not measured again. The PGA's gain agrees with the simulation within 0.01 dB at 0 and 24 dB, and its step error from the tap string is -0.10 dB at 24 dB at tt. At tt BQ1's first op-amp reads A0 66.6 dB and 188 MHz in place, its second op-amp 65.8 dB and 62 MHz, and BQ2's 69.6 dB, 98 MHz and 73.6 dB, 125 MHz. BQ1's first op-amp gives 11.0 of the 17.7 nV/rtHz at tt, and BQ1's four resistors give 12.2 together. The model's IM3 at 0 dB reads 0.6 to 1.2 dB above the im3 bench's, which runs at the trim search's codes. At tt the chain reads 65.1 dB at the model's own codes (``make im3-grid``, below), 0.1 dB from the model, so the 0.6 dB there comes from the codes. The other corners were not run at the model's codes.
+The model's IM3 at 0 dB reads 0.6 to 1.5 dB above the im3 bench's, which runs at the trim search's codes. At tt the chain reads 68.50 dB at the model's own codes (``make im3-grid`` on commit 81e95f5, below), 0.03 dB from the model, so the 0.6 dB there comes from the codes. The other corners were not run at the model's codes.
+
+The figures of this paragraph are from the CI run on commit 7961d88, before the op-amp and Q changes of a34d81a, and were not measured again. The PGA's gain agrees with the simulation within 0.01 dB at 0 and 24 dB, and its step error from the tap string is -0.10 dB at 24 dB at tt. At tt BQ1's first op-amp reads A0 66.6 dB and 188 MHz in place, its second op-amp 65.8 dB and 62 MHz, and BQ2's 69.6 dB, 98 MHz and 73.6 dB, 125 MHz. BQ1's first op-amp gives 11.0 of the 17.7 nV/rtHz at tt, and BQ1's four resistors give 12.2 together.
 
 Gain split
 ----------
 
-The transistors use G1 = 2 (+6 dB) and G2 = 0.5. The search does not agree, and the split is kept for the noise row. The figures are from the CI run on commit 677764e.
+The transistors use G1 = 2 (+6 dB) and G2 = 0.5. The search does not agree, and the split is kept for the noise row. The figures are from the CI run on commit 8611033, with the model at the codes that the product's rule picks.
 
 .. list-table::
    :header-rows: 1
@@ -131,34 +138,34 @@ The transistors use G1 = 2 (+6 dB) and G2 = 0.5. The search does not agree, and 
      - ss_cold
      - ff_cold
    * - Best G1 at 24 dB
-     - 1.26
+     - 1.00
      - 0.79
      - 1.00
-     - 1.26
+     - 1.00
    * - Its SFDR, and at G1 = 2 (dB)
-     - 66.1, 65.9
+     - 66.3, 65.9
      - 61.4, 60.9
-     - 64.0, 63.7
-     - 69.0, 68.7
+     - 64.2, 63.7
+     - 69.2, 68.8
    * - Best G1 at 0 dB
-     - 0.40
      - 0.31
-     - 0.40
-     - 0.40
+     - 0.31
+     - 0.31
+     - 0.31
    * - Its SFDR, and at G1 = 2 (dB)
-     - 69.4, 66.0
+     - 69.6, 66.0
      - 64.8, 61.2
-     - 67.5, 64.1
-     - 72.9, 69.3
+     - 67.7, 64.1
+     - 73.1, 69.3
 
-At 24 dB the SFDR is flat, and G1 = 2 lies within 0.5 dB of the best at every corner. The noise figures at G1 = 1 that follow are from the run on commit 7961d88. A lower G1 lowers BQ1's swing and its IM3, but the PGA's and BQ2's noise then weigh more at the input, and the model's input noise at 24 dB rises from 17.3 nV/rtHz at G1 = 2 to 29.8 at G1 = 1 (tt) and from 20.4 to 35.1 (ss_hot), above the specification's 25 nV/rtHz. G1 = 2 keeps the noise row at every corner with margin (18.6 nV/rtHz at tt and 21.8 at ss_hot in the chain on 677764e), and it costs at most 0.5 dB of SFDR at 24 dB. At 0 dB the SFDR is set by IM3 and favours attenuating first (G1 below 1), which would raise the noise at 24 dB further. The search keeps each op-amp's intercepts as fitted at G1 = 2 and assumes that the PGA's op-amp at 24 dB has the intercepts fitted at 0 dB.
+At 24 dB the SFDR is flat, and G1 = 2 lies within 0.5 dB of the best at every corner. A lower G1 lowers BQ1's swing and its IM3, but the PGA's and BQ2's noise then weigh more at the input, and the model's input noise at 24 dB rises from 18.0 nV/rtHz at G1 = 2 to 31.5 at G1 = 1 (tt) and from 21.2 to 36.9 (ss_hot), above the specification's 25 nV/rtHz. G1 = 2 keeps the noise row at every corner with margin (18.6 nV/rtHz at tt and 21.8 at ss_hot in the chain), and it costs at most 0.5 dB of SFDR at 24 dB. At 0 dB the SFDR is set by IM3 and favours attenuating first (G1 below 1), which would raise the noise at 24 dB further. The search keeps each op-amp's intercepts as fitted at G1 = 2 and assumes that the PGA's op-amp at 24 dB has the intercepts fitted at 0 dB.
 
 IM3 grid
 --------
 
 ``make im3-grid`` runs the model at tt and writes its IM3 at 0 dB for 405 tone pairs (the lower tone from 6 to 22 MHz, the upper one at most 40 MHz, the product 2·f1 - f2 at 1 to 4 MHz, 160 mV tones) to ``doc/im3_grid.csv`` and ``doc/im3_grid.png``. It then runs four chain transients at tt at the model's codes by the im3 bench's method (1 us record after 1 us, 0.25 ns step, one 3 MHz reference) and holds the model to each within 3 dB. Its results are written to build/im3-grid/results.txt, and the target fails when a check misses.
 
-The grid reads 58.5 to 68.1 dB, worst at 6 and 8 MHz with the product at 4 MHz, where BQ1 rejects the tones least. The model's column and the chain transients come from the last run, ``make im3-grid`` on the code of commit 7961d88 (the model from block runs of the extracted BQ1 and the schematic PGA and BQ2, the transients with BQ1 extracted and the rest schematic). It took 9 min 52 s of wall time and 15 min 19 s of CPU, with the chain transients three at a time.
+The grid reads 62.5 to 70.7 dB at the model's codes (15 and 11), worst where BQ1 rejects the tones least. Every figure of this section is from ``make im3-grid`` on commit 81e95f5, with the model's code picker following the trim search's rule (the model from block runs of the extracted BQ1 and the schematic PGA and BQ2, the transients with BQ1 extracted and the rest schematic). It took 9 min 51 s of wall time and 15 min 3 s of CPU, with the chain transients three at a time. The sweep checks ngspice, signoff, numpy and matplotlib before its first run and writes doc/im3_grid.csv before it draws the plot.
 
 .. list-table::
    :header-rows: 1
@@ -169,21 +176,23 @@ The grid reads 58.5 to 68.1 dB, worst at 6 and 8 MHz with the product at 4 MHz, 
      - Chain transient (dB)
      - Model less chain (dB)
    * - 6 and 9
-     - 61.0
-     - 60.5
-     - 0.5, met
+     - 65.15
+     - 65.02
+     - 0.12, met
    * - 10 and 17
-     - 65.0
-     - 65.1
-     - -0.1, met
+     - 68.47
+     - 68.50
+     - -0.03, met
    * - 14 and 25
-     - 66.7
-     - 66.7
-     - 0.0, met
+     - 69.61
+     - 69.60
+     - 0.00, met
    * - 20 and 37
-     - 67.3
-     - 67.4
-     - -0.2, met
+     - 69.75
+     - 69.82
+     - -0.07, met
+
+The last run before this one, on the code of commit 7961d88, read 58.5 to 68.1 dB with the model's codes then picked to centre the corners alone (BQ2 at code 6, a detuned chain), and 0.5 dB or less between the model and the chain at each check.
 
 Two fits came before this one, and doc/design_failures.rst keeps each with its figures. With one intercept per op-amp, fitted at 10 and 17 MHz alone, the model read 0.9, 2.4 and 3.5 dB below the chain at the three higher pairs. With an output intercept added, fitted from a second pair of 160 mV tones at each stage's own input, it read within 1.8 dB there but 3.7 dB below at 6 and 9 MHz. The stages' products in the chain at 6 and 9 MHz then showed that the PGA's and BQ2's fits, made with tones that those stages never see in the chain, set that error.
 

@@ -32,12 +32,14 @@ The capacitor areas are the drawn cap_cmim of each schematic, the block's cells 
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit 677764e (exit 0, bb_bq1 SIGNOFF PASS and pewbaseband SIGNOFF PASS, 143 minutes of CPU time, user and system). It took 30 min 37 s on 8 cores while `make crossings` and `make mismatch` ran beside it on five more cores. The same run alone on commit 092a142, whose only code change since is the stab bench choosing the worst crossing in one function, repeated every figure (exit 0, both SIGNOFF PASS, 19 min 10 s and 136 minutes of CPU time). BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
+Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit 8611033 with an empty HOME (exit 0, bb_bq1 SIGNOFF PASS, pewbaseband SIGNOFF OPEN with the two Q rows below on the pending list). It took 17 min 32 s on 8 cores and 120.6 minutes of CPU time (user and system), so about an hour on 2 cores. BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | -3 dB corner, five gains (MHz) | 4.6 to 5.4 | 4.81 to 5.16 | 4.87 to 5.38 | 4.75 to 5.27 | 4.77 to 5.00 |
 | Passband peak above the 1 MHz gain, 1 to 5 MHz, five gains (dB) | 0.5 or less (the project's own row) | 0.00 | 0.33 | 0.00 | 0.00 |
+| BQ1's fitted Q, five gains | 0.514 to 0.568 (the project's own row) | 0.521 to 0.523 | 0.565 to 0.566 | 0.530 to 0.531 | 0.500 to 0.503, missed |
+| BQ2's fitted Q, five gains | 1.242 to 1.372 (the project's own row) | 1.327 | 1.403, missed | 1.341 | 1.288 |
 | Attenuation at 20 MHz, five gains (dB) | 35 or more | 45.0 | 46.2 | 46.2 | 44.5 |
 | Input noise at 1 MHz, 24 dB (nV/rtHz) | 25 or less | 18.6 | 21.8 | 18.3 | 16.8 |
 | IM3 below the 3 MHz tone, 0 dB (dB) | 50 or more | 67.9 | 55.1 | 61.2 | 76.1 |
@@ -54,13 +56,15 @@ Every figure below comes from `signoff run` on both configurations, run by `.ci/
 | Register routing violations | 0 | 0 | | | |
 | BQ1's own f0 after its trim (MHz) | 4.9 to 5.1 | 5.00 | 5.01 | 4.98 | 5.03 |
 
-Each biquad is trimmed to its own f0 and BQ2 then moves two codes at most to centre the corners of 0 and 24 dB: the trim search set codes 14 and 13 at tt (BQ2 not moved), 2 and 6 at ss_hot (+2), 5 and 5 at ss_cold (-1), and 27 and 23 at ff_cold (-2), for trim1 and trim2. A fit of each biquad's response in the ac runs of commit a34d81a, before BQ1's first op-amp took 36 uA, read Q 0.533 and 1.325 at tt, 0.580 and 1.404 at ss_hot, 0.542 and 1.337 at ss_cold, and 0.510 and 1.286 at ff_cold, against 0.541 and 1.307 (a scratch fit, not part of the benches, not repeated on 677764e). Every op-amp loop crossed 0 dB once. The lowest common-mode margins are BQ1's second op-amp (50.2 deg at tt, 52.4 at ss_cold, 49.2 at ff_cold) and its first (47.3 deg at ss_hot); the lowest differential margins are BQ2's first op-amp at tt (69.3 deg), BQ1's second at ss_hot (72.5 deg), BQ1's first at ss_cold (73.7 deg) and the PGA at ff_cold (67.0 deg). The noise stretch row (18 nV/rtHz) is missed at tt, ss_hot and ss_cold, and the IM3 stretch row (60 dB) at ss_hot. The model's IM3 at 0 dB reads 68.5, 56.6, 62.5 and 76.8 dB against the transistors' 67.9, 55.1, 61.2 and 76.1 (the model at its own trim codes). All three planted faults of the models configuration (the bias mirror of ib5, the PGA op-amp's bias mirror, and a compensation code entered in the wrong bit order) and the layout fault of bb_bq1 are caught. The whole run's longest jobs are the stab bench and the im3 bench, which runs five mismatch samples at tt. On a 2-core machine the same CPU time makes about 75 minutes.
+Each biquad is trimmed to its own f0 and BQ2 then moves two codes at most to centre the corners of 0 and 24 dB: the trim search set codes 14 and 13 at tt (BQ2 not moved), 2 and 6 at ss_hot (+2), 5 and 5 at ss_cold (-1), and 27 and 23 at ff_cold (-2), for trim1 and trim2. The ac bench fits a second-order low-pass to each biquad's own response from 0.2 to 6 MHz at every gain (BQ1's output over the chain's input, BQ2's output over the PGA's output); at 0 dB it reads BQ1's f0 and Q as 4.97 MHz and 0.521 at tt, 5.05 and 0.565 at ss_hot, 5.02 and 0.530 at ss_cold, and 4.99 and 0.500 at ff_cold, and BQ2's as 5.03 and 1.327, 4.76 and 1.403, 5.07 and 1.341, and 5.15 and 1.288, against 0.541 and 1.307. Every op-amp loop crossed 0 dB once. The lowest common-mode margins are BQ1's second op-amp (50.2 deg at tt, 52.4 at ss_cold, 49.2 at ff_cold) and its first (47.3 deg at ss_hot); the lowest differential margins are BQ2's first op-amp at tt (69.3 deg), BQ1's second at ss_hot (72.5 deg), BQ1's first at ss_cold (73.7 deg) and the PGA at ff_cold (67.0 deg). The noise stretch row (18 nV/rtHz) is missed at tt, ss_hot and ss_cold, and the IM3 stretch row (60 dB) at ss_hot. The model's IM3 at 0 dB reads 68.5, 56.6, 62.5 and 76.8 dB against the transistors' 67.9, 55.1, 61.2 and 76.1, with the model at the codes that the product's rule picks on its own curves (15 and 11, 4 and 5, 7 and 4, 29 and 23). All three planted faults of the models configuration (the bias mirror of ib5, the PGA op-amp's bias mirror, and a compensation code entered in the wrong bit order) and the layout fault of bb_bq1 are caught. stab probes the PGA's and BQ1's op-amps at the five gains and BQ2's at 0 dB alone, at trim codes 0 and 31, which read the same worst margins as probing every op-amp at every gain did on 677764e and took the run from 136 to 121 CPU-minutes. The whole run's longest jobs are the stab bench and the im3 bench, which runs five mismatch samples at tt.
 
 ## Open items
 
-Every row that misses stands in signoff/pending with its figure and its reason. No row of the specification misses now; the pending list holds the two parts that the specification names as later work, the DC-offset loop and the second corner range, which are not built. Both margins of BQ1's op-amps were located on the extraction and closed in the op-amp (doc/design_failures.rst, the margins on the drawn op-amps): the common-mode loop lost 15 to 25 deg in the small nodes of its CMFB path, whose drawn wiring doubled their capacitance, and the differential loop at ss_cold lost its margin because the first stage's PMOS cascode sat at the edge of saturation. The passband's shape is held by the project's own passband_peak row (0.33 dB at ss_hot at 0 dB, none at the other corners), with each biquad at its own f0 and BQ2 moved two codes at most. BQ1's first op-amp runs at 36 uA with a 90/1 um pair, which brings IM3 at ss_hot to 55.1 dB and keeps most of the tail's headroom (doc/design_failures.rst, IM3 at ss_hot against the common-mode margin). Two aims of the plan beyond the rows are missed, and the figures above give them: the common-mode margin stays under 50 deg at ss_hot (47.3 deg, BQ1's first op-amp) and at ff_cold (49.2 deg, BQ1's second), against the row's 45, the noise at tt stays above 18 nV/rtHz (18.6, the stretch row), and at ss_hot and 0 dB the passband rises 0.33 dB above its 1 MHz level with BQ2 two codes below its own f0, against the plan's aim of 0.2 dB (the row is 0.5). `make im3-grid` holds the model to the chain's transients within 3 dB at four tone pairs; its last run, on the circuits of commit 7961d88 before the op-amp and Q changes, read 0.6 dB or less apart at each, and it was not run again.
+Every row that misses stands in signoff/pending with its figure and its reason. No row of the specification misses. Two rows of the project's own miss, each biquad's Q within 5% of its nominal: BQ1 reads 0.500 at ff_cold against 0.514, and BQ2 1.403 at ss_hot against 1.372. Their cause is located (doc/design_failures.rst, the biquads' Q over the corners): with ideal op-amps BQ1's Q is the same at every corner within 0.4%, so the spread is the op-amps' unity-gain frequency in place, which falls with the temperature, with cap_cmim at wcs and at the low supply, while the trim restores only the filter's RC. A constant-gm bias, bias currents scaled as T/R, BQ1's Miller capacitance halved and BQ2's RQ centred on its spread were tried and recorded, and none met both rows with every locked row kept. The pending list also holds the two parts that the specification names as later work, the DC-offset loop and the second corner range, which are not built.
 
-The crossings (`make crossings`) and a 30-sample mismatch run (`make mismatch`), both on commit 677764e, are recorded in doc/design_review.rst: every row is met at each of the four crossings, the output offset at 24 dB is 32.6 mV sigma and 63.9 mV worst (34.5 and 68.6 on commit a34d81a), and IM3 at tt is 66.9 dB worst. The switch on-resistance at ss_cold and the reviews' findings with the runs that cover them are in doc/design_review.rst, and the failures met while the circuits were brought up are in doc/design_failures.rst.
+Both margins of BQ1's op-amps were located on the extraction and closed in the op-amp (doc/design_failures.rst, the margins on the drawn op-amps). The passband's shape is held by the project's own passband_peak row (0.33 dB at ss_hot at 0 dB, none at the other corners), with each biquad at its own f0 and BQ2 moved two codes at most. Three aims of the plan beyond the rows are missed, and the figures above give them: the common-mode margin stays under 50 deg at ss_hot (47.3 deg, BQ1's first op-amp) and at ff_cold (49.2 deg, BQ1's second), the noise at tt stays above 18 nV/rtHz (18.6, the stretch row), and at ss_hot and 0 dB the passband rises 0.33 dB above its 1 MHz level against the plan's aim of 0.2 dB (the row is 0.5). `make im3-grid` on commit 81e95f5 holds the model to the chain's transients within 0.12 dB at four tone pairs (3 dB allowed), with the model trimmed by the product's rule.
+
+The crossings (`make crossings`, on commit 8611033) and a 30-sample mismatch run (`make mismatch`, on commit 677764e, whose circuits are the same) are recorded in doc/design_review.rst: every locked row is met at each of the four crossings, BQ1's Q misses its own row at ff, 1.2 V and wcs passives by 0.0002, the output offset at 24 dB is 32.6 mV sigma and 63.9 mV worst, and IM3 at tt is 66.9 dB worst. The switch on-resistance at ss_cold and the reviews' findings with the runs that cover them are in doc/design_review.rst, and the failures met while the circuits were brought up are in doc/design_failures.rst.
 
 ## Commands
 
