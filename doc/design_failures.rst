@@ -515,7 +515,7 @@ One quantity at a time was then moved from tt, with BQ1 extracted and the codes 
      - 0.5267 (+1.1%)
      - 1.3400 (+1.0%)
 
-The shift follows the op-amps' unity-gain frequency in place, gm of the input pair over Cc, and the temperature moves it most: the pairs run at a fixed current from iref, so their gm falls with the mobility at 85 C, and cap_cmim at wcs raises Cc by the same 10% as the arrays, which the trim takes back only from the filter. The four trials below each acted on that cause, with the runs above.
+The shift follows the op-amps' unity-gain frequency in place, gm of the input pair over Cc, and the temperature moves it most: the pairs run at a fixed current from iref, so their gm falls with the mobility at 85 C, and cap_cmim at wcs raises Cc by the same 10% as the arrays, which the trim takes back only from the filter. The five trials below each acted on that cause, with the runs above.
 
 .. list-table::
    :header-rows: 1
@@ -536,6 +536,10 @@ The shift follows the op-amps' unity-gain frequency in place, gm of the input pa
      - code 3 in the second: 0.4955 / 0.5323 / not run / 0.4791; code 1 in the first: 0.4951 / 0.5251 / not run / 0.4809
      - unchanged
      - Failed: each halves that op-amp's share and narrows BQ1 to 11.1% and 9.2%, but with both the CM margins fell to 35.8 to 38.7 deg in both op-amps at every corner and the first op-amp's differential margin to 41.9 deg, against the rows of 45 and 55 deg
+   * - BQ1's second op-amp, the slowest loop, at 1.4 times its bias (ib2 19.3 uA from an ideal source at every corner, about 0.7 mW more, which the 12 mW row would just hold; analysis only)
+     - 0.5117 / 0.5507 / 0.5178 / 0.4944
+     - unchanged
+     - Failed: BQ1 narrows from 12.9% to 11.4% only, because the second op-amp carries half of the shift and its share falls slowly with its current
    * - BQ2's RQ centred on its spread (strips 6.804 to 6.61 um)
      - unchanged
      - 1.2872 / 1.3594 / 1.3010 / 1.2503

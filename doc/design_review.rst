@@ -220,7 +220,7 @@ A second review worked cases through the measured first cut and the plan to draw
    * - 39
      - The Q over the corners. BQ1's Q reads 0.527, 0.573, 0.536 and 0.505 at tt, ss_hot, ss_cold and ff_cold and BQ2's 1.325, 1.404, 1.337 and 1.286, so the chain droops at tt and ff_cold (-0.98 and -1.51 dB at 4 MHz, against -0.53 and -0.67 for a Butterworth at the same corner) and peaks at ss_hot. The passband peak row sees only the peak. With ideal op-amps BQ1 reads f0 6.31 MHz and Q 0.425 at code 14, so the op-amps shift f0 by -21% and Q by +24%.
      - Serious
-     - The ac bench fits each biquad's own response and the project's own rows hold each Q within 5% of its nominal. The shift was located in the op-amps' unity-gain frequency, which follows the temperature, the passives' corner and the supply, and not in the arrays' switches (doc/design_failures.rst, the biquads' Q over the corners). Four trials at that cause did not bring BQ1's spread (12.9%) inside the 10% window, so q_bq1 (ff_cold) and q_bq2 (ss_hot) stand in signoff/pending with their best figures.
+     - The ac bench fits each biquad's own response and the project's own rows hold each Q within 5% of its nominal. The shift was located in the op-amps' unity-gain frequency, which follows the temperature, the passives' corner and the supply, and not in the arrays' switches (doc/design_failures.rst, the biquads' Q over the corners). Five trials at that cause did not bring BQ1's spread (12.9%) inside the 10% window, so q_bq1 (ff_cold) and q_bq2 (ss_hot) stand in signoff/pending with their best figures.
      - q_bq1 and q_bq2 rows at every corner and gain (ac bench); the location runs and trials in doc/design_failures.rst.
    * - 40
      - The model's trim. The model picked BQ2's code to centre the corners alone, and at tt it picked code 6 where the chain's trim search picks 13, so its noise row, its IM3 grid and its gain split described a detuned chain.

@@ -60,7 +60,7 @@ Each biquad is trimmed to its own f0 and BQ2 then moves two codes at most to cen
 
 ## Open items
 
-Every row that misses stands in signoff/pending with its figure and its reason. No row of the specification misses. Two rows of the project's own miss, each biquad's Q within 5% of its nominal: BQ1 reads 0.500 at ff_cold against 0.514, and BQ2 1.403 at ss_hot against 1.372. Their cause is located (doc/design_failures.rst, the biquads' Q over the corners): with ideal op-amps BQ1's Q is the same at every corner within 0.4%, so the spread is the op-amps' unity-gain frequency in place, which falls with the temperature, with cap_cmim at wcs and at the low supply, while the trim restores only the filter's RC. A constant-gm bias, bias currents scaled as T/R, BQ1's Miller capacitance halved and BQ2's RQ centred on its spread were tried and recorded, and none met both rows with every locked row kept. The pending list also holds the two parts that the specification names as later work, the DC-offset loop and the second corner range, which are not built.
+Every row that misses stands in signoff/pending with its figure and its reason. No row of the specification misses. Two rows of the project's own miss, each biquad's Q within 5% of its nominal: BQ1 reads 0.500 at ff_cold against 0.514, and BQ2 1.403 at ss_hot against 1.372. Their cause is located (doc/design_failures.rst, the biquads' Q over the corners): with ideal op-amps BQ1's Q is the same at every corner within 0.4%, so the spread is the op-amps' unity-gain frequency in place, which falls with the temperature, with cap_cmim at wcs and at the low supply, while the trim restores only the filter's RC. A constant-gm bias, bias currents scaled as T/R, 1.4 times the bias of BQ1's second op-amp, BQ1's Miller capacitance halved and BQ2's RQ centred on its spread were tried and recorded, and none met both rows with every locked row kept. The pending list also holds the two parts that the specification names as later work, the DC-offset loop and the second corner range, which are not built.
 
 Both margins of BQ1's op-amps were located on the extraction and closed in the op-amp (doc/design_failures.rst, the margins on the drawn op-amps). The passband's shape is held by the project's own passband_peak row (0.33 dB at ss_hot at 0 dB, none at the other corners), with each biquad at its own f0 and BQ2 moved two codes at most. Three aims of the plan beyond the rows are missed, and the figures above give them: the common-mode margin stays under 50 deg at ss_hot (47.3 deg, BQ1's first op-amp) and at ff_cold (49.2 deg, BQ1's second), the noise at tt stays above 18 nV/rtHz (18.6, the stretch row), and at ss_hot and 0 dB the passband rises 0.33 dB above its 1 MHz level against the plan's aim of 0.2 dB (the row is 0.5). `make im3-grid` on commit 81e95f5 holds the model to the chain's transients within 0.12 dB at four tone pairs (3 dB allowed), with the model trimmed by the product's rule.
 
