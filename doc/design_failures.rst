@@ -515,7 +515,7 @@ One quantity at a time was then moved from tt, with BQ1 extracted and the codes 
      - 0.5267 (+1.1%)
      - 1.3400 (+1.0%)
 
-The shift follows the op-amps' unity-gain frequency in place, gm of the input pair over Cc, and the temperature moves it most: the pairs run at a fixed current from iref, so their gm falls with the mobility at 85 C, and cap_cmim at wcs raises Cc by the same 10% as the arrays, which the trim takes back only from the filter. The five trials below each acted on that cause, with the runs above.
+The shift follows the op-amps' unity-gain frequency in place, gm of the input pair over Cc, and the temperature moves it most: the pairs run at a fixed current from iref, so their gm falls with the mobility at 85 C, and cap_cmim at wcs raises Cc by the same 10% as the arrays, which the trim takes back only from the filter. The five trials below each acted on that cause, with decks of the same kind as the runs above and BQ1 extracted unless the row says schematic.
 
 .. list-table::
    :header-rows: 1
