@@ -32,7 +32,7 @@ The capacitor areas are the drawn cap_cmim of each schematic, the block's cells 
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit 8611033 with an empty HOME (exit 0, bb_bq1 SIGNOFF PASS, pewbaseband SIGNOFF OPEN with the two Q rows below on the pending list). It took 17 min 32 s on 8 cores and 120.6 minutes of CPU time (user and system), so about an hour on 2 cores. The same run on commit 2024103, whose changes since are in the documents and the wording of signoff/pending, repeated every figure (exit 0, 16 min 46 s, 117.0 minutes of CPU time). BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
+Every figure below comes from `signoff run` on both configurations, run by `.ci/run` in a fresh clone of commit 8611033 with an empty HOME (exit 0, bb_bq1 SIGNOFF PASS, pewbaseband SIGNOFF OPEN with the two Q rows below on the pending list). It took 17 min 32 s on 8 cores and 120.6 minutes of CPU time (user and system), so about an hour on 2 cores. The same run on commit 2024103, whose changes since are in the documents and the wording of signoff/pending, repeated every figure (exit 0, 16 min 46 s, 117.0 minutes of CPU time). A third run, on commit f7a0b2d in a clone beside the working tree with the machine's whole environment, repeated them too (exit 0, 20 min 6 s, 140.7 minutes of CPU time, so the CPU time of a run varies from about 117 to 141 minutes, within 180). BQ1 is simulated from its merged extraction in every chain bench, and the PGA, BQ2 and bb_bias from their schematics and the register from its synthesised netlist, which signoff labels "on the schematic" because not every cell of a bench is drawn. Each figure is the worst over every gain, trim end, op-amp and sample that the row covers, and each corner is taken after the trim search at that corner. doc/datasheet.rst holds every row with its source.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
