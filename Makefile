@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
-CELLS := bb_ota bb_ota1 bb_capdac bb_bias bb_bq1 bb_pga bb_bq2
+CELLS := bb_ota bb_ota1 bb_ota2 bb_capdac bb_bias bb_bq1 bb_pga bb_bq2 bb_dcoc
 NETLISTS := $(CELLS:%=build/sch/%.spice)
 MAIN_BENCHES := ac noise im3 function power
 CONFIGS := $(wildcard signoff/*.toml)
@@ -94,16 +94,17 @@ test: pytest signoff
 # Sweeps outside CI, each writing build/NAME/results.txt
 .PHONY: crossings mismatch im3-grid
 
-# CROSSING=NAME runs one crossing, SAMPLES=N fewer samples, to try a change, and JOBS=N more parallel runs
+# CROSSING=NAME runs one crossing, SAMPLES=N fewer samples, to try a change, JOBS=N more parallel runs,
+# and BENCHES=offset the mismatch run without its IM3 transients
 crossings: netlists lvs ctrl
 	$(PYTHON) -m pewbb.sweeps crossings $(if $(CROSSING),--crossing $(CROSSING))
 
 mismatch: netlists ctrl
-	$(PYTHON) -m pewbb.sweeps mismatch $(if $(SAMPLES),--samples $(SAMPLES)) $(if $(JOBS),--jobs $(JOBS))
+	$(PYTHON) -m pewbb.sweeps mismatch $(if $(SAMPLES),--samples $(SAMPLES)) $(if $(JOBS),--jobs $(JOBS)) $(if $(BENCHES),--benches $(BENCHES))
 
 # Datasheet plots from runs at tt (matplotlib), and the figures table from the last signoff run
 .PHONY: plots figures area
-PLOT_BENCHES := ac noise im3
+PLOT_BENCHES := ac noise im3 highpass
 
 plots: all
 	@for bench in $(PLOT_BENCHES); do \
@@ -117,9 +118,9 @@ figures:
 	$(PYTHON) -m pewbb.figures signoff/pewbaseband.toml build/signoff/pewbaseband/spec/values.csv --run "$(RUN)" -o doc/figures_pewbaseband.rst
 	$(PYTHON) -m pewbb.figures signoff/bb_bq1.toml build/signoff/bb_bq1/spec/values.csv --run "$(RUN)" -o doc/figures_bb_bq1.rst
 
-# BQ1's area is its LVS bounding box (603 by 444 um); the rest scale their devices by BQ1's ratio
+# BQ1's area is its LVS bounding box (604 by 446 um); the rest scale their devices by BQ1's ratio
 area: netlists
-	$(PYTHON) -m pewbb.area --reference-um2 267672
+	$(PYTHON) -m pewbb.area --reference-um2 269363
 
 # Writes doc/im3_grid.csv and doc/im3_grid.png, which are committed
 im3-grid: netlists ctrl extracted

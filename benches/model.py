@@ -7,7 +7,7 @@ import time
 
 import numpy
 
-from pewbb import blocks, model, ngspice, raw, testbench, trim
+from pewbb import blocks, corner, model, ngspice, raw, testbench, trim
 
 HIGHEST_GAIN = 4
 TARGET = 5e6
@@ -42,13 +42,14 @@ def measure_passives(folder, text, levels):
 
 def measure_noise(folder, text, instances, levels, gain):
     """Each op-amp's input noise density at 1 MHz, biased as in its place."""
-    bq1, pga, bq2 = instances["xbq1"], instances["xpga"], instances["xbq2"]
+    bq1, pga, bq2, loop = instances["xbq1"], instances["xpga"], instances["xbq2"], instances["xdcoc"]
     places = [
         ("bq1_first", "bb_ota1", bq1[9], bq1[7], blocks.miller_code(text, "bb_bq1", "x1"), levels["xdut.xbq1.s1a"]),
         ("bq1_second", "bb_ota", bq1[10], bq1[8], blocks.miller_code(text, "bb_bq1", "x2"), levels["xdut.xbq1.s2a"]),
         ("pga", "bb_ota", pga[8], pga[7], testbench.decoded(gain)[5:8], levels["xdut.xpga.sa"]),
         ("bq2_first", "bb_ota", bq2[9], bq2[7], blocks.miller_code(text, "bb_bq2", "x1"), levels["xdut.xbq2.s1a"]),
         ("bq2_second", "bb_ota", bq2[10], bq2[8], blocks.miller_code(text, "bb_bq2", "x2"), levels["xdut.xbq2.s2a"]),
+        ("loop", "bb_ota2", loop[9], loop[7], (), levels["outp"]),
     ]
     blocks.balanced(ngspice.run(blocks.opamp_deck(places), folder, "opamps", minutes=3), [place[0] for place in places])
     return blocks.noise_figures(folder, [place[0] for place in places])
@@ -80,8 +81,9 @@ set num_threads=1
 class Parts:
     """The measured figures, and the model built from them at any pair of codes and gain."""
 
-    def __init__(self, text, resistance, capacitor, lead, kelvin):
+    def __init__(self, text, resistance, capacitor, lead, kelvin, loop_capacitance):
         self.text, self.resistance, self.capacitor, self.lead, self.kelvin = text, resistance, capacitor, lead, kelvin
+        self.loop_capacitance = loop_capacitance
         self.amplifiers = {}
         self.noise = {}
         self.intercepts = ((), (), ())
@@ -98,7 +100,13 @@ class Parts:
     def biquad(self, cell, code, prefix, source=0.0):
         values = {role: self.resistance[f"{cell}_{role}"] for role in blocks.BIQUAD_RESISTORS}
         values.update({role: count * self.capacitor[code] for role, count in self.arrays[cell].items()})
+        if f"{cell}_rc" in self.resistance:
+            values["rc"] = self.resistance[f"{cell}_rc"]
         return model.Biquad(**values, first=self.amplifier(f"{prefix}_first"), second=self.amplifier(f"{prefix}_second"), source=source)
+
+    def loop(self):
+        """The offset loop's integrator, its op-amp taken as ideal but for its noise."""
+        return model.OffsetLoop(self.resistance["bb_dcoc_r"], self.loop_capacitance, self.amplifier("loop"))
 
     def pga(self, gain):
         segments = [self.resistance[f"bb_pga_segment{index}"] for index in range(len(blocks.PGA_TAPS) - 1)]
@@ -108,7 +116,7 @@ class Parts:
 
     def chain(self, gain, trim1, trim2):
         return model.Chain(self.biquad("bb_bq1", trim1, "bq1", testbench.SOURCE_OHMS), self.pga(gain),
-                           self.biquad("bb_bq2", trim2, "bq2"), self.kelvin, self.intercepts, self.output_intercepts)
+                           self.biquad("bb_bq2", trim2, "bq2"), self.kelvin, self.intercepts, self.output_intercepts, self.loop())
 
     def codes(self):
         """The codes that the chain's trim picks, found on the model."""
@@ -181,12 +189,13 @@ def measure(folder, clock):
     print(f"operating point ({elapsed(clock)})", flush=True)
 
     # Measure the resistors, the arrays and each op-amp's noise
-    resistance, capacitor, lead = measure_passives(folder, text, {"summing": levels["xdut.xbq1.s1a"], "output": levels["xdut.bq1p"]})
-    parts = Parts(text, resistance, capacitor, lead, kelvin)
+    resistance, capacitor, lead, loop_capacitance = measure_passives(folder, text, {"summing": levels["xdut.xbq1.s1a"], "output": levels["xdut.bq1p"]})
+    parts = Parts(text, resistance, capacitor, lead, kelvin, loop_capacitance)
     parts.noise = measure_noise(folder, text, instances, levels, HIGHEST_GAIN)
     for name, value in resistance.items():
         print(f"{name}: {value:.1f} ohm", flush=True)
-    print(f"bb_capdac: {capacitor[0] * 1e12:.3f} pF at code 0, {capacitor[31] * 1e12:.3f} pF at code 31; PGA lead {lead * 1e15:.0f} fF", flush=True)
+    print(f"bb_capdac: {capacitor[0] * 1e12:.3f} pF at code 0, {capacitor[31] * 1e12:.3f} pF at code 31; PGA lead {lead * 1e15:.0f} fF; "
+          f"integrator {loop_capacitance * 1e12:.3f} pF", flush=True)
     for label, value in parts.noise.items():
         print(f"{label} op-amp: {value * 1e9:.2f} nV/rtHz at 1 MHz", flush=True)
     print(f"passives and op-amp noise ({elapsed(clock)})", flush=True)
@@ -252,6 +261,17 @@ def main():
     ngspice.printed("model_in_nv", density * 1e9)
     ngspice.printed("chain_in_nv", chain_density * 1e9)
     ngspice.printed("noise_err_db", abs(20 * math.log10(density / chain_density)))
+
+    # Compare the offset loop's high-pass corner with the chain's own AC run from 100 Hz
+    for gain in (0, HIGHEST_GAIN):
+        name = f"highpass_gain{gain}"
+        body = testbench.ac_body(gain, trim1, trim2, name, 20, 100, 2e6, includes=(testbench.nodesets(folder, gain=gain),))
+        result = testbench.responses(raw.read(testbench.simulate(body, folder, name)))
+        simulated = corner.f3db_below(result["frequency"], result["chain"])
+        predicted = parts.chain(gain, trim1, trim2).highpass()
+        print(f"high-pass corner at {6 * gain} dB: model {predicted / 1e3:.2f} kHz, chain {simulated / 1e3:.2f} kHz", flush=True)
+        ngspice.printed(f"model_hp_{6 * gain}db_khz", predicted / 1e3)
+        ngspice.printed(f"chain_hp_{6 * gain}db_khz", simulated / 1e3)
 
     # Compare the PGA's gains
     for gain, measured in sorted(pga_gains.items()):

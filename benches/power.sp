@@ -42,12 +42,16 @@ rt22 dtrim2 trim2_2 1k
 rt21 dtrim1 trim2_1 1k
 rt20 dtrim0 trim2_0 1k
 
+* offset loop closed
+vdcoc ddcoc 0 {vdd}
+rdcoc ddcoc dcoc_en 1k
+
 * ADC load
 cloadp outp 0 2p
 cloadn outn 0 2p
 
 xdut vdd 0 inp inn outp outn iref gain2 gain1 gain0 load reset_n trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
-+ trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 bb_chain
++ trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 dcoc_en bb_chain
 
 * take the idle current from a transient that starts from zero, settled after 4 us
 .tran 10n 5u uic

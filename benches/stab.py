@@ -9,17 +9,22 @@ import numpy
 
 from pewbb import ngspice, raw, testbench
 
-PLACES = (("xbq1", "bb_bq1"), ("xpga", "bb_pga"), ("xbq2", "bb_bq2"))
-# Probe BQ2 at 0 dB alone, because the PGA's gain does not reach its loops. BQ1's second op-amp
-# drives the PGA's tap string, whose input resistance follows the gain, so BQ1 is probed at every gain.
+PLACES = (("xbq1", "bb_bq1"), ("xpga", "bb_pga"), ("xbq2", "bb_bq2"), ("xdcoc", "bb_dcoc"))
+# Probe BQ2 and the offset loop's integrator at 0 dB alone, because the PGA's gain does not reach
+# their loops. BQ1's second op-amp drives the PGA's tap string, whose input resistance follows the
+# gain, so BQ1 is probed at every gain.
 EVERY_GAIN = tuple(range(len(testbench.GAINS_DB)))
-PROBED_GAINS = {"xbq1": EVERY_GAIN, "xpga": EVERY_GAIN, "xbq2": (0,)}
+PROBED_GAINS = {"xbq1": EVERY_GAIN, "xpga": EVERY_GAIN, "xbq2": (0,), "xdcoc": (0,)}
+# With dcoc_en low the integrator's capacitors are shorted and its op-amp is a unity-gain follower
+OPEN_LOOP_PLACE = "xdcoc"
 OUTPUTS = (4, 5)
 TRIM_ENDS = (0, 31)
 # 40 points a decade resolve each crossing to about 1% in frequency and a degree in phase
 START, STOP, POINTS = 1e6, 2e9, 40
+# The integrator's op-amp has a slow common-mode loop, which crosses below 1 MHz
+STARTS = {"xdcoc": 1e4}
 MODES = ("diff", "cm")
-AMPLIFIERS = ("bb_ota", "bb_ota1")
+AMPLIFIERS = ("bb_ota", "bb_ota1", "bb_ota2")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 MILLER = ("z", "k0", "k1", "k2")
 SUPPLIES = ("vdd", "vss", "0")
@@ -174,7 +179,7 @@ def control(probes, name):
         vectors += [f"i(v.xdut.{place}.v{instance}_probe{side})" for side in "pn"]
         for kind in ("v", "i"):
             setting, clear = injections(place, instance, kind)
-            lines += setting + [f"ac dec {POINTS} {START:g} {STOP:g}", f"write {name}.raw {' '.join(vectors)}"] + clear
+            lines += setting + [f"ac dec {POINTS} {STARTS.get(place, START):g} {STOP:g}", f"write {name}.raw {' '.join(vectors)}"] + clear
     return "\n".join(lines)
 
 
@@ -234,45 +239,61 @@ def coverage(probes):
     return "; ".join(groups)
 
 
-def chain_body(gain, trim, path, starts, probes, name):
+def chain_body(gain, trim, path, starts, probes, name, loop=1):
     """The probed chain at one gain and trim, with its runs.
 
     Its input carries no AC part: the injections alone drive the AC runs, or the chain's response
     to its input is read as loop gain."""
-    body = testbench.chain(testbench.static_pins(gain, trim, trim), source=QUIET_SOURCE, top="bb_chain_probed",
+    body = testbench.chain(testbench.static_pins(gain, trim, trim, loop), source=QUIET_SOURCE, top="bb_chain_probed",
                            includes=(path, starts))
     return body + f"\n.control\n{control(probes, name)}\n.endc\n"
+
+
+def runs(probes):
+    """Each AC run as (gain index, trim code, dcoc_en level, probes): every gain at both trim ends with the loop
+    closed, then the integrator alone with dcoc_en low."""
+    planned = []
+    for gain in range(len(testbench.GAINS_DB)):
+        for trim in TRIM_ENDS:
+            planned.append((gain, trim, 1, probed_at(gain, probes)))
+    follower = [(place, instance) for place, instance in probes if place == OPEN_LOOP_PLACE]
+    if not follower:
+        raise StabilityError(f"no op-amp found in {OPEN_LOOP_PLACE}")
+    planned.append((0, TRIM_ENDS[0], 0, follower))
+    return planned
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     point = ngspice.corner()
     path, probes = probe_cells(folder)
-    print(f"stab at {point['corner']}: {coverage(probes)}; trim codes {TRIM_ENDS}", flush=True)
+    print(f"stab at {point['corner']}: {coverage(probes)}; trim codes {TRIM_ENDS}; {OPEN_LOOP_PLACE} again with dcoc_en low", flush=True)
     worst = {"diff": 360.0, "cm": 360.0}
-    for gain, nominal in enumerate(testbench.GAINS_DB):
+    starts = {}
+    for gain, trim, loop, chosen in runs(probes):
+        nominal = testbench.GAINS_DB[gain]
         # A new tap moves the PGA's operating point too far for the last nodesets
-        starts = testbench.nodesets(folder, gain=gain)
-        chosen = probed_at(gain, probes)
-        for trim in TRIM_ENDS:
-            name = f"stab_gain{gain}_trim{trim}"
-            body = chain_body(gain, trim, path, starts, chosen, name)
-            plots = raw.read(testbench.simulate(body, folder, name, minutes=5, again=20)).plots
-            if len(plots) != 2 * len(chosen):
-                raise StabilityError(f"{name}: {len(plots)} AC plots, not {2 * len(chosen)}")
-            for index, (place, instance) in enumerate(chosen):
-                voltage, current = plots[2 * index], plots[2 * index + 1]
-                for mode in MODES:
-                    frequency, gain_curve = loop_gain(voltage, current, place, instance, mode)
-                    every = crossings(frequency, gain_curve)
-                    phase_margin, crossing = margin(every)
-                    worst[mode] = min(worst[mode], phase_margin)
-                    low = 20 * math.log10(abs(gain_curve[0]))
-                    listed = ", ".join(f"{pm:.1f} deg at {f / 1e6:.1f} MHz {way}" for pm, f, way in every)
-                    print(f"{nominal:2d} dB, trim {trim:2d}, {place}.{instance} {mode}: {phase_margin:6.1f} deg at {crossing / 1e6:7.1f} MHz, "
-                          f"loop gain {low:5.1f} dB at {frequency[0] / 1e6:g} MHz; crossings: {listed}", flush=True)
-                    ngspice.printed(f"pm_{mode}_deg", phase_margin)
-                    ngspice.printed(f"ugf_{mode}_mhz", crossing / 1e6)
+        if gain not in starts:
+            starts[gain] = testbench.nodesets(folder, gain=gain)
+        name = f"stab_gain{gain}_trim{trim}" + ("" if loop else "_loop_open")
+        body = chain_body(gain, trim, path, starts[gain], chosen, name, loop)
+        plots = raw.read(testbench.simulate(body, folder, name, minutes=5, again=20)).plots
+        if len(plots) != 2 * len(chosen):
+            raise StabilityError(f"{name}: {len(plots)} AC plots, not {2 * len(chosen)}")
+        state = "" if loop else ", dcoc_en low"
+        for index, (place, instance) in enumerate(chosen):
+            voltage, current = plots[2 * index], plots[2 * index + 1]
+            for mode in MODES:
+                frequency, gain_curve = loop_gain(voltage, current, place, instance, mode)
+                every = crossings(frequency, gain_curve)
+                phase_margin, crossing = margin(every)
+                worst[mode] = min(worst[mode], phase_margin)
+                low = 20 * math.log10(abs(gain_curve[0]))
+                listed = ", ".join(f"{pm:.1f} deg at {f / 1e6:.1f} MHz {way}" for pm, f, way in every)
+                print(f"{nominal:2d} dB, trim {trim:2d}{state}, {place}.{instance} {mode}: {phase_margin:6.1f} deg at {crossing / 1e6:7.1f} MHz, "
+                      f"loop gain {low:5.1f} dB at {frequency[0] / 1e6:g} MHz; crossings: {listed}", flush=True)
+                ngspice.printed(f"pm_{mode}_deg", phase_margin)
+                ngspice.printed(f"ugf_{mode}_mhz", crossing / 1e6)
     print(f"worst margins: {worst['diff']:.1f} deg differential, {worst['cm']:.1f} deg common mode", flush=True)
 
 

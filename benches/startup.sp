@@ -35,12 +35,15 @@ rt22 high trim2_2 1k
 rt21 0 trim2_1 1k
 rt20 high trim2_0 1k
 
+* offset loop closed from the start
+rdcoc high dcoc_en 1k
+
 * ADC load
 cloadp outp 0 2p
 cloadn outn 0 2p
 
 xdut vdd 0 inp inn outp outn iref gain2 gain1 gain0 load reset_n trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
-+ trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 bb_chain
++ trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 dcoc_en bb_chain
 
 .control
 tran 5n 11u uic
@@ -51,16 +54,19 @@ let cm_bq1_second = abs((v(xdut.bq1p)+v(xdut.bq1n))/2-v(xdut.vcm1))*1e3
 let cm_pga = abs((v(xdut.pgap)+v(xdut.pgan))/2-v(xdut.vcm1))*1e3
 let cm_bq2_first = abs((v(xdut.xbq2.b1p)+v(xdut.xbq2.b1n))/2-v(xdut.vcm1))*1e3
 let cm_bq2_second = abs((v(outp)+v(outn))/2-v(xdut.vcm2))*1e3
+let cm_dcoc = abs((v(xdut.dcp)+v(xdut.dcn))/2-v(xdut.vcm1))*1e3
 meas tran first find cm_bq1_first at=11u
 meas tran second find cm_bq1_second at=11u
 meas tran pga find cm_pga at=11u
 meas tran third find cm_bq2_first at=11u
 meas tran fourth find cm_bq2_second at=11u
+meas tran fifth find cm_dcoc at=11u
 echo "cm_err_mv = $&first"
 echo "cm_err_mv = $&second"
 echo "cm_err_mv = $&pga"
 echo "cm_err_mv = $&third"
 echo "cm_err_mv = $&fourth"
+echo "cm_err_mv = $&fifth"
 .endc
 
 .end

@@ -14,6 +14,7 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=ib4}
 C {opin.sym} -400 280 0 0 {name=p8 lab=ib5}
 C {opin.sym} -400 320 0 0 {name=p9 lab=vcm1}
 C {opin.sym} -400 360 0 0 {name=p10 lab=vcm2}
+C {opin.sym} -400 400 0 0 {name=p11 lab=ib6}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MR0 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
@@ -83,3 +84,9 @@ C {lab_pin.sym} 0 550 0 0 {name=l42 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 340 520 0 0 {name=CD2 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 340 490 0 0 {name=l43 lab=vcm2}
 C {lab_pin.sym} 340 550 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 520 0 0 {name=MQ6 l=2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 550 0 0 {name=l45 lab=ib6}
+C {lab_pin.sym} 660 520 0 0 {name=l46 lab=pb}
+C {lab_pin.sym} 700 490 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 700 520 0 0 {name=l48 lab=vdd}
+T {ib6, 4 uA for the offset loop's integrator} 620 565 0 0 0.2 0.2 {}

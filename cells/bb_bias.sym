@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 180 80 180 {}
-L 4 -80 -20 -80 180 {}
-L 4 80 -20 80 180 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -20 -80 200 {}
+L 4 80 -20 80 200 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
 B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=iref dir=in}
@@ -21,6 +21,7 @@ B 5 97.5 97.5 102.5 102.5 {name=ib4 dir=out}
 B 5 97.5 117.5 102.5 122.5 {name=ib5 dir=out}
 B 5 97.5 137.5 102.5 142.5 {name=vcm1 dir=out}
 B 5 97.5 157.5 102.5 162.5 {name=vcm2 dir=out}
+B 5 97.5 177.5 102.5 182.5 {name=ib6 dir=out}
 L 7 100 0 80 0 {}
 T {vdd} 75 -6 0 1 0.2 0.2 {}
 L 7 100 20 80 20 {}
@@ -41,5 +42,7 @@ L 7 100 140 80 140 {}
 T {vcm1} 75 134 0 1 0.2 0.2 {}
 L 7 100 160 80 160 {}
 T {vcm2} 75 154 0 1 0.2 0.2 {}
-T {bb_bias} -40 185 0 0 0.25 0.25 {}
+L 7 100 180 80 180 {}
+T {ib6} 75 174 0 1 0.2 0.2 {}
+T {bb_bias} -40 205 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}

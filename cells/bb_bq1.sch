@@ -19,6 +19,8 @@ C {ipin.sym} -400 440 0 0 {name=p12 lab=trim3}
 C {ipin.sym} -400 480 0 0 {name=p13 lab=trim2}
 C {ipin.sym} -400 520 0 0 {name=p14 lab=trim1}
 C {ipin.sym} -400 560 0 0 {name=p15 lab=trim0}
+C {ipin.sym} -400 600 0 0 {name=p16 lab=dcp}
+C {ipin.sym} -400 640 0 0 {name=p17 lab=dcn}
 C {bb_ota1.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} 100 0 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 100 20 0 0 {name=l2 lab=vss}
@@ -244,3 +246,28 @@ C {lab_pin.sym} 1360 1330 0 0 {name=l168 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1700 1300 0 0 {name=CWoutn model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1700 1270 0 0 {name=l169 lab=outn}
 C {lab_pin.sym} 1700 1330 0 0 {name=l170 lab=vss}
+C {sg13g2_pr/rppd.sym} 2040 1300 0 0 {name=RCa0 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 1270 0 0 {name=l171 lab=dcp}
+C {lab_pin.sym} 2040 1330 0 0 {name=l172 lab=rca1}
+T {Rc = 40 kOhm in four narrow strips, which keeps its noise at the input (R1^2/Rc) near 62 Ohm a side and sets the offset loop gain R3/Rc} 1980 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2380 1300 0 0 {name=RCa1 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 1270 0 0 {name=l173 lab=rca1}
+C {lab_pin.sym} 2380 1330 0 0 {name=l174 lab=rca2}
+C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RCa2 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1530 0 0 {name=l175 lab=rca2}
+C {lab_pin.sym} 0 1590 0 0 {name=l176 lab=rca3}
+C {sg13g2_pr/rppd.sym} 340 1560 0 0 {name=RCa3 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 1530 0 0 {name=l177 lab=rca3}
+C {lab_pin.sym} 340 1590 0 0 {name=l178 lab=s1a}
+C {sg13g2_pr/rppd.sym} 680 1560 0 0 {name=RCb0 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 1530 0 0 {name=l179 lab=dcn}
+C {lab_pin.sym} 680 1590 0 0 {name=l180 lab=rcb1}
+C {sg13g2_pr/rppd.sym} 1020 1560 0 0 {name=RCb1 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 1530 0 0 {name=l181 lab=rcb1}
+C {lab_pin.sym} 1020 1590 0 0 {name=l182 lab=rcb2}
+C {sg13g2_pr/rppd.sym} 1360 1560 0 0 {name=RCb2 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 1530 0 0 {name=l183 lab=rcb2}
+C {lab_pin.sym} 1360 1590 0 0 {name=l184 lab=rcb3}
+C {sg13g2_pr/rppd.sym} 1700 1560 0 0 {name=RCb3 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 1530 0 0 {name=l185 lab=rcb3}
+C {lab_pin.sym} 1700 1590 0 0 {name=l186 lab=s1b}

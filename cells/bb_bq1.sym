@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 0 60 0 {}
-L 4 60 0 60 320 {}
-L 4 60 320 -60 320 {}
-L 4 -60 320 -60 0 {}
+L 4 60 0 60 360 {}
+L 4 60 360 -60 360 {}
+L 4 -60 360 -60 0 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=vdd dir=inout}
 L 7 -80 20 -60 20 {}
 T {vdd} -55 14 0 0 0.15 0.15 {}
@@ -56,5 +56,11 @@ T {trim1} -55 274 0 0 0.15 0.15 {}
 B 5 -82.5 297.5 -77.5 302.5 {name=trim0 dir=in}
 L 7 -80 300 -60 300 {}
 T {trim0} -55 294 0 0 0.15 0.15 {}
+B 5 -82.5 317.5 -77.5 322.5 {name=dcp dir=in}
+L 7 -80 320 -60 320 {}
+T {dcp} -55 314 0 0 0.15 0.15 {}
+B 5 -82.5 337.5 -77.5 342.5 {name=dcn dir=in}
+L 7 -80 340 -60 340 {}
+T {dcn} -55 334 0 0 0.15 0.15 {}
 T {@symname} -50 -20 0 0 0.2 0.2 {}
 T {@name} 0 -20 0 0 0.2 0.2 {}

@@ -5,6 +5,8 @@ pewbaseband is the receive baseband for the echo channel of a wearable ultrasoun
 
 The gain sits between two Tow-Thomas biquads. The first (BQ1, Q 0.541, gain 2) filters the input before the PGA amplifies it, and the second (BQ2, Q 1.307, gain 0.5) completes the Butterworth response and drives the ADC. Transmit ringing and transducer harmonics above the band are therefore attenuated by BQ1 before they are amplified, and they no longer set the distortion at high gain.
 
+A continuous offset loop removes the LNA's offset and the chain's own. Its integrator (bb_dcoc) senses the output and drives BQ1's first summing nodes through two 40 kOhm resistors (Rc) in BQ1. Because the correction enters at BQ1's input, it scales with the gain exactly as the LNA's and BQ1's offsets do, and it still holds when the gain code steps during a receive line. The loop makes the chain a band-pass with a high-pass corner of about 45 kHz at 24 dB and 3 kHz at 0 dB.
+
 Operating range
 ---------------
 
@@ -64,11 +66,16 @@ Pins
    * - trim2_4 ... trim2_0
      - input
      - BQ2's capacitor trim code, static
+   * - dcoc_en
+     - input
+     - high closes the offset loop, low opens it and shorts the integrator's capacitors, static
 
 Using the block
 ---------------
 
 Hold reset_n low while the supply ramps, then release it. The chain starts at 0 dB. To change the gain, set gain2 to gain0 and give load one rising edge. The select lines of the PGA's tap string and its compensation change together on that edge, so the output sees one gain step and no intermediate code. The register and its timing are described in ``logic.rst``.
+
+Hold dcoc_en high in operation. With dcoc_en low the integrator's capacitors are shorted, its outputs are switched off Rc, and the correction is zero, so you can read the chain's own offset and its response down to DC, for example while you find the trim codes. When dcoc_en rises, the loop removes 16 mV at the input to within 2 mV at the output in about 16 us at 24 dB and 110 us at 0 dB (the settling rows below). The correction is held on the integrator's capacitors, so it stays in place across a gain step. The loop corrects up to 16 mV at the input, 0.2 V a side at the integrator's outputs at 1.08 V with Rc = 40 kOhm. Note that the loop also removes any wanted signal below its high-pass corner.
 
 The trim codes are static. Each biquad's capacitors are 30 fixed units plus a 5-bit binary array of 31 units, so f0 falls as 1/(30 + code). You must find the codes for each part, for example with a tone at 5 MHz or from the filter's step response, because rppd and cap_cmim each vary by about 10% over process. The codes that the trim search of the benches found are listed below, and codes near 13 are typical.
 
@@ -170,7 +177,7 @@ The gain is split as G1 = 2 (+6 dB) in BQ1 and G2 = 0.5 in BQ2. The model's sear
 Area
 ----
 
-BQ1 is drawn, and its area is its LVS bounding box, 603 by 444 um (267,672 um2). The other analog blocks are not drawn, so their areas are estimates. The register's area is the die of its run through the OpenROAD flow (120 by 120 um, sized for the platform's power straps), of which its cells fill 728 um2. ``make area`` (pewbb/area.py) sums each schematic's device areas (cap_cmim and rppd bodies, and each MOS's width times its length plus 0.6 um of diffusion) and scales the sum by BQ1's ratio of drawn area to device area, which is 4.06. BQ1's layout spends most of that ratio on its routing channels, so the estimates are likely high for the smaller blocks.
+BQ1 is drawn, and its area is its LVS bounding box, 604 by 446 um (269,363 um2), Rc included. The other analog blocks are not drawn, so their areas are estimates. The register's area is the die of its run through the OpenROAD flow (120 by 120 um, sized for the platform's power straps), of which its cells fill 728 um2. ``make area`` (pewbb/area.py) sums each schematic's device areas (cap_cmim and rppd bodies, and each MOS's width times its length plus 0.6 um of diffusion) and scales the sum by BQ1's ratio of drawn area to device area, which is 4.07. BQ1's layout spends most of that ratio on its routing channels, so the estimates are likely high for the smaller blocks.
 
 .. list-table::
    :header-rows: 1
@@ -180,20 +187,24 @@ BQ1 is drawn, and its area is its LVS bounding box, 603 by 444 um (267,672 um2).
      - Area (um2)
      - Source
    * - bb_bq1
-     - 66,024
-     - 267,672
+     - 66,101
+     - 269,363
      - LVS bounding box
    * - bb_pga
      - 15,361
-     - 62,000
+     - 62,600
      - estimate
    * - bb_bq2
      - 56,425
-     - 229,000
+     - 229,900
      - estimate
    * - bb_bias
-     - 3,159
-     - 13,000
+     - 3,174
+     - 12,900
+     - estimate
+   * - bb_dcoc
+     - 19,183
+     - 78,200
      - estimate
    * - bb_ctrl
      - 728 (standard cells)
@@ -201,10 +212,10 @@ BQ1 is drawn, and its area is its LVS bounding box, 603 by 444 um (267,672 um2).
      - die of the OpenROAD flow
    * - Chain
      -
-     - about 586,000
+     - about 667,000
      - sum
 
-The op-amps (bb_ota, bb_ota1) and the capacitor arrays (bb_capdac) are counted in the blocks that contain them.
+The op-amps (bb_ota, bb_ota1, bb_ota2) and the capacitor arrays (bb_capdac) are counted in the blocks that contain them. The offset loop's devices take 19,183 um2 against the 20,000 um2 that the plan allows it.
 
 Not run
 -------
@@ -215,9 +226,10 @@ The following were not run, or were run only in part:
 - The register went through the stock OpenROAD flow to a routed block with its timing at the slow and fast library corners, but its routed netlist was not extracted or simulated in the chain.
 - Supply power is judged at tt alone, as the specification asks. The other corners' supply current was not measured.
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. Every noise figure is from ``.noise`` with the gain code held, which is exact here because the chain is not clocked while it amplifies.
-- Loop stability is read at trim codes 0 and 31, not at the codes in between. The PGA's and BQ1's op-amps are read at the five gains, and BQ2's at 0 dB alone, because the PGA's gain does not reach BQ2's loops.
+- Loop stability is read at trim codes 0 and 31, not at the codes in between. The PGA's and BQ1's op-amps are read at the five gains, and BQ2's and the integrator's at 0 dB alone, because the PGA's gain does not reach their loops. The integrator's op-amp is read from 10 kHz with dcoc_en high and low, and the others from 1 MHz.
+- The offset loop's residual offset is judged over eight mismatch samples at tt in CI and its gain step over three. ``make mismatch BENCHES=offset`` ran 30 samples outside CI (below). Each sample draws the kit's mismatch of MOS, rppd and cap_cmim (its res_typ_mismatch and cap_typ_mismatch sections).
 - The crossings of the specified ranges that the four corners leave out (``make crossings``) were run on commit 8611033 and the 30-sample mismatch run (``make mismatch``) on commit 677764e, whose circuits are the same, both outside CI. Their results are in ``design_review.rst``. At the crossings every locked row is met, and BQ1's Q misses its row of the project's own at ff, 1.2 V and wcs passives (0.5139 against 0.514, schematic BQ1). The CI run holds five mismatch samples of IM3 at tt.
 - The model's IM3 grid (``make im3-grid``) was run once on commit 81e95f5, outside CI.
 - IM3 with interferers other than 10 and 17 MHz comes from the model at tt. Four points of its grid were checked against transistor transients at tt, within 0.12 dB. The grid was not run at the other corners.
-- A DC-offset correction loop and a second corner range are later work, and were not built.
+- The second corner range is later work, and was not built.
 - The cause of the Q spread was located at the four corners and with one quantity at a time moved from tt, not at the crossings.

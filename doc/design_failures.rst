@@ -546,3 +546,13 @@ The shift follows the op-amps' unity-gain frequency in place, gm of the input pa
      - Reverted: BQ2 meets its row at every corner, but the chain's corner falls with the lower Q, the trim search moves BQ2 its full two codes at tt and ff_cold, and the ff_cold corner at 24 dB falls from 4.77 to 4.66 MHz against the locked row's 4.6
 
 Neither row is met. The trials show what is left: a bias whose gm holds over the temperature without the R\ :sup:`2` of a strong-inversion core (the T/R law narrows BQ1 by a fifth and BQ2 by a quarter), and a Q correction that follows the trim code, because once gm follows 1/R the remaining shift follows the passives' corner, which the code measures. A split of the trim between C1 and C2 that followed the code alone was weighed and not built, because today's shift follows the temperature and the MOS, which the code does not see: a split sized to take ss_hot's rise out would move BQ1's Q by about -6.5% at the crossing with ff MOS and wcs passives (estimated by hand from the code's law, not simulated).
+
+The offset loop's bandwidth against the 24 dB corner
+----------------------------------------------------
+
+The first integrator had a unity-gain frequency of 108 kHz at tt (290 kOhm and 5 pF), chosen to settle at 0 dB with margin. With the loop closed the chain's gain at 1 MHz and 24 dB rose by 0.46 dB over the chain with the integrator taken out, and the 24 dB corner fell from 4.88 to 4.63 MHz at codes 14 and 11, against the locked 4.6. The trim search then moved BQ2 by its full two codes. The cause is the loop's own gain inside the band: at 1 MHz it is 0.63 times 108/1000, and the chain's phase lag there turns the loop's -90 degrees into about -125, so 1/(1 + L) rises above 1. A pole in the loop path makes it worse (the model gives a 1.1 to 1.7 dB hump near 200 kHz for a pole at 200 to 300 kHz), and a zero raises the loop gain where the chain's phase passes -180 degrees. The input resistors were lengthened to 424 kOhm (74 kHz at tt, close to the plan's 80 kHz): the 24 dB corner then reads 4.69 MHz at tt with BQ2 moved one code, and the 0 dB settling rises from 77 to 112 us. The 24 dB corner row and the 24 dB settling row pull the bandwidth in opposite directions, because both are read at the same loop gain.
+
+The offset loop's noise
+-----------------------
+
+With Rc = 40 kOhm and the first integrator the closed loop added 2.77 nV/rtHz at 1 MHz and 24 dB at tt against the chain with the integrator taken out, where the plan budgeted 1.4 nV/rtHz for Rc and 1 nV/rtHz for the integrator. A ``.noise`` run with one output per device located three shares, referred to the input. Rc's eight strips give 1.45 nV/rtHz, as R1²/Rc predicts. The integrator gives 1.07 nV/rtHz, mostly its input pair (0.57 a side) and its input resistors (0.30 a side). The rest, about 1.9 nV/rtHz, is BQ1's first op-amp: Rc adds 1/Rc to the admittance of s1a and s1b, which raises that op-amp's noise gain by about 1.8%, and its share of the chain's noise is about 11 nV/rtHz. Rc of 60 kOhm (the strips lengthened in a scratch copy of the merged extraction) reads 2.22 nV/rtHz, and it would need 0.31 V a side to correct 16 mV, beyond the output stage's range at 1.08 V. Every share falls as Rc rises while the correction range falls with it, so at this injection point the 2 nV/rtHz row and the 16 mV range cannot both be met.

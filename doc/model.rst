@@ -20,7 +20,9 @@ so the Q is sqrt(M)/N and f0 falls as the integrators' noise gains load ωt = 2�
 
 The PGA at each gain is an inverting stage whose input and feedback resistors are the two parts of its tap string on either side of the selected tap, with the lead capacitors across the feedback part. Its step error is the gain at 1 MHz against the tap string's ratio, which the loop gain A·β sets.
 
-Noise is referred to the chain's input stage by stage. Each op-amp's differential input noise enters at its own input through its transfer to the stage's output. Each resistor of a differential pair makes 2·4kTR, entered as a noise current at the node that it feeds. The 50 Ohm source resistance is in series with R1 and makes no noise, as in the chain's testbench.
+The offset loop closes around the three stages. Rc adds 1/Rc to the admittance of BQ1's first summing node and carries the correction voltage Vc into it, so BQ1 passes Vc to its output with a gain near R3/Rc. The integrator gives Vc = -(Zc/R)·A/(A + 1 + Zc/R) times the chain's output, with Zc = 1/(jωC), and the loop gain L is the product of the two paths and the PGA and BQ2 between them. The closed response is the open one over 1 + L, and the high-pass corner is where it falls 3 dB below its level at 1 MHz. With ideal op-amps that corner is (R3/Rc)·G_pga·G2/(2π·R·C), about 46 kHz at 24 dB and 2.9 kHz at 0 dB. The stages here keep their own signs, where the chain crosses BQ2's input and wires the integrator for negative feedback, so the model takes the sign of the correction path at DC to stand in for that wiring.
+
+Noise is referred to the chain's input stage by stage. Each op-amp's differential input noise enters at its own input through its transfer to the stage's output. Each resistor of a differential pair makes 2·4kTR, entered as a noise current at the node that it feeds. The 50 Ohm source resistance is in series with R1 and makes no noise, as in the chain's testbench. The loop's noise enters with Vc: Rc's 2·4kT·Rc, the integrator's input resistors' 2·4kT·R·|Zc/R|², and its op-amp's noise times |1 + Zc/R|. It is referred to the input by the correction path over the open response, because the loop divides the signal and every noise source in the chain by the same 1 + L. The extra noise gain that Rc gives BQ1's first op-amp follows from the node equations.
 
 Each stage's IM3 follows the cascade of intercepts in Section II (equations 2 to 5) of "Design Methodology of Baseband Analog Chain to Maximize a Spurious Free Dynamic Range for ATSC Terrestrial and Cable Digital TV Tuner". A later stage sees the tones after the rejection of the stages ahead of it, and its product is referred back through their passband gain, which raises its intercept at the chain's input. The products of the three stages are summed in amplitude, which is the worst case and what the sum of 1/IIP3² terms in equation 2 gives. Within a stage, each op-amp makes a product e1²·e2/V² at its own input, where e1 and e2 are its input error voltages at the two tones (its output over A(jf)) and V is its input intercept, and a product o1²·o2/Vo² at its output, where o1 and o2 are its output voltages and Vo is its output intercept, which its loop refers to its input through 1/A at the product's frequency. The input term rises with frequency as the loop gain falls and the output term falls with the output swing, so the two separate once the tone pair moves. Each stage's two two-tone runs (10 and 17 MHz, and 16 and 29 MHz, both with the product at 3 MHz) fit V and Vo, each shared by the op-amps of that stage, and the voltages carry them to other tone pairs and other gain splits. Each stage takes the tones at the amplitudes that the stages ahead pass in the chain, as the model's own responses give them, so that the fit is made where the stage works in the chain. Full 160 mV tones at the PGA's own input drive its input pair past its cubic range at 29 MHz. Where the two products need a negative share of either term, the stage keeps the other term alone, fitted to both runs.
 
@@ -49,10 +51,12 @@ Every figure is simulated at the bench's corner through the header and netlist t
      - One .noise run at 1 MHz of the five op-amps alone, open loop, each biased from bb_bias at its own current, common modes and Cc code.
    * - Intercepts
      - A 2 us two-tone transient of each stage at 0 dB (BQ1 loaded by the PGA, the PGA loaded by BQ2, BQ2 by the ADC load), with tones at 10 and 17 MHz at its input, read over the last 1 us, and a second one with tones at 16 and 29 MHz. Each tone has the amplitude that a 160 mV tone at the chain's input reaches at that stage through the stages ahead, in the model at this corner. The first microsecond lets BQ2's own ringing at 5 MHz die away.
+   * - Rc, the integrator's R and C, its op-amp's noise
+     - Rc and R are traced like the other rppd chains (Rc from dcp to s1a in BQ1, R from bb_dcoc's input to the first net that a cap_cmim touches) in the same DC run, and C is copied into the same AC run. The integrator's op-amp takes part in the .noise run of the op-amps, at its own bias and common modes. Its gain is taken as ideal, since the loop crosses at tens of kHz.
    * - Trim codes
      - The product's rule (pewbb/trim.py) run on the model's curves: each biquad takes the code nearest its own f0 of 5 MHz, then BQ2's code alone moves two codes at most to centre the model's corners at 0 and 24 dB on 5 MHz.
 
-The bench also runs the chain's own trim search and prints its codes (search_trim1_code, search_trim2_code) beside the model's (trim1_code, trim2_code), unjudged. It then runs the chain's .noise at 1 MHz and 24 dB at the model's codes and prints noise_err_db, the absolute difference from the model, which the model_noise row holds to 1.5 dB. It also prints the model's f3db_mhz and im3_dbc at 0 dB and the search's results, which no row judges.
+The bench also runs the chain's own trim search and prints its codes (search_trim1_code, search_trim2_code) beside the model's (trim1_code, trim2_code), unjudged. It then runs the chain's .noise at 1 MHz and 24 dB at the model's codes and prints noise_err_db, the absolute difference from the model, which the model_noise row holds to 1.5 dB. It also prints the model's f3db_mhz and im3_dbc at 0 dB and the search's results, which no row judges. Two AC runs of the chain from 100 Hz at 0 and 24 dB give the chain's high-pass corner (chain_hp_0db_khz, chain_hp_24db_khz), printed beside the model's (model_hp_0db_khz, model_hp_24db_khz), unjudged.
 
 Figures
 -------

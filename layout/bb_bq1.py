@@ -36,6 +36,8 @@ HOLD_P = (1, 0.13, 1)
 # Resistor strips
 STRIP_W = 2
 STRIP_L = {"R1": 5.795, "RQ": 4.2, "R3": 5.795, "R2": 5.795}
+# Rc strips are narrow because only their absolute value matters
+RC_STRIP = (0.5, 19.4)
 
 # Grid (the unit pitch leaves 0.6 um between Metal5 plates, rule M5.f)
 UNIT_PITCH = 10.14
@@ -420,10 +422,19 @@ def resistor_rows():
                 row.append(("rppd", (STRIP_W, STRIP_L[name]), (b[nb], b[nb + 1]), gap))
                 nb += 1
     row.append(("rppd", (STRIP_W, STRIP_L["R2"]), ("vss", "vss"), gap))
-    return [row]
+
+    # Rc in a second row, between dummies of its own size
+    a = ["dcp", "rca1", "rca2", "rca3", "s1a"]
+    b = ["dcn", "rcb1", "rcb2", "rcb3", "s1b"]
+    strips = {"A": list(zip(a, a[1:])), "B": list(zip(b, b[1:]))}
+    correction = [("rppd", RC_STRIP, ("vss", "vss"))]
+    for letter in "ABBA" * 2:
+        correction.append(("rppd", RC_STRIP, strips[letter].pop(0)))
+    correction.append(("rppd", RC_STRIP, ("vss", "vss")))
+    return [row, correction]
 
 
-RES_PORTS = ["vss", "inp", "inn", "s1a", "s1b", "b1p", "b1n", "outp", "outn", "s2a", "s2b"]
+RES_PORTS = ["vss", "inp", "inn", "s1a", "s1b", "b1p", "b1n", "outp", "outn", "s2a", "s2b", "dcp", "dcn"]
 
 
 # Capacitor matrix: columns of ten units, each column one array and at most two top-plate nets
@@ -497,7 +508,7 @@ OTA_MAPS = {
            "senp": "outp", "senn": "outn", "vcm": "vcmb", "ib": "ibb", "cc2": "vdd", "cc1": "vdd", "cc0": "vdd"},
 }
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcma", "vcmb", "iba", "ibb",
-         "trim4", "trim3", "trim2", "trim1", "trim0"]
+         "trim4", "trim3", "trim2", "trim1", "trim0", "dcp", "dcn"]
 GLOBAL_NETS = PORTS + ["s1a", "s1b", "b1p", "b1n", "s2a", "s2b"]
 
 

@@ -8,7 +8,7 @@ from . import testbench, units
 
 # Gate length plus the shared source or drain strip beside each finger
 DIFFUSION_UM = 0.6
-CELLS = ("bb_ota", "bb_ota1", "bb_capdac", "bb_bias", "bb_pga", "bb_bq2", "bb_bq1")
+CELLS = ("bb_ota", "bb_ota1", "bb_ota2", "bb_capdac", "bb_bias", "bb_pga", "bb_bq2", "bb_dcoc", "bb_bq1")
 
 
 class AreaError(Exception):

@@ -16,6 +16,9 @@ PGA_TAPS = ("inp", "ta4", "ta3", "ta2", "ta1", "ta0", "outp")
 PGA_LEADS = ("la1", "la0")
 CAPDAC = "bb_capdac"
 AMPLIFIERS = ("bb_ota", "bb_ota1")
+# The offset loop: BQ1's Rc on side a, and the integrator's block
+LOOP_RC = ("dcp", "s1a")
+INTEGRATOR = "bb_dcoc"
 
 
 class BlockError(Exception):
@@ -137,6 +140,25 @@ def miller_code(text, cell, instance):
     return code
 
 
+def integrator(lines, start="inp"):
+    """The integrator's input strips on one side, from net start to its summing net, and the cap_cmim lines on that net.
+
+    The summing net is the first net past start that a cap_cmim touches."""
+    strips = resistors(lines)
+    capacitors = [words for words in lines if words[0][0] in "xX" and _device(words)[1] == "cap_cmim"]
+    net, used = start, []
+    while True:
+        following = [strip for strip in strips if net in strip[1:3] and strip not in used]
+        if len(following) != 1:
+            raise BlockError(f"{len(following)} rppd strips leave {net} on the integrator's input, not one")
+        strip = following[0]
+        used.append(strip)
+        net = strip[2] if strip[1] == net else strip[1]
+        touching = [words for words in capacitors if net in _device(words)[0][:2]]
+        if touching:
+            return used, net, touching
+
+
 def _strip_lines(prefix, strips, first, last):
     """The strips of a chain copied in series from net first to net last."""
     lines, net = [], first
@@ -161,6 +183,22 @@ def passives_deck(text, levels, codes=range(32), probe=5e6):
             lines.append(f"vl_{name} l_{name} 0 {levels['output']}")
             lines += _strip_lines(name, chain_between(block, start, stop), f"h_{name}", f"l_{name}")
             names.append(name)
+    # Measure the offset loop's Rc and the integrator's input resistor
+    loop = subcircuit(text, INTEGRATOR)
+    strips, _, capacitors = integrator(loop)
+    for name, chain in (("bb_bq1_rc", chain_between(subcircuit(text, "bb_bq1"), *LOOP_RC)), ("bb_dcoc_r", strips)):
+        lines.append(f"vh_{name} h_{name} 0 {{{levels['output']} + 0.01}}")
+        lines.append(f"vl_{name} l_{name} 0 {levels['output']}")
+        lines += _strip_lines(name, chain, f"h_{name}", f"l_{name}")
+        names.append(name)
+
+    # Copy the integrator's capacitor on side a
+    for index, words in enumerate(capacitors):
+        parameters = _device(words)[2]
+        lines.append(f"xloop{index} loop_b loop_a cap_cmim w={parameters['w']} l={parameters['l']}")
+    lines.append(f"vloop_a loop_a 0 {levels['summing']}")
+    lines.append(f"vloop_b loop_b 0 dc {levels['output']} ac 1")
+
     pga = subcircuit(text, "bb_pga")
     for index, (start, stop) in enumerate(zip(PGA_TAPS, PGA_TAPS[1:])):
         name = f"bb_pga_segment{index}"
@@ -187,7 +225,7 @@ def passives_deck(text, levels, codes=range(32), probe=5e6):
         for bit, level in zip(range(4, -1, -1), testbench.bits(code, 5)):
             lines.append(f"vt{code}_{bit} t{code}_{bit} 0 {{{level}*vdd}}")
     lines.append("vdd vdd 0 {vdd}")
-    currents = " ".join([f"i(vl_{name})" for name in names] + ["i(vlead_a)"] + [f"i(vcap_a{code})" for code in codes])
+    currents = " ".join([f"i(vl_{name})" for name in names] + ["i(vlead_a)", "i(vloop_a)"] + [f"i(vcap_a{code})" for code in codes])
     return "\n".join(lines) + f"""
 .control
 set num_threads=1
@@ -207,7 +245,7 @@ def _read_print(log, name):
 
 
 def passives(log, path, names, codes=range(32), probe=5e6):
-    """Each chain's resistance, each code's array capacitance and the lead capacitance, from the passives run."""
+    """Each chain's resistance, each code's array capacitance, the lead capacitance and the integrator's capacitance, from the passives run."""
     resistance = {}
     for name in names:
         current = _read_print(log, name)
@@ -224,7 +262,10 @@ def passives(log, path, names, codes=range(32), probe=5e6):
     steps = numpy.diff([capacitor[code] for code in codes])
     if not all(value > 0 for value in capacitor.values()) or not numpy.all(steps > 0):
         raise BlockError("the bb_capdac capacitance does not rise with its code")
-    return resistance, capacitor, capacitance("i(vlead_a)")
+    loop = capacitance("i(vloop_a)")
+    if not loop > 0:
+        raise BlockError(f"the integrator's capacitor reads {loop:g} F")
+    return resistance, capacitor, capacitance("i(vlead_a)"), loop
 
 
 def opamp_deck(places, points=1e6):
@@ -235,7 +276,7 @@ def opamp_deck(places, points=1e6):
     lines = [
         "vdd vdd 0 {vdd}",
         f"iref vdd iref {testbench.IREF_AMPS}",
-        "xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 vcm1 vcm2 bb_bias",
+        "xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 vcm1 vcm2 ib6 bb_bias",
     ]
     for label, cell, bias, vcm, code, common in places:
         pins = []

@@ -125,3 +125,29 @@ def second_order(frequency, response, low=0.2e6, high=6e6):
     if not a * c > 0 or not a * b > 0:
         raise ValueError(f"the response does not fit a stable second-order low-pass (coefficients {a:.3g}, {b:.3g}, {c:.3g})")
     return high * math.sqrt(a / c), math.sqrt(a * c) / abs(b)
+
+
+def f3db_below(frequency, response, reference=1e6):
+    """Highest frequency below reference where |response| is 3.0103 dB below its level there, for a high-pass edge."""
+    frequency, _, level = _response(frequency, response)
+    target = _level(frequency, level, reference) + HALF_POWER_DB
+
+    # Search downward from the reference
+    below = int(numpy.searchsorted(frequency, reference, side="left"))
+    curve_frequency = numpy.concatenate(([reference], frequency[:below][::-1]))
+    curve = numpy.concatenate(([target - HALF_POWER_DB], level[:below][::-1]))
+    corner = _crossing(curve_frequency, curve, target)
+    if corner is None:
+        raise ValueError(f"response never falls 3 dB below its {reference:g} Hz level "
+                         f"down to {frequency[0]:g} Hz")
+    return corner
+
+
+def low_peak(frequency, response, reference=1e6):
+    """Largest level below reference above the level there, in dB; 0 for a response that only falls toward DC."""
+    frequency, _, level = _response(frequency, response)
+    at = _level(frequency, level, reference)
+    inside = frequency < reference
+    if not numpy.any(inside):
+        raise ValueError(f"no point below {reference:g} Hz")
+    return max(0.0, float(numpy.max(level[inside])) - at)

@@ -84,6 +84,7 @@ class Biquad:
     first: OpAmp = IDEAL
     second: OpAmp = IDEAL
     source: float = 0.0
+    rc: float = math.inf
 
     @property
     def gain(self):
@@ -102,18 +103,19 @@ class Biquad:
         return replace(self, r1=self.r3 / gain - self.source)
 
     def solve(self, frequency):
-        """Node voltages (s1, v1, s2, v2) for each unit source (vin, e1, e2, i at s1, i at s2), differential.
+        """Node voltages (s1, v1, s2, v2) for each unit source (vin, e1, e2, i at s1, i at s2, correction), differential.
 
-        The third resistor comes from the crossed output, so it carries -v2."""
+        The third resistor comes from the crossed output, so it carries -v2. The correction is
+        the offset loop's voltage, which drives s1 through Rc (none where rc is infinite)."""
         frequency = numpy.atleast_1d(numpy.asarray(frequency, dtype=float))
         s = 2j * math.pi * frequency
         count = len(frequency)
-        y1, yq, y2, y3 = (1 / (self.r1 + self.source), 1 / self.rq, 1 / self.r2, 1 / self.r3)
+        y1, yq, y2, y3, yc = (1 / (self.r1 + self.source), 1 / self.rq, 1 / self.r2, 1 / self.r3, 1 / self.rc)
         inverse1, inverse2 = self.first.inverse(frequency), self.second.inverse(frequency)
 
         # Sum currents at each summing node and write each op-amp as v = A (e - s)
         matrix = numpy.zeros((count, 4, 4), dtype=complex)
-        matrix[:, 0, 0] = -(y1 + yq + s * self.c1 + y3)
+        matrix[:, 0, 0] = -(y1 + yq + s * self.c1 + y3 + yc)
         matrix[:, 0, 1] = yq + s * self.c1
         matrix[:, 0, 3] = -y3
         matrix[:, 1, 0] = 1
@@ -123,16 +125,21 @@ class Biquad:
         matrix[:, 2, 3] = s * self.c2
         matrix[:, 3, 2] = 1
         matrix[:, 3, 3] = inverse2
-        sources = numpy.zeros((count, 4, 5), dtype=complex)
+        sources = numpy.zeros((count, 4, 6), dtype=complex)
         sources[:, 0, 0] = -y1
         sources[:, 1, 1] = 1
         sources[:, 3, 2] = 1
         sources[:, 0, 3] = -1
         sources[:, 2, 4] = -1
+        sources[:, 0, 5] = -yc
         return _solve(matrix, sources)
 
     def response(self, frequency):
         return self.solve(frequency)[:, 3, 0]
+
+    def correction(self, frequency):
+        """The output over the offset loop's correction voltage."""
+        return self.solve(frequency)[:, 3, 5]
 
     def band(self, frequency):
         """The first op-amp's output over the input."""
@@ -221,6 +228,33 @@ class Amplifier:
 
 
 @dataclass(frozen=True)
+class OffsetLoop:
+    """The offset loop's integrator: its input resistor and capacitor on each side, and its op-amp.
+
+    It senses the chain's output and drives BQ1's first summing nodes through BQ1's Rc."""
+
+    resistance: float
+    capacitance: float
+    amplifier: OpAmp = IDEAL
+
+    def response(self, frequency):
+        """Correction over the chain's output, -(Zc/R) A / (A + 1 + Zc/R) for an inverting integrator."""
+        s = 2j * math.pi * numpy.atleast_1d(numpy.asarray(frequency, dtype=float))
+        ratio = 1 / (s * self.resistance * self.capacitance)
+        return -ratio / (1 + (1 + ratio) * self.amplifier.inverse(frequency))
+
+    def correction_noise(self, frequency, kelvin):
+        """Each source's share of the correction's noise power (V^2/Hz, differential): the input resistors and the op-amp."""
+        s = 2j * math.pi * numpy.atleast_1d(numpy.asarray(frequency, dtype=float))
+        ratio = 1 / (s * self.resistance * self.capacitance)
+        four_kt = 4 * BOLTZMANN * kelvin
+        return {
+            "input resistors": 2 * four_kt * self.resistance * numpy.abs(ratio) ** 2,
+            "op-amp": numpy.abs((1 + ratio) * self.amplifier.noise) ** 2,
+        }
+
+
+@dataclass(frozen=True)
 class Chain:
     """BQ1, the PGA at one gain and BQ2, each driven by the one before it.
 
@@ -234,16 +268,35 @@ class Chain:
     kelvin: float = 300.0
     intercepts: tuple = ()
     output_intercepts: tuple = ()
+    loop: OffsetLoop = None
 
     @property
     def stages(self):
         return (self.first, self.middle, self.last)
 
-    def response(self, frequency):
+    def open_response(self, frequency):
         result = 1
         for stage in self.stages:
             result = result * stage.response(frequency)
         return result
+
+    def correction_path(self, frequency):
+        """The output over the offset loop's correction voltage at BQ1."""
+        return self.first.correction(frequency) * self.middle.response(frequency) * self.last.response(frequency)
+
+    def loop_gain(self, frequency):
+        """The offset loop's gain, zero without a loop.
+
+        The stages here keep their own signs, where the chain crosses BQ2's input and the
+        integrator's outputs so that the loop is negative feedback. The sign of the correction
+        path at DC stands in for that wiring."""
+        if self.loop is None:
+            return numpy.zeros(len(numpy.atleast_1d(frequency)), dtype=complex)
+        wiring = -math.copysign(1.0, self.correction_path(numpy.array([1.0]))[0].real)
+        return wiring * self.correction_path(frequency) * self.loop.response(frequency)
+
+    def response(self, frequency):
+        return self.open_response(frequency) / (1 + self.loop_gain(frequency))
 
     def ahead(self, frequency):
         """The response from the chain's input to each stage's input."""
@@ -261,7 +314,26 @@ class Chain:
             _, parts = stage.output_noise(frequency, self.kelvin)
             for part, power in parts.items():
                 shares[f"{name} {part}"] = power / numpy.abs(before * stage.response(frequency)) ** 2
+
+        # The loop carries its noise and the signal alike, so the correction's noise is referred by the open paths
+        if self.loop is not None:
+            referred = numpy.abs(self.correction_path(frequency) / self.open_response(frequency)) ** 2
+            parts = self.loop.correction_noise(frequency, self.kelvin)
+            parts["Rc"] = numpy.full(len(frequency), 2 * 4 * BOLTZMANN * self.kelvin * self.first.rc)
+            for part, power in parts.items():
+                shares[f"loop {part}"] = power * referred
         return numpy.sqrt(sum(shares.values())), shares
+
+    def highpass(self, reference=1e6, low=10.0, points=2000):
+        """The offset loop's high-pass corner, 3 dB below the gain at reference."""
+        frequency = numpy.geomspace(low, reference, points)
+        level = 20 * numpy.log10(numpy.abs(self.response(frequency)) / abs(self.response(reference)[0]))
+        above = numpy.nonzero(level > -3.0103)[0]
+        if not len(above) or above[0] == 0:
+            raise ModelError(f"the model's response does not cross -3 dB between {low:g} Hz and {reference:g} Hz")
+        index = above[0]
+        position = (-3.0103 - level[index - 1]) / (level[index] - level[index - 1])
+        return float(numpy.exp(numpy.log(frequency[index - 1]) + position * numpy.log(frequency[index] / frequency[index - 1])))
 
     def f3db(self, reference=1e6, low=1e6, high=40e6, points=4000):
         frequency = numpy.geomspace(low, high, points)

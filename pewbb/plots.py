@@ -46,8 +46,17 @@ def chain_responses(folder):
 
 def input_noise(folder):
     """Input-referred noise density in nV/rtHz at 24 dB, over frequency."""
-    plot = read_raw(folder, "noise_gain4").plot("noise")
+    plot = read_raw(folder, "noise_gain4_loop_closed").plot("noise")
     return plot.vector("frequency").real, 1e9 * numpy.abs(plot.vector("inoise_spectrum"))
+
+
+def low_frequency(folder):
+    """The chain's response in dB at 0 and 24 dB from 100 Hz, with the offset loop closed."""
+    curves = []
+    for gain in (0, 4):
+        result = testbench.responses(read_raw(folder, f"highpass_gain{gain}"))
+        curves.append((testbench.GAINS_DB[gain], result["frequency"], 20 * numpy.log10(numpy.abs(result["chain"]))))
+    return curves
 
 
 def output_spectrum(folder, window=IM3_WINDOW):
@@ -107,6 +116,15 @@ def plot_all(runs, out, commit):
     axes.plot([1e6], [25], "rv", label="limit at 1 MHz")
     axes.legend(fontsize=8)
     save(fig, out / "input_noise.png", source)
+
+    # Low-frequency response with the offset loop closed
+    fig, axes = figure("Response from 100 Hz with the offset loop closed", "frequency (Hz)", "gain (dB)")
+    for nominal, frequency, level in low_frequency(run_folder("highpass", root=runs)):
+        axes.semilogx(frequency, level, label=f"{nominal} dB")
+    axes.axvline(100e3, color="grey", linestyle=":", linewidth=0.8)
+    axes.axvline(1e3, color="grey", linestyle=":", linewidth=0.8)
+    axes.legend(fontsize=8)
+    save(fig, out / "low_frequency.png", source)
 
     # Output spectrum of the two-tone run at 0 dB
     frequency, level = output_spectrum(run_folder("im3", root=runs))

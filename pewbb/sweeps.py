@@ -32,7 +32,10 @@ CROSSING_BENCHES = (
 SAMPLES = 30
 # Mismatch rows: figure, unit, and the sense in which a value is worse
 MISMATCH_ROWS = (
-    ("offset_samples", "offset.offset_mv", "mV", "magnitude", "differential output offset at 24 dB, input at its common mode"),
+    ("open_0db_samples", "offset.open_offset_0db_mv", "mV", "magnitude", "differential output offset at 0 dB, loop open, input at its common mode"),
+    ("open_24db_samples", "offset.open_offset_24db_mv", "mV", "magnitude", "differential output offset at 24 dB, loop open, input at its common mode"),
+    ("residual_0db_samples", "offset.residual_0db_mv", "mV", "magnitude", "residual output offset at 0 dB, loop closed, 16 mV at the input"),
+    ("residual_24db_samples", "offset.residual_24db_mv", "mV", "magnitude", "residual output offset at 24 dB, loop closed, 16 mV at the input"),
     ("out_cm_samples", "offset.out_cm_mv", "mV", "magnitude", "output common mode at 24 dB, from vdd/2"),
 )
 IM3_ROW = "im3_mismatch"
@@ -142,13 +145,21 @@ def summary(values, sense):
     return statistics.fmean(values), statistics.stdev(values), worst
 
 
-def mismatch(samples, jobs=CORES):
-    """The chain's output offset, output common mode and IM3 over fixed-seed mismatch samples at typical."""
+MISMATCH_BENCHES = ("offset", "im3")
+
+
+def mismatch(samples, jobs=CORES, benches=MISMATCH_BENCHES):
+    """The chain's output offset with the loop open and closed, output common mode and IM3 over fixed-seed mismatch samples at typical.
+
+    benches can leave im3 out, whose transients cost about five minutes a sample."""
+    unknown = set(benches) - set(MISMATCH_BENCHES)
+    if unknown or not benches:
+        raise ValueError(f"mismatch runs {' and '.join(MISMATCH_BENCHES)}, not {' '.join(sorted(unknown)) or 'nothing'}")
     config = generated("pewbaseband", "mismatch_pewbaseband", "mismatch", mismatch_tables(samples))
     out = BUILD / "mismatch" / "signoff"
-    lines, code = simulate(config, ["offset", "im3"], out, ["--corner", "tt", "--samples", str(samples)], jobs)
+    lines, code = simulate(config, list(benches), out, ["--corner", "tt", "--samples", str(samples)], jobs)
     results = [f"# make mismatch: {samples} fixed-seed mismatch samples at tt, BQ1 from its merged extraction",
-               f"{'figure':14} {'unit':5} {'samples':>7} {'mean':>10} {'sigma':>10} {'worst':>10}"]
+               f"{'figure':18} {'unit':5} {'samples':>7} {'mean':>10} {'sigma':>10} {'worst':>10}"]
     failed = code != 0
     table = out / "spec" / "values.csv"
     rows = {}
@@ -157,15 +168,18 @@ def mismatch(samples, jobs=CORES):
             for entry in csv.DictReader(stream):
                 rows.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
     wanted = [(name, figure.split(".")[1], unit, sense) for name, figure, unit, sense, _ in MISMATCH_ROWS]
-    wanted.append((IM3_ROW, "im3_dbc", "dB", "smaller"))
+    if "im3" in benches:
+        wanted.append((IM3_ROW, "im3_dbc", "dB", "smaller"))
+    else:
+        results.append("# im3 left out (--benches offset)")
     for name, figure, unit, sense in wanted:
         values = [value for where, value in rows.get(name, []) if "sample" in where]
         if len(values) != samples:
             failed = True
-            results.append(f"{figure:14} {unit:5} FAILED: {len(values)} of {samples} samples gave a value")
+            results.append(f"{figure:18} {unit:5} FAILED: {len(values)} of {samples} samples gave a value")
             continue
         mean, sigma, worst = summary(values, sense)
-        results.append(f"{figure:14} {unit:5} {len(values):7d} {mean:10.4g} {sigma:10.4g} {worst:10.4g}")
+        results.append(f"{figure:18} {unit:5} {len(values):7d} {mean:10.4g} {sigma:10.4g} {worst:10.4g}")
     nominal = [value for where, value in rows.get("im3", []) if where == "tt"]
     if nominal:
         results.append(f"# im3_dbc with no mismatch at tt: {nominal[0]:.4g} dB")
@@ -259,6 +273,7 @@ def main(argv=None):
     parser.add_argument("--crossing", action="append", default=[], help="this crossing alone (crossings only)")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples, 2 or more (mismatch only)")
     parser.add_argument("--jobs", type=int, default=CORES, help="parallel signoff jobs (mismatch only)")
+    parser.add_argument("--benches", nargs="+", default=list(MISMATCH_BENCHES), help="benches to run (mismatch only)")
     args = parser.parse_args(argv)
     if args.samples < 2:
         parser.error("--samples takes 2 or more")
@@ -271,7 +286,7 @@ def main(argv=None):
     elif args.sweep == "crossings":
         results, failed = crossings(args.crossing)
     else:
-        results, failed = mismatch(args.samples, args.jobs)
+        results, failed = mismatch(args.samples, args.jobs, args.benches)
 
     # Record every figure and failure, then print them
     path = BUILD / args.sweep / "results.txt"

@@ -16,6 +16,8 @@ LOAD_FARADS = 2e-12
 IREF_AMPS = 10e-6
 GAINS_DB = (0, 6, 12, 18, 24)
 TT_CODE = 13
+# The offset loop's enable, high (closed) in every bench unless it says otherwise
+LOOP_PIN = "dcoc_en"
 
 # Register strobes: reset_n released, then each load strobe set after its gain code and held high
 RELEASE_SECONDS = 20e-9
@@ -51,12 +53,12 @@ def trim_names():
 
 def pin_names():
     """Digital pins of bb_chain, most significant bit first."""
-    return ["gain2", "gain1", "gain0", "load", "reset_n"] + trim_names()
+    return ["gain2", "gain1", "gain0", "load", "reset_n"] + trim_names() + [LOOP_PIN]
 
 
 def static_names():
     """Digital pins of the chain without its register, most significant bit first."""
-    return list(CONTROL_PINS) + trim_names()
+    return list(CONTROL_PINS) + trim_names() + [LOOP_PIN]
 
 
 def driven(names, levels):
@@ -188,12 +190,34 @@ def without_decoder(folder, name=DIRECT, text=None):
     return path, pins
 
 
-def static_pins(gain, trim1, trim2):
-    """The PGA's control nets at the RTL's decode of gain, and the trim pins, each held through its driver resistance.
+def static_pins(gain, trim1, trim2, loop=1):
+    """The PGA's control nets at the RTL's decode of gain, the trim pins and dcoc_en, each held through its driver resistance.
 
     A flip-flop's state is not defined by a DC operating point, so the static benches leave the
     register out (DIRECT) and hold the levels that it would load."""
-    return driven(static_names(), decoded(gain) + bits(trim1, 5) + bits(trim2, 5))
+    return driven(static_names(), static_levels(gain, trim1, trim2, loop))
+
+
+def switched_pins(before, after, at, edge_seconds=1e-9):
+    """The chain's static pins (without its register) held at the levels of one static_levels() and moved to another's at time at."""
+    names = static_names()
+    if len(before) != len(names) or len(after) != len(names):
+        raise ValueError(f"{len(names)} pins, levels given for {len(before)} and {len(after)}")
+    lines = []
+    for name, first, second in zip(names, before, after):
+        if first == second:
+            lines.append(f"v{name} d{name} 0 {{{first}*vdd}}")
+        else:
+            lines.append(f"v{name} d{name} 0 pwl(0 {{{first}*vdd}} {at:.6e} {{{first}*vdd}} {at + edge_seconds:.6e} {{{second}*vdd}})")
+        lines.append(f"r{name} d{name} {name} {PIN_OHMS}")
+    return "\n".join(lines)
+
+
+def static_levels(gain, trim1, trim2, loop=1):
+    """Levels of static_names() for a gain code, the trim codes and dcoc_en."""
+    if loop not in (0, 1):
+        raise ValueError(f"dcoc_en level {loop!r} is not 0 or 1")
+    return decoded(gain) + bits(trim1, 5) + bits(trim2, 5) + [loop]
 
 
 def register_pins(strobes, stop, edge_seconds=1e-9):
@@ -233,23 +257,34 @@ def stepped_gain(trim1, trim2, codes, step_seconds, edge_seconds=1e-9):
         lines.append(f"r{name} d{name} {name} {PIN_OHMS}")
     strobes = [index * step_seconds + LOAD_DELAY for index in range(len(codes))]
     lines.append(register_pins(strobes, step_seconds * len(codes), edge_seconds))
-    levels = bits(trim1, 5) + bits(trim2, 5)
-    for name, level in zip(trim_names(), levels):
-        lines.append(f"v{name} d{name} 0 {{{level}*vdd}}")
-        lines.append(f"r{name} d{name} {name} {PIN_OHMS}")
+    lines.append(driven(trim_names() + [LOOP_PIN], bits(trim1, 5) + bits(trim2, 5) + [1]))
     return "\n".join(lines)
 
 
-def chain(pins, source="vsig sig 0 dc 0 ac 1", supply="vdd vdd 0 {vdd}", iref=None, top=DIRECT, includes=(), ports=None):
+def without_loop(text=None):
+    """bb_chain's netlist with the offset loop's integrator taken out, so that Rc's far ends float."""
+    text = CHAIN.read_text() if text is None else text
+    lines = text.split("\n")
+    found = [index for index, line in enumerate(lines) if line.split() and line.split()[-1].lower() == "bb_dcoc"]
+    if len(found) != 1:
+        raise ValueError(f"bb_chain holds {len(found)} instances of bb_dcoc, not one")
+    index = found[0]
+    dropped = {index, index - 1} if lines[index - 1].startswith("*") else {index}
+    return "\n".join(line for number, line in enumerate(lines) if number not in dropped)
+
+
+def chain(pins, source="vsig sig 0 dc 0 ac 1", supply="vdd vdd 0 {vdd}", iref=None, top=DIRECT, includes=(), ports=None,
+          chain_text=None):
     """The chain with its supply, reference current, differential source and ADC loads.
 
     The default top is the chain without its register, whose pins static_pins drives, and
     bb_chain is the whole chain with its register, whose pins stepped_gain drives. Another
-    top comes from includes, with its digital pins in ports (by default those of DIRECT)."""
+    top comes from includes, with its digital pins in ports (by default those of DIRECT).
+    chain_text replaces bb_chain's netlist for the DIRECT top."""
     iref = iref or f"iref vdd iref {IREF_AMPS}"
     library = (stdcells(), CHAIN) if top == "bb_chain" else ()
     ports = ports or (pin_names() if top == "bb_chain" else static_names())
-    definition = direct_text()[0] if top == DIRECT else ""
+    definition = direct_text(text=chain_text)[0] if top == DIRECT else ""
     more = "".join(f".include {path}\n" for path in (*library, *includes))
     return f"""
 {more}
@@ -315,9 +350,9 @@ def responses(raw):
     return {"frequency": frequency, "bq1": first / source, "pga": middle / first, "bq2": output / middle, "chain": output / source}
 
 
-def noise_body(gain, trim1, trim2, name, start=1e5, stop=1e7, points=10, includes=()):
+def noise_body(gain, trim1, trim2, name, start=1e5, stop=1e7, points=10, includes=(), chain_text=None):
     """A chain .noise run, input-referred to the differential source."""
-    return chain(static_pins(gain, trim1, trim2), includes=includes) + f"""
+    return chain(static_pins(gain, trim1, trim2), includes=includes, chain_text=chain_text) + f"""
 .control
 set num_threads=1
 {FROM_NODESETS if includes else ""}

@@ -177,3 +177,22 @@ def test_second_order_fit_refuses_bad_responses():
         corner.second_order(FREQUENCY, highpass1(FREQUENCY, F0))
     with pytest.raises(ValueError):
         corner.second_order(FREQUENCY[FREQUENCY > 1e7], lowpass2(0.541)[FREQUENCY > 1e7])
+
+
+def test_high_pass_edge_of_a_first_order_loop():
+    print("a first-order high-pass at 50 kHz, read 3 dB below its 1 MHz level")
+    frequency = numpy.geomspace(100, 2e6, 400)
+    response = 1j * frequency / (1j * frequency + 50e3)
+    # The 1 MHz level already sits 0.011 dB low, which moves the edge by about a quarter of a percent
+    assert corner.f3db_below(frequency, response) == pytest.approx(50e3, rel=0.005)
+    assert corner.low_peak(frequency, response) == 0.0
+    with pytest.raises(ValueError, match="never falls"):
+        corner.f3db_below(frequency[frequency > 2e5], response[frequency > 2e5])
+
+
+def test_low_peak_reads_a_hump_below_1_mhz():
+    print("a 0.3 dB hump at 300 kHz below the 1 MHz level")
+    frequency = numpy.geomspace(100, 2e6, 400)
+    hump = 10 ** (0.3 / 20 * numpy.exp(-numpy.log(frequency / 3e5) ** 2))
+    response = hump * 1j * frequency / (1j * frequency + 1e3)
+    assert corner.low_peak(frequency, response) == pytest.approx(0.3 - 20 * numpy.log10(float(numpy.interp(1e6, frequency, hump))), abs=0.02)

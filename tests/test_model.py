@@ -2,6 +2,7 @@
 
 import math
 import shutil
+from dataclasses import replace
 
 import numpy
 import pytest
@@ -75,6 +76,42 @@ def test_biquad_input_resistor_noise_at_dc():
     _, shares = biquad.output_noise([1.0], KELVIN)
     referred = shares["R1"][0] / abs(biquad.response(1.0)[0]) ** 2
     assert referred == pytest.approx(2 * 4 * model.BOLTZMANN * KELVIN * R / 2, rel=1e-6)
+
+
+# An offset loop on the Butterworth chain: Rc, and an integrator of 110 kHz
+RC = 40e3
+LOOP_R, LOOP_C = 290e3, 5e-12
+
+
+def looped(pga_gain, amplifier=model.IDEAL):
+    chain = butterworth()
+    return replace(chain, first=replace(chain.first, rc=RC), middle=model.Amplifier(1e4, 1e4 * pga_gain),
+                   loop=model.OffsetLoop(LOOP_R, LOOP_C, amplifier))
+
+
+@pytest.mark.parametrize("pga_gain", [1, 16])
+def test_loop_corner_is_loop_gain_times_integrator(pga_gain):
+    print(f"offset loop at a PGA gain of {pga_gain}: high-pass corner against L0 fu")
+    chain = looped(pga_gain)
+    # BQ1 takes the correction with gain R3/Rc, and BQ2 has gain 1/2 here. At a loop gain of 1 the
+    # filter's phase lag at 1 MHz lifts the reference level, which moves the corner up by about 4%.
+    expected = (R / RC) * pga_gain * 0.5 / (2 * math.pi * LOOP_R * LOOP_C)
+    assert chain.highpass() == pytest.approx(expected, rel=0.01 if pga_gain == 1 else 0.05)
+    assert abs(chain.response(5e6)[0]) == pytest.approx(abs(chain.open_response(5e6)[0]), rel=0.02)
+    assert abs(chain.response(10.0)[0]) < 0.01 * abs(chain.open_response(10.0)[0])
+
+
+def test_loop_noise_refers_rc_as_r1_squared():
+    print("offset loop noise at 1 MHz: Rc as 8kT R1^2/Rc, the op-amp by R1/Rc")
+    noise = 25e-9
+    chain = looped(16, model.OpAmp(math.inf, math.inf, noise=noise))
+    _, shares = chain.input_noise(1e6)
+    four_kt = 4 * model.BOLTZMANN * KELVIN
+    assert shares["loop Rc"][0] == pytest.approx(2 * four_kt * (R / 2) ** 2 / RC, rel=0.01)
+    ratio = 1 / (2 * math.pi * 1e6 * LOOP_R * LOOP_C)
+    assert shares["loop op-amp"][0] == pytest.approx((noise * R / 2 / RC) ** 2 * (1 + ratio ** 2), rel=0.01)
+    assert shares["loop input resistors"][0] == pytest.approx(2 * four_kt * LOOP_R * ratio ** 2 * (R / 2 / RC) ** 2, rel=0.01)
+    assert "loop Rc" not in butterworth().input_noise(1e6)[1]
 
 
 def test_op_amp_fit_recovers_its_figures():
@@ -178,6 +215,23 @@ def test_resistor_chain_is_traced():
     assert [strip[0] for strip in blocks.chain_between(lines, "inp", "s1a")] == ["XR0", "XR1"]
     with pytest.raises(blocks.BlockError):
         blocks.chain_between(lines, "inp", "b1p")
+
+
+def test_integrator_is_traced_to_its_capacitor():
+    print("tracing the integrator's input strips to its summing net")
+    lines = [line.split() for line in [
+        ".subckt bb_dcoc inp inn outp outn",
+        "x1 vdd vss sump sumn outp outn outp outn vref ib bb_ota2",
+        "XRA inp mid vss rppd w=1u l=500u",
+        "XRB mid sumn vss rppd w=1u l=500u",
+        "XC sumn outp cap_cmim w=50u l=50u m=1",
+        "XS sumn enb outp vss sg13_lv_nmos w=4u l=0.13u",
+        ".ends"]]
+    strips, summing, capacitors = blocks.integrator(lines)
+    assert [strip[0] for strip in strips] == ["XRA", "XRB"]
+    assert summing == "sumn" and [words[0] for words in capacitors] == ["XC"]
+    with pytest.raises(blocks.BlockError, match="not one"):
+        blocks.integrator(lines, "inn")
 
 
 def test_stage_circuit_holds_trim_bits_in_order():

@@ -92,27 +92,39 @@ def test_chain_input_is_quiet(tmp_path):
 
 
 # The chain's op-amps as probe_cells() lists them
-PROBES = [("xbq1", "x1"), ("xbq1", "x2"), ("xpga", "x1"), ("xbq2", "x1"), ("xbq2", "x2")]
+PROBES = [("xbq1", "x1"), ("xbq1", "x2"), ("xpga", "x1"), ("xbq2", "x1"), ("xbq2", "x2"), ("xdcoc", "x1")]
 
 
-def test_bq2_probed_at_0_db_alone():
+def test_bq2_and_integrator_probed_at_0_db_alone():
     print("choosing the probes of each gain")
     assert stab.probed_at(0, PROBES) == PROBES
     for gain in range(1, len(stab.testbench.GAINS_DB)):
         assert stab.probed_at(gain, PROBES) == PROBES[:3]
     print(stab.coverage(PROBES))
     assert stab.coverage(PROBES) == ("xbq1 (2 op-amps) at 0, 6, 12, 18, 24 dB; xpga (1 op-amp) at 0, 6, 12, 18, 24 dB; "
-                                     "xbq2 (2 op-amps) at 0 dB")
+                                     "xbq2 (2 op-amps) at 0 dB; xdcoc (1 op-amp) at 0 dB")
+
+
+def test_runs_add_the_follower():
+    print("listing the runs, the integrator's op-amp last with dcoc_en low")
+    planned = stab.runs(PROBES)
+    assert len(planned) == 2 * len(stab.testbench.GAINS_DB) + 1
+    assert all(loop == 1 for _, _, loop, _ in planned[:-1])
+    assert planned[-1] == (0, stab.TRIM_ENDS[0], 0, [("xdcoc", "x1")])
+    with pytest.raises(stab.StabilityError):
+        stab.runs(PROBES[:-1])
 
 
 def test_plot_count_follows_probes():
     print("counting the AC analyses and writes of each gain's run")
-    for gain, expected in enumerate((10, 6, 6, 6, 6)):
+    for gain, expected in enumerate((12, 6, 6, 6, 6)):
         lines = stab.control(stab.probed_at(gain, PROBES), "run").split("\n")
         assert sum(line.startswith("ac dec") for line in lines) == expected
         assert sum(line.startswith("write run.raw") for line in lines) == expected
         injected = {line.split(".")[2] for line in lines if line.startswith("alter") and line.endswith("= 1")}
-        assert injected == ({"xbq1", "xpga"} if gain else {"xbq1", "xpga", "xbq2"})
+        assert injected == ({"xbq1", "xpga"} if gain else {"xbq1", "xpga", "xbq2", "xdcoc"})
+        starts = {line.split()[3] for line in lines if line.startswith("ac dec")}
+        assert starts == ({"1e+06"} if gain else {"1e+06", "10000"})
 
 
 # An ideal differential loop: gain 100 from the feedback nodes, 1 kOhm out, a divider of 0.5 back

@@ -56,7 +56,8 @@ def test_generated_tables_read_back():
     assert corners[1] == {"name": "x_ff_hot_low", "process": "ff", "vdd": 1.08, "temp": 85}
     assert corners[2]["res"] == "bcs" and corners[3]["cap"] == "wcs"
     rows = tomllib.loads(sweeps.mismatch_tables(7))["spec"]
-    assert [row["figure"] for row in rows] == ["offset.offset_mv", "offset.out_cm_mv"]
+    assert [row["figure"] for row in rows] == ["offset.open_offset_0db_mv", "offset.open_offset_24db_mv", "offset.residual_0db_mv",
+                                               "offset.residual_24db_mv", "offset.out_cm_mv"]
     assert all(row["samples"] == 7 and row["stretch"] for row in rows)
 
 
@@ -84,3 +85,11 @@ def test_im3_grid_stops_before_any_run(monkeypatch, tmp_path, capsys):
     assert sweeps.main(["im3-grid"]) == 1
     assert "matplotlib" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+def test_mismatch_refuses_other_benches():
+    print("asking the mismatch sweep for a bench that it does not run")
+    with pytest.raises(ValueError, match="not ac"):
+        sweeps.mismatch(2, benches=("ac",))
+    with pytest.raises(ValueError, match="not nothing"):
+        sweeps.mismatch(2, benches=())

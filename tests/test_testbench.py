@@ -24,8 +24,10 @@ endmodule
 
 CHAIN = """* test chain
 .subckt bb_chain vdd vss inp inn outp outn iref gain2 gain1 gain0 load reset_n
-+ trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0
++ trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 dcoc_en
 xpga vdd vss bq1p bq1n pgap pgan vcm1 ib3 sel4 sel3 sel2 sel1 sel0 cc2 cc1 cc0 lead1 lead0 bb_pga
+* offset loop
+xdcoc vdd vss outp outn dcp dcn vcm1 vcm2 ib6 dcoc_en bb_dcoc
 * gain register
 xctrl vdd vss gain2 gain1 gain0 load reset_n sel4 sel3 sel2 sel1 sel0 cc2 cc1 cc0 lead1 lead0 bb_ctrl
 .ends bb_chain
@@ -66,7 +68,7 @@ def test_decoded_refuses_items_it_cannot_read():
 def test_without_decoder(tmp_path):
     print("rewriting a chain without its decoder")
     path, pins = testbench.without_decoder(tmp_path, text=CHAIN)
-    assert pins == list(testbench.CONTROL_PINS) + [f"trim{block}_{bit}" for block in (1, 2) for bit in (4, 3, 2, 1, 0)]
+    assert pins == list(testbench.CONTROL_PINS) + [f"trim{block}_{bit}" for block in (1, 2) for bit in (4, 3, 2, 1, 0)] + ["dcoc_en"]
     text = path.read_text()
     assert ".subckt bb_chain_direct vdd vss inp inn outp outn iref sel4 sel3" in text
     assert "bb_ctrl" not in text and "gain" not in text and "load" not in text and "reset_n" not in text
@@ -101,6 +103,34 @@ def test_static_pins_drive_the_decode(monkeypatch, tmp_path):
     assert [levels[name] for name in testbench.CONTROL_PINS] == [f"{{{bit}*vdd}}" for bit in (0, 0, 0, 1, 0, 1, 1, 0, 1, 0)]
     assert [levels[f"trim1_{bit}"] for bit in (4, 3, 2, 1, 0)] == [f"{{{bit}*vdd}}" for bit in (0, 1, 1, 0, 1)]
     assert all(levels[f"trim2_{bit}"] == "{1*vdd}" for bit in range(5))
+    assert levels["dcoc_en"] == "{1*vdd}"
+    opened = testbench.static_pins(1, 13, 31, loop=0)
+    assert "vdcoc_en ddcoc_en 0 {0*vdd}" in opened
+    with pytest.raises(ValueError):
+        testbench.static_pins(1, 13, 31, loop=2)
+
+
+def test_switched_pins_move_only_what_changes(monkeypatch, tmp_path):
+    print("checking pins that close the loop at one time")
+    (tmp_path / "bb_ctrl.sv").write_text(DECODER)
+    monkeypatch.setattr(testbench, "DECODER", tmp_path / "bb_ctrl.sv")
+    before = testbench.static_levels(1, 13, 13, loop=0)
+    after = testbench.static_levels(1, 13, 13, loop=1)
+    text = testbench.switched_pins(before, after, 1e-6)
+    moving = [line for line in text.split("\n") if "pwl(" in line]
+    assert len(moving) == 1 and moving[0].startswith("vdcoc_en ")
+    assert pwl(text, "dcoc_en") == [(0, 0), (1e-6, 0), (pytest.approx(1.001e-6), 1)]
+    with pytest.raises(ValueError):
+        testbench.switched_pins(before[:-1], after, 1e-6)
+
+
+def test_without_loop_drops_the_integrator():
+    print("taking the integrator out of the chain")
+    text = testbench.without_loop(CHAIN)
+    assert "bb_dcoc" not in text and "offset loop" not in text
+    assert text.count("\n") == CHAIN.count("\n") - 2
+    with pytest.raises(ValueError, match="bb_dcoc"):
+        testbench.without_loop(text)
 
 
 def pwl(text, name):

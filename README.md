@@ -12,7 +12,9 @@ pewbaseband is the receive baseband for the echo channel of a wearable ultrasoun
 
 Every op-amp is fully differential, with a folded-cascode first stage, a common-source second stage and Miller compensation through a series resistor and a capacitor that its block selects (cc2..cc0). Its common-mode feedback is sensed by two rppd resistors that each block ties to the outputs, and acts on the NMOS sinks of the first stage through a fast error pair. A slow second pair integrates the same error on 3 pF and shifts the fast pair's split, so the output common mode settles on vcm with no static error while the fast path sets the CM loop's crossover. Two small detectors pull the first stage out of a latch with both outputs near a rail; in operation they carry no signal. BQ1's first op-amp is its own cell, bb_ota1, with a 90/1 um input pair and 36 uA of bias (ib1), and the other four are bb_ota. Each biquad's capacitors are 5-bit binary arrays (bb_capdac) of 30 fixed units and 31 switched units. A trim search sets both codes at each corner: each biquad is trimmed to its own f0 of 5.00 MHz, and BQ2's code then centres the chain's corners at 0 and 24 dB on 5 MHz.
 
-BQ1 is drawn (layout/bb_bq1.py, doc/layout.rst) and every chain bench simulates its merged extraction. The other blocks are simulated from their schematics with estimated wire loads.
+The offset loop (bb_dcoc) is a fully differential integrator of 424 kOhm rppd resistors and 5 pF cap_cmim capacitors around bb_ota2, an op-amp of the same form with a PMOS input pair, because its inputs sit at the output common mode of vdd/2. It senses the chain's output and drives BQ1's first summing nodes through BQ1's two 40 kOhm resistors Rc (pins dcp and dcn), with its output common mode held on vcm1 so that no common-mode current flows into BQ1. It takes 4 uA (ib6) from bb_bias. The static pin dcoc_en closes the loop when high. When low, it shorts the integrating capacitors, switches the outputs off Rc and moves the op-amp's CM reference to vcm2, because a PMOS pair can't follow 0.62 vdd at 1.08 V.
+
+BQ1 is drawn (layout/bb_bq1.py, doc/layout.rst), Rc included, and every chain bench simulates its merged extraction. The other blocks are simulated from their schematics with estimated wire loads.
 
 ## Blocks
 
@@ -20,15 +22,17 @@ BQ1 is drawn (layout/bb_bq1.py, doc/layout.rst) and every chain bench simulates 
 |---|---|---|---|
 | bb_ota | cells/bb_ota.sch | vdd vss inp inn outp outn senp senn vcm ib cc2 cc1 cc0 | 9,225 |
 | bb_ota1 | cells/bb_ota1.sch | as bb_ota | 9,225 |
+| bb_ota2 | cells/bb_ota2.sch | vdd vss inp inn outp outn senp senn vcm ib | 6,457 |
 | bb_capdac | cells/bb_capdac.sch | a b t4 t3 t2 t1 t0 vdd vss | 4,243 |
-| bb_bq1 | cells/bb_bq1.sch, layout/bb_bq1.py | vdd vss inp inn outp outn vcma vcmb iba ibb trim4 ... trim0 | 52,393 |
+| bb_bq1 | cells/bb_bq1.sch, layout/bb_bq1.py | vdd vss inp inn outp outn vcma vcmb iba ibb trim4 ... trim0 dcp dcn | 52,393 |
 | bb_pga | cells/bb_pga.sch | vdd vss inp inn outp outn vcm ib sel4 ... sel0 cc2 cc1 cc0 lead1 lead0 | 9,621 |
-| bb_bq2 | cells/bb_bq2.sch | as bb_bq1 | 43,907 |
-| bb_bias | cells/bb_bias.sch | vdd vss iref ib1 ... ib5 vcm1 vcm2 | 2,592 |
+| bb_bq2 | cells/bb_bq2.sch | as bb_bq1, without dcp dcn | 43,907 |
+| bb_bias | cells/bb_bias.sch | vdd vss iref ib1 ... ib5 vcm1 vcm2 ib6 | 2,592 |
+| bb_dcoc | cells/bb_dcoc.sch | vdd vss inp inn outp outn vcma vcmb ib en | 13,115 |
 | bb_ctrl | rtl/bb_ctrl.sv | gain[2:0], load, reset_n in, sel[4:0], cc[2:0], lead[1:0] out | |
-| bb_chain | chain/bb_chain.spice | vdd vss inp inn outp outn iref gain2 gain1 gain0 load reset_n trim1_4 ... trim1_0 trim2_4 ... trim2_0 | |
+| bb_chain | chain/bb_chain.spice | vdd vss inp inn outp outn iref gain2 gain1 gain0 load reset_n trim1_4 ... trim1_0 trim2_4 ... trim2_0 dcoc_en | |
 
-The capacitor areas are the drawn cap_cmim of each schematic, the block's cells included, and the chain holds about 108,500 um2 of them (the first cut held about 127,000); 2,025 um2 of each op-amp's is the slow CMFB path's 3 pF. BQ1's whole area from LVS is 267,672 um2 (603 by 444 um). The bench sources 10 uA into iref. The digital pins take CMOS levels from 0 to vdd, and the gain register bb_ctrl runs from the same supply. It loads the decoded gain code on the rising edge of load, and reset_n (active low, asynchronous) sets 0 dB. Gain codes 4 to 7 all give 24 dB. The register, its timing, its testbench and its run through the OpenROAD flow are described in doc/logic.rst.
+The capacitor areas are the drawn cap_cmim of each schematic, the block's cells included, and the chain holds about 121,600 um2 of them, 13,115 in the offset loop (the first cut, without the loop, held about 127,000); 2,025 um2 of each op-amp's is the slow CMFB path's 3 pF. BQ1's whole area from LVS is 269,363 um2 (604 by 446 um). The bench sources 10 uA into iref. The digital pins take CMOS levels from 0 to vdd, and the gain register bb_ctrl runs from the same supply. It loads the decoded gain code on the rising edge of load, and reset_n (active low, asynchronous) sets 0 dB. Gain codes 4 to 7 all give 24 dB. The register, its timing, its testbench and its run through the OpenROAD flow are described in doc/logic.rst.
 
 ## Results
 
