@@ -109,7 +109,7 @@ PLOT_BENCHES := ac noise im3 highpass
 plots: all
 	@for bench in $(PLOT_BENCHES); do \
 	  echo "== $$bench at tt"; \
-	  signoff sim signoff/pewbaseband.toml $$bench --corner tt --samples 0 || exit 1; \
+	  signoff sim signoff/pewbaseband.toml $$bench --corner tt --samples 0 || echo "== $$bench: a row missed or a run failed, and the plots read only the runs that it wrote"; \
 	done
 	$(PYTHON) -m pewbb.plots --commit $$(git rev-parse --short HEAD)
 

@@ -13,11 +13,11 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     print(f"highpass at {ngspice.corner()['corner']}: AC from {START:g} Hz with the loop closed at 0 and 24 dB", flush=True)
 
-    # Start both gains from the operating point at 24 dB, since the trim codes move nothing below 1 MHz
-    start = (testbench.nodesets(folder, gain=GAINS[-1]),)
+    # Start each gain from its own operating point; the trim codes move nothing below 1 MHz
     for gain in GAINS:
         nominal = testbench.GAINS_DB[gain]
         name = f"highpass_gain{gain}"
+        start = (testbench.nodesets(folder, gain=gain),)
         body = testbench.ac_body(gain, testbench.TT_CODE, testbench.TT_CODE, name, POINTS, START, STOP, includes=start)
         result = testbench.responses(raw.read(testbench.simulate(body, folder, name)))
         edge = corner.f3db_below(result["frequency"], result["chain"], REFERENCE)

@@ -265,10 +265,10 @@ C {lab_pin.sym} 2020 1300 0 0 {name=l168 lab=dl}
 C {lab_pin.sym} 2060 1270 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 2060 1300 0 0 {name=l170 lab=vdd}
 T {cmi is a high-gain node, so the output CM settles on vcm with no static error} 1980 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2380 1300 0 0 {name=CI model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2380 1300 0 0 {name=CI model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 2380 1270 0 0 {name=l171 lab=cmi}
 C {lab_pin.sym} 2380 1330 0 0 {name=l172 lab=vcm}
-T {3 pF puts the slow path crossover a decade under the CM loop} 2320 1345 0 0 0.2 0.2 {}
+T {1 pF puts the slow path crossover about a decade under the CM loop and settles the output CM within 10 us of the supply ramp at ss_hot} 2320 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1560 0 0 {name=CWfoldp model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 0 1530 0 0 {name=l173 lab=foldp}
 C {lab_pin.sym} 0 1590 0 0 {name=l174 lab=vss}

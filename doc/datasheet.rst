@@ -140,12 +140,17 @@ BQ1 keeps two codes at the low end of its range at ss_hot and four at the top at
 Curves
 ------
 
-The curves below come from ``make plots`` (pewbb/plots.py), which runs ``signoff sim`` on the ac, noise and im3 benches at tt, with BQ1 from its merged extraction and the other blocks from their schematics. The commit of the runs is printed in each plot's corner.
+The curves below come from ``make plots`` (pewbb/plots.py), which runs ``signoff sim`` on the ac, noise, im3 and highpass benches at tt, with BQ1 from its merged extraction and the other blocks from their schematics. The commit of the runs is printed in each plot's corner.
 
 .. figure:: chain_response.png
    :width: 90%
 
    Chain response at the five gain codes (ac bench, tt, after the trim search). The dotted line is 20 MHz.
+
+.. figure:: low_frequency.png
+   :width: 90%
+
+   Chain response from 100 Hz at 0 and 24 dB with the offset loop closed (highpass bench, tt, trim codes 13). The dotted lines are the high-pass corner rows' limits, 1 kHz at 0 dB and 100 kHz at 24 dB.
 
 .. figure:: input_noise.png
    :width: 90%
@@ -160,7 +165,7 @@ The curves below come from ``make plots`` (pewbb/plots.py), which runs ``signoff
 .. figure:: bb_bq1_layout.png
    :width: 90%
 
-   BQ1 as drawn by ``layout/bb_bq1.py`` (``make layout-png``), 603 by 444 um: the capacitor matrix at the top, the switch rows and the global channel below it, then the resistor strips and the two op-amps. ``layout.rst`` describes its matching.
+   BQ1 as drawn by ``layout/bb_bq1.py`` (``make layout-png``), 604 by 446 um: the capacitor matrix at the top, the switch rows and the global channel below it, then the resistor strips with Rc's row above them, and the two op-amps. ``layout.rst`` describes its matching.
 
 Model and gain split
 --------------------

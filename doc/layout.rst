@@ -62,13 +62,13 @@ DRC, LVS and the area are from ``signoff run signoff/bb_bq1.toml`` in the CI run
      - match
      - 8 s
    * - Area from LVS (bb_bq1.area_um2)
-     - 267,672 um2
+     - 269,363 um2
      -
    * - Extraction (``build/extracted/bb_bq1.spice``)
      - 2,420 devices, 12.9 pF of wiring capacitance
      - 9 s
 
-Magic's netlist holds every finger and every unit capacitor as a device (1664 transistor fingers, 718 MIM capacitors and 48 rppd strips), including 208 shorted dummy units and the four dummy strips. On the present drawing (``make extracted``, Magic's netlist build/extracted/bb_bq1.spice, summed per pair of nets), its wiring capacitance totals 13.0 pF, and the largest are 0.39 pF from each bias input (iba, ibb) to vss, 0.37 and 0.38 pF from outp and outn to vss, 0.28 pF between outp and outn, 0.20 pF between vdd and vss and 0.17 to 0.19 pF from b1p and b1n to vss. The coupling between outp and outn comes from the interleaving, because every a and b column of a C2 pair lies beside its opposite half. The small nets of each op-amp's CMFB path carry 0.10 to 0.13 pF each (x1_cd1 101 fF, x1_cd2 107 fF, x1_cmfb 105 fF, x1_mid 125 fF), from their channel tracks and spine lines, which is as much as their devices; doc/design_failures.rst (the margins on the drawn op-amps) shows what that costs the common-mode loop and how the op-amp was changed for it.
+Magic's netlist holds every finger and every unit capacitor as a device (1664 transistor fingers, 718 MIM capacitors and 56 rppd strips, Rc's eight among them), including 208 shorted dummy units and the six dummy strips. On the drawing before the Rc row was added (``make extracted``, Magic's netlist build/extracted/bb_bq1.spice, summed per pair of nets), its wiring capacitance totals 13.0 pF, and the largest are 0.39 pF from each bias input (iba, ibb) to vss, 0.37 and 0.38 pF from outp and outn to vss, 0.28 pF between outp and outn, 0.20 pF between vdd and vss and 0.17 to 0.19 pF from b1p and b1n to vss. The coupling between outp and outn comes from the interleaving, because every a and b column of a C2 pair lies beside its opposite half. The small nets of each op-amp's CMFB path carry 0.10 to 0.13 pF each (x1_cd1 101 fF, x1_cd2 107 fF, x1_cmfb 105 fF, x1_mid 125 fF), from their channel tracks and spine lines, which is as much as their devices; doc/design_failures.rst (the margins on the drawn op-amps) shows what that costs the common-mode loop and how the op-amp was changed for it.
 
 Rebuilding
 ----------
