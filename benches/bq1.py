@@ -6,8 +6,8 @@ from pewbb import corner, ngspice, raw, testbench, trim
 
 # BQ1 drives the PGA at 24 dB, which BQ2 loads as in the chain
 GAIN = 4
-# signoff holds the drawn BQ1 alone, so its bias and loads come from their schematic netlists
-LOADS = ("bb_bias", "bb_pga", "bb_bq2")
+# signoff holds the drawn BQ1 alone, so its bias, loads and the offset loop come from their schematic netlists
+LOADS = ("bb_bias", "bb_pga", "bb_bq2", "bb_dcoc")
 TARGET = 5e6
 
 
@@ -19,7 +19,7 @@ def main():
     control = testbench.decoded(GAIN)
 
     def circuit(code, includes=()):
-        levels = control + testbench.bits(code, 5) + testbench.bits(testbench.TT_CODE, 5)
+        levels = control + testbench.bits(code, 5) + testbench.bits(testbench.TT_CODE, 5) + [1]
         return testbench.chain(testbench.driven(pins, levels), top=top.stem, ports=pins, includes=(loads, top, *includes))
 
     starts = (testbench.nodesets(folder, circuit=circuit(testbench.TT_CODE), label="bq1"),)

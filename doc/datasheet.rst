@@ -5,7 +5,7 @@ pewbaseband is the receive baseband for the echo channel of a wearable ultrasoun
 
 The gain sits between two Tow-Thomas biquads. The first (BQ1, Q 0.541, gain 2) filters the input before the PGA amplifies it, and the second (BQ2, Q 1.307, gain 0.5) completes the Butterworth response and drives the ADC. Transmit ringing and transducer harmonics above the band are therefore attenuated by BQ1 before they are amplified, and they no longer set the distortion at high gain.
 
-A continuous offset loop removes the LNA's offset and the chain's own. Its integrator (bb_dcoc) senses the output and drives BQ1's first summing nodes through two 40 kOhm resistors (Rc) in BQ1. Because the correction enters at BQ1's input, it scales with the gain exactly as the LNA's and BQ1's offsets do, and it still holds when the gain code steps during a receive line. The loop makes the chain a band-pass with a high-pass corner of about 45 kHz at 24 dB and 3 kHz at 0 dB.
+A continuous offset loop removes the LNA's offset and the chain's own. Its integrator (bb_dcoc) senses the output and drives BQ1's first summing nodes through two 40 kOhm resistors (Rc) in BQ1. Because the correction enters at BQ1's input, it scales with the gain exactly as the LNA's and BQ1's offsets do, and it still holds when the gain code steps during a receive line. The loop makes the chain a band-pass with a high-pass corner of 30 to 47 kHz at 24 dB and 1.9 to 2.9 kHz at 0 dB over the corners.
 
 Operating range
 ---------------
@@ -75,20 +75,24 @@ Using the block
 
 Hold reset_n low while the supply ramps, then release it. The chain starts at 0 dB. To change the gain, set gain2 to gain0 and give load one rising edge. The select lines of the PGA's tap string and its compensation change together on that edge, so the output sees one gain step and no intermediate code. The register and its timing are described in ``logic.rst``.
 
-Hold dcoc_en high in operation. With dcoc_en low the integrator's capacitors are shorted, its outputs are switched off Rc, and the correction is zero, so you can read the chain's own offset and its response down to DC, for example while you find the trim codes. When dcoc_en rises, the loop removes 16 mV at the input to within 2 mV at the output in about 16 us at 24 dB and 110 us at 0 dB (the settling rows below). The correction is held on the integrator's capacitors, so it stays in place across a gain step. The loop corrects up to 16 mV at the input, 0.2 V a side at the integrator's outputs at 1.08 V with Rc = 40 kOhm. Note that the loop also removes any wanted signal below its high-pass corner.
+Hold dcoc_en high in operation. With dcoc_en low the integrator's capacitors are shorted, its outputs are switched off Rc, and the correction is zero, so you can read the chain's own offset and its response down to DC, for example while you find the trim codes. When dcoc_en rises, the loop removes 16 mV at the input to within 2 mV at the output in 20 us at 24 dB and 138 us at 0 dB at tt, and up to 24 and 171 us at ss_hot (the settling rows below, which miss at the slow corners). The correction is held on the integrator's capacitors, so it stays in place across a gain step. The loop corrects up to 16 mV at the input, 0.2 V a side at the integrator's outputs at 1.08 V with Rc = 40 kOhm. Note that the loop also removes any wanted signal below its high-pass corner.
 
 The trim codes are static. Each biquad's capacitors are 30 fixed units plus a 5-bit binary array of 31 units, so f0 falls as 1/(30 + code). You must find the codes for each part, for example with a tone at 5 MHz or from the filter's step response, because rppd and cap_cmim each vary by about 10% over process. The codes that the trim search of the benches found are listed below, and codes near 13 are typical.
 
 Performance
 -----------
 
-Every figure in the tables below comes from ``signoff run`` on each configuration in signoff/, run by ``.ci/run`` in a fresh clone of commit 8611033, and the tables are written from signoff's values by ``make figures``. Each value is the worst over every gain, trim end, op-amp and mismatch sample that its row covers, and each corner is taken after the trim search at that corner. A row that names fewer corners (supply power, the function at tt alone, the mismatch row and the register's rows) is judged where it names. The source column says which netlist was simulated: BQ1 is its merged extraction in every chain bench, and the PGA, BQ2, bb_bias and the register are their schematics, or their synthesised netlist, with estimated wire loads. The model's row compares the model with the chain's ``.noise`` at the model's own trim codes. Stretch rows gate nothing.
+Every figure in the tables below comes from ``signoff run`` on each configuration in signoff/, run by ``.ci/run`` in a fresh clone of commit b9f6b14, and the tables are written from signoff's values by ``make figures``. Each value is the worst over every gain, trim end, op-amp and mismatch sample that its row covers, and each corner is taken after the trim search at that corner. A row that names fewer corners (supply power, the function at tt alone, the mismatch row and the register's rows) is judged where it names. The source column says which netlist was simulated: BQ1 is its merged extraction in every chain bench, and the PGA, BQ2, bb_bias and the register are their schematics, or their synthesised netlist, with estimated wire loads. The model's row compares the model with the chain's ``.noise`` at the model's own trim codes. Stretch rows gate nothing.
 
 The corners are typical (tt, 1.2 V, 27 C), slow and hot (ss_hot: ss MOS, 1.08 V, 85 C, rppd and cap_cmim at wcs), slow and cold (ss_cold: as ss_hot at 0 C) and fast and cold (ff_cold: ff MOS, 1.32 V, 0 C, rppd and cap_cmim at bcs).
 
 .. include:: figures_pewbaseband.rst
 
-Every row of the specification is met at every corner. bb_bq1 reads SIGNOFF PASS and pewbaseband SIGNOFF OPEN, because two rows of the project's own miss and stand in signoff/pending: each biquad's Q, fitted by the ac bench to the biquad's own response from 0.2 to 6 MHz at every gain, must lie within 5% of its nominal. BQ1 reads 0.500 at ff_cold against 0.514 and BQ2 1.403 at ss_hot against 1.372, so at ff_cold the passband droops and at ss_hot it peaks. With ideal op-amps both Qs hold at every corner within 0.4%, so the spread comes from the op-amps' unity-gain frequency in place, which falls with the temperature, with cap_cmim at wcs and at the low supply. The passband_peak row is the project's own: it holds the largest gain from 1 to 5 MHz above the 1 MHz gain to 0.5 dB at every gain, so that the corner row cannot be met by detuning a biquad while the passband peaks. Its worst value is 0.33 dB at ss_hot and 0 dB, and at the other corners the passband does not rise above its 1 MHz level. The lowest margins are in BQ1's op-amps on the extraction: 47.3 deg common mode in the first op-amp at ss_hot and 49.2 deg in the second at ff_cold, both at 45 or more; the differential margins are 67 deg or more everywhere. The stretch rows are missed at ss_hot (IM3 55.1 dB against 60) and for the noise at tt, ss_hot and ss_cold (18.6 nV/rtHz at tt against 18). How the two margins were located and closed, how the Q spread was located, and what each trial did, is in ``design_failures.rst``.
+One locked row misses since the offset loop landed: 10 us after the supply ramp the integrator's output common mode is 24.2 mV from vcm1 at ss_hot against 20 mV, while the filter's op-amps read 3.7 mV or less. It settles with a time constant near 10 us and reads 1.4 mV 40 us after the ramp, and its cause is not yet located in full (``design_failures.rst``, the integrator's common mode after the supply ramp). Every other row of the specification is met at every corner. bb_bq1 reads SIGNOFF PASS and pewbaseband SIGNOFF OPEN, because every row that misses stands in signoff/pending with its figure and its reason.
+
+Four rows of the offset loop, the project's own, miss. The settling after dcoc_en rises takes 24.4 us at 24 dB and 171 us at 0 dB at ss_hot (20 and 150 allowed), because the integrator's bandwidth is held down by the locked corner at 24 dB. A faster loop lifts the chain's gain at 1 MHz and 24 dB, where the chain's phase lag turns the loop's gain against it, and pulls that corner below 4.6 MHz at ff_cold. The noise that the loop adds at 1 MHz and 24 dB is 2.4 to 3.2 nV/rtHz against 2, because Rc raises the noise gain of BQ1's first op-amp as well as adding its own noise. The residual offset, the high-pass corners, the gain step and the low-frequency peak are met at every corner. With the loop open, the output offset at 24 dB over the mismatch samples is tens of mV. With it closed, it is the integrator op-amp's own offset, 0.73 mV at the worst of eight samples at tt with 16 mV at the input (``make mismatch`` below gives 30).
+
+Two more rows of the project's own miss, each biquad's Q, fitted by the ac bench to the biquad's own response from 0.2 to 6 MHz at every gain, which must lie within 5% of its nominal. BQ1 reads 0.502 at ff_cold against 0.514 and BQ2 1.403 at ss_hot against 1.372, so at ff_cold the passband droops and at ss_hot it peaks. With ideal op-amps both Qs hold at every corner within 0.4%, so the spread comes from the op-amps' unity-gain frequency in place, which falls with the temperature, with cap_cmim at wcs and at the low supply. The passband_peak row is the project's own: it holds the largest gain from 1 to 5 MHz above the 1 MHz gain to 0.5 dB at every gain, so that the corner row cannot be met by detuning a biquad while the passband peaks. Its worst value is 0.32 dB at ss_hot and 0 dB, and at the other corners the passband does not rise above its 1 MHz level. The lowest margins are in BQ1's op-amps on the extraction: 47.7 deg common mode at ss_hot and 49.2 deg at ff_cold, both at 45 or more; the differential margins are 67 deg or more everywhere, and the integrator's op-amp reads 92 deg or more differential and 70 deg common mode at tt in both states of dcoc_en. The stretch rows are missed at ss_hot (IM3 55.1 dB against 60) and for the noise at tt, ss_hot and ss_cold (18.8 nV/rtHz at tt against 18). How the margins were located and closed, how the Q spread was located, and what each trial did, is in ``design_failures.rst``.
 
 The register's rows are figures of its own runs: ctrl_sim runs the self-checking testbench on the RTL and on the synthesised netlist (fails and unknown outputs after reset), and ctrl_flow runs the stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners with a 5% derate, with setup slack at slow and hold slack at fast.
 
@@ -99,7 +103,7 @@ The drawn BQ1 has its own configuration. Its row is BQ1's own f0 after its trim 
 Trim codes
 ----------
 
-The ac bench's trim search (pewbb/trim.py, in 3 to 5 AC runs at 0 dB and one at 24 dB) found these codes in the CI run on commit 8611033. Each biquad is trimmed to its own f0 at 0 dB, and BQ2's code then moves two codes at most from its own to centre the chain's corners at 0 and 24 dB on 5 MHz. The model applies the same rule to its own resistor and capacitor values, and its bench prints its codes beside the trim search's.
+The ac bench's trim search (pewbb/trim.py, in 5 or 6 AC runs at 0 dB and one at 24 dB) found these codes in the CI run on commit b9f6b14, with the offset loop closed. Each biquad is trimmed to its own f0 at 0 dB, and BQ2's code then moves two codes at most from its own to centre the chain's corners at 0 and 24 dB on 5 MHz. The model applies the same rule to its own resistor and capacitor values, and its bench prints its codes beside the trim search's.
 
 .. list-table::
    :header-rows: 1
@@ -112,30 +116,30 @@ The ac bench's trim search (pewbb/trim.py, in 3 to 5 AC runs at 0 dB and one at 
      - Model's codes
    * - tt
      - 14
-     - 13, 0
+     - 12, -1
      - 4.97
-     - 5.03
+     - 5.14
      - 15, 11
    * - ss_hot
      - 2
      - 6, +2
-     - 5.06
+     - 5.05
      - 4.76
-     - 4, 5
+     - 4, 4
    * - ss_cold
      - 5
      - 5, -1
-     - 5.03
+     - 5.02
      - 5.07
-     - 7, 4
+     - 6, 4
    * - ff_cold
      - 27
      - 23, -2
-     - 4.99
+     - 4.98
      - 5.15
      - 29, 23
 
-BQ1 keeps two codes at the low end of its range at ss_hot and four at the top at ff_cold, and BQ2 keeps six at the low end and eight at the top. Parts beyond these corners (the crossings in ``design_review.rst``) may need the ends of the range.
+The loop lifts the gain at 1 MHz and 24 dB, which pulls the 24 dB corner down, so BQ2 moves one code further down at tt than it did without the loop. BQ1 keeps two codes at the low end of its range at ss_hot and four at the top at ff_cold, and BQ2 keeps six at the low end and eight at the top. Parts beyond these corners (the crossings in ``design_review.rst``) may need the ends of the range.
 
 Curves
 ------
@@ -232,7 +236,7 @@ The following were not run, or were run only in part:
 - Supply power is judged at tt alone, as the specification asks. The other corners' supply current was not measured.
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. Every noise figure is from ``.noise`` with the gain code held, which is exact here because the chain is not clocked while it amplifies.
 - Loop stability is read at trim codes 0 and 31, not at the codes in between. The PGA's and BQ1's op-amps are read at the five gains, and BQ2's and the integrator's at 0 dB alone, because the PGA's gain does not reach their loops. The integrator's op-amp is read from 10 kHz with dcoc_en high and low, and the others from 1 MHz.
-- The offset loop's residual offset is judged over eight mismatch samples at tt in CI and its gain step over three. ``make mismatch BENCHES=offset`` ran 30 samples outside CI (below). Each sample draws the kit's mismatch of MOS, rppd and cap_cmim (its res_typ_mismatch and cap_typ_mismatch sections).
+- The offset loop's residual offset is judged over four mismatch samples at tt in CI and its gain step over two. ``make mismatch`` was not rerun with the loop closed. An eight-sample run of the offset bench at tt (``signoff sim signoff/pewbaseband.toml offset --corner tt`` with eight samples, on the circuits of b9f6b14 but for the integrator's 1 pF slow CMFB capacitor, which does not act at DC) reads the output offset at 24 dB at 31.9 mV sigma and 44.2 mV worst with the loop open, and the residual with the loop closed and 16 mV at the input at 0.50 mV sigma and 0.73 mV worst, the same at 0 and 24 dB. The correction reaches 0.28 V a side at the worst sample at 1.2 V. Each sample draws the kit's mismatch of MOS, rppd and cap_cmim (its res_typ_mismatch and cap_typ_mismatch sections).
 - The crossings of the specified ranges that the four corners leave out (``make crossings``) were run on commit 8611033 and the 30-sample mismatch run (``make mismatch``) on commit 677764e, whose circuits are the same, both outside CI. Their results are in ``design_review.rst``. At the crossings every locked row is met, and BQ1's Q misses its row of the project's own at ff, 1.2 V and wcs passives (0.5139 against 0.514, schematic BQ1). The CI run holds five mismatch samples of IM3 at tt.
 - The model's IM3 grid (``make im3-grid``) was run once on commit 81e95f5, outside CI.
 - IM3 with interferers other than 10 and 17 MHz comes from the model at tt. Four points of its grid were checked against transistor transients at tt, within 0.12 dB. The grid was not run at the other corners.

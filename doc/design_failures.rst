@@ -550,9 +550,19 @@ Neither row is met. The trials show what is left: a bias whose gm holds over the
 The offset loop's bandwidth against the 24 dB corner
 ----------------------------------------------------
 
-The first integrator had a unity-gain frequency of 108 kHz at tt (290 kOhm and 5 pF), chosen to settle at 0 dB with margin. With the loop closed the chain's gain at 1 MHz and 24 dB rose by 0.46 dB over the chain with the integrator taken out, and the 24 dB corner fell from 4.88 to 4.63 MHz at codes 14 and 11, against the locked 4.6. The trim search then moved BQ2 by its full two codes. The cause is the loop's own gain inside the band: at 1 MHz it is 0.63 times 108/1000, and the chain's phase lag there turns the loop's -90 degrees into about -125, so 1/(1 + L) rises above 1. A pole in the loop path makes it worse (the model gives a 1.1 to 1.7 dB hump near 200 kHz for a pole at 200 to 300 kHz), and a zero raises the loop gain where the chain's phase passes -180 degrees. The input resistors were lengthened to 424 kOhm (74 kHz at tt, close to the plan's 80 kHz): the 24 dB corner then reads 4.69 MHz at tt with BQ2 moved one code, and the 0 dB settling rises from 77 to 112 us. The 24 dB corner row and the 24 dB settling row pull the bandwidth in opposite directions, because both are read at the same loop gain.
+The first integrator had a unity-gain frequency of 108 kHz at tt (290 kOhm and 5 pF), chosen to settle at 0 dB with margin. With the loop closed the chain's gain at 1 MHz and 24 dB rose by 0.46 dB over the chain with the integrator taken out, and the 24 dB corner fell from 4.88 to 4.63 MHz at codes 14 and 11, against the locked 4.6. The trim search then moved BQ2 by its full two codes. The cause is the loop's own gain inside the band: at 1 MHz it is 0.63 times 108/1000, and the chain's phase lag there turns the loop's -90 degrees into about -125, so 1/(1 + L) rises above 1. A pole in the loop path makes it worse (the model gives a 1.1 to 1.7 dB hump near 200 kHz for a pole at 200 to 300 kHz), and a zero raises the loop gain where the chain's phase passes -180 degrees. The input resistors were lengthened to 424 kOhm (74 kHz at tt, close to the plan's 80 kHz): the 24 dB corner then read 4.69 MHz at tt with BQ2 moved one code, and the 0 dB settling rose from 77 to 112 us, but at ff_cold, where rppd and cap_cmim at bcs raise the integrator's unity-gain frequency by about a fifth, the 24 dB corner read 4.59 MHz with BQ2 at its two-code limit. At 530 kOhm (60 kHz at tt, narrower 0.5 um strips to keep the area) the corner holds at every corner (4.63 MHz at ff_cold), and the settling after dcoc_en rises misses at ss_hot and ss_cold (24.4 us at 24 dB and 171 us at 0 dB at ss_hot). The 24 dB corner row and the 24 dB settling row pull the bandwidth in opposite directions at the same loop gain, and the integrator's RC spreads by about 1.5 between ff_cold and ss_hot, which is wider than the window between them. Trimming the integrator's RC with the filter's own code would narrow that spread. It was not built.
+
+The offset bench's operating points
+-----------------------------------
+
+With both gains started from the operating point at 24 dB, the closed loop at 0 dB read a residual of 11.5 mV at tt and 12.4 mV at ss_hot, where the run before had read 0.03 mV. ngspice had fallen back to its transient operating point, whose 20 us end the loop at 0 dB (a time constant near 70 us) had not reached, so the integrator's input resistors still carried 5 to 6 mV. Each gain again starts from its own operating point, and the bench refuses a closed-loop operating point whose input resistors carry more than 0.5 mV, because at a DC solution the integrator's capacitors block every current through them.
+
+The integrator's common mode after the supply ramp
+--------------------------------------------------
+
+With the loop closed from the start, the start-up bench read the integrator's output common mode 29 mV from vcm1 at ss_hot 10 us after the ramp, against 20 mV, while the four filter op-amps read 3.7 mV or less. Run longer, it reads 13, 3.3 and 1.4 mV at 20, 30 and 40 us, so it settles with a time constant near 10 us. A 1 pF slow CMFB capacitor in place of 3 pF brought it to 24 mV at ss_hot (18.3 mV at ss_cold), so the slow path is not the main cause. The integrator's capacitors tie its input common mode to its outputs, and its input resistors relax it to vdd/2 with RC = 2.65 us, while the PMOS pair works near the top of its input range at 1.08 V. That cause was not tested, and the row stands in signoff/pending. A start-up with dcoc_en low through the ramp stopped with "timestep too small" at the register's reset release and was not pursued.
 
 The offset loop's noise
 -----------------------
 
-With Rc = 40 kOhm and the first integrator the closed loop added 2.77 nV/rtHz at 1 MHz and 24 dB at tt against the chain with the integrator taken out, where the plan budgeted 1.4 nV/rtHz for Rc and 1 nV/rtHz for the integrator. A ``.noise`` run with one output per device located three shares, referred to the input. Rc's eight strips give 1.45 nV/rtHz, as R1²/Rc predicts. The integrator gives 1.07 nV/rtHz, mostly its input pair (0.57 a side) and its input resistors (0.30 a side). The rest, about 1.9 nV/rtHz, is BQ1's first op-amp: Rc adds 1/Rc to the admittance of s1a and s1b, which raises that op-amp's noise gain by about 1.8%, and its share of the chain's noise is about 11 nV/rtHz. Rc of 60 kOhm (the strips lengthened in a scratch copy of the merged extraction) reads 2.22 nV/rtHz, and it would need 0.31 V a side to correct 16 mV, beyond the output stage's range at 1.08 V. Every share falls as Rc rises while the correction range falls with it, so at this injection point the 2 nV/rtHz row and the 16 mV range cannot both be met.
+With Rc = 40 kOhm and the first integrator (290 kOhm input resistors, 28.7 nV/rtHz at ss_hot) the closed loop added 2.77 nV/rtHz at 1 MHz and 24 dB at tt against the chain with the integrator taken out, where the plan budgeted 1.4 nV/rtHz for Rc and 1 nV/rtHz for the integrator. A ``.noise`` run with one output per device located three shares, referred to the input. Rc's eight strips give 1.45 nV/rtHz, as R1²/Rc predicts. The integrator gives 1.07 nV/rtHz, mostly its input pair (0.57 a side) and its input resistors (0.30 a side). The rest, about 1.9 nV/rtHz, is BQ1's first op-amp: Rc adds 1/Rc to the admittance of s1a and s1b, which raises that op-amp's noise gain by about 1.8%, and its share of the chain's noise is about 11 nV/rtHz. Rc of 60 kOhm (the strips lengthened in a scratch copy of the merged extraction) reads 2.22 nV/rtHz, and it would need 0.31 V a side to correct 16 mV, beyond the output stage's range at 1.08 V. The second integrator, with a 13 uA input pair in weak inversion (21.7 nV/rtHz at ss_hot), and 530 kOhm input resistors reads 2.70 nV/rtHz at tt and 3.17 at ss_hot, because the share of BQ1's first op-amp is unchanged. Every share falls as Rc rises while the correction range falls with it, so at this injection point the 2 nV/rtHz row and the 16 mV range cannot both be met.
