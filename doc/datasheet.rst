@@ -82,7 +82,7 @@ The trim codes are static. Each biquad's capacitors are 30 fixed units plus a 5-
 Performance
 -----------
 
-Every figure in the tables below comes from ``signoff run`` on each configuration in signoff/, run by ``.ci/run`` in a fresh clone of commit b9f6b14, and the tables are written from signoff's values by ``make figures``. Each value is the worst over every gain, trim end, op-amp and mismatch sample that its row covers, and each corner is taken after the trim search at that corner. A row that names fewer corners (supply power, the function at tt alone, the mismatch row and the register's rows) is judged where it names. The source column says which netlist was simulated: BQ1 is its merged extraction in every chain bench, and the PGA, BQ2, bb_bias and the register are their schematics, or their synthesised netlist, with estimated wire loads. The model's row compares the model with the chain's ``.noise`` at the model's own trim codes. Stretch rows gate nothing.
+The tables below were written by ``make figures`` from the CI run on commit 8611033, before the offset loop was built, and are not yet rewritten. The figures in the paragraphs that follow them, and the offset loop's, come from ``signoff run signoff/pewbaseband.toml`` on commit b9f6b14 in the working tree, with BQ1 from its merged extraction, Rc included. Each value is the worst over every gain, trim end, op-amp and mismatch sample that its row covers, and each corner is taken after the trim search at that corner. A row that names fewer corners (supply power, the function at tt alone, the mismatch row and the register's rows) is judged where it names. The source column says which netlist was simulated: BQ1 is its merged extraction in every chain bench, and the PGA, BQ2, bb_bias and the register are their schematics, or their synthesised netlist, with estimated wire loads. The model's row compares the model with the chain's ``.noise`` at the model's own trim codes. Stretch rows gate nothing.
 
 The corners are typical (tt, 1.2 V, 27 C), slow and hot (ss_hot: ss MOS, 1.08 V, 85 C, rppd and cap_cmim at wcs), slow and cold (ss_cold: as ss_hot at 0 C) and fast and cold (ff_cold: ff MOS, 1.32 V, 0 C, rppd and cap_cmim at bcs).
 
@@ -103,7 +103,7 @@ The drawn BQ1 has its own configuration. Its row is BQ1's own f0 after its trim 
 Trim codes
 ----------
 
-The ac bench's trim search (pewbb/trim.py, in 5 or 6 AC runs at 0 dB and one at 24 dB) found these codes in the CI run on commit b9f6b14, with the offset loop closed. Each biquad is trimmed to its own f0 at 0 dB, and BQ2's code then moves two codes at most from its own to centre the chain's corners at 0 and 24 dB on 5 MHz. The model applies the same rule to its own resistor and capacitor values, and its bench prints its codes beside the trim search's.
+The ac bench's trim search (pewbb/trim.py, in 5 or 6 AC runs at 0 dB and one at 24 dB) found these codes in the full signoff run on commit b9f6b14 in the working tree, with the offset loop closed. Each biquad is trimmed to its own f0 at 0 dB, and BQ2's code then moves two codes at most from its own to centre the chain's corners at 0 and 24 dB on 5 MHz. The model applies the same rule to its own resistor and capacitor values, and its bench prints its codes beside the trim search's.
 
 .. list-table::
    :header-rows: 1
