@@ -566,3 +566,8 @@ The offset loop's noise
 -----------------------
 
 With Rc = 40 kOhm and the first integrator (290 kOhm input resistors, 28.7 nV/rtHz at ss_hot) the closed loop added 2.77 nV/rtHz at 1 MHz and 24 dB at tt against the chain with the integrator taken out, where the plan budgeted 1.4 nV/rtHz for Rc and 1 nV/rtHz for the integrator. A ``.noise`` run with one output per device located three shares, referred to the input. Rc's eight strips give 1.45 nV/rtHz, as R1²/Rc predicts. The integrator gives 1.07 nV/rtHz, mostly its input pair (0.57 a side) and its input resistors (0.30 a side). The rest, about 1.9 nV/rtHz, is BQ1's first op-amp: Rc adds 1/Rc to the admittance of s1a and s1b, which raises that op-amp's noise gain by about 1.8%, and its share of the chain's noise is about 11 nV/rtHz. Rc of 60 kOhm (the strips lengthened in a scratch copy of the merged extraction) reads 2.22 nV/rtHz, and it would need 0.31 V a side to correct 16 mV, beyond the output stage's range at 1.08 V. The second integrator, with a 13 uA input pair in weak inversion (21.7 nV/rtHz at ss_hot), and 530 kOhm input resistors reads 2.70 nV/rtHz at tt and 3.17 at ss_hot, because the share of BQ1's first op-amp is unchanged. Every share falls as Rc rises while the correction range falls with it, so at this injection point the 2 nV/rtHz row and the 16 mV range cannot both be met.
+
+A planted fault that an operating point cannot see
+--------------------------------------------------
+
+The first planted fault of the offset loop (the integrator's outputs crossed onto Rc) was aimed at the residual offset row and was not caught: every corner read 0.02 to 0.05 mV, with the correction's sign unchanged. An operating point solves the loop's equilibrium whatever the loop's sign, and with positive feedback that equilibrium is simply unstable, and an AC run reads the same magnitude for a pole mirrored into the right half-plane. The fault is now aimed at the 24 dB settling row, whose transient closes the loop on a 16 mV input offset: with the fault the output runs away from 246 to 481 mV at ff_cold, so the row reads the run's length, 30 us, where the design reads 15.8 us.
