@@ -52,6 +52,7 @@ def main():
             print(f"{nominal} dB: output {initial:.1f} mV before the loop closes, inside {BAND * 1e3:g} mV after "
                   f"{seconds * 1e6:.2f} us, {1e3 * output[-1]:.3f} mV at the end", flush=True)
         ngspice.printed(f"settle_{nominal}db_us", seconds * 1e6)
+        ngspice.printed("end_mv", abs(1e3 * output[-1]))
 
 
 if __name__ == "__main__":
