@@ -1,6 +1,7 @@
 """Offset loop settling bench"""
 
 import os
+import sys
 
 import numpy
 
@@ -23,12 +24,12 @@ def settled(time, output, start, band=BAND):
     return float(time[outside[-1] + 1] - start)
 
 
-def main():
+def main(gains):
     folder = os.environ["SIGNOFF_DIR"]
     print(f"settling at {ngspice.corner()['corner']}: dcoc_en rises at {RISE * 1e6:g} us with {INPUT_OFFSET * 1e3:g} mV at the input, "
           f"output to {BAND * 1e3:g} mV", flush=True)
     start = testbench.nodesets(folder, gain=RUNS[-1][0])
-    for gain, limit, step in RUNS:
+    for gain, limit, step in (run for run in RUNS if run[0] in gains):
         nominal = testbench.GAINS_DB[gain]
         name = f"settling_gain{gain}"
         stop = RISE + 1.5 * limit
@@ -55,5 +56,7 @@ def main():
         ngspice.printed("end_mv", abs(1e3 * output[-1]))
 
 
+# Each gain's run is its own bench, given as an argument, so that a runaway loop that stops one run leaves the other's figures
 if __name__ == "__main__":
-    ngspice.bench("settling", main)
+    chosen = tuple(int(word) for word in sys.argv[1:]) or tuple(run[0] for run in RUNS)
+    ngspice.bench("settling", lambda: main(chosen))

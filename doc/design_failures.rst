@@ -570,4 +570,4 @@ With Rc = 40 kOhm and the first integrator (290 kOhm input resistors, 28.7 nV/rt
 A planted fault that an operating point cannot see
 --------------------------------------------------
 
-The first planted fault of the offset loop (the integrator's outputs crossed onto Rc) was aimed at the residual offset row and was not caught: every corner read 0.02 to 0.05 mV, with the correction's sign unchanged. An operating point solves the loop's equilibrium whatever the loop's sign, and with positive feedback that equilibrium is simply unstable, and an AC run reads the same magnitude for a pole mirrored into the right half-plane. Its settling transient, which closes the loop on a 16 mV input offset, sees the sign: with the fault the output runs away from 246 to 481 mV in 30 us at 24 dB at ff_cold. The settling rows themselves miss at the slow corners, and signoff refuses a fault on a row that fails without it, so the fault is aimed at a row of the project's own, settled_end, which holds the output at the end of each settling run (1.5 times its limit) to 2 mV.
+The first planted fault of the offset loop (the integrator's outputs crossed onto Rc) was aimed at the residual offset row and was not caught: every corner read 0.02 to 0.05 mV, with the correction's sign unchanged. An operating point solves the loop's equilibrium whatever the loop's sign, and with positive feedback that equilibrium is simply unstable, and an AC run reads the same magnitude for a pole mirrored into the right half-plane. Its settling transient, which closes the loop on a 16 mV input offset, sees the sign: with the fault the output runs away from 246 to 481 mV in 30 us at 24 dB at ff_cold. The settling rows themselves miss at the slow corners, and signoff refuses a fault on a row that fails without it, so the fault is aimed at a row of the project's own, settled_end, which holds the output 30 us after dcoc_en rises at 24 dB to 2 mV (0.56 mV at ss_cold; 398 mV there with the fault). The 0 dB run is a bench of its own (settling0, with its settled_end_0db row), because in the faulted chain it stopped with "timestep too small" at ss_cold after 177 us, and signoff then read the whole row as unmeasured.
