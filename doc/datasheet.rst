@@ -77,7 +77,7 @@ Hold reset_n low while the supply ramps, then release it. The chain starts at 0 
 
 Hold dcoc_en high in operation. With dcoc_en low the integrator's capacitors are shorted, its outputs are switched off Rc, and the correction is zero, so you can read the chain's own offset and its response down to DC, for example while you find the trim codes. When dcoc_en rises, the loop removes 16 mV at the input to within 2 mV at the output in 20 us at 24 dB and 138 us at 0 dB at tt, and up to 24 and 171 us at ss_hot (the settling rows below, which miss at the slow corners). The correction is held on the integrator's capacitors, so it stays in place across a gain step. The loop corrects up to 16 mV at the input, 0.2 V a side at the integrator's outputs at 1.08 V with Rc = 40 kOhm. Note that the loop also removes any wanted signal below its high-pass corner.
 
-The trim codes are static. Each biquad's capacitors are 30 fixed units plus a 5-bit binary array of 31 units, so f0 falls as 1/(30 + code). You must find the codes for each part, for example with a tone at 5 MHz or from the filter's step response, because rppd and cap_cmim each vary by about 10% over process. The codes that the trim search of the benches found are listed below, and codes near 13 are typical.
+The trim codes are static. Each biquad's capacitors are 30 fixed units plus a 5-bit binary array of 31 units. Wiring and op-amp capacitance that the code does not switch makes f0 fall less steeply than 1/(30 + code), so find the codes of each part by measuring its response, for example with a tone at 5 MHz or from the filter's step response, because rppd and cap_cmim each vary by about 10% over process. The codes that the trim search of the benches found are listed below, and codes near 13 are typical.
 
 Performance
 -----------

@@ -14,8 +14,9 @@ START = 13
 OFFSETS = 2
 HIGHEST_GAIN = 4
 
-# Each bb_capdac is a fixed 30 units plus code units, and both of a biquad's capacitors follow
-# its code, so f0 falls as 1/(30 + code)
+# Each bb_capdac is a fixed 30 units plus code units. The search takes 1/(30 + code) as its
+# first guess and corrects it by interpolating between the codes it measures, because wiring and
+# op-amp capacitance that the code does not switch make f0 fall less steeply
 FIXED_UNITS = 30
 
 
