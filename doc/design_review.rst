@@ -100,7 +100,7 @@ A second review worked cases through the measured first cut and the plan to draw
    * - 15
      - CI time. The chain transients took most of 28 minutes, and the extracted BQ1 holds every finger and unit as a device.
      - Serious
-     - The chain simulates a merged extraction (304 transistors and 66 MIM devices from 1632 fingers and 718 units), which signoff's pex check accepts. The trim search takes 1/(30 + code) as its first guess, corrects it from the codes it measures and takes 6 or 7 AC runs.
+     - The chain simulates a merged extraction (304 transistors and 66 MIM devices from 1632 fingers and 718 units), which signoff's pex check accepts. The trim search starts from 1/(30 + code), corrects it from the codes it measures and needs 6 or 7 AC runs.
      - The CI time in the closing note; signoff's pex check of bb_bq1.
    * - 16
      - stab on a flat extraction finds no bb_ota instance, and splitting the output nets by name would put the CMFB sense resistors on the driver side.

@@ -16,7 +16,7 @@ HIGHEST_GAIN = 4
 
 # Each bb_capdac is a fixed 30 units plus code units. The search takes 1/(30 + code) as its
 # first guess and corrects it by interpolating between the codes it measures, because wiring and
-# op-amp capacitance that the code does not switch make f0 fall less steeply
+# op-amp capacitance that the code does not switch makes f0 fall less steeply
 FIXED_UNITS = 30
 
 

@@ -66,7 +66,7 @@ Each biquad is trimmed to its own f0 and BQ2 then moves two codes at most to cen
 
 The offset loop is built and closed in every chain bench. One locked row misses with it: 10 us after the supply ramp the integrator op-amp's output common mode is 24.2 mV from vcm1 at ss_hot (20 allowed); it settles with a time constant near 10 us and its cause is not yet located in full. Four of the loop's own rows miss: the settling after dcoc_en rises (24.4 us at 24 dB and 171 us at 0 dB at ss_hot, against 20 and 150), because the loop's bandwidth is bounded by the locked 24 dB corner at ff_cold, and the noise that the loop adds (2.4 to 3.2 nV/rtHz against 2), because Rc raises the noise gain of BQ1's first op-amp. The residual offset (0.05 mV or less at every corner, 0.73 mV at the worst of eight mismatch samples, against 2), the high-pass corners (30 to 47 kHz at 24 dB, 1.9 to 2.9 kHz at 0 dB) and the gain step (3.8 mV at the worst of three samples, against 5) are met, and a row of the project's own holds the output at the end of each settling run to 2 mV (1.06 mV at ss_hot, the 0 dB and 24 dB runs as two benches), which catches the planted fault (the integrator's outputs crossed onto Rc) that an operating point cannot see. These figures come from `signoff run signoff/pewbaseband.toml` on commit b9f6b14 in the working tree; the Results table above predates the loop. Each miss stands in signoff/pending with its figure and reason, and doc/design_failures.rst records the trials. `.ci/run` on a fresh clone of commit 53da4d6 with an empty HOME exits 0 (bb_bq1 SIGNOFF PASS, pewbaseband SIGNOFF OPEN, all four planted faults caught) and repeats these figures, but it took 29 min 10 s on 8 cores and 209 minutes of CPU time, over the 180 that the project allows. Every chain transient runs about 65% slower with the integrator in (im3_pair at tt takes 3 min 22 s against 2 min), and the cause is not located.
 
-Every row that misses stands in signoff/pending with its figure and its reason. One locked row of the specification misses, the start-up row at ss_hot (24.2 mV against 20 mV). Two rows of the project's own miss, each biquad's Q within 5% of its nominal: BQ1 reads 0.500 at ff_cold against 0.514, and BQ2 1.403 at ss_hot against 1.372. Their cause is located (doc/design_failures.rst, the biquads' Q over the corners): with ideal op-amps BQ1's Q is the same at every corner within 0.4%, so the spread is the op-amps' unity-gain frequency in place, which falls with the temperature, with cap_cmim at wcs and at the low supply, while the trim restores only the filter's RC. A constant-gm bias, bias currents scaled as T/R, 1.4 times the bias of BQ1's second op-amp, BQ1's Miller capacitance halved and BQ2's RQ centred on its spread were tried and recorded, and none met both rows with every locked row kept. The pending list also holds the second corner range, which the specification names as later work and which is not built.
+Every row that misses stands in signoff/pending with its figure and its reason. In the CI run on commit 7587a02 (BQ1 extracted, the other blocks from their schematics) one locked row of the specification misses, the start-up row at ss_hot (24.2 mV against 20 mV), and two rows of the project's own miss, each biquad's Q within 5% of its nominal: BQ1 reads 0.502 at ff_cold against 0.514, and BQ2 1.403 at ss_hot against 1.372. Their cause is located (doc/design_failures.rst, the biquads' Q over the corners): with ideal op-amps BQ1's Q is the same at every corner within 0.4%, so the spread is the op-amps' unity-gain frequency in place, which falls with the temperature, with cap_cmim at wcs and at the low supply, while the trim restores only the filter's RC. A constant-gm bias, bias currents scaled as T/R, 1.4 times the bias of BQ1's second op-amp, BQ1's Miller capacitance halved and BQ2's RQ centred on its spread were tried and recorded, and none met both rows with every locked row kept. The pending list also holds the second corner range, which the specification names as later work and which is not built.
 
 Both margins of BQ1's op-amps were located on the extraction and closed in the op-amp (doc/design_failures.rst, the margins on the drawn op-amps). The passband's shape is held by the project's own passband_peak row (0.33 dB at ss_hot at 0 dB, none at the other corners), with each biquad at its own f0 and BQ2 moved two codes at most. Three aims of the plan beyond the rows are missed, and the figures above give them: the common-mode margin stays under 50 deg at ss_hot (47.3 deg, BQ1's first op-amp) and at ff_cold (49.2 deg, BQ1's second), the noise at tt stays above 18 nV/rtHz (18.6, the stretch row), and at ss_hot and 0 dB the passband rises 0.33 dB above its 1 MHz level against the plan's aim of 0.2 dB (the row is 0.5). `make im3-grid` on commit 81e95f5 holds the model to the chain's transients within 0.12 dB at four tone pairs (3 dB allowed), with the model trimmed by the product's rule.
 
